@@ -1,0 +1,141 @@
+"""Design point loading and validation."""
+
+import json
+import math
+from pathlib import Path
+
+from .cells import KIT
+
+MODELS = {
+    "sg13_lv_nmos": "mos",
+    "sg13_lv_pmos": "mos",
+    "cap_cmim": "cap",
+    "rppd": "res",
+}
+
+# keys every device of a kind must carry
+REQUIRED = {
+    "mos": ("model", "total_width", "length", "units", "fingers_per_unit"),
+    "cap": ("model", "unit_width", "unit_length", "units"),
+    "res": ("model", "width", "length", "units"),
+}
+
+# which keys of a kind hold the drawn width and length
+SIZE_KEYS = {
+    "mos": ("total_width", "length"),
+    "cap": ("unit_width", "unit_length"),
+    "res": ("width", "length"),
+}
+
+# smallest drawable sizes of the kit's devices, in metres
+MINIMUM = {
+    "sg13_lv_nmos": {"width": 1.5e-07, "length": 1.3e-07},
+    "sg13_lv_pmos": {"width": 1.5e-07, "length": 1.3e-07},
+    "cap_cmim": {"width": 1.14e-06, "length": 1.14e-06},
+    "rppd": {"width": 5e-07, "length": 5e-07},
+}
+
+
+class DesignError(ValueError):
+    """A design point that cannot be used, with the offending key named."""
+
+
+def _number(value, key):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{key}: expected a number, got {value!r}")
+    if not math.isfinite(value):
+        raise DesignError(f"{key}: expected a finite number, got {value!r}")
+    return float(value)
+
+
+def _positive(value, key):
+    number = _number(value, key)
+    if number <= 0:
+        raise DesignError(f"{key}: must be positive, got {value!r}")
+    return number
+
+
+def _count(value, key):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise DesignError(f"{key}: expected a whole number, got {value!r}")
+    if value < 1:
+        raise DesignError(f"{key}: must be at least 1, got {value!r}")
+    return value
+
+
+def check_kit(kit):
+    if kit != KIT:
+        raise DesignError(f"kit: only {KIT} is supported, got {kit!r}")
+    return kit
+
+
+def validate_device(name, device):
+    prefix = f"devices.{name}"
+    if not isinstance(device, dict):
+        raise DesignError(f"{prefix}: expected a table")
+    model = device.get("model")
+    if model not in MODELS:
+        raise DesignError(f"{prefix}.model: unknown model {model!r}")
+    kind = MODELS[model]
+    for key in REQUIRED[kind]:
+        if key not in device:
+            raise DesignError(f"{prefix}.{key}: missing")
+    for key, limit in zip(SIZE_KEYS[kind], ("width", "length")):
+        value = _positive(device[key], f"{prefix}.{key}")
+        if value < MINIMUM[model][limit]:
+            raise DesignError(f"{prefix}.{key}: {value:g} m is below the kit's minimum of {MINIMUM[model][limit]:g} m")
+    _count(device["units"], f"{prefix}.units")
+    if kind == "mos":
+        _count(device["fingers_per_unit"], f"{prefix}.fingers_per_unit")
+        finger = finger_width(device)
+        if finger < MINIMUM[model]["width"]:
+            raise DesignError(f"{prefix}.total_width: a finger of {finger:g} m is below the kit's minimum")
+        # fingers under 0.3 um must sit on the 10 nm grid or the PCell drops contacts
+        if finger < 3e-7 and abs(finger / 1e-8 - round(finger / 1e-8)) > 1e-6:
+            raise DesignError(f"{prefix}.total_width: a finger of {finger:g} m is not a multiple of 10 nm")
+    return device
+
+
+def validate(point):
+    if not isinstance(point, dict):
+        raise DesignError("design point: expected a table")
+    for key in ("origin", "kit", "cells"):
+        if key not in point:
+            raise DesignError(f"{key}: missing")
+    check_kit(point["kit"])
+    cells = point["cells"]
+    if not isinstance(cells, dict) or not cells:
+        raise DesignError("cells: expected at least one cell")
+    for cell, body in cells.items():
+        if not isinstance(body, dict):
+            raise DesignError(f"cells.{cell}: expected a table")
+        if "bias_current" in body:
+            _positive(body["bias_current"], f"cells.{cell}.bias_current")
+        devices = body.get("devices")
+        if not isinstance(devices, dict) or not devices:
+            raise DesignError(f"cells.{cell}.devices: missing")
+        for name, device in devices.items():
+            try:
+                validate_device(name, device)
+            except DesignError as error:
+                raise DesignError(f"cells.{cell}.{error}") from None
+    return point
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path}: no design point")
+    try:
+        point = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DesignError(f"{path}: not valid JSON ({error})") from None
+    return validate(point)
+
+
+def finger_width(device):
+    return device["total_width"] / (device["units"] * device["fingers_per_unit"])
+
+
+def unit_width(device):
+    return device["total_width"] / device["units"]
