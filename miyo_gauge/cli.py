@@ -7,35 +7,48 @@ from pathlib import Path
 from . import design
 
 
+def _load(args):
+    point = design.load(args.design)
+    design.check_choices(point, design.load_choices(args.choices))
+    return point
+
+
+def _report(written):
+    for kind, paths in written.items():
+        for path in paths if isinstance(paths, list) else [paths]:
+            print(f"miyo-gauge: {kind} written to {path}")
+
+
 def _views(args):
     from . import writers
     from .layout import generator
 
-    point = design.load(args.design)
-    writers.write_views(point, Path(args.build))
-    generator.draw(point, Path(args.build) / "gds")
+    point = _load(args)
+    _report(writers.write_views(point, Path(args.build)))
+    _report({"layout": generator.draw(point, Path(args.build) / "gds")})
     return 0
 
 
 def _schematic(args):
     from . import writers
 
-    point = design.load(args.design)
-    writers.write_views(point, Path(args.build))
+    point = _load(args)
+    _report(writers.write_views(point, Path(args.build)))
     return 0
 
 
 def _layout(args):
     from .layout import generator
 
-    point = design.load(args.design)
-    generator.draw(point, Path(args.build) / "gds")
+    point = _load(args)
+    _report({"layout": generator.draw(point, Path(args.build) / "gds")})
     return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="miyo-gauge", description=__doc__)
     parser.add_argument("--design", default="design/preamp.json", help="committed design point")
+    parser.add_argument("--choices", default="specs/preamp.toml", help="design choices of the preamplifier")
     parser.add_argument("--build", default="build", help="folder for everything drawn")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("views", help="draw schematics, benches and layouts from the design point").set_defaults(run=_views)
@@ -44,7 +57,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except design.DesignError as error:
+    except (design.DesignError, RuntimeError) as error:
         print(f"miyo-gauge: {error}", file=sys.stderr)
         return 2
 

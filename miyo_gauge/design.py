@@ -139,3 +139,38 @@ def finger_width(device):
 
 def unit_width(device):
     return device["total_width"] / device["units"]
+
+
+def load_choices(path):
+    import tomllib
+
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path}: no design choices")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML ({error})") from None
+
+
+def check_choices(point, choices):
+    """Hold the OTA's input pair to the design choices of specs/."""
+    try:
+        ota = choices["ota"]
+        pair = point["cells"]["preamp_ota"]["devices"]["input_pair"]
+    except KeyError as error:
+        raise DesignError(f"{error.args[0]}: missing") from None
+    for key in ("input_device", "input_length_min", "input_gate_area_min", "input_gate_area_max"):
+        if key not in ota:
+            raise DesignError(f"ota.{key}: missing")
+    if pair["model"] != ota["input_device"]:
+        raise DesignError(f"input_pair.model: {pair['model']} is not the chosen {ota['input_device']}")
+    if pair["length"] < ota["input_length_min"]:
+        raise DesignError(f"input_pair.length: {pair['length']:g} m is under the chosen {ota['input_length_min']:g} m")
+
+    # gate area of each half, with a relative tolerance for the decimal values
+    area = pair["total_width"] * pair["length"]
+    low, high = ota["input_gate_area_min"], ota["input_gate_area_max"]
+    if area < low * (1 - 1e-9) or area > high * (1 + 1e-9):
+        raise DesignError(f"input_pair.total_width: W*L of {area * 1e12:.1f} um2 lies outside {low * 1e12:g} to {high * 1e12:g} um2")
+    return point

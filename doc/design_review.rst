@@ -1,0 +1,95 @@
+Design review findings
+======================
+
+The architecture was checked by reading and by hand calculation before any design work began. Findings 1 to 12 came from that design review, and finding 13 came later, from ngspice trials made while the first design point of the OTA was sized. Each fix named here is in the architecture unless the row says otherwise.
+
+A row is covered either by a test or run that exists now or by the row of the open-items list (``signoff/pending``) that tracks the part still to be built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 32 7 27 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The pulse budget adds up to more than 2 %
+     - With C_F/G_p = 250 µs the servo droops the step of a 10 µs pulse by 1 − (τ/t)(1 − e^(−t/τ)) = 1.97 %, and 70 dB of OTA gain at a noise gain of 12 costs another 0.38 %. At ff with bcs passives τ falls to about 207 µs (2.38 % of droop by the same formula), and every 1.5 fF between ``in`` and ``fb`` costs a further 1 %, so the step reads more than 2 % low before any layout coupling is added.
+     - serious
+     - The 2 % is shared out as droop ≤ 1.2 % (C_F/G_p ≥ 420 µs at the lowest R·C corner), OTA gain ≥ 80 dB (≤ 0.12 %) and wiring capacitance from ``in`` to ``fb`` ≤ 0.75 fF (≤ 0.5 %). The step is read 2 µs after the pulse ends. Finding 13 shows that the 80 dB share is not met yet.
+     - ``preamp:spec:pulse`` at every corner, with the pulse bench under ``gauge:build:preamp-benches``. The test of the droop formula against a hand value comes with ``gauge:build:noise-model``, and the wiring limit with ``gauge:build:preamp-layout``.
+   * - 2
+     - A proportional servo moves the output's rest point and clips the pulse
+     - 60 pA of gate leakage through a 3.1 GΩ proportional servo lifts ``out`` about 0.19 V above its 0.54 V rest point at 1.08 V. A 4 nA, 10 µs pulse in the same direction adds about a quarter of a volt and takes ``out`` close to 1 V, where the output PMOS is in triode. A pulse bench that runs +4 nA and then −4 nA back to back never sees this side.
+     - serious
+     - The servo gets an integral path beside the proportional one, so ``out`` rests at ``vcm`` for any leakage. The integral corner is held to ω_i ≤ G_p/(4·C_F) to keep the double pole damped. Each pulse direction is a separate run from rest, and the crossings run the pulse bench too.
+     - ``preamp:spec:pulse``, and ``vout_v`` of the op bench at ff_hot under ``gauge:build:preamp-benches``. The crossings are tracked by ``gauge:study:crossings``.
+   * - 3
+     - Re-sizing erases the planted design-point faults, and the rebuilt check compares files with themselves
+     - comp_cap_third cuts the Miller capacitor in the committed design point, but a build that sizes again writes the full value back, so spec:pm passes and the fault escapes. In CI the same build rewrote the committed views before the rebuilt check compared them, so each view was compared with itself.
+     - serious
+     - The sizer writes to ``build/design/``, and every writer and the layout generator read the committed ``design/``. ``make views`` draws from the committed design point without sizing and is the build step of every circuit fault. The rebuilt check compares each drawn view with its committed copy, and will compare ``build/design/`` with ``design/`` once the sizer writes it. The drawing side of this fix is in the Makefile and the ``miyo-gauge views`` command now.
+     - The rebuilt entries of the sign-off configuration for the OTA's schematic, symbol and bench. Tests in ``tests/test_writers.py`` and ``tests/test_layout.py`` change a value of a design point and find it in the drawn bench, netlist or layout. The faults check once comp_cap_third is written, tracked by ``gauge:fault:comp_cap_third``.
+   * - 4
+     - OTA noise referred to ``vcm`` reads 12 % to 19 % high
+     - A signal on ``vcm`` carries the pair's tail node with it, so no signal current flows in the Cgs of the ``in``-side input device, while that device's own channel noise still works against its Cgs. With about 0.3 pF of Cgs against 1.25 pF of source, C_F and wiring, an OTA of 5.4 nV/√Hz reads 6.1 nV/√Hz referred to ``vcm``, and 6.3 nV/√Hz with its current-noise term.
+     - serious
+     - The OTA is a cell of its own, ``preamp_ota``, and vn_1meg is measured on that cell alone as a follower, with the noise referred to its non-inverting input. This is built now.
+     - The otanoise bench of the sign-off configuration, which measures ``preamp_ota`` alone as a follower referred to ``inp`` (row vn_1meg), and the follower check of ``tests/test_writers.py``. The sizer's agreement on v_n is tracked by ``gauge:agreement:preamp``.
+   * - 5
+     - Power-up and overload recovery take milliseconds and no bench covers them
+     - ``in`` has no DC path but the servo. After a 10 µs supply ramp it sits near 0 V with ``out`` at a rail, and a servo current of a few hundred picoamperes takes 5 ms to 30 ms to bring it to ``vcm``. A 100 µs overload leaves the channel dead for about 2 ms. Every bench started from an operating point.
+     - serious
+     - A startup bench, the binding row startup (``in`` within 1 mV of ``vcm`` at most 20 ms after the ramp) and the stretch row recovery (at most 5 ms after the overload).
+     - ``preamp:spec:startup`` at every corner, with the startup bench under ``gauge:build:preamp-benches``. The recovery row is a stretch row and gates nothing.
+   * - 6
+     - The servo bias fault is caught only by a noise row of the low band
+     - A tenfold servo bias raises the servo's shot noise by √10. Against the requested rows alone, in_1k_1meg rises from about 35 pA to 49 pA rms, still under its 60 pA, and vn_1meg does not move, so servo_bias_x10 escapes.
+     - serious
+     - The binding row in_1k_100k (at most 6 pA rms from 1 kHz to 100 kHz) covers the band of single-channel work, where the servo's floor dominates. With a class-A standing bias of 60 pA to 300 pA, the tenfold fault gives about 6.8 pA rms or more in that band.
+     - The faults check with servo_bias_x10 against spec:in_1k_100k, once the fault is written (``gauge:fault:servo_bias_x10``). The row itself is tracked by ``preamp:spec:in_1k_100k``.
+   * - 7
+     - The bandwidth figure can pick up the servo's corner
+     - With the servo's corner at 624 Hz the closed-loop transimpedance is already 3 dB under 1/(2πf·C_F) below that frequency. A bench that reports the first −3 dB crossing from a low start prints 0.0006 MHz.
+     - minor
+     - bw is the highest −3 dB crossing in a sweep from 10 kHz to 100 MHz.
+     - ``preamp:spec:bw``. The unit test of the bandwidth measurement with a 624 Hz corner comes with the loop bench under ``gauge:build:preamp-benches``.
+   * - 8
+     - The sensor fault targets a row that fails on the clean copy
+     - The sensor has no layout in this release, so spec:slope fails on a clean copy and npn_ratio_1to1 can never turn it from a pass into a fail.
+     - minor
+     - The fault targets spec:slope/schematic until the sensor has a layout, and spec:slope after that.
+     - ``tempsense:faults:npn_ratio_1to1``, whose patch is tracked by ``gauge:fault:npn_ratio_1to1``. The sensor has no sign-off configuration yet, and the sensor itself is tracked by ``gauge:build:tempsense-sizer``.
+   * - 9
+     - The sensor's slope margin is as small as a 1.3 mV amplifier offset
+     - The kit's ΔVBE slope of 192.9 µV/K lies 4.2 µV/K under the 197.11 µV/K limit. A weak-inversion amplifier with a 3.8 % systematic current imbalance has 1.26 mV of offset at 300 K, proportional to absolute temperature, and a ΔVBE taken across R would move by about that margin (4.2 µV/K).
+     - minor
+     - ΔVBE is taken between the two transistors' own nodes, which depend only on the ratio of the mirror currents. That ratio is budgeted within 1 % (at most 0.5 % of slope), and the slope bench prints the amplifier's offset.
+     - ``tempsense:spec:slope`` at every corner, and the trim row's 20 samples (a stretch row). The sensor is tracked by ``gauge:build:tempsense-sizer``.
+   * - 10
+     - The device tables are looked up without VSB
+     - The input pair's source sits about 0.1 V above ``vss``. A sizer reading the VSB = 0 slice sees 150 mV of tail headroom at ss, −20 °C and 1.08 V, where the body effect leaves 100 mV, and it can size the tail into triode.
+     - minor
+     - VSB is a look-up axis of the device tables (0, 0.2 and 0.4 V).
+     - A table point at ss, −20 °C and VSB = 0.1 V against a direct operating-point run, within 1 %, which comes with ``gauge:build:gmid-tables``.
+   * - 11
+     - A 10 % offset margin is one standard error of a 40-sample 3σ
+     - σ taken from 40 samples is uncertain by 1/√78 = 11 %. A design at 4.5 mV (3σ) reads above 5 mV with about a 15 % chance at each corner.
+     - minor
+     - Rows judged from samples are designed with a 30 % margin (``margins.sampled`` in ``specs/preamp.toml``), so the offset target is 3.5 mV at 3σ.
+     - ``preamp:spec:offset`` at ss_cold and ss_hot, 1.08 V.
+   * - 12
+     - The stability bound appears to forbid the 1 MHz bandwidth
+     - With R_F = 1.7 GΩ the bound √(GBW/(2π·R_F·ΣC)) is about 51 kHz, far below the 1 MHz of the bw row. The bound limits f_c = 1/(2π·R_F·C_F), the servo's corner at a few hundred hertz. Above f_c, C_F sets the gain up to the loop crossover β·GBW, so the bound and the bw row do not conflict.
+     - no fault
+     - None to the design. The architecture now says what f_c means, and the model predicts the loop crossover on its own.
+     - The sizer's agreement on the loop crossover, tracked by ``gauge:agreement:preamp``, with the model under ``gauge:build:noise-model``.
+   * - 13
+     - The two-stage Miller OTA falls 30 dB short of the gain that the pulse budget assumes
+     - The plain two-stage Miller OTA (NMOS pair, PMOS mirror, PMOS second stage, NMOS sink) with input L = 0.5 µm and 2 µm loads reaches only about 49 dB to 52 dB of DC gain over the seven corners at 1.08 V and 1.2 V (ngspice trial of the first design point, open loop, tt, 27 °C, 1.08 V: 50.2 dB). The pulse budget assumes 80 dB, a gain error of 0.12 % at a noise gain of about 12. At 50 dB the error is about 3.8 %, so the pulse row cannot be met with this topology. The short-channel input device, at a drain-source voltage of 0.2 V to 0.35 V, has an intrinsic gain of only about 18, and a longer one is held back by the gate-area window of 50 µm² to 80 µm² and by noise.
+     - serious
+     - Not made yet. The sizer's issue settles it, for example with a cascoded first stage, which fits the 1.08 V headroom with about 0.28 V across the cascode at ss, −20 °C.
+     - ``gauge:build:preamp-sizer`` and ``preamp:spec:pulse``. The gate-area window itself is held by ``tests/test_design.py``.
