@@ -9,11 +9,11 @@ MIYO := $(PYTHON) -m miyo_gauge.cli
 BLOCK ?= preamp
 
 # committed copies of the small views, each beside the one just drawn
-VIEWS := xschem/preamp_ota.sch xschem/preamp_ota.sym benches/preamp_ota_otanoise.sp
+VIEWS := xschem/preamp_ota.sch xschem/preamp_ota.sym benches/preamp_ota_otanoise.sp benches/preamp_ota_otaoffset.sp
 
-.PHONY: all install views commit-views check test signoff clean
+.PHONY: all install tables bench-tables views commit-views check test signoff clean
 
-all: views
+all: tables views
 
 install: $(VENV)/.installed
 
@@ -22,6 +22,13 @@ $(VENV)/.installed: requirements.txt pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check --no-deps -e .
 	touch $@
+
+tables: install
+	$(MIYO) gmid
+
+# sweep the whole set again into its own folder and time it
+bench-tables: install
+	$(MIYO) gmid --force --tables build/gmid-bench $(if $(JOBS),--jobs $(JOBS))
 
 views: install
 	@mkdir -p $(HOME)/.xschem
@@ -36,7 +43,7 @@ test: install
 signoff:
 	signoff run signoff/$(BLOCK).toml
 
-check: views test
+check: all test
 	signoff run signoff/preamp.toml
 
 clean:

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was checked by reading and by hand calculation before any design work began. Findings 1 to 12 came from that design review, and finding 13 came later, from ngspice trials made while the first design point of the OTA was sized. Each fix named here is in the architecture unless the row says otherwise.
+The architecture was checked by reading and by hand calculation before any design work began. Findings 1 to 12 came from that design review, and finding 13 came later, from ngspice trials made while the first design point of the OTA was sized. Finding 14 is a case from a second reading of the plan and the specification, which one ngspice run of the OTA then confirmed. Each fix named here is in the architecture unless the row says otherwise.
 
 A row is covered either by a test or run that exists now or by the row of the open-items list (``signoff/pending``) that tracks the part still to be built.
 
@@ -74,7 +74,7 @@ A row is covered either by a test or run that exists now or by the row of the op
      - The input pair's source sits about 0.1 V above ``vss``. A sizer reading the VSB = 0 slice sees 150 mV of tail headroom at ss, −20 °C and 1.08 V, where the body effect leaves 100 mV, and it can size the tail into triode.
      - minor
      - VSB is a look-up axis of the device tables (0, 0.2 and 0.4 V).
-     - A table point at ss, −20 °C and VSB = 0.1 V against a direct operating-point run, within 1 %, which comes with ``gauge:build:gmid-tables``.
+     - ``test_table_agrees_with_direct_point`` in ``tests/test_gmid.py``, which holds a table point at ss, −20 °C and VSB = 0.1 V (and one at tt, 27 °C, VSB = 0) against a direct operating-point run of the same device within 1 %, for both lv devices.
    * - 11
      - A 10 % offset margin is one standard error of a 40-sample 3σ
      - σ taken from 40 samples is uncertain by 1/√78 = 11 %. A design at 4.5 mV (3σ) reads above 5 mV with about a 15 % chance at each corner.
@@ -93,3 +93,9 @@ A row is covered either by a test or run that exists now or by the row of the op
      - serious
      - Not made yet. The sizer's issue settles it, for example with a cascoded first stage, which fits the 1.08 V headroom with about 0.28 V across the cascode at ss, −20 °C.
      - ``gauge:build:preamp-sizer`` and ``preamp:spec:pulse``. The gate-area window itself is held by ``tests/test_design.py``.
+   * - 14
+     - The offset budget keeps a share of parts from ever meeting the startup row
+     - After start-up the servo brings ``out`` to ``vcm``, but ``in`` rests at ``vcm`` plus the OTA's offset for good. The startup row wants ``in`` within 1 mV of ``vcm``, while the offset budget allows 3σ = 3.5 mV (σ = 1.17 mV), so about 39 % of parts pass the ±5 mV offset row and never settle, and the yield row, which counts every binding row, stops near 61 %. The first-cut OTA shows the case on its own: 40 mismatch samples at tt and 1.08 V give σ = 0.70 mV about a mean of 0.2 mV, with 6 samples past 1 mV (stretch row ``ota_offset_sigma`` of the sign-off run). The startup bench runs without mismatch and the yield run is outside CI, so no CI row would show it.
+     - serious
+     - Not made yet. The rule is that the preamplifier's whole offset, systematic part included, stays within σ = 0.39 mV at tt, so that 99 % of parts rest within 1 mV. Pelgrom scaling puts that near three times the input pair's present gate area, which collides with the gate-area window of 50 µm² to 80 µm² (gate leakage and ΣC), so the sizer's issue must weigh a larger pair against an offset trim.
+     - The stretch row ``ota_offset_sigma`` (0.39 mV at most, 40 samples at tt), printed by every sign-off run, and the rule in ``gauge:build:preamp-sizer``. The startup row itself is ``preamp:spec:startup``.

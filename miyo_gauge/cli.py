@@ -45,6 +45,20 @@ def _layout(args):
     return 0
 
 
+def _gmid(args):
+    import time
+
+    from . import gmid, plots
+
+    started = time.monotonic()
+    runs = gmid.build(args.tables, force=args.force, jobs=args.jobs)
+    print(f"gmid: {runs} ngspice runs in {time.monotonic() - started:.1f} s on {args.jobs or gmid.cores()} workers")
+    if args.plot:
+        for path in plots.device_charts(args.tables, args.figures):
+            print(f"miyo-gauge: chart written to {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="miyo-gauge", description=__doc__)
     parser.add_argument("--design", default="design/preamp.json", help="committed design point")
@@ -54,10 +68,18 @@ def main(argv=None):
     commands.add_parser("views", help="draw schematics, benches and layouts from the design point").set_defaults(run=_views)
     commands.add_parser("schematic", help="write schematics, symbols, netlists and benches").set_defaults(run=_schematic)
     commands.add_parser("layout", help="draw the layouts").set_defaults(run=_layout)
+    tables = commands.add_parser("gmid", help="sweep the device tables that are missing or stale")
+    tables.add_argument("--tables", default="build/gmid", help="folder of the tables")
+    tables.add_argument("--force", action="store_true", help="sweep every table again")
+    tables.add_argument("--jobs", type=int, default=None, help="worker processes (default: the cores)")
+    tables.add_argument("--plot", action="store_true", help="also chart the tables at tt and 27 C")
+    tables.add_argument("--figures", default="doc/figures", help="folder of the charts")
+    tables.set_defaults(run=_gmid)
     args = parser.parse_args(argv)
     try:
         return args.run(args)
     except (design.DesignError, RuntimeError) as error:
+        # table, ngspice and writer faults are RuntimeErrors and end the command
         print(f"miyo-gauge: {error}", file=sys.stderr)
         return 2
 

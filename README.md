@@ -15,7 +15,7 @@ make
 make check
 ```
 
-`make` makes the Python virtual environment `.venv` from `requirements.txt`, installs the package into it, and runs the main job on the embedded default. Today that job draws the OTA's schematic, symbol, netlist, otanoise testbench and layout from the committed design point `design/preamp.json` into `build/`. The design point is first checked against the kit's smallest sizes and against the design choices in `specs/preamp.toml` (input device, least input length and the gate-area window of each input device). A value that fails stops the run with its key named. The other design choices of the specification (C_F, the servo bias range and the margins) also live in `specs/preamp.toml`, and the sizer that will size from them lands in a later issue.
+`make` makes the Python virtual environment `.venv` from `requirements.txt`, installs the package into it, and runs the main job on the embedded default. It first sweeps the device tables into `build/gmid/` where they are missing or stale (see the device tables guide in `doc/`). It then draws the OTA's schematic, symbol, netlist, testbenches (otanoise and otaoffset) and layout from the committed design point `design/preamp.json` into `build/`. The design point is first checked against the kit's smallest sizes and against the design choices in `specs/preamp.toml` (input device, least input length and the gate-area window of each input device). A value that fails stops the run with its key named. The other design choices of the specification (C_F, the servo bias range and the margins) also live in `specs/preamp.toml`, and the sizer that will size from them lands in a later issue.
 
 `make check` runs `make`, then pytest, then `signoff run signoff/preamp.toml`. CI runs `.ci/run` with an empty HOME. That script installs `make` and `patch` from Debian, stops if a tool or the kit is missing, calls exactly `make check`, and prints the open-items list.
 
@@ -25,15 +25,17 @@ The steps can also be run one at a time with the `miyo-gauge` command in `.venv`
 
 | target | what it does |
 |---|---|
-| `make views` | draws everything from the committed design point into `build/` (this is what `make` runs) |
-| `make commit-views` | draws, then copies the drawn schematic, symbol and bench over their committed copies in `xschem/` and `benches/` |
+| `make tables` | sweeps the gm/ID tables of both lv devices that are missing or stale into `build/gmid/` |
+| `make bench-tables JOBS=2` | sweeps the whole table set again into `build/gmid-bench/` and prints the number of runs and the time |
+| `make views` | draws everything from the committed design point into `build/` |
+| `make commit-views` | draws, then copies the drawn schematic, symbol and benches over their committed copies in `xschem/` and `benches/` |
 | `make test` | runs pytest alone |
 | `make signoff BLOCK=preamp` | runs `signoff run signoff/preamp.toml` on what `build/` holds now, without drawing first |
 | `make clean` | removes `build/` |
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool that the project needs but does not contain. It must be on the machine's PATH, and `signoff help` prints its manual. It builds nothing itself. `signoff/preamp.toml` tells it what to judge: the cell `preamp_ota` with its layout and netlist, the otanoise bench, and the committed views. From these it runs DRC, LVS, extraction, every row of the specification at every corner, the planted faults and the rebuilt check. The limits are the specification's and stay in the locked files `signoff/preamp.limits.toml`, `signoff/tempsense.limits.toml` and `signoff/corners.toml`, which the project does not edit.
+The project is judged by `signoff`, a tool that the project needs but does not contain. It must be on the machine's PATH, and `signoff help` prints its manual. It builds nothing itself. `signoff/preamp.toml` tells it what to judge: the cell `preamp_ota` with its layout and netlist, the otanoise and otaoffset benches, and the committed views. The otaoffset bench feeds the project's own stretch row `ota_offset_sigma`, which prints the OTA's offset spread from 40 mismatch samples at tt and gates nothing. From these it runs DRC, LVS, extraction, every row of the specification at every corner, the planted faults and the rebuilt check. The limits are the specification's and stay in the locked files `signoff/preamp.limits.toml`, `signoff/tempsense.limits.toml` and `signoff/corners.toml`, which the project does not edit.
 
 The last line of a run is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure of the run is listed in `signoff/pending`, and the run exits 0. `SIGNOFF FAIL` (exit 1) means that something failed that the list does not hold, and `SIGNOFF ERROR` (exit 2) means a configuration that cannot be read. CI prints the open-items list on every run, and no release is cut while it holds a row. Start a whole run in the background, because it takes minutes. Its report and every tool's log are left in `build/signoff/preamp/`.
 
@@ -54,7 +56,7 @@ Each version below is what the named command printed on this machine. The klayou
 
 klayout-pex is used from the extraction issue on (`gauge:build:kpex`), and the set-up that makes `.venv-kpex` comes with it. Where no `python3.12` is found, that set-up stops with that message. Today's Makefile does not make `.venv-kpex` yet. Note that on this machine `python3.12` is a pyenv shim, which answers "command not found" until pyenv selects its 3.12.1 (for example with `PYENV_VERSION=3.12.1`).
 
-`python3` is 3.11.7 here, and the package needs 3.11 or later. Every Python package that the project needs is served by PyPI on this machine, and no substitute was needed. `pip index versions` lists the pinned numpy 2.4.6, scipy 1.17.1, sympy 1.14.0, jinja2 3.1.6, pytest 9.2.0, klayout 0.30.12 and psutil 7.2.2.
+`python3` is 3.11.7 here, and the package needs 3.11 or later. Every Python package that the project needs is served by PyPI on this machine, and no substitute was needed. `pip index versions` lists the pinned numpy 2.4.6, scipy 1.17.1, sympy 1.14.0, jinja2 3.1.6, pytest 9.2.0, klayout 0.30.12, psutil 7.2.2 and matplotlib 3.11.2. The kit's PCell library imports psutil, and matplotlib draws the charts of the device tables.
 
 ## Repository layout
 
@@ -78,7 +80,7 @@ Today's `design/preamp.json` has one cell, `preamp_ota`. Its first key, `origin`
 
 ## Committed views
 
-The small views are committed so that you can read them without building: `xschem/preamp_ota.sch`, `xschem/preamp_ota.sym` and `benches/preamp_ota_otanoise.sp`. Each `[[rebuilt]]` entry of the sign-off configuration requires its committed view to equal the one just drawn, so a stale view fails the run. After any change to a design point, a template or a writer, run `make commit-views` and commit the three files with your change.
+The small views are committed so that you can read them without building: `xschem/preamp_ota.sch`, `xschem/preamp_ota.sym`, `benches/preamp_ota_otanoise.sp` and `benches/preamp_ota_otaoffset.sp`. Each `[[rebuilt]]` entry of the sign-off configuration requires its committed view to equal the one just drawn, so a stale view fails the run. After any change to a design point, a template or a writer, run `make commit-views` and commit the four files with your change.
 
 ## Open items
 
@@ -86,13 +88,12 @@ The small views are committed so that you can read them without building: `xsche
 
 ## What is built and what is planned
 
-Built in this first stage are the design point loader with its checks, the schematic, symbol and bench writers, the OTA's schematic, symbol, netlist and otanoise testbench, the OTA's layout, and the sign-off configuration of the OTA. The open-items list holds no row for the OTA's DRC, LVS, extraction, committed views or vn_1meg, so a run must pass them.
+Built so far are the design point loader with its checks, the device tables (`make tables`), the schematic, symbol and bench writers, the OTA's schematic, symbol, netlist and testbenches, the OTA's layout, and the sign-off configuration of the OTA. The open-items list holds no row for the OTA's DRC, LVS, extraction, committed views or vn_1meg, so a run must pass them.
 
 Everything else is planned, and each part has its `gauge` row in `signoff/pending`:
 
 | part | open item |
 |---|---|
-| device tables (gm/ID sweeps of the kit's lv devices) | `gauge:build:gmid-tables` |
 | noise and stability model | `gauge:build:noise-model` |
 | preamplifier sizer | `gauge:build:preamp-sizer` |
 | preamplifier cell (schematic, testbenches, layout, own layout check) | `gauge:build:preamp-schematic`, `gauge:build:preamp-benches`, `gauge:build:preamp-layout`, `gauge:build:layout-check` |
