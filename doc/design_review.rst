@@ -19,8 +19,8 @@ A row is covered either by a test or run that exists now or by the row of the op
      - The pulse budget adds up to more than 2 %
      - With C_F/G_p = 250 µs the servo droops the step of a 10 µs pulse by 1 − (τ/t)(1 − e^(−t/τ)) = 1.97 %, and 70 dB of OTA gain at a noise gain of 12 costs another 0.38 %. At ff with bcs passives τ falls to about 207 µs (2.38 % of droop by the same formula), and every 1.5 fF between ``in`` and ``fb`` costs a further 1 %, so the step reads more than 2 % low before any layout coupling is added.
      - serious
-     - The 2 % is shared out as droop ≤ 1.2 % (C_F/G_p ≥ 420 µs at the lowest R·C corner), OTA gain ≥ 80 dB (≤ 0.12 %) and wiring capacitance from ``in`` to ``fb`` ≤ 0.75 fF (≤ 0.5 %). The step is read 2 µs after the pulse ends. Finding 13 shows that the 80 dB share is not met yet.
-     - ``preamp:spec:pulse`` at every corner, with the pulse bench under ``gauge:build:preamp-benches``. The test of the droop formula against a hand value comes with ``gauge:build:noise-model``, and the wiring limit with ``gauge:build:preamp-layout``.
+     - The 2 % is shared out as droop ≤ 1.2 % (C_F/G_p ≥ 420 µs at the lowest R·C corner), OTA gain ≥ 80 dB (≤ 0.12 %) and wiring capacitance from ``in`` to ``fb`` ≤ 0.75 fF (≤ 0.5 %). The step is read 2 µs after the pulse ends. The shares are ``pulse_budget`` in ``specs/preamp.toml``, and ``miyo-gauge pulse`` adds them up against the specification's limit. Note that 80 dB at β = 0.08 gives 0.125 %, so the gain share of 0.12 % needs 80.4 dB there. Finding 13 shows that the gain share is not met yet.
+     - ``test_droop_by_hand`` (1.97 % at 250 µs, 1.18 % at 420 µs), ``test_budget_point_meets_every_share`` and ``test_each_share_just_past`` in ``tests/test_noise.py``, with the limit read from the locked specification. The row itself is ``preamp:spec:pulse``, whose bench is tracked by ``gauge:build:preamp-benches``, and the wiring limit by ``gauge:build:preamp-layout``.
    * - 2
      - A proportional servo moves the output's rest point and clips the pulse
      - 60 pA of gate leakage through a 3.1 GΩ proportional servo lifts ``out`` about 0.19 V above its 0.54 V rest point at 1.08 V. A 4 nA, 10 µs pulse in the same direction adds about a quarter of a volt and takes ``out`` close to 1 V, where the output PMOS is in triode. A pulse bench that runs +4 nA and then −4 nA back to back never sees this side.
@@ -86,7 +86,7 @@ A row is covered either by a test or run that exists now or by the row of the op
      - With R_F = 1.7 GΩ the bound √(GBW/(2π·R_F·ΣC)) is about 51 kHz, far below the 1 MHz of the bw row. The bound limits f_c = 1/(2π·R_F·C_F), the servo's corner at a few hundred hertz. Above f_c, C_F sets the gain up to the loop crossover β·GBW, so the bound and the bw row do not conflict.
      - no fault
      - None to the design. The architecture now says what f_c means, and the model predicts the loop crossover on its own.
-     - The sizer's agreement on the loop crossover, tracked by ``gauge:agreement:preamp``, with the model under ``gauge:build:noise-model``.
+     - ``test_stability_bound_of_the_budget_point`` (36.4 kHz against f_c = 354 Hz), ``test_servo_corner_just_inside_and_just_past_the_bound`` and ``test_loop_crossover_is_beta_times_gbw`` in ``tests/test_noise.py``. The sizer's agreement on the loop crossover is tracked by ``gauge:agreement:preamp``.
    * - 13
      - The two-stage Miller OTA falls 30 dB short of the gain that the pulse budget assumes
      - The plain two-stage Miller OTA (NMOS pair, PMOS mirror, PMOS second stage, NMOS sink) with input L = 0.5 µm and 2 µm loads reaches only about 49 dB to 52 dB of DC gain over the seven corners at 1.08 V and 1.2 V (ngspice trial of the first design point, open loop, tt, 27 °C, 1.08 V: 50.2 dB). The pulse budget assumes 80 dB, a gain error of 0.12 % at a noise gain of about 12. At 50 dB the error is about 3.8 %, so the pulse row cannot be met with this topology. The short-channel input device, at a drain-source voltage of 0.2 V to 0.35 V, has an intrinsic gain of only about 18, and a longer one is held back by the gate-area window of 50 µm² to 80 µm² and by noise.

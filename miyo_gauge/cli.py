@@ -59,6 +59,28 @@ def _gmid(args):
     return 0
 
 
+def _reference(args):
+    from . import noise
+
+    print(noise.reference_report())
+    return 0
+
+
+def _pulse(args):
+    from . import limits, noise
+
+    choices = design.load_choices(args.choices)
+    if "pulse_budget" not in choices:
+        raise design.DesignError("pulse_budget: missing")
+    limit = limits.bound("preamp", "pulse", "max") / 100
+    budget = noise.pulse_budget(args.duration, args.tau, args.gain, args.beta, args.wiring, args.feedback,
+                                choices["pulse_budget"], limit)
+    for name, error in budget["errors"].items():
+        print(f"pulse: {name:6} {error:7.3%} (share {choices['pulse_budget'][name]:.3%})")
+    print(f"pulse: total  {budget['total']:7.3%} (the specification's limit {limit:.1%}): {'met' if budget['met'] else 'not met'}")
+    return 0 if budget["met"] else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="miyo-gauge", description=__doc__)
     parser.add_argument("--design", default="design/preamp.json", help="committed design point")
@@ -75,10 +97,19 @@ def main(argv=None):
     tables.add_argument("--plot", action="store_true", help="also chart the tables at tt and 27 C")
     tables.add_argument("--figures", default="doc/figures", help="folder of the charts")
     tables.set_defaults(run=_gmid)
+    commands.add_parser("reference", help="recompute the reference design's noise, as a comparison only").set_defaults(run=_reference)
+    pulse = commands.add_parser("pulse", help="the pulse row's error budget for a servo and OTA")
+    pulse.add_argument("--tau", type=float, default=420e-6, help="servo time constant C_F/G_p in s")
+    pulse.add_argument("--duration", type=float, default=10e-6, help="pulse length in s")
+    pulse.add_argument("--gain", type=float, default=80.0, help="OTA DC gain in dB")
+    pulse.add_argument("--beta", type=float, default=0.083, help="feedback factor C_F/sum_C")
+    pulse.add_argument("--wiring", type=float, default=0.75e-15, help="capacitance from in to fb in F")
+    pulse.add_argument("--feedback", type=float, default=0.15e-12, help="C_F in F")
+    pulse.set_defaults(run=_pulse)
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (design.DesignError, RuntimeError) as error:
+    except (design.DesignError, ValueError, RuntimeError) as error:
         # table, ngspice and writer faults are RuntimeErrors and end the command
         print(f"miyo-gauge: {error}", file=sys.stderr)
         return 2

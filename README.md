@@ -19,7 +19,7 @@ make check
 
 `make check` runs `make`, then pytest, then `signoff run signoff/preamp.toml`. CI runs `.ci/run` with an empty HOME. That script installs `make` and `patch` from Debian, stops if a tool or the kit is missing, calls exactly `make check`, and prints the open-items list.
 
-The steps can also be run one at a time with the `miyo-gauge` command in `.venv` (`views`, `schematic` or `layout`). The options `--design`, `--choices` and `--build` point it at another design point, another choices file or another output folder.
+The steps can also be run one at a time with the `miyo-gauge` command in `.venv` (`gmid`, `views`, `schematic` or `layout`). Two more commands are calculators of the noise and stability model (`miyo_gauge.noise`). `miyo-gauge reference` recomputes the reference design of Noise Optimization for High-Bandwidth Ion Channel Recordings, section 3.7, beside its measured 24 pA rms, as a comparison that gates nothing. `miyo-gauge pulse` adds up the errors of the pulse row (servo droop, OTA gain and wiring from `in` to `fb`) against their shares in `specs/preamp.toml` and against the specification's limit, which it reads from the locked `signoff/preamp.limits.toml`. The options `--design`, `--choices` and `--build` point it at another design point, another choices file or another output folder.
 
 ### Other targets
 
@@ -88,13 +88,12 @@ The small views are committed so that you can read them without building: `xsche
 
 ## What is built and what is planned
 
-Built so far are the design point loader with its checks, the device tables (`make tables`), the schematic, symbol and bench writers, the OTA's schematic, symbol, netlist and testbenches, the OTA's layout, and the sign-off configuration of the OTA. The open-items list holds no row for the OTA's DRC, LVS, extraction, committed views or vn_1meg, so a run must pass them.
+Built so far are the design point loader with its checks, the device tables (`make tables`), the noise and stability model, the schematic, symbol and bench writers, the OTA's schematic, symbol, netlist and testbenches, the OTA's layout, and the sign-off configuration of the OTA. The open-items list holds no row for the OTA's DRC, LVS, extraction, committed views or vn_1meg, so a run must pass them.
 
 Everything else is planned, and each part has its `gauge` row in `signoff/pending`:
 
 | part | open item |
 |---|---|
-| noise and stability model | `gauge:build:noise-model` |
 | preamplifier sizer | `gauge:build:preamp-sizer` |
 | preamplifier cell (schematic, testbenches, layout, own layout check) | `gauge:build:preamp-schematic`, `gauge:build:preamp-benches`, `gauge:build:preamp-layout`, `gauge:build:layout-check` |
 | extraction with klayout-pex | `gauge:build:kpex` |
