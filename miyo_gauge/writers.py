@@ -8,7 +8,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import design
+from . import design, spice
 from .cells import KIT, OTA_DEVICES, OTA_DUMMY, OTA_PORTS
 from .design import DesignError
 
@@ -92,13 +92,10 @@ def number(value):
 
 
 def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise WriterError("PDK_ROOT is not set, so the kit's xschem set-up cannot be found")
-    path = Path(root) / KIT
-    if not path.is_dir():
-        raise WriterError(f"PDK_ROOT holds no {KIT}")
-    return path
+    try:
+        return spice.kit_root()
+    except spice.SpiceError as error:
+        raise WriterError(f"{error}, so the kit's xschem set-up cannot be found") from None
 
 
 def kit_symbol_pins(model):
