@@ -32,7 +32,7 @@ A row is covered either by a test or run that exists now or by the row of the op
      - comp_cap_third cuts the Miller capacitor in the committed design point, but a build that sizes again writes the full value back, so spec:pm passes and the fault escapes. In CI the same build rewrote the committed views before the rebuilt check compared them, so each view was compared with itself.
      - serious
      - The sizer writes to ``build/design/``, and every writer and the layout generator read the committed ``design/``. ``make views`` draws from the committed design point without sizing and is the build step of every circuit fault. The rebuilt check compares each drawn view with its committed copy, and will compare ``build/design/`` with ``design/`` once the sizer writes it. The drawing side of this fix is in the Makefile and the ``miyo-gauge views`` command now.
-     - The rebuilt entries of the sign-off configuration for the OTA's schematic, symbol and bench. Tests in ``tests/test_writers.py`` and ``tests/test_layout.py`` change a value of a design point and find it in the drawn bench, netlist or layout. The faults check once comp_cap_third is written, tracked by ``gauge:fault:comp_cap_third``.
+     - The rebuilt entries of the sign-off configuration for the OTA's schematic, symbol and benches. Tests in ``tests/test_writers.py`` and ``tests/test_layout.py`` change a value of a design point and find it in the drawn bench, netlist or layout. The faults check once comp_cap_third is written, tracked by ``gauge:fault:comp_cap_third``.
    * - 4
      - OTA noise referred to ``vcm`` reads 12 % to 19 % high
      - A signal on ``vcm`` carries the pair's tail node with it, so no signal current flows in the Cgs of the ``in``-side input device, while that device's own channel noise still works against its Cgs. With about 0.3 pF of Cgs against 1.25 pF of source, C_F and wiring, an OTA of 5.4 nV/√Hz reads 6.1 nV/√Hz referred to ``vcm``, and 6.3 nV/√Hz with its current-noise term.
