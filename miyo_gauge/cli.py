@@ -7,6 +7,17 @@ from pathlib import Path
 from . import design
 
 
+def _project_errors():
+    from .gmid import TableError
+    from .layout.primitives import LayoutError
+    from .limits import LimitsError
+    from .noise import NoiseError
+    from .spice import SpiceError
+    from .writers import WriterError
+
+    return (design.DesignError, LimitsError, NoiseError, SpiceError, TableError, WriterError, LayoutError)
+
+
 def _load(args):
     point = design.load(args.design)
     design.check_choices(point, design.load_choices(args.choices))
@@ -109,8 +120,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (design.DesignError, ValueError, RuntimeError) as error:
-        # table, ngspice and writer faults are RuntimeErrors and end the command
+    except Exception as error:
+        if not isinstance(error, _project_errors()):
+            raise
         print(f"miyo-gauge: {error}", file=sys.stderr)
         return 2
 

@@ -120,30 +120,31 @@ class ClampNoise:
     def integrated_numeric(self, low, high):
         """The same power by numerical integration of the spectrum."""
         low, high = _band(low, high)
-        floor, white, flicker = self._coefficients()
-        area, _ = integrate.quad(lambda f: floor + white * f * f + flicker * f, low, high, epsabs=0, epsrel=1e-10, limit=200)
+
+        # integrate the terms themselves, so that the coefficients of the closed form are checked too
+        area, _ = integrate.quad(self.spectrum, low, high, epsabs=0, epsrel=1e-10, limit=200)
         return area
 
     def rms(self, low, high):
         return math.sqrt(self.integrated(low, high))
 
 
-def greatest(values):
-    """The key of the largest value."""
+def _pick(values, choose):
     if not values:
         raise NoiseError("no values to compare")
     for key, value in values.items():
         _finite(key, value)
-    return max(values, key=values.get)
+    return choose(values, key=values.get)
+
+
+def greatest(values):
+    """The key of the largest value."""
+    return _pick(values, max)
 
 
 def least(values):
     """The key of the smallest value."""
-    if not values:
-        raise NoiseError("no values to compare")
-    for key, value in values.items():
-        _finite(key, value)
-    return min(values, key=values.get)
+    return _pick(values, min)
 
 
 # stability
