@@ -95,7 +95,7 @@ A row is covered either by a test or run that exists now or by the row of the op
      - ``gauge:build:preamp-sizer`` and ``preamp:spec:pulse``. The gate-area window itself is held by ``tests/test_design.py``.
    * - 14
      - The offset budget keeps a share of parts from ever meeting the startup row
-     - After start-up the servo brings ``out`` to ``vcm``, but ``in`` rests at ``vcm`` plus the OTA's offset for good. The startup row wants ``in`` within 1 mV of ``vcm``, while the offset budget allows 3σ = 3.5 mV (σ = 1.17 mV), so about 39 % of parts pass the ±5 mV offset row and never settle, and the yield row, which counts every binding row, stops near 61 %. The first-cut OTA shows the case on its own: 40 mismatch samples at tt and 1.08 V give σ = 0.70 mV about a mean of 0.2 mV, with 6 samples past 1 mV (stretch row ``ota_offset_sigma`` of the sign-off run). The startup bench runs without mismatch and the yield run is outside CI, so no CI row would show it.
+     - After start-up the servo brings ``out`` to ``vcm``, but ``in`` rests at ``vcm`` plus the OTA's offset for good. The startup row wants ``in`` within 1 mV of ``vcm``, while the offset budget allows 3σ = 3.5 mV (σ = 1.17 mV), so about 39 % of parts pass the ±5 mV offset row and never settle, and the yield row, which counts every binding row, stops near 61 %. The first-cut OTA shows the case on its own: In the sign-off run of this release, the stretch row ``ota_offset_sigma`` took 40 mismatch samples at tt and 1.08 V and gave σ = 0.70 mV about a mean of −0.05 mV, with 7 samples more than 1 mV from ``vcm``. The startup bench runs without mismatch and the yield run is outside CI, so no CI row would show it.
      - serious
      - Not made yet. The rule is that the preamplifier's whole offset, systematic part included, stays within σ = 0.39 mV at tt, so that 99 % of parts rest within 1 mV. Pelgrom scaling puts that near three times the input pair's present gate area, which collides with the gate-area window of 50 µm² to 80 µm² (gate leakage and ΣC), so the sizer's issue must weigh a larger pair against an offset trim.
      - The stretch row ``ota_offset_sigma`` (0.39 mV at most, 40 samples at tt), printed by every sign-off run, and the rule in ``gauge:build:preamp-sizer``. The startup row itself is ``preamp:spec:startup``.

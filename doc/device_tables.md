@@ -23,7 +23,7 @@ Each table carries a manifest of the kit (a digest of its MOS model files and th
 
 `miyo_gauge.gmid.Table(device, corner, temperature)` gives any stored quantity, and VGS, as a function of gm/ID, L, VDS and VSB. Each VGS column is first mapped onto a gm/ID axis of 2 S/A to 31 S/A in 0.2 S/A steps, along its falling branch above the gm/ID peak, by monotone cubic interpolation. The look-up then interpolates linearly on that regular grid in gm/ID, log L, VDS and VSB. Quantities that move by decades (ID, gm, gds, gmb, Cgg, Cgs, sid, sfl and the gate current) are interpolated as logarithms. `density()` gives the drain current per metre of width.
 
-A request outside a swept range raises an error that names the axis and the range, and a gm/ID that the device does not reach at that L, VDS and VSB raises an error too. Nothing is extrapolated. Note that the gm/ID axis is ill-conditioned near each column's peak, in weak inversion, where the current moves by decades for a small change in gm/ID. A look-up at 27.9 S/A and L = 0.2 µm was 7 % off a direct run, so size in moderate inversion where you can.
+A request outside a swept range raises an error that names the axis and the range, and a gm/ID that the device does not reach at that L, VDS and VSB raises an error too. Nothing is extrapolated. Note that the gm/ID axis is ill-conditioned near each column's peak, in weak inversion, where the current moves by decades for a small change in gm/ID. Held against `direct_point()` at the same place, a look-up of sg13_lv_nmos at tt, 27 °C, 27.9 S/A, L = 0.2 µm, VDS = 0.9 V and VSB = 0.05 V read ID 7.3 % low, so size in moderate inversion where you can.
 
 ## Agreement with direct runs
 
