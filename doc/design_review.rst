@@ -89,7 +89,7 @@ A row is covered either by a test or run that exists now or by the row of the op
      - ``test_stability_bound_of_the_budget_point`` (36.4 kHz against f_c = 354 Hz), ``test_servo_corner_just_inside_and_just_past_the_bound`` and ``test_loop_crossover_is_beta_times_gbw`` in ``tests/test_noise.py``. The sizer's agreement on the loop crossover is tracked by ``gauge:agreement:preamp``.
    * - 13
      - The two-stage Miller OTA falls 30 dB short of the gain that the pulse budget assumes
-     - The plain two-stage Miller OTA (NMOS pair, PMOS mirror, PMOS second stage, NMOS sink) with input L = 0.5 µm and 2 µm loads reaches only about 49 dB to 52 dB of DC gain over the seven corners at 1.08 V and 1.2 V (ngspice trial of the first design point, open loop, tt, 27 °C, 1.08 V: 50.2 dB). The pulse budget assumes 80 dB, a gain error of 0.12 % at a noise gain of about 12. At 50 dB the error is about 3.8 %, so the pulse row cannot be met with this topology. The short-channel input device, at a drain-source voltage of 0.2 V to 0.35 V, has an intrinsic gain of only about 18, and a longer one is held back by the gate-area window of 50 µm² to 80 µm² and by noise.
+     - The plain two-stage Miller OTA (NMOS pair, PMOS mirror, PMOS second stage, NMOS sink) with input L = 0.5 µm and 2 µm loads reaches only 48.8 dB to 52.8 dB of DC gain over the seven corners at 1.08 V and 1.2 V (open-loop ngspice trials of the first design point on its schematic, one a corner and supply; 50.2 dB at tt, 27 °C, 1.08 V). The pulse budget assumes 80 dB, a gain error of 0.12 % at a noise gain of about 12. At 50 dB the error is about 3.8 %, so the pulse row cannot be met with this topology. The short-channel input device, at a drain-source voltage of 0.2 V to 0.35 V, has an intrinsic gain of only about 18, and a longer one is held back by the gate-area window of 50 µm² to 80 µm² and by noise.
      - serious
      - Not made yet. The sizer's issue settles it, for example with a cascoded first stage, which fits the 1.08 V headroom with about 0.28 V across the cascode at ss, −20 °C.
      - ``gauge:build:preamp-sizer`` and ``preamp:spec:pulse``. The gate-area window itself is held by ``tests/test_design.py``.
