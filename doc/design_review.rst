@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was checked by reading and by hand calculation before any design work began. Findings 1 to 12 came from that design review, and finding 13 came later, from ngspice trials made while the first design point of the OTA was sized. Finding 14 is a case from a second reading of the plan and the specification, which one ngspice run of the OTA then confirmed. Each fix named here is in the architecture unless the row says otherwise.
+The architecture was checked by reading and by hand calculation before any design work began. Findings 1 to 12 came from that design review, and finding 13 came later, from ngspice trials made while the first design point of the OTA was sized. Finding 14 is a case from a second reading of the plan and the specification, which one ngspice run of the OTA then confirmed. Finding 21 is a fault of the device tables themselves, found by direct runs of the devices outside the project after the tables had been built. Each fix named here is in the architecture unless the row says otherwise.
 
 A row is covered either by a test or run that exists now or by the row of the open-items list (``signoff/pending``) that tracks the part still to be built.
 
@@ -74,7 +74,7 @@ A row is covered either by a test or run that exists now or by the row of the op
      - The input pair's source sits about 0.1 V above ``vss``. A sizer reading the VSB = 0 slice sees 150 mV of tail headroom at ss, −20 °C and 1.08 V, where the body effect leaves 100 mV, and it can size the tail into triode.
      - minor
      - VSB is a look-up axis of the device tables (0, 0.2 and 0.4 V).
-     - ``test_table_agrees_with_direct_point`` in ``tests/test_gmid.py``, which holds a table point at ss, −20 °C and VSB = 0.1 V (and one at tt, 27 °C, VSB = 0) against a direct operating-point run of the same device within 1 %, for both lv devices.
+     - ``test_table_agrees_with_direct_point`` in ``tests/test_gmid.py``, which holds table points at ss, −20 °C and VSB = 0.1 V and 0.2 V, at ff, 85 °C and VSB = 0.2 V, and at tt, 27 °C, VSB = 0, against a direct operating-point run of the same device within 1 %. The sense of the body bias is covered by finding 21.
    * - 11
      - A 10 % offset margin is one standard error of a 40-sample 3σ
      - σ taken from 40 samples is uncertain by 1/√78 = 11 %. A design at 4.5 mV (3σ) reads above 5 mV with about a 15 % chance at each corner.
@@ -99,3 +99,9 @@ A row is covered either by a test or run that exists now or by the row of the op
      - serious
      - Not made yet. The rule is that the preamplifier's whole offset, systematic part included, stays within σ = 0.39 mV at tt, so that 99 % of parts rest within 1 mV. Pelgrom scaling puts that near three times the input pair's present gate area, which collides with the gate-area window of 50 µm² to 80 µm² (gate leakage and ΣC), so the sizer's issue must weigh a larger pair against an offset trim.
      - The stretch row ``ota_offset_sigma`` (0.39 mV at most, 40 samples at tt), printed by every sign-off run, and the rule in ``gauge:build:preamp-sizer``. The startup row itself is ``preamp:spec:startup``.
+   * - 21
+     - The device tables biased the body the wrong way
+     - The sweep put the source, gate and drain of sg13_lv_nmos at −VSB (and of sg13_lv_pmos at +VSB) with the body at 0 V, which forward-biases the body by VSB. The VSB = 0.2 V column of sg13_lv_nmos at ss, −20 °C, gm/ID = 15 S/A, L = 1 µm and VDS = 0.6 V read VGS = 0.380 V, 26 mV below its own VSB = 0 column, where a direct run with the body reverse-biased by 0.2 V gives 0.429 V. sg13_lv_pmos at ff, 85 °C, gm/ID = 8 S/A, L = 2 µm and VDS = 0.4 V read 0.441 V against 0.518 V. The agreement test did not see it, because its direct run used the same convention, and finding 10's tail headroom was wrong by the body effect twice over.
+     - serious
+     - The sweep lifts each source away from the grounded body by VSB, above it for the NMOS and below the n-well for the PMOS. The direct run now holds the source at ground and sets the body explicitly, so it shares no convention with the sweep. The resampling takes the falling branch back from the highest VGS, because the reverse-biased PMOS columns at −20 °C showed a spurious gm/ID peak at VGS = 0. The manifest names the body sense and the branch, so every older table is swept again.
+     - ``test_body_effect_sense_in_every_table`` (VGS and VT rise with VSB at five points in all 30 tables), ``test_swapped_body_sign_fails_the_sense_check`` (a copy of the sweep deck with the sign swapped must fail that check, for both devices), ``test_direct_point_body_effect_raises_threshold``, the just-past cases of ``check_body_effect`` and ``test_resample_skips_a_leakage_peak_at_zero_gate`` in ``tests/test_gmid.py``. The agreement test now includes the two points above, where the tables read 0.4285 V and 0.5176 V against the direct 0.4285 V and 0.5176 V.

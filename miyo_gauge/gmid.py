@@ -18,6 +18,8 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-20, 27, 85)
 LENGTHS = (0.13e-6, 0.18e-6, 0.25e-6, 0.35e-6, 0.5e-6, 0.75e-6, 1e-6, 1.5e-6, 2e-6, 3e-6, 5e-6)
 BODY = (0.0, 0.2, 0.4)
+BODY_SENSE = "reverse"
+BRANCH = "falling from the highest VGS"
 GATE_STEP = 0.01
 GATE = tuple(round(GATE_STEP * index, 3) for index in range(121))
 DRAIN = tuple(round(0.05 * index, 3) for index in range(1, 25))
@@ -56,6 +58,7 @@ def plan():
         "devices": list(DEVICES), "corners": list(CORNERS), "temperatures": list(TEMPERATURES),
         "lengths": list(LENGTHS), "vsb": list(BODY), "vgs": list(GATE), "vds": list(DRAIN),
         "width": WIDTH, "fingers": FINGERS, "quantities": QUANTITIES, "gm_id": list(GM_ID),
+        "body": BODY_SENSE, "branch": BRANCH,
     }
 
 
@@ -113,11 +116,12 @@ def sweep_deck(device, corner, temperature):
     ]
     saves = []
 
-    # stack each body bias under the shared gate and drain sweeps
+    # lift each source away from the grounded body by VSB, so that the body is reverse-biased:
+    # above the body for the NMOS, below its n-well for the PMOS
     for body_index, vsb in enumerate(BODY):
-        lines.append(f"vs{body_index} s{body_index} 0 {-sign * vsb}")
-        lines.append(f"vg{body_index} g{body_index} gate {-sign * vsb}")
-        lines.append(f"vd{body_index} d{body_index} drain {-sign * vsb}")
+        lines.append(f"vs{body_index} s{body_index} 0 {sign * vsb}")
+        lines.append(f"vg{body_index} g{body_index} gate {sign * vsb}")
+        lines.append(f"vd{body_index} d{body_index} drain {sign * vsb}")
         for length_index, length in enumerate(LENGTHS):
             name = f"m{body_index}_{length_index}"
             lines.append(f"x{name} d{body_index} g{body_index} s{body_index} 0 {device} "
@@ -139,9 +143,13 @@ def sweep_deck(device, corner, temperature):
 
 
 def _sweep(job):
-    device, corner, temperature, folder, target, stamp = job
+    return sweep_table(*job)
+
+
+def sweep_table(device, corner, temperature, folder, target, stamp, deck=None):
+    """Run one sweep (the planned deck unless another is given) and write its table."""
     folder = Path(folder)
-    spice.run(sweep_deck(device, corner, temperature), folder, name="sweep")
+    spice.run(deck or sweep_deck(device, corner, temperature), folder, name="sweep")
     vectors = spice.read_raw(folder / "sweep.raw")
     shape = (len(DRAIN), len(GATE))
     arrays = {}
@@ -215,10 +223,13 @@ def _resample(gate, values, gm_id_axis):
     names = list(values) + ["vgs"]
     result = np.full((len(gm_id_axis), len(names)), np.nan)
     gm_id = values["gm"] / np.maximum(values["id"], 1e-300)
-    peak = int(np.argmax(gm_id))
-    end = peak
-    while end + 1 < len(gm_id) and gm_id[end + 1] < gm_id[end]:
-        end += 1
+
+    # walk back from strong inversion to the peak, because leakage near VGS = 0 can give a
+    # reverse-biased column a spurious gm/ID above the true peak
+    end = len(gm_id) - 1
+    peak = end
+    while peak > 0 and gm_id[peak - 1] > gm_id[peak]:
+        peak -= 1
     if end - peak < 3:
         return names, result
     branch = slice(peak, end + 1)
@@ -322,6 +333,36 @@ def extreme(device, quantity, gm_id, length, vds, vsb=0.0, greatest=True, folder
     return pick(values, greatest)
 
 
+# body-effect sense
+
+# points where every table must show VGS and VT rising with VSB
+BODY_POINTS = (
+    (8.0, 1e-6, 0.6), (15.0, 1e-6, 0.6), (20.0, 1e-6, 0.6),
+    (15.0, 0.5e-6, 0.3), (15.0, 2e-6, 0.3),
+)
+
+
+def body_effect_failures(table, points=BODY_POINTS):
+    """Each point where VGS or VT (magnitudes) fails to rise from one VSB column to the next."""
+    failures = []
+    for gm_id, length, vds in points:
+        for quantity in ("vgs", "vt"):
+            values = [table.value(quantity, gm_id, length, vds, vsb) for vsb in BODY]
+            for low, high, before, after in zip(BODY, BODY[1:], values, values[1:]):
+                if not after > before:
+                    failures.append(f"{quantity} at gm/ID {gm_id:g}, L {length * 1e6:g} um, VDS {vds:g} V: "
+                                    f"{after:.4f} V at VSB {high:g} V is not above {before:.4f} V at VSB {low:g} V")
+    return failures
+
+
+def check_body_effect(table, points=BODY_POINTS):
+    failures = body_effect_failures(table, points)
+    if failures:
+        raise TableError(f"{table.path}: the body effect has the wrong sense ({len(failures)} points), "
+                         f"first: {failures[0]}")
+    return table
+
+
 # direct operating point
 
 def direct_point(device, corner, temperature, gm_id, length, vds, vsb, folder):
@@ -329,14 +370,18 @@ def direct_point(device, corner, temperature, gm_id, length, vds, vsb, folder):
     check_device(device)
     sign = 1 if device.endswith("nmos") else -1
     element = f"@n.xdut.n{device}"
+
+    # hold the source at ground and move the body instead of the source, unlike the sweep:
+    # the NMOS body sits VSB below its source and the PMOS n-well VSB above its source
+    body = -vsb if sign > 0 else vsb
     head = [
         f"* direct operating point of {device}",
         f".lib cornerMOSlv.lib mos_{corner}",
         f".temp {temperature}",
-        f"vs s 0 {-sign * vsb}",
-        "vgs g s 0",
-        f"vds d s {sign * vds}",
-        f"xdut d g s 0 {device} w={WIDTH * 1e6:g}u l={length * 1e6:g}u ng={FINGERS}",
+        f"vbody b 0 {body:g}",
+        "vgs g 0 0",
+        f"vds d 0 {sign * vds}",
+        f"xdut d g 0 b {device} w={WIDTH * 1e6:g}u l={length * 1e6:g}u ng={FINGERS}",
     ]
     sweep = head + [
         ".control", "set num_threads=1", f"save {element}[ids] {element}[gm]",
@@ -355,7 +400,7 @@ def direct_point(device, corner, temperature, gm_id, length, vds, vsb, folder):
     vgs = gate[upper - 1] + fraction * (gate[upper] - gate[upper - 1])
 
     prints = " ".join(f"{element}[{value}]" for value in QUANTITIES.values())
-    point = head[:4] + [f"vgs g s {sign * vgs:.6f}"] + head[5:] + [
+    point = head[:4] + [f"vgs g 0 {sign * vgs:.6f}"] + head[5:] + [
         ".control", "set num_threads=1", "op", f"print {prints}", ".endc", ".end",
     ]
     log = spice.run("\n".join(point) + "\n", folder, name="point")

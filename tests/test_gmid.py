@@ -1,6 +1,7 @@
 """Device tables."""
 
 import json
+import re
 import shutil
 
 import numpy as np
@@ -18,27 +19,129 @@ COMPARED = ("vgs", "id", "gm", "gds", "gmb", "cgg", "cgs", "vt", "sid", "sfl", "
 
 
 @pytest.fixture(scope="module")
-def tables():
-    print("gmid: sweeping the tables that the tests read, where missing or stale")
-    gmid.build(TABLES, devices=(NMOS, PMOS), corners=("tt", "ss"), temperatures=(27, -20))
-    return TABLES
-
-
-@pytest.fixture(scope="module")
 def typical(tables):
     return gmid.Table(NMOS, "tt", 27, tables)
 
 
-@pytest.mark.parametrize("device", [NMOS, PMOS])
-@pytest.mark.parametrize("corner, temperature, vsb", [("tt", 27, 0.0), ("ss", -20, 0.1)])
-def test_table_agrees_with_direct_point(tables, tmp_path, device, corner, temperature, vsb):
+# device, corner, temperature, gm/ID, L, VDS, VSB
+AGREEMENT = [
+    (NMOS, "tt", 27, 15.0, 1e-6, 0.6, 0.0),
+    (PMOS, "tt", 27, 15.0, 1e-6, 0.6, 0.0),
+    (NMOS, "ss", -20, 15.0, 1e-6, 0.6, 0.1),
+    (PMOS, "ss", -20, 15.0, 1e-6, 0.6, 0.1),
+    (NMOS, "ss", -20, 15.0, 1e-6, 0.6, 0.2),
+    (PMOS, "ff", 85, 8.0, 2e-6, 0.4, 0.2),
+]
+
+
+@pytest.fixture(scope="module")
+def tables():
+    print("gmid: sweeping the tables that the tests read, where missing or stale")
+    gmid.build(TABLES, devices=(NMOS, PMOS), corners=("tt", "ss", "ff"), temperatures=(27, -20, 85))
+    return TABLES
+
+
+@pytest.mark.parametrize("device, corner, temperature, gm_id, length, vds, vsb", AGREEMENT)
+def test_table_agrees_with_direct_point(tables, tmp_path, device, corner, temperature, gm_id, length, vds, vsb):
     table = gmid.Table(device, corner, temperature, tables)
-    direct = gmid.direct_point(device, corner, temperature, 15.0, 1e-6, 0.6, vsb, tmp_path)
+    direct = gmid.direct_point(device, corner, temperature, gm_id, length, vds, vsb, tmp_path)
     for quantity in COMPARED:
-        looked_up = table.value(quantity, 15.0, 1e-6, 0.6, vsb)
+        looked_up = table.value(quantity, gm_id, length, vds, vsb)
         error = looked_up / direct[quantity] - 1
-        print(f"{device} {corner} {temperature} C VSB={vsb}: {quantity} table {looked_up:.5g} direct {direct[quantity]:.5g} ({error:+.3%})")
+        print(f"{device} {corner} {temperature} C gm/ID={gm_id:g} L={length * 1e6:g}u VDS={vds:g} VSB={vsb}: "
+              f"{quantity} table {looked_up:.5g} direct {direct[quantity]:.5g} ({error:+.3%})")
         assert abs(error) < 0.01, quantity
+
+
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+def test_direct_point_body_effect_raises_threshold(tmp_path, device):
+    at_zero = gmid.direct_point(device, "tt", 27, 15.0, 1e-6, 0.6, 0.0, tmp_path / "zero")
+    reversed_body = gmid.direct_point(device, "tt", 27, 15.0, 1e-6, 0.6, 0.2, tmp_path / "reverse")
+    print(f"{device}: direct VGS {at_zero['vgs']:.4f} V at VSB 0, {reversed_body['vgs']:.4f} V with the body reverse-biased by 0.2 V")
+    assert reversed_body["vgs"] > at_zero["vgs"] + 0.01
+    assert reversed_body["vt"] > at_zero["vt"] + 0.01
+
+
+def test_body_effect_sense_in_every_table():
+    gmid.build(TABLES)
+    for device in gmid.DEVICES:
+        for corner in gmid.CORNERS:
+            for temperature in gmid.TEMPERATURES:
+                table = gmid.check_body_effect(gmid.Table(device, corner, temperature, TABLES))
+                print(f"gmid: {table.path.name}: VGS and VT rise with VSB at {len(gmid.BODY_POINTS)} points")
+
+
+def swap_body_sign(deck):
+    """The sweep deck with each source, gate and drain offset of the body bias negated."""
+    swapped = []
+    for line in deck.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and re.fullmatch(r"v[sgd]\d+", fields[0]):
+            fields[3] = f"{-float(fields[3]):g}"
+            line = " ".join(fields)
+        swapped.append(line)
+    return "\n".join(swapped) + "\n"
+
+
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+def test_swapped_body_sign_fails_the_sense_check(tmp_path, device):
+    deck = gmid.sweep_deck(device, "tt", 27)
+    swapped = swap_body_sign(deck)
+    assert swapped != deck
+    stamp = json.dumps(gmid.manifest(), sort_keys=True)
+    target = tmp_path / f"{gmid.table_name(device, 'tt', 27)}.npz"
+    gmid.sweep_table(device, "tt", 27, tmp_path / "run", target, stamp, deck=swapped)
+    table = gmid.Table(device, "tt", 27, tmp_path)
+    with pytest.raises(TableError, match="wrong sense"):
+        gmid.check_body_effect(table)
+
+
+class Columns:
+    """A stand-in table: one quantity takes the given value in each VSB column, the other rises."""
+
+    path = "stand-in"
+
+    def __init__(self, columns, quantity="vgs"):
+        self.columns, self.quantity = columns, quantity
+
+    def value(self, quantity, gm_id, length, vds, vsb):
+        if quantity == self.quantity:
+            return self.columns[gmid.BODY.index(vsb)]
+        return 0.4 + 0.1 * vsb
+
+
+def test_sense_check_takes_a_small_rise():
+    assert gmid.body_effect_failures(Columns((0.4, 0.400001, 0.400002))) == []
+
+
+@pytest.mark.parametrize("quantity", ["vgs", "vt"])
+@pytest.mark.parametrize("columns", [(0.4, 0.4, 0.41), (0.4, 0.399999, 0.41)])
+def test_sense_check_fails_a_column_just_past_flat(quantity, columns):
+    failures = gmid.body_effect_failures(Columns(columns, quantity))
+    assert len(failures) == len(gmid.BODY_POINTS)
+    assert all(failure.startswith(quantity) and "at VSB 0.2 V" in failure for failure in failures)
+    with pytest.raises(TableError, match="wrong sense"):
+        gmid.check_body_effect(Columns(columns, quantity))
+
+
+def test_sense_check_fails_a_falling_last_column():
+    failures = gmid.body_effect_failures(Columns((0.4, 0.42, 0.419)))
+    assert failures and all("at VSB 0.4 V" in failure for failure in failures)
+
+
+def test_sense_check_fails_an_unreached_point(typical):
+    with pytest.raises(TableError, match="is not reached"):
+        gmid.body_effect_failures(typical, points=((30.8, 0.13e-6, 0.6),))
+
+
+def test_resample_skips_a_leakage_peak_at_zero_gate():
+    gate = [0.1 * index for index in range(9)]
+    current = np.array([1e-12, 1e-11, 1e-10, 1e-9, 1e-8, 1e-7, 1e-6, 4e-6, 9e-6])
+    ratio = np.array([62.0, 30.0, 35.0, 38.0, 30.0, 20.0, 10.0, 5.0, 3.0])
+    names, sampled = gmid._resample(gate, {"id": current, "gm": ratio * current}, np.array([4.0, 12.0, 36.0, 40.0]))
+    vgs = sampled[:, names.index("vgs")]
+    assert np.isfinite(vgs[:3]).all() and np.isnan(vgs[3])
+    assert 0.5 < vgs[1] < 0.6
 
 
 def test_density_is_current_per_width(typical):
