@@ -9,11 +9,13 @@ MIYO := $(PYTHON) -m miyo_gauge.cli
 BLOCK ?= preamp
 
 # committed copies of the small views, each beside the one just drawn
-VIEWS := xschem/preamp_ota.sch xschem/preamp_ota.sym benches/preamp_ota_otanoise.sp benches/preamp_ota_otaoffset.sp
+VIEWS := xschem/preamp_ota.sch xschem/preamp_ota.sym benches/preamp_ota_otanoise.sp benches/preamp_ota_otaoffset.sp \
+	benches/preamp_ota_otagain.sp
+JOBS ?= $(shell nproc)
 
-.PHONY: all install tables bench-tables views commit-views check test signoff clean
+.PHONY: all install tables bench-tables size bench-size design views commit-views check test signoff clean
 
-all: tables views
+all: tables size views
 
 install: $(VENV)/.installed
 
@@ -29,6 +31,19 @@ tables: install
 # sweep the whole set again into its own folder and time it
 bench-tables: install
 	$(MIYO) gmid --force --tables build/gmid-bench $(if $(JOBS),--jobs $(JOBS))
+
+# size into build/design; the writers keep drawing from the committed design point
+size: tables
+	$(MIYO) size --jobs $(JOBS)
+
+# one whole sizing, as a benchmark: the sizer prints its candidates, ngspice runs and time
+bench-size: tables
+	$(MIYO) size --jobs $(JOBS) --out build/design-bench/preamp.json
+
+# accept the last sizing
+design:
+	cp build/design/preamp.json design/preamp.json
+	@echo "design point accepted: design/preamp.json"
 
 views: install
 	@mkdir -p $(HOME)/.xschem

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was checked by reading and by hand calculation before any design work began. Findings 1 to 12 came from that design review, and finding 13 came later, from ngspice trials made while the first design point of the OTA was sized. Finding 14 is a case from a second reading of the plan and the specification, which one ngspice run of the OTA then confirmed. Finding 21 is a fault of the device tables themselves, found by direct runs of the devices outside the project after the tables had been built. Each fix named here is in the architecture unless the row says otherwise.
+The architecture was checked by reading and by hand calculation before any design work began. Findings 1 to 12 came from that design review, and finding 13 came later, from ngspice trials made while the first design point of the OTA was sized. Finding 14 is a case from a second reading of the plan and the specification, which one ngspice run of the OTA then confirmed. Findings 15 to 19 came from a second review of the changed plan and a trial of it, and the sizer of this release answers them. Finding 21 is a fault of the device tables themselves, found by direct runs of the devices outside the project after the tables had been built. Each fix named here is in the architecture unless the row says otherwise.
 
 A row is covered either by a test or run that exists now or by the row of the open-items list (``signoff/pending``) that tracks the part still to be built.
 
@@ -91,14 +91,44 @@ A row is covered either by a test or run that exists now or by the row of the op
      - The two-stage Miller OTA falls 30 dB short of the gain that the pulse budget assumes
      - The plain two-stage Miller OTA (NMOS pair, PMOS mirror, PMOS second stage, NMOS sink) with input L = 0.5 µm and 2 µm loads reaches only 48.8 dB to 52.8 dB of DC gain over the seven corners at 1.08 V and 1.2 V (open-loop ngspice trials of the first design point on its schematic, one a corner and supply; 50.2 dB at tt, 27 °C, 1.08 V). The pulse budget assumes 80 dB, a gain error of 0.12 % at a noise gain of about 12. At 50 dB the error is about 3.8 %, so the pulse row cannot be met with this topology. The short-channel input device, at a drain-source voltage of 0.2 V to 0.35 V, has an intrinsic gain of only about 18, and a longer one is held back by the gate-area window of 50 µm² to 80 µm² and by noise.
      - serious
-     - Not made yet. The sizer's issue settles it, for example with a cascoded first stage, which fits the 1.08 V headroom with about 0.28 V across the cascode at ss, −20 °C.
-     - ``gauge:build:preamp-sizer`` and ``preamp:spec:pulse``. The gate-area window itself is held by ``tests/test_design.py``.
+     - A telescopic cascode first stage (NMOS pair and cascodes, low-voltage PMOS cascode mirror) with a PMOS common-source second stage and a cascoded NMOS sink, every cascode gate biased from ibias inside the cell, sized by the preamplifier sizer. Its least gain over out at vcm and vcm ± 0.27 V is predicted at 82.8 dB (ss_hot, 1.08 V) and simulated at 82.2 dB there in the sizer's confirmation. The compensation is a Miller capacitor with an rppd nulling resistor, sized for the loop that the OTA sits in (β of 0.054 to 0.066, a noise gain of 15 to 18) and not for unity gain: the sizer takes the least of 2, 3, 4 and 5 pF that keeps 60° of phase margin at each corner's β, 3 pF in place of the first cut's 10 pF. A compensation through the cascode node was not needed at that size, so it was not drawn.
+     - The own binding row ``ota_gain`` (``otagain.gain_db`` at least 80.4 dB at every corner and supply), met in the sign-off run, and the sizer's agreement on DC gain in ``tests/test_agreement.py``. The pulse row itself is ``preamp:spec:pulse``, which waits for the preamplifier's benches.
    * - 14
      - The offset budget keeps a share of parts from ever meeting the startup row
      - After start-up the servo brings ``out`` to ``vcm``, but ``in`` rests at ``vcm`` plus the OTA's offset for good. The startup row wants ``in`` within 1 mV of ``vcm``, while the offset budget allows 3σ = 3.5 mV (σ = 1.17 mV), so about 39 % of parts pass the ±5 mV offset row and never settle, and the yield row, which counts every binding row, stops near 61 %. The first-cut OTA shows the case on its own: In the sign-off run of this release, the stretch row ``ota_offset_sigma`` took 40 mismatch samples at tt and 1.08 V and gave σ = 0.70 mV about a mean of −0.05 mV, with 7 samples more than 1 mV from ``vcm``. The startup bench runs without mismatch and the yield run is outside CI, so no CI row would show it.
      - serious
-     - Not made yet. The rule is that the preamplifier's whole offset, systematic part included, stays within σ = 0.39 mV at tt, so that 99 % of parts rest within 1 mV. Pelgrom scaling puts that near three times the input pair's present gate area, which collides with the gate-area window of 50 µm² to 80 µm² (gate leakage and ΣC), so the sizer's issue must weigh a larger pair against an offset trim.
-     - The stretch row ``ota_offset_sigma`` (0.39 mV at most, 40 samples at tt), printed by every sign-off run, and the rule in ``gauge:build:preamp-sizer``. The startup row itself is ``preamp:spec:startup``.
+     - The sizer predicts the whole offset at tt (random part from the kit's Pelgrom coefficients, systematic part from the first stage's output error) and prefers a pair that reaches σ ≤ 0.30 mV where no binding row loses its margin. The chosen 350 µm² pair is predicted at 0.306 mV, so the 0.30 mV target of finding 18 is missed by prediction and waits for the planned offset trim.
+     - The stretch row ``ota_offset_sigma``, which gave σ = 0.290 mV from 40 samples at tt and 1.08 V in the sign-off run of this release, the offset figures and the frontier table of the sizer's guide, and ``gauge:study:yield``. The startup row itself is ``preamp:spec:startup``.
+   * - 15
+     - A class-A servo whose standing current carries the leakage of a larger pair fails in_1k_100k or its range rule
+     - At 85 °C a 200 µm² pair leaks 140 pA at 0.7 pA/µm². Carrying three times that on the standing current needs 420 pA of bias, above the 300 pA window, and in_1k_100k reads 6.13 pA rms against 6 pA.
+     - serious
+     - The servo's output is class AB, and the loop-driven sourcing side carries the leakage. The sizer's noise rows use the floor 4q·(I_bias + I_gate) + 4kT·G_p with I_bias = 60 pA and the gate current at 0.7 pA/µm² at 85 °C.
+     - The sizer's predicted in_1k_100k (4.97 pA rms at ss_hot, 1.08 V, with 245 pA of gate current) in its guide. The servo itself comes with the preamplifier cell, tracked by ``gauge:build:preamp-schematic``, and its rows by ``preamp:spec:in_1k_100k``.
+   * - 16
+     - A stacked PMOS cascode mirror leaves the first stage no headroom at ss and −20 °C
+     - A stacked mirror rests its diode side at 1.08 V − 0.49 V − 0.49 V = 0.10 V, below the 0.15 V tail node.
+     - serious
+     - A low-voltage cascode mirror whose load gates tie to the diode-side cascode drain, with the second stage at the load's current density, so their VSG are equal (0.549 V in the ngspice hand design at ss, −20 °C, 1.08 V, under 0.65 V). The sizer checks every device's saturation at every corner, supply and output level.
+     - The sizer's operating-region checks (``tests/test_preamp.py``), ``ota_gain`` at every corner and supply, and the otaoffset bench of the sign-off run.
+   * - 17
+     - A fixed 80.4 dB gain row no longer holds the gain share once ΣC grows
+     - At ΣC = 2.3 pF and C_F 10 % low, β = 0.059, and 80.4 dB gives a gain error of 0.16 % against a 0.12 % share, while the row passes.
+     - minor
+     - The sizer moves the pulse shares within the row's limit less its margin. The gain share is the error that 80.4 dB leaves at the least β (0.18 % at β = 0.054), the droop share takes the rest (1.07 %, C_F/G_p = 465 µs), and the gain target 1/(gain share · β) is then 80.4 dB, the own row's limit.
+     - ``test_budgets_by_hand`` and ``test_committed_design_point_meets_its_targets`` in ``tests/test_preamp.py``, which hold the design point's gain target to the row ``ota_gain``.
+   * - 18
+     - The offset target has no sampling margin and counts the pair alone
+     - A true σ of 0.39 mV reads above 0.39 mV from 40 samples with about 47 % probability, and the load mirror adds to the pair.
+     - minor
+     - The target is σ ≤ 0.30 mV for the whole offset, load mirror and systematic part included. The sizer meets it by area only where no binding row loses its margin, and reports the frontier.
+     - The frontier table of the sizer's guide, ``ota_offset_sigma`` and ``gauge:study:yield``, where the 0.306 mV predicted miss is listed.
+   * - 19
+     - The gain share was budgeted at rest, but the pulse reads the OTA at the output's extremes
+     - A cascoded OTA at 89.3 dB at rest fell to 77.9 dB and 82.3 dB with ``out`` at vcm ∓ 0.27 V at ss, 85 °C.
+     - serious
+     - The otagain bench holds ``out`` at vcm and vcm ± 0.27 V through a DC shift in its follower path and prints the least gain, and the sizer predicts the gain and checks saturation at all three levels.
+     - ``ota_gain`` at every corner and supply, the otagain tests of ``tests/test_writers.py``, and the sizer's agreement on the least gain (82.8 dB predicted, 82.2 dB simulated at ss_hot, 1.08 V).
    * - 21
      - The device tables biased the body the wrong way
      - The sweep put the source, gate and drain of sg13_lv_nmos at −VSB (and of sg13_lv_pmos at +VSB) with the body at 0 V, which forward-biases the body by VSB. The VSB = 0.2 V column of sg13_lv_nmos at ss, −20 °C, gm/ID = 15 S/A, L = 1 µm and VDS = 0.6 V read VGS = 0.380 V, 26 mV below its own VSB = 0 column, where a direct run with the body reverse-biased by 0.2 V gives 0.429 V. sg13_lv_pmos at ff, 85 °C, gm/ID = 8 S/A, L = 2 µm and VDS = 0.4 V read 0.441 V against 0.518 V. The agreement test did not see it, because its direct run used the same convention, and finding 10's tail headroom was wrong by the body effect twice over.

@@ -14,8 +14,9 @@ def _project_errors():
     from .noise import NoiseError
     from .spice import SpiceError
     from .writers import WriterError
+    from .preamp import SizingError
 
-    return (design.DesignError, LimitsError, NoiseError, SpiceError, TableError, WriterError, LayoutError)
+    return (design.DesignError, SizingError, LimitsError, NoiseError, SpiceError, TableError, WriterError, LayoutError)
 
 
 def _load(args):
@@ -70,6 +71,15 @@ def _gmid(args):
     return 0
 
 
+def _size(args):
+    from . import preamp
+
+    workers = args.jobs or 1
+    point, path = preamp.size(args.limits, args.choices, args.tables, args.out, args.config, workers)
+    print(f"miyo-gauge: design point written to {path}")
+    return 0
+
+
 def _reference(args):
     from . import noise
 
@@ -108,6 +118,13 @@ def main(argv=None):
     tables.add_argument("--plot", action="store_true", help="also chart the tables at tt and 27 C")
     tables.add_argument("--figures", default="doc/figures", help="folder of the charts")
     tables.set_defaults(run=_gmid)
+    sizing = commands.add_parser("size", help="size the OTA from the specification into build/design")
+    sizing.add_argument("--limits", default="signoff/preamp.limits.toml", help="limits file of the locked form")
+    sizing.add_argument("--tables", default="build/gmid", help="folder of the device tables")
+    sizing.add_argument("--out", default="build/design/preamp.json", help="design point to write")
+    sizing.add_argument("--config", default="signoff/preamp.toml", help="sign-off configuration with the row ota_gain")
+    sizing.add_argument("--jobs", type=int, default=None, help="worker processes (default: 1)")
+    sizing.set_defaults(run=_size)
     commands.add_parser("reference", help="recompute the reference design's noise, as a comparison only").set_defaults(run=_reference)
     pulse = commands.add_parser("pulse", help="the pulse row's error budget for a servo and OTA")
     pulse.add_argument("--tau", type=float, default=420e-6, help="servo time constant C_F/G_p in s")

@@ -283,6 +283,7 @@ class Table:
         if check_stamp and stamp != _manifest_text():
             raise TableError(f"{path}: the table was swept with another kit, ngspice or plan; run miyo-gauge gmid")
         self.path = path
+        self._grid = {name: values.astype(float) for name, values in grid.items()}
         axes = (np.asarray(GM_ID), np.log(np.asarray(LENGTHS)), np.asarray(DRAIN), np.asarray(BODY))
         self._interpolators = {name: RegularGridInterpolator(axes, values.astype(float), method="linear", bounds_error=True)
                                for name, values in grid.items()}
@@ -300,6 +301,24 @@ class Table:
             raise TableError(f"gm/ID of {gm_id:g} S/A is not reached by {self.device} at L = {length:g} m, "
                              f"VDS = {vds:g} V, VSB = {vsb:g} V ({self.corner}, {self.temperature} C)")
         return float(np.exp(result)) if quantity in LOGARITHMIC else result
+
+    def column(self, quantity, length, vds, vsb=0.0):
+        """A quantity over the whole gm/ID axis at a swept length, linear in VDS and VSB (NaN where unreached)."""
+        if quantity not in self._grid:
+            raise TableError(f"unknown quantity {quantity!r}; the tables hold {', '.join(self._grid)}")
+        matches = [index for index, swept in enumerate(LENGTHS) if abs(swept / length - 1) < 1e-6]
+        if not matches:
+            raise TableError(f"L of {length:g} m is not a swept length")
+        check_range("VDS", vds, DRAIN[0], DRAIN[-1], "V")
+        check_range("VSB", vsb, BODY[0], BODY[-1], "V")
+        block = self._grid[quantity][:, matches[0]]
+        drain = min(np.searchsorted(DRAIN, vds, side="right") - 1, len(DRAIN) - 2)
+        body = min(np.searchsorted(BODY, vsb, side="right") - 1, len(BODY) - 2)
+        along = (vds - DRAIN[drain]) / (DRAIN[drain + 1] - DRAIN[drain])
+        across = (vsb - BODY[body]) / (BODY[body + 1] - BODY[body])
+        result = ((1 - along) * (1 - across) * block[:, drain, body] + along * (1 - across) * block[:, drain + 1, body]
+                  + (1 - along) * across * block[:, drain, body + 1] + along * across * block[:, drain + 1, body + 1])
+        return np.exp(result) if quantity in LOGARITHMIC else result
 
     def density(self, gm_id, length, vds, vsb=0.0):
         """Drain current per metre of width at the given gm/ID."""

@@ -76,7 +76,7 @@ class WriterError(RuntimeError):
 
 
 # benches of the OTA cell, each from its own template
-BENCHES = ("otanoise", "otaoffset")
+BENCHES = ("otanoise", "otaoffset", "otagain")
 
 
 def header(source):

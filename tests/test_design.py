@@ -88,14 +88,14 @@ def test_length_at_minimum_passes(write_point, point):
 
 def test_finger_off_grid_fails(write_point, point):
     device = point["cells"]["preamp_ota"]["devices"]["bias_reference"]
-    device["total_width"] = 2.55e-07
+    device["total_width"], device["units"], device["fingers_per_unit"] = 2.55e-07, 1, 1
     with pytest.raises(DesignError, match=r"not a multiple of 10 nm"):
         design.load(write_point(point))
 
 
 def test_finger_on_grid_passes(write_point, point):
     device = point["cells"]["preamp_ota"]["devices"]["bias_reference"]
-    device["total_width"] = 2.6e-07
+    device["total_width"], device["units"], device["fingers_per_unit"] = 2.6e-07, 1, 1
     design.load(write_point(point))
 
 
@@ -110,13 +110,15 @@ def test_committed_choices_hold(point):
 
 
 def test_gate_area_just_over_maximum_fails(point):
-    point["cells"]["preamp_ota"]["devices"]["input_pair"]["total_width"] = 1.61e-04
+    pair = point["cells"]["preamp_ota"]["devices"]["input_pair"]
+    pair["length"], pair["total_width"] = 5e-07, 1.61e-04
     with pytest.raises(DesignError, match=r"W\*L of 80\.5 um2"):
         design.check_choices(point, CHOICES)
 
 
 def test_gate_area_just_under_minimum_fails(point):
-    point["cells"]["preamp_ota"]["devices"]["input_pair"]["total_width"] = 0.99e-04
+    pair = point["cells"]["preamp_ota"]["devices"]["input_pair"]
+    pair["length"], pair["total_width"] = 5e-07, 0.99e-04
     with pytest.raises(DesignError, match=r"W\*L of 49\.5 um2"):
         design.check_choices(point, CHOICES)
 

@@ -284,3 +284,26 @@ def test_sweep_deck_covers_the_plan():
     assert "dc vgs 0 -1.2 -0.01 vds -0.05 -1.2 -0.05" in deck
     with pytest.raises(TableError, match="unknown corner"):
         gmid.sweep_deck(NMOS, "nokit", 27)
+
+
+@pytest.mark.parametrize("quantity", ["vgs", "id", "gds"])
+@pytest.mark.parametrize("vds, vsb", [(0.6, 0.0), (0.37, 0.13), (1.2, 0.4), (0.05, 0.0)])
+def test_column_agrees_with_point_look_up(typical, quantity, vds, vsb):
+    column = typical.column(quantity, 1e-6, vds, vsb)
+    for index in (20, 60, 100):
+        gm_id = gmid.GM_ID[index]
+        try:
+            expected = typical.value(quantity, gm_id, 1e-6, vds, vsb)
+        except TableError:
+            assert np.isnan(column[index])
+            continue
+        assert column[index] == pytest.approx(expected, rel=1e-9)
+
+
+def test_column_refuses_an_unswept_length_and_range(typical):
+    with pytest.raises(TableError, match="not a swept length"):
+        typical.column("id", 0.9e-6, 0.6, 0.0)
+    with pytest.raises(TableError, match="VDS of 1.3 V lies outside"):
+        typical.column("id", 1e-6, 1.3, 0.0)
+    with pytest.raises(TableError, match="unknown quantity"):
+        typical.column("ft", 1e-6, 0.6, 0.0)

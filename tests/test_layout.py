@@ -1,12 +1,10 @@
 """Tests of the OTA layout generator"""
 
-import copy
 import math
 import os
 import re
 import subprocess
 import sys
-from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -14,10 +12,10 @@ import pytest
 from miyo_gauge import design
 from miyo_gauge.cells import OTA_PORTS
 from miyo_gauge.layout import generator
-from miyo_gauge.layout.primitives import LABEL, LAYERS, METALS
+from miyo_gauge.layout.primitives import LABEL, LAYERS, METALS, LayoutError
 
-ROOT = Path(__file__).resolve().parents[1]
-POINT = ROOT / "design" / "preamp.json"
+from conftest import DESIGN, ROOT
+
 MIM = (36, 0)
 
 
@@ -66,7 +64,7 @@ def gate_centroid(top, half):
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    point = design.load(POINT)
+    point = design.load(DESIGN)
     path = generator.draw(point, folder)
     print(f"drew {path}")
     return point, path
@@ -158,8 +156,7 @@ def test_guard_ring_closes_around_the_pair(drawn):
     assert (pair - inside).is_empty()
 
 
-def test_capacitors_follow_the_design_point(tmp_path):
-    point = design.load(POINT)
+def test_capacitors_follow_the_design_point(point, tmp_path):
     cap = devices(point)["miller_cap"]
     cap["unit_width"] = cap["unit_length"] = 33.3e-6
     path = generator.draw(point, tmp_path)
@@ -174,11 +171,12 @@ def test_capacitors_follow_the_design_point(tmp_path):
     ("second_stage", "total_width", -2.4e-4),
     ("miller_cap", "unit_length", None),
     ("input_pair", "units", 3),
-    ("input_dummy", "length", 1e-6),
+    ("input_dummy", "length", 3e-6),
     ("load_mirror", "model", "sg13_lv_nmos"),
+    ("input_cascode", "fingers_per_unit", 0),
+    ("casn_diode", "length", "long"),
 ])
-def test_garbled_design_point_names_the_key(tmp_path, group, key, value):
-    point = copy.deepcopy(design.load(POINT))
+def test_garbled_design_point_names_the_key(point, tmp_path, group, key, value):
     if value is None:
         del devices(point)[group][key]
     else:
@@ -189,20 +187,79 @@ def test_garbled_design_point_names_the_key(tmp_path, group, key, value):
     assert not (tmp_path / "preamp_ota.gds").exists()
 
 
-def test_missing_group_names_the_key(tmp_path):
-    point = copy.deepcopy(design.load(POINT))
-    del devices(point)["input_dummy"]
-    with pytest.raises(design.DesignError, match=r"devices\.input_dummy") as error:
+@pytest.mark.parametrize("group", ["input_dummy", "input_cascode", "pbias_diode"])
+def test_missing_group_names_the_key(point, tmp_path, group):
+    del devices(point)[group]
+    with pytest.raises(design.DesignError, match=rf"devices\.{group}") as error:
         generator.draw(point, tmp_path)
     print(error.value)
 
 
+def test_changed_connectivity_stops_the_generator(point, tmp_path, monkeypatch):
+    changed = [(group, suffix, dict(terminals)) for group, suffix, terminals in generator.WIRING]
+    changed[0][2]["d"] = "mirror"
+    monkeypatch.setattr(generator, "OTA_DEVICES", tuple(changed))
+    with pytest.raises(LayoutError, match="connectivity") as error:
+        generator.draw(point, tmp_path)
+    print(error.value)
+    assert not (tmp_path / "preamp_ota.gds").exists()
+
+
 def test_missing_kit_fails_clearly(tmp_path):
     script = "from pathlib import Path\nfrom miyo_gauge import design\nfrom miyo_gauge.layout import generator\n" \
-             f"generator.draw(design.load({str(POINT)!r}), Path({str(tmp_path)!r}))\n"
+             f"generator.draw(design.load({str(DESIGN)!r}), Path({str(tmp_path)!r}))\n"
     environment = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
     run = subprocess.run([sys.executable, "-c", script], cwd=ROOT, env=environment, capture_output=True, text=True)
     print(run.stderr.strip().splitlines()[-1])
     assert run.returncode != 0
     assert "SG13_dev" in run.stderr
     assert not (tmp_path / "preamp_ota.gds").exists()
+
+
+def test_dummies_reach_vss_without_the_ring(drawn):
+    _, path = drawn
+    layout, top = read(path)
+    shapes = db.RecursiveShapeIterator(layout, top, layout.find_layer(*LAYERS["Metal1"]))
+    shapes.unselect_cells("guard_ring")
+    metal = db.Region(shapes).merged()
+    label = next(shape.text_pos for shape in top.shapes(layout.find_layer(LAYERS["Metal1"][0], LABEL)).each(db.Shapes.STexts)
+                 if shape.text_string == "vss")
+    vss = metal.interacting(db.Region(db.Box(label, label).enlarged(1, 1)))
+    dummies = instances(top, r"input_dummy\d+")
+    tied = [cell.name for cell, placement in dummies
+            if vss.interacting(region(cell, "Activ").transformed(placement)).count()]
+    print(f"{len(tied)} of {len(dummies)} dummies on the vss metal with the guard ring left out")
+    assert len(dummies) == 4 and len(tied) == 4
+
+
+def scaled_fingers(point):
+    for name, device in devices(point).items():
+        if "fingers_per_unit" in device and name != "input_dummy":
+            device["fingers_per_unit"] *= 2
+    devices(point)["input_pair"].update(units=6, total_width=devices(point)["input_pair"]["total_width"] * 1.5)
+    devices(point)["miller_cap"]["units"] = 3
+
+
+def scaled_widths(point):
+    for device in devices(point).values():
+        if "total_width" in device:
+            device["total_width"] /= 2
+    devices(point)["input_pair"].update(units=2, fingers_per_unit=3)
+    devices(point)["nulling_resistor"].update(length=10e-6, units=2)
+
+
+@pytest.mark.parametrize("change", [scaled_fingers, scaled_widths])
+def test_other_sizes_are_drawn(point, tmp_path, change):
+    change(point)
+    path = generator.draw(point, tmp_path)
+    layout, top = read(path)
+    pair = devices(point)["input_pair"]
+    fingers = {}
+    for cell, _ in instances(top, r"input_pair_[ab]\d+"):
+        fingers[cell.name] = (region(cell, "GatPoly") & region(cell, "Activ")).count()
+    box = top.dbbox()
+    print(f"{change.__name__}: {len(fingers)} pair units, {box.width():.2f} um by {box.height():.2f} um")
+    assert sorted(set(fingers.values())) == [pair["fingers_per_unit"]]
+    assert len(fingers) == 2 * pair["units"]
+    distance, _, _ = centroid_distance(top)
+    assert distance <= 5

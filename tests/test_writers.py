@@ -1,5 +1,6 @@
 """Schematic, symbol, netlist and bench writers."""
 
+import math
 import os
 import re
 import stat
@@ -7,12 +8,15 @@ from collections import Counter
 
 import pytest
 
-from miyo_gauge import design, writers
+from miyo_gauge import design, spice, writers
 from miyo_gauge.cells import OTA_DEVICES, OTA_PORTS
 from miyo_gauge.design import DesignError
 from miyo_gauge.writers import WriterError
 
 from conftest import DESIGN
+
+COMMITTED = design.load(DESIGN)["cells"]["preamp_ota"]["devices"]
+SINK = writers.micro(design.unit_width(COMMITTED["output_sink"]))
 
 SCALES = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -114,7 +118,7 @@ def test_units_follow_the_design_point(point, tmp_path):
     views = writers.write_views(point, tmp_path)
     assert found(views["netlist"]) == expected(point)
     widths = {sizes["w"] for nodes, model, sizes in netlisted(views["netlist"]) if nodes[1] == "inp"}
-    assert widths == {"80u"}
+    assert widths == {writers.micro(devices["input_pair"]["total_width"] / 2)}
     assert sum(1 for nodes, model, sizes in netlisted(views["netlist"]) if model == "cap_cmim") == 3
 
 
@@ -264,8 +268,8 @@ FAKES = {
     "no subcircuit": (ARGUMENTS + 'grep -v "^.ends" "$GOOD_NETLIST" > "$folder/$name"\n', r"holds no '\.subckt"),
     "miswired": (ARGUMENTS + 'sed "s/^XMtail_source tail/XMtail_source out/" "$GOOD_NETLIST" > "$folder/$name"\n',
                  r"xmtail_source is wired out ibias vss vss"),
-    "resized": (ARGUMENTS + 'sed "/^XMoutput_sink/s/w=240u/w=120u/" "$GOOD_NETLIST" > "$folder/$name"\n',
-                r"xmoutput_sink has w=120u"),
+    "resized": (ARGUMENTS + f'sed "/^XMoutput_sink/s/w={SINK}/w=1.5u/" "$GOOD_NETLIST" > "$folder/$name"\n',
+                r"xmoutput_sink has w=1\.5u"),
 }
 
 
@@ -308,18 +312,27 @@ def test_check_accepts_the_drawn_netlist(drawn, units):
     writers.check_netlist(drawn["netlist"], units)
 
 
-# edits of the drawn netlist and what the check must say
+# edits of the drawn netlist and what the check must say, at the committed sizes
+TAIL = writers.micro(design.unit_width(COMMITTED["tail_source"]))
+REFERENCE = COMMITTED["bias_reference"]
+RESISTOR = COMMITTED["nulling_resistor"]
+CAP = COMMITTED["miller_cap"]
+REFERENCE_SIZES = (f"w={writers.micro(design.unit_width(REFERENCE))} l={writers.micro(REFERENCE['length'])} "
+                   f"ng={REFERENCE['fingers_per_unit']}")
+RESISTOR_LINE = f"XRnulling_resistor comp out vss rppd w={writers.micro(RESISTOR['width'])} l={writers.micro(RESISTOR['length'])}"
+CAP_SIZES = f"w={writers.micro(CAP['unit_width'])} l={writers.micro(CAP['unit_length'])} m=1\nXCmiller_cap2"
 EDITS = {
-    "wider": ("w=280u", "w=280.0001u", r"xmtail_source has w=280\.0001u"),
-    "narrower": ("w=280u", "w=279.9999u", r"xmtail_source has w=279\.9999u"),
-    "multiplied": ("w=10u l=2u ng=1 m=1", "w=10u l=2u ng=1 m=2", r"xmbias_reference has m=2"),
-    "fingers": ("w=10u l=2u ng=1 m=1", "w=10u l=2u ng=2 m=1", r"xmbias_reference has ng=2"),
-    "no width": ("XRnulling_resistor comp out vss rppd w=1u l=2.5u", "XRnulling_resistor comp out vss rppd l=2.5u",
+    "wider": (f"w={TAIL}", f"w={TAIL[:-1]}0001u", rf"xmtail_source has w={re.escape(TAIL[:-1])}0001u"),
+    "narrower": (f"w={TAIL}", "w=1u", r"xmtail_source has w=1u"),
+    "multiplied": (f"{REFERENCE_SIZES} m=1", f"{REFERENCE_SIZES} m=2", r"xmbias_reference has m=2"),
+    "fingers": (f"{REFERENCE_SIZES} m=1", REFERENCE_SIZES.replace(f"ng={REFERENCE['fingers_per_unit']}",
+                                                                 f"ng={REFERENCE['fingers_per_unit'] + 1}") + " m=1",
+                r"xmbias_reference has ng="),
+    "no width": (RESISTOR_LINE, RESISTOR_LINE.replace(f" w={writers.micro(RESISTOR['width'])}", ""),
                  r"xrnulling_resistor has no w"),
     "plates swapped": ("XCmiller_cap2 first comp", "XCmiller_cap2 comp first", r"xcmiller_cap2 is wired comp first"),
-    "garbled width": ("w=57.7u l=57.7u m=1\nXCmiller_cap2", "w=x57.7u l=57.7u m=1\nXCmiller_cap2",
-                      r"xcmiller_cap1 has w=x57\.7u, not a number"),
-    "renamed": ("XCmiller_cap2", "XCmiller_cap3", r"missing \(xcmiller_cap2\) or extra \(xcmiller_cap3\)"),
+    "garbled width": (CAP_SIZES, "w=x" + CAP_SIZES[2:], r"xcmiller_cap1 has w=x[0-9.]+u, not a number"),
+    "renamed": ("XCmiller_cap2", "XCmiller_cap9", r"missing \(xcmiller_cap2\) or extra \(xcmiller_cap9\)"),
 }
 
 
@@ -340,3 +353,113 @@ def test_spice_numbers_are_read(text, number):
 def test_garbled_spice_number_fails():
     with pytest.raises(ValueError, match=r"not a SPICE number"):
         writers.spice_number("u40")
+
+
+# ---------------------------------------------------------------- open-loop gain bench
+
+GAIN_DECK = "preamp_ota_otagain.sp"
+SWEEP = "ac dec 20 1 1e9"
+
+
+def gain_bench(drawn):
+    decks = {path.name: path for path in drawn["benches"]}
+    assert GAIN_DECK in decks, sorted(decks)
+    return decks[GAIN_DECK].read_text().splitlines()
+
+
+def test_gain_bench_drives_the_cell_open_loop(drawn):
+    deck = gain_bench(drawn)
+    print(deck[0])
+    assert deck[0].startswith("* preamp_ota open-loop gain ")
+    assert "generated by miyo-gauge writers" in deck[0]
+    for line in ("vsupply vdd 0 {vdd}", "vground vss 0 0", "ibias vdd ibias 10u",
+                 "vinput inp 0 dc {vdd/2}", "vstimulus stimulus 0 dc 0 ac 1", "ccouple stimulus inn 1",
+                 "vshift out held dc 0", "lfollow held inn 1e9", "cload out 0 2p",
+                 f"xdut {' '.join(OTA_PORTS)} preamp_ota", ".end"):
+        assert line in deck, line
+    assert sum(1 for line in deck if line.startswith("xdut ")) == 1
+
+
+def test_gain_bench_steps_out_through_three_levels(drawn):
+    deck = gain_bench(drawn)
+    steps = [line for line in deck if line == SWEEP or line.startswith("alter ")]
+    assert steps == [SWEEP, "alter vshift dc = -0.27", SWEEP, "alter vshift dc = 0.27", SWEEP]
+
+
+def test_gain_bench_measures_and_prints_its_figures(drawn):
+    deck = gain_bench(drawn)
+    for level in ("mid", "low", "high"):
+        assert f"meas ac gain_{level}_db find gain at=10" in deck, level
+        assert f"print gain_{level}_db" in deck, level
+    for line in ("let gain = db(v(out) / v(inn))", "meas ac gbw_hz when gain=0 fall=1",
+                 "print gbw_mhz", "print gain_db"):
+        assert line in deck, line
+
+
+# the stand-in OTA has one gain in dB for each out level, and a pole from its output resistance
+STAND_IN_OHMS = 10e6
+CLOAD = 2e-12
+
+
+def stand_in(mid, low, high, vdd=1.08):
+    slopes = {name: 10 ** (gain / 20) for name, gain in (("mid", mid), ("low", low), ("high", high))}
+    vcm, reach = vdd / 2, 0.135
+
+    # lay the transfer out so that each out level sits on its own slope
+    inner = (-reach / slopes["mid"], reach / slopes["mid"])
+    points = [(inner[0] - (vcm - reach) / slopes["low"], 0.0), (inner[0], vcm - reach),
+              (inner[1], vcm + reach), (inner[1] + (vcm - reach) / slopes["high"], vdd)]
+    table = ", ".join(f"{x!r}, {y!r}" for x, y in points)
+    return (f".param vdd={vdd}\n.subckt preamp_ota vdd vss inp inn out ibias\n"
+            f"bgain drive vss v = pwl(v(inp, inn), {table})\nrout drive out {STAND_IN_OHMS!r}\n"
+            "rbias ibias vss 10k\n.ends\n")
+
+
+def gain_deck(point, subcircuit):
+    context = writers.bench_context(point, "preamp_ota", "a test")
+    deck = writers.TEMPLATES.get_template("otagain.sp.j2").render(context)
+    assert deck.count(".control\n") == 1
+    return deck.replace(".control\n", subcircuit + ".control\n")
+
+
+def printed(log):
+    figures = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+@pytest.mark.parametrize("mid, low, high", [(83.0, 80.3, 80.5), (83.0, 80.5, 80.3), (80.3, 83.0, 80.5)])
+def test_gain_bench_prints_the_least_gain(point, tmp_path, mid, low, high):
+    log = spice.run(gain_deck(point, stand_in(mid, low, high)), tmp_path)
+    figures = printed(log)
+    print({name: figures.get(name) for name in ("gain_mid_db", "gain_low_db", "gain_high_db", "gain_db")})
+    assert figures["gain_mid_db"] == pytest.approx(mid, abs=0.01)
+    assert figures["gain_low_db"] == pytest.approx(low, abs=0.01)
+    assert figures["gain_high_db"] == pytest.approx(high, abs=0.01)
+    assert figures["gain_db"] == pytest.approx(min(mid, low, high), abs=0.01)
+
+    # one pole, so the unity-gain frequency is the mid gain times the pole
+    pole = 1 / (2 * math.pi * STAND_IN_OHMS * CLOAD)
+    assert figures["gbw_mhz"] == pytest.approx(10 ** (mid / 20) * pole / 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("run, level", [(0, "mid"), (1, "low"), (2, "high")])
+def test_gain_bench_voids_a_run_without_its_10_hz_point(point, tmp_path, run, level):
+    parts = gain_deck(point, stand_in(83.0, 80.3, 80.5)).split(SWEEP)
+    assert len(parts) == 4
+
+    # start one of the three sweeps above 10 Hz
+    text = SWEEP.join(parts[:run + 1]) + "ac dec 20 100 1e9" + SWEEP.join(parts[run + 1:])
+    assert text.count(SWEEP) == 2
+    with pytest.raises(spice.SpiceError, match=rf"gain_{level}_db find gain at=10 failed"):
+        spice.run(text, tmp_path)
+    assert "gain_db" not in printed((tmp_path / "run.log").read_text())
+
+
+def test_gain_bench_voids_a_run_that_never_reaches_unity_gain(point, tmp_path):
+    with pytest.raises(spice.SpiceError, match=r"gbw_hz"):
+        spice.run(gain_deck(point, stand_in(-6.0, -6.0, -6.0)), tmp_path)
+    assert "gbw_mhz" not in printed((tmp_path / "run.log").read_text())

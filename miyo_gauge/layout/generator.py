@@ -6,60 +6,86 @@ import klayout.db as db
 
 from .. import design
 from ..cells import OTA_DEVICES, OTA_DUMMY
-from .placement import InputPair, Mos, Placed, cap_bank, resistor
-from .primitives import Canvas, LayoutError, nm, snap
-from .routing import DROP, RAIL, column, horizontal, rail, vertical
+from .placement import InputPair, Mos, Placed, cap_bank, resistor, shapes
+from .primitives import LAYERS, Canvas, LayoutError, microns, nm, pcell, snap
+from .routing import DROP, KEEP, RAIL, Channel, Router, levels_height, rail, vertical
 
 CELL = "preamp_ota"
 
 # the connectivity that this floorplan draws
 WIRING = (
-    ("input_pair", "a", {"d": "mirror", "g": "inn", "s": "tail", "b": "vss"}),
-    ("input_pair", "b", {"d": "first", "g": "inp", "s": "tail", "b": "vss"}),
-    ("load_mirror", "a", {"d": "mirror", "g": "mirror", "s": "vdd", "b": "vdd"}),
-    ("load_mirror", "b", {"d": "first", "g": "mirror", "s": "vdd", "b": "vdd"}),
-    ("second_stage", "", {"d": "out", "g": "first", "s": "vdd", "b": "vdd"}),
-    ("bias_reference", "", {"d": "ibias", "g": "ibias", "s": "vss", "b": "vss"}),
+    ("input_pair", "a", {"d": "drain_a", "g": "inn", "s": "tail", "b": "vss"}),
+    ("input_pair", "b", {"d": "drain_b", "g": "inp", "s": "tail", "b": "vss"}),
+    ("input_cascode", "a", {"d": "mirror", "g": "casn", "s": "drain_a", "b": "vss"}),
+    ("input_cascode", "b", {"d": "first", "g": "casn", "s": "drain_b", "b": "vss"}),
+    ("load_cascode", "a", {"d": "mirror", "g": "casp", "s": "load_a", "b": "vdd"}),
+    ("load_cascode", "b", {"d": "first", "g": "casp", "s": "load_b", "b": "vdd"}),
+    ("load_mirror", "a", {"d": "load_a", "g": "mirror", "s": "vdd", "b": "vdd"}),
+    ("load_mirror", "b", {"d": "load_b", "g": "mirror", "s": "vdd", "b": "vdd"}),
     ("tail_source", "", {"d": "tail", "g": "ibias", "s": "vss", "b": "vss"}),
-    ("output_sink", "", {"d": "out", "g": "ibias", "s": "vss", "b": "vss"}),
+    ("second_stage", "", {"d": "out", "g": "first", "s": "vdd", "b": "vdd"}),
+    ("output_cascode", "", {"d": "out", "g": "cass", "s": "sink", "b": "vss"}),
+    ("output_sink", "", {"d": "sink", "g": "ibias", "s": "vss", "b": "vss"}),
     ("miller_cap", "", {"plus": "first", "minus": "comp"}),
     ("nulling_resistor", "", {"plus": "comp", "minus": "out", "body": "vss"}),
+    ("bias_reference", "", {"d": "ibias", "g": "ibias", "s": "vss", "b": "vss"}),
+    ("casp_sink", "", {"d": "casp", "g": "ibias", "s": "vss", "b": "vss"}),
+    ("casp_diode", "", {"d": "casp", "g": "casp", "s": "vdd", "b": "vdd"}),
+    ("pbias_sink", "", {"d": "pbias", "g": "ibias", "s": "vss", "b": "vss"}),
+    ("pbias_diode", "", {"d": "pbias", "g": "pbias", "s": "vdd", "b": "vdd"}),
+    ("casn_source", "", {"d": "casn", "g": "pbias", "s": "vdd", "b": "vdd"}),
+    ("casn_diode", "", {"d": "casn", "g": "casn", "s": "tail", "b": "vss"}),
+    ("cass_source", "", {"d": "cass", "g": "pbias", "s": "vdd", "b": "vdd"}),
+    ("cass_diode", "", {"d": "cass", "g": "cass", "s": "vss", "b": "vss"}),
 )
-PAIR_NETS = {"a": "inn", "b": "inp", "tail": "tail", "mirror": "mirror", "first": "first"}
+PAIR_NETS = {"a": "inn", "b": "inp", "source": "tail", "drain_a": "drain_a", "drain_b": "drain_b"}
 
 # the model that each group's place in the floorplan is drawn for
 MODELS = {
     "input_pair": "sg13_lv_nmos",
     OTA_DUMMY: "sg13_lv_nmos",
+    "input_cascode": "sg13_lv_nmos",
+    "load_cascode": "sg13_lv_pmos",
     "load_mirror": "sg13_lv_pmos",
-    "second_stage": "sg13_lv_pmos",
-    "bias_reference": "sg13_lv_nmos",
     "tail_source": "sg13_lv_nmos",
+    "second_stage": "sg13_lv_pmos",
+    "output_cascode": "sg13_lv_nmos",
     "output_sink": "sg13_lv_nmos",
     "miller_cap": "cap_cmim",
     "nulling_resistor": "rppd",
+    "bias_reference": "sg13_lv_nmos",
+    "casp_sink": "sg13_lv_nmos",
+    "casp_diode": "sg13_lv_pmos",
+    "pbias_sink": "sg13_lv_nmos",
+    "pbias_diode": "sg13_lv_pmos",
+    "casn_source": "sg13_lv_pmos",
+    "casn_diode": "sg13_lv_nmos",
+    "cass_source": "sg13_lv_pmos",
+    "cass_diode": "sg13_lv_nmos",
 }
+
+# The PMOS go in the top row, the pair between its cascodes in the middle row. The other NMOS
+# are shared out between the middle and the bottom row so that both come out near one length.
+PMOS_ROW = (("load_mirror", "a"), ("load_cascode", "a"), ("load_cascode", "b"), ("load_mirror", "b"),
+            ("second_stage", ""), ("casp_diode", ""), ("pbias_diode", ""), ("casn_source", ""), ("cass_source", ""))
+SHARED = (("tail_source", ""), ("output_sink", ""), ("output_cascode", ""), ("bias_reference", ""),
+          ("casp_sink", ""), ("pbias_sink", ""), ("casn_diode", ""), ("cass_diode", ""))
 
 # spacings of the floorplan (nm)
 RAIL_GAP = 800
-TRACK_HEIGHT = 2000
-BAND_GAP = 400
+BAND_GAP = 500
 DEVICE_GAP = 1000
-FIRST_GAP = 800
-SECOND_GAP = 1300
+SPINE = 800
+EDGE = 1000
 RING_CLEARANCE = 1000
 RING_WIDTH = 600
-TAIL_GAP = 1200
-PAIR_OFFSET = 1500
 WELL_ENCLOSURE = 310
-OUT_CLEARANCE = 600
-RESISTOR_CLEARANCE = 1500
+TOP_CLEARANCE = 1500
 RESISTOR_GAP = 2000
 LANDING = 600
-SPINE = 800
-STACK = 2600
+STACK = 2000
 PLATE_SPACE = 600
-STACK_CLEARANCE = 600
+STRAP = 600
 PIN_SIZE = 200
 
 
@@ -96,45 +122,20 @@ def names(group, count, suffix=""):
     return [f"{stem}{k + 1}" if count > 1 else stem for k in range(count)]
 
 
-def units(layout, group, device, gate_side, suffix=""):
-    """One cell for each unit of a MOS group."""
-    model, width, length, fingers = sizes(device)
-    return [Mos(layout, name, model, width, length, fingers, gate_side) for name in names(group, device["units"], suffix)]
+def pack(lengths, width):
+    """Indices of items laid in order into rows no longer than width, where they fit."""
+    rows, length = [[]] if lengths else [], 0
+    for index, item in enumerate(lengths):
+        if rows[-1] and length + DEVICE_GAP + item > width:
+            rows.append([])
+            length = -DEVICE_GAP
+        rows[-1].append(index)
+        length += DEVICE_GAP + item if len(rows[-1]) > 1 else item
+    return rows
 
 
-def tail_halves(layout, device):
-    """Each tail unit split in two, one half on either side of the pair."""
-    model, width, length, fingers = sizes(device)
-    left, right = [], []
-    count = device["units"]
-    for k in range(count):
-        stem = f"tail_source{k + 1}" if count > 1 else "tail_source"
-        if fingers < 2:
-            left.append(Mos(layout, stem, model, width, length, fingers, -1))
-            continue
-        inner = fingers // 2
-        share = snap(width * inner // fingers)
-        left.append(Mos(layout, f"{stem}_left", model, share, length, inner, -1))
-        right.append(Mos(layout, f"{stem}_right", model, width - share, length, fingers - inner, -1))
-    return left, right
-
-
-def spread(devices, left, gap=DEVICE_GAP):
-    """Left edges of Activ for devices laid from left to right, and the right edge of the last."""
-    edges = []
-    for mos in devices:
-        edges.append(left)
-        left += mos.active.width() + gap
-    return edges, left - gap
-
-
-def middle_track(placed, terminal, left=None, right=None):
-    """A track across the middle of a device's Activ, tapping one terminal."""
-    active = placed.active
-    height = max(290, min(TRACK_HEIGHT, active.height() - 400))
-    height -= height % 10
-    middle = active.center().y
-    return placed.track(terminal, snap(middle - height // 2), snap(middle + height // 2), left, right)
+def pieces(part, width):
+    return -(-part.width // width)
 
 
 def span(boxes):
@@ -168,252 +169,377 @@ def guard_ring(canvas, inner):
     return outer
 
 
+class Part:
+    """One MOS unit of the floorplan: its cell, its nets, and the slot it takes in its row."""
+
+    def __init__(self, layout, name, unit, terminals, kind):
+        model, width, length, fingers = unit
+        self.name, self.unit, self.kind, self.terminals = name, unit, kind, terminals
+        self.rail = "vss" if kind == "nmos" else "vdd"
+        self.mos = Mos(layout, name, model, width, length, fingers, 1 if kind == "nmos" else -1)
+        routed = [terminal for terminal in ("d", "s") if terminals[terminal] != self.rail]
+        active = self.mos.active
+        self.nets = [terminals["g"]] + [terminals[terminal] for terminal in routed]
+        self.width = max(active.width(), (len(routed) + 1) * (DROP + 2 * KEEP))
+        left = snap(active.center().x - self.width // 2)
+        self.mos.lay_tracks(routed, left, left + self.width)
+        self.mos.widen_gate(left, left + self.width)
+        self.offset = active.left - left
+
+    def folded(self, layout, pieces):
+        """The unit cut into pieces of nearly equal fingers, drawn side by side and wired in parallel."""
+        model, width, length, fingers = self.unit
+        pieces = min(pieces, fingers)
+        if pieces < 2:
+            return [self]
+        counts = [fingers // pieces + (k < fingers % pieces) for k in range(pieces)]
+        widths = [snap(width * count / fingers) for count in counts[:-1]]
+        widths.append(width - sum(widths))
+        layout.delete_cell(self.mos.cell.cell_index())
+        return [Part(layout, f"{self.name}_{k + 1}", (model, piece, length, count), self.terminals, self.kind)
+                for k, (piece, count) in enumerate(zip(widths, counts))]
+
+    def place(self, canvas, left, rail_edge):
+        """Place the slot at x = left, the Activ RAIL_GAP clear of the rail edge."""
+        mos = self.mos
+        if mos.gate_side > 0:
+            y = rail_edge + RAIL_GAP + mos.reach - mos.active.bottom
+        else:
+            y = rail_edge - RAIL_GAP - mos.reach - mos.active.top
+        self.placed = Placed(canvas, mos, left + self.offset - mos.active.left, y)
+        return self.placed
+
+    def wires(self):
+        """Each net of the unit with the Metal2 boxes to drop from."""
+        boxes = [(self.terminals["g"], [self.placed.gate_bar])]
+        for terminal, track in self.mos.tracks.items():
+            boxes.append((self.terminals[terminal], [self.placed.moved(track)]))
+        return boxes
+
+
 class Floorplan:
-    """PMOS band under the Miller capacitors, the pair flanked by the tail halves, NMOS sinks at the bottom."""
+    """Bottom NMOS rows, a lower channel, the ringed pair row, an upper channel and the PMOS rows in one well.
+
+    Terminals reach Metal4 trunks in a channel by Metal3 drops, and nets found in both channels
+    are joined by Metal5 risers.
+    """
 
     def __init__(self, layout, devices):
         self.layout = layout
         self.cell = layout.create_cell(CELL)
         self.canvas = Canvas(layout, self.cell)
+        wiring = {(group, suffix): terminals for group, suffix, terminals in WIRING}
 
-        # build every device cell
-        self.mirror_a = units(layout, "load_mirror", devices["load_mirror"], -1, "a")
-        self.mirror_b = units(layout, "load_mirror", devices["load_mirror"], -1, "b")
-        self.second = units(layout, "second_stage", devices["second_stage"], -1)
-        self.reference = units(layout, "bias_reference", devices["bias_reference"], 1)
-        self.sink = units(layout, "output_sink", devices["output_sink"], 1)
-        self.tail_left, self.tail_right = tail_halves(layout, devices["tail_source"])
+        # build every MOS unit
+        def parts(group, suffix, kind):
+            device = devices[group]
+            return [Part(layout, name, sizes(device), wiring[group, suffix], kind)
+                    for name in names(group, device["units"], suffix)]
+
+        self.pmos = [part for key in PMOS_ROW for part in parts(*key, "pmos")]
+        self.cascodes = parts("input_cascode", "a", "nmos"), parts("input_cascode", "b", "nmos")
+        self.shared = [part for key in SHARED for part in parts(*key, "nmos")]
+
+        # build the pair and its ring
         pair, dummy = devices["input_pair"], devices[OTA_DUMMY]
         model, width, length, fingers = sizes(pair)
         self.pair = InputPair(layout, "input_pair", OTA_DUMMY, model, width, length, fingers, pair["units"],
                               nm(design.unit_width(dummy) * 1e6), dummy["fingers_per_unit"], PAIR_NETS)
+        self.ring_inner = self.pair.core.enlarged(RING_CLEARANCE, RING_CLEARANCE)
+        self.ring_outer = self.ring_inner.enlarged(RING_WIDTH, RING_WIDTH)
+
         self.cap = devices["miller_cap"]
         res = devices["nulling_resistor"]
         self.resistors = [resistor(layout, name, nm(res["width"] * 1e6), nm(res["length"] * 1e6))
                           for name in names("nulling_resistor", res["units"])]
         self.labels = {}
 
+    def share(self, width):
+        """The pair row, with its cascodes and other NMOS where they fit, and the NMOS left for the bottom rows."""
+        cascode_a, cascode_b = self.cascodes
+        upper, lower = cascode_a + [self.pair] + cascode_b, []
+        if self.row_length(upper) > width:
+            upper, lower = [self.pair], cascode_a + cascode_b
+        for part in self.shared:
+            if self.row_length(upper + [part]) <= width:
+                upper.append(part)
+            else:
+                lower.append(part)
+        return upper, lower
+
+    def arrangements(self):
+        """Longest rows to fold and pack the NMOS and the PMOS into, the smallest estimated cell first."""
+        shortest = self.ring_outer.width()
+        longest = max(self.row_length(self.share(shortest)[1]), self.row_length(self.pmos), shortest)
+
+        # estimate each cell from the pieces that folding would give
+        estimates = []
+        for step in range(16):
+            width = min(longest, snap(shortest * 1.2 ** step))
+            upper, lower = self.share(width)
+            rows, used = 0, self.row_length(upper)
+            for group in (lower, self.pmos):
+                items = [(part, -(-part.width // pieces(part, width))) for part in group for _ in range(pieces(part, width))]
+                for row in pack([length for _, length in items], width):
+                    height = max(items[k][0].mos.cell.bbox().height() + items[k][0].mos.reach for k in row)
+                    rows += height + RAIL + RAIL_GAP + BAND_GAP
+                    used = max(used, sum(items[k][1] + DEVICE_GAP for k in row))
+            height = rows + self.ring_outer.height() + 2 * levels_height(len(WIRING) // 2)
+
+            # count a cell more than twice as tall as wide, or three times as wide as tall, as if it were not
+            estimates.append((max(used, height // 2) * max(height, used // 3), width))
+            if width == longest:
+                break
+        return [width for _, width in sorted(estimates)]
+
+    def arrange(self, width):
+        """Fold the units longer than width and pack the bottom NMOS and the PMOS into rows."""
+        self.upper, self.lower = self.share(width)
+        self.lower = [piece for part in self.lower for piece in part.folded(self.layout, pieces(part, width))]
+        self.pmos = [piece for part in self.pmos for piece in part.folded(self.layout, pieces(part, width))]
+        self.lower_rows = [[self.lower[k] for k in row] for row in pack([part.width for part in self.lower], width)]
+        self.pmos_rows = [[self.pmos[k] for k in row] for row in pack([part.width for part in self.pmos], width)]
+
+    def item_width(self, item):
+        return self.ring_outer.width() if item is self.pair else item.width
+
+    def row_length(self, row):
+        return sum(self.item_width(item) for item in row) + DEVICE_GAP * (len(row) - 1)
+
+    def nets(self):
+        """Nets reached from each channel: the lower one serves both NMOS rows, the upper one the pair row and PMOS."""
+        pair_nets = [PAIR_NETS[key] for key in ("source", "drain_a", "drain_b")]
+        lower = {net for part in self.lower for net in part.nets}
+        upper = {net for part in self.pmos for net in part.nets} | {"first", "out"}
+        middle = [net for part in self.upper if part is not self.pair for net in part.nets] + pair_nets
+        self.side = {}
+        for net in middle:
+            if net in upper:
+                self.side[net] = "upper"
+            elif net in lower:
+                self.side[net] = "lower"
+        for net in middle:
+            if net not in self.side:
+                self.side[net] = "lower" if len(lower) <= len(upper) else "upper"
+                (lower if self.side[net] == "lower" else upper).add(net)
+        lower |= {net for net, side in self.side.items() if side == "lower"}
+        upper |= {net for net, side in self.side.items() if side == "upper"}
+
+        # nets drawn from below sit low in the upper channel and nets drawn from above high
+        from_above = {net for part in self.pmos for net in part.nets} | {"first", "out"}
+        upper = sorted(upper, key=lambda net: (net in from_above, net))
+        return sorted(lower), upper
+
     def place(self):
         canvas = self.canvas
+        core = max(self.row_length(row) for row in self.lower_rows + [self.upper] + self.pmos_rows)
+        self.left, self.right = -EDGE - SPINE, core + EDGE + SPINE
+        lower_nets, upper_nets = self.nets()
 
-        # set the PMOS band's columns
-        pmos = self.mirror_a + self.mirror_b
-        pmos_edges, mirror_right = spread(pmos, 0)
-        self.x_first = mirror_right + FIRST_GAP
-        second_edges, second_right = spread(self.second, self.x_first + SECOND_GAP)
-        self.x_out = second_right + WELL_ENCLOSURE + OUT_CLEARANCE
-        res_left = self.x_out + RESISTOR_CLEARANCE
+        def lay(row, rail_box):
+            x = (core - self.row_length(row)) // 2
+            for item in row:
+                if item is self.pair:
+                    self.pair_x = snap(x - self.ring_outer.left)
+                    self.pair_y = snap(rail_box.top + RAIL_GAP - self.ring_outer.bottom)
+                    canvas.place(self.pair.cell, self.pair_x, self.pair_y)
+                else:
+                    item.rail_box = rail_box
+                    item.place(canvas, x, rail_box.top if item.rail == "vss" else rail_box.bottom)
+                x += self.item_width(item) + DEVICE_GAP
 
-        # set the columns of the pair and its tail halves
-        pair = self.pair
-        core = pair.core
-        pair_units = span([unit.active for half in "ab" for unit in pair.units[half]])
-        self.pair_x = snap(self.x_first - PAIR_OFFSET - pair_units.center().x)
-        inner = core.enlarged(RING_CLEARANCE, RING_CLEARANCE)
-        outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
-        x_left_drop = outer.left + self.pair_x - TAIL_GAP
-        x_right_drop = outer.right + self.pair_x + TAIL_GAP
-        widths = sum(mos.active.width() + DEVICE_GAP for mos in self.tail_left)
-        tail_left_edges, tail_left_right = spread(self.tail_left, x_left_drop - TAIL_GAP - widths + DEVICE_GAP)
-        tail_right_edges, tail_right_right = spread(self.tail_right, x_right_drop + TAIL_GAP)
-        self.x_drops = (x_left_drop, x_right_drop)
+        def top_of(row):
+            return max((item.placed.moved(item.mos.cell.bbox()).top for item in row if item is not self.pair), default=0)
 
-        # set the NMOS band's columns against the right spine
-        right_spine = max(tail_right_right, tail_left_right, second_right) + DEVICE_GAP + SPINE // 2
-        nmos = self.reference + self.sink
-        widths = sum(mos.active.width() + DEVICE_GAP for mos in nmos)
-        nmos_edges, _ = spread(nmos, right_spine - SPINE // 2 - widths)
-        left_spine = min(tail_left_edges + nmos_edges) - DEVICE_GAP - SPINE // 2
-        self.spines = (left_spine, right_spine)
+        # lay the bottom rows, each over its own vss rail, then the lower channel
+        self.rails = [(db.Box(self.left, 0, self.right, RAIL), "ptap")]
+        for row in self.lower_rows:
+            if row is not self.lower_rows[0]:
+                edge = top_of(previous) + BAND_GAP
+                self.rails.append((db.Box(self.left, edge, self.right, edge + RAIL), "ptap"))
+            lay(row, self.rails[-1][0])
+            previous = row
+        self.rail_bottom = self.rails[0][0]
+        self.channel_lower = Channel("lower", lower_nets, top_of(previous) if self.lower_rows else RAIL)
 
-        # place the NMOS band over the bottom rail
-        self.rail_bottom = db.Box(left_spine - SPINE // 2, 0, right_spine + SPINE // 2, RAIL)
-        nmos_top = RAIL + RAIL_GAP + max(mos.active.height() for mos in nmos)
-        self.nmos = [Placed(canvas, mos, edge - mos.active.left, nmos_top - mos.active.top) for mos, edge in zip(nmos, nmos_edges)]
+        # lay the pair row over its own vss rail, then the upper channel
+        self.rail_middle = db.Box(self.left, self.channel_lower.top, self.right, self.channel_lower.top + RAIL)
+        self.rails.append((self.rail_middle, "ptap"))
+        lay(self.upper, self.rail_middle)
+        self.ring_outer = self.ring_outer.moved(self.pair_x, self.pair_y)
+        self.ring_inner = self.ring_inner.moved(self.pair_x, self.pair_y)
+        self.channel_upper = Channel("upper", upper_nets, max(top_of(self.upper), self.ring_outer.top))
 
-        # place the tail halves with their gate bars just above the band's
-        strap_top = max(mos.gate_bar.top - mos.active.top for mos in nmos)
-        tails = self.tail_left + self.tail_right
-        strap_bottom = min(mos.gate_bar.bottom - mos.active.bottom for mos in tails)
-        tail_bottom = nmos_top + strap_top + BAND_GAP - strap_bottom
-        self.tails = [Placed(canvas, mos, edge - mos.active.left, tail_bottom - mos.active.bottom)
-                      for mos, edge in zip(tails, tail_left_edges + tail_right_edges)]
-        tail_top = tail_bottom + max(mos.active.height() for mos in tails)
-        self.rail_tail = tail_top + RAIL_GAP
+        # lay the PMOS rows over an ntap strip, each under its own vdd rail
+        strip = self.channel_upper.top + WELL_ENCLOSURE
+        self.rail_strip = db.Box(self.left, strip, self.right, strip + RAIL)
+        self.rails.append((self.rail_strip, "ntap"))
+        below = self.rail_strip.top
+        for row in self.pmos_rows:
+            depth = max(part.mos.active.top - part.mos.cell.bbox().bottom for part in row)
+            height = max(part.mos.reach for part in row)
+            bottom = below + BAND_GAP + depth + height + RAIL_GAP
+            self.rails.append((db.Box(self.left, bottom, self.right, bottom + RAIL), "ntap"))
+            lay(row, self.rails[-1][0])
+            below = bottom + RAIL
+        self.rail_top = self.rails[-1][0]
+        self.well = db.Box(self.left, self.rail_strip.bottom, self.right, self.rail_top.top).enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE)
+        self.place_top(core)
 
-        # place the pair with its ring level with the tail gate bars
-        ring_bottom = tail_bottom + strap_bottom
-        self.pair_y = snap(ring_bottom + RING_WIDTH + RING_CLEARANCE - core.bottom)
-        canvas.place(pair.cell, self.pair_x, self.pair_y)
-        self.ring_inner = inner.moved(self.pair_x, self.pair_y)
-        self.ring_outer = outer.moved(self.pair_x, self.pair_y)
-        middle_top = max(self.ring_outer.top, self.rail_tail + RAIL)
+    def place_top(self, core):
+        """The Miller capacitors with the resistors to their right, above the PMOS well or beside the rows.
 
-        # place the PMOS band above the ring and the tail rails
-        strap_bottom = min(mos.gate_bar.bottom - mos.active.bottom for mos in pmos + self.second)
-        pmos_bottom = middle_top + BAND_GAP - strap_bottom
-        self.pmos = [Placed(canvas, mos, edge - mos.active.left, pmos_bottom - mos.active.bottom)
-                     for mos, edge in zip(pmos + self.second, pmos_edges + second_edges)]
-        pmos_top = pmos_bottom + max(mos.active.height() for mos in pmos + self.second)
-        self.rail_top = db.Box(pmos_edges[0], pmos_top + RAIL_GAP, second_right, pmos_top + RAIL_GAP + RAIL)
+        Both places are tried and the one giving the smaller cell is kept.
+        """
+        canvas = self.canvas
+        width, length = nm(self.cap["unit_width"] * 1e6), nm(self.cap["unit_length"] * 1e6)
+        unit = shapes(pcell(self.layout, "cmim", w=microns(width), l=microns(length)), LAYERS["Metal5"])[0]
+        resistors = sum(body.width() + RESISTOR_GAP for _, body, _ in self.resistors)
+        count, rows_width = self.cap["units"], self.right - self.left
+        foot = STACK + PLATE_SPACE
 
-        # place the nulling resistors beside the PMOS band
+        # size the bank above the well, as wide as the rows allow
+        above = max(1, min(count, (core - resistors) // unit.width()))
+        bank = -(-count // above) * unit.height()
+        above_area = max(rows_width, above * unit.width() + resistors) * (self.well.top + TOP_CLEARANCE + foot + bank)
+
+        # size the bank beside the rows, as narrow as their height allows
+        beside = next(columns for columns in range(1, count + 1)
+                      if -(-count // columns) * unit.height() <= self.well.top or columns == count)
+        bank = -(-count // beside) * unit.height()
+        beside_width = rows_width + WELL_ENCLOSURE + TOP_CLEARANCE + foot + beside * unit.width() + resistors
+        beside_area = beside_width * max(self.well.top, bank)
+
+        # place the bank where the cell comes out smaller
+        self.beside = beside_area < above_area
+        if self.beside:
+            cell, _, plate, top_plate = cap_bank(self.layout, "miller_cap", width, length, count, beside)
+            base = 0
+            dx = snap(self.right + WELL_ENCLOSURE + TOP_CLEARANCE + foot - plate.left)
+            dy = snap(base - plate.bottom)
+        else:
+            cell, _, plate, top_plate = cap_bank(self.layout, "miller_cap", width, length, count, above)
+            base = self.well.top + TOP_CLEARANCE
+            dx = snap((core - resistors - plate.width()) // 2 - plate.left)
+            dy = snap(base + foot - plate.bottom)
+        canvas.place(cell, dx, dy)
+        self.plate, self.top_plate = plate.moved(dx, dy), top_plate.moved(dx, dy)
+
+        # stand the resistors with their upper ends level with the plate
         self.placed_resistors = []
-        x = res_left
-        for cell, body, ends in self.resistors:
-            dx, dy = x - body.left, self.rail_top.top - ends[1].top
+        x = self.plate.right + RESISTOR_GAP
+        for cell, body, (lower, upper) in self.resistors:
+            dy = max(self.plate.bottom + PLATE_SPACE - upper.top - LANDING, base + LANDING - lower.bottom)
+            dx = x - body.left
             canvas.place(cell, dx, dy)
-            self.placed_resistors.append((body.moved(dx, dy), [end.moved(dx, dy) for end in ends]))
+            self.placed_resistors.append((body.moved(dx, dy), lower.moved(dx, dy), upper.moved(dx, dy)))
             x += body.width() + RESISTOR_GAP
 
-        # place the Miller capacitors on top in as many columns as fit
-        self.stack_bottom = self.rail_top.top + WELL_ENCLOSURE + STACK_CLEARANCE
-        below = self.cell.bbox()
-        width, length = nm(self.cap["unit_width"] * 1e6), nm(self.cap["unit_length"] * 1e6)
-        columns = max(1, min(self.cap["units"], round(below.width() / (width + 2 * PLATE_SPACE))))
-        cell, mims, plate, top_plate = cap_bank(self.layout, "miller_cap", width, length, self.cap["units"], columns)
-        x_comp = self.placed_resistors[0][0].center().x
-        left = max(below.center().x - plate.width() // 2, x_comp + STACK // 2 + DEVICE_GAP - plate.width())
-        dx = snap(left - plate.left)
-        dy = snap(self.stack_bottom + STACK + PLATE_SPACE - plate.bottom)
-        canvas.place(cell, dx, dy)
-        self.plate = plate.moved(dx, dy)
-        self.top_plate = top_plate.moved(dx, dy)
-        self.x_comp = x_comp
-
     def route(self):
-        canvas = self.canvas
-        left_spine, right_spine = self.spines
-        rail(canvas, self.rail_bottom.left, self.rail_bottom.right, self.rail_bottom.bottom, "ptap")
-        nmos = self.nmos[:len(self.reference)], self.nmos[len(self.reference):]
-        tails = self.tails[:len(self.tail_left)], self.tails[len(self.tail_left):]
-        pmos = (self.pmos[:len(self.mirror_a)], self.pmos[len(self.mirror_a):len(self.mirror_a) + len(self.mirror_b)],
-                self.pmos[len(self.mirror_a) + len(self.mirror_b):])
+        canvas, router = self.canvas, Router(self.canvas)
+        lower, upper = self.channel_lower, self.channel_upper
+        self.power()
+        self.tie_pair()
+        self.top_wires(router)
 
-        # tie the NMOS sources down and run the drains out
-        for placed in self.nmos:
-            placed.tie("s", RAIL // 2)
-        out_tracks = [middle_track(placed, "d", right=self.x_out + DROP // 2) for placed in nmos[1]]
-        for placed in nmos[0]:
-            x = placed.active.center().x
-            track = middle_track(placed, "d", left=x - DROP // 2, right=x + DROP // 2)
-            column(canvas, x, [track, placed.gate_bar])
+        # drop every routed terminal into its channel, the rows next to it and the narrow devices first
+        drops = []
+        for rank, row in enumerate(reversed(self.lower_rows)):
+            drops += [(rank, net, boxes, lower) for part in row for net, boxes in part.wires()]
+        for rank, row in enumerate(self.pmos_rows):
+            drops += [(rank, net, boxes, upper) for part in row for net, boxes in part.wires()]
+        for part in self.upper:
+            if part is self.pair:
+                shift = db.Trans(self.pair_x, self.pair_y)
+                for key in ("source", "drain_a", "drain_b"):
+                    net = PAIR_NETS[key]
+                    boxes = [tracks[net].transformed(shift) for tracks in self.pair.row_tracks]
+                    drops.append((0, net, boxes, lower if self.side[net] == "lower" else upper))
+            else:
+                drops += [(0, net, boxes, lower if self.side[net] == "lower" else upper) for net, boxes in part.wires()]
+        for _, net, boxes, channel in sorted(drops, key=lambda drop: (drop[0], min(box.width() for box in drop[2]))):
+            router.drop(net, boxes, channel)
 
-        # join every ibias gate bar in one bus
-        bars = [placed.gate_bar for placed in self.nmos + self.tails]
-        self.bus = canvas.rect("Metal2", span(bars))
-
-        # tie the tail sources up and run the drains to the drops
-        x_left_drop, x_right_drop = self.x_drops
-        tail_tracks = [[], []]
-        for side, placed_tails in enumerate(tails):
-            for placed in placed_tails:
-                placed.tie("s", self.rail_tail + RAIL // 2)
-                if side == 0:
-                    tail_tracks[0].append(middle_track(placed, "d", right=x_left_drop + DROP // 2))
-                else:
-                    tail_tracks[1].append(middle_track(placed, "d", left=x_right_drop - DROP // 2))
-        if tails[0]:
-            rail(canvas, left_spine - SPINE // 2, max(p.active.right for p in tails[0]), self.rail_tail, "ptap")
-            horizontal(canvas, "Metal1", self.rail_tail + RAIL // 2, max(p.active.right for p in tails[0]),
-                       self.ring_outer.left + RING_WIDTH // 2, RAIL)
-        if tails[1]:
-            rail(canvas, min(p.active.left for p in tails[1]), right_spine + SPINE // 2, self.rail_tail, "ptap")
-            horizontal(canvas, "Metal1", self.rail_tail + RAIL // 2, self.ring_outer.right - RING_WIDTH // 2,
-                       min(p.active.left for p in tails[1]), RAIL)
-
-        # tie the tail rails to the bottom rail
-        for x in self.spines:
-            vertical(canvas, "Metal1", x, 0, self.rail_tail + RAIL, SPINE)
-
-        # ring the pair, tie its dummies and run its tail tracks out
-        guard_ring(self.canvas, self.ring_inner)
-        reach = self.ring_outer.enlarged(-RING_WIDTH // 2, -RING_WIDTH // 2).moved(-self.pair_x, -self.pair_y)
-        self.pair.tie_dummies(reach)
-        shift = db.Trans(self.pair_x, self.pair_y)
-        for side, x in enumerate(self.x_drops):
-            boxes = list(tail_tracks[side])
-            for tracks in self.pair.row_tracks:
-                track = tracks["tail"].transformed(shift)
-                if side == 0:
-                    boxes.append(canvas.rect("Metal2", db.Box(x - DROP // 2, track.bottom, track.left, track.top)))
-                else:
-                    boxes.append(canvas.rect("Metal2", db.Box(track.right, track.bottom, x + DROP // 2, track.top)))
-            column(canvas, x, boxes)
-
-        # draw the PMOS rail and well and tie the sources up
-        rail(canvas, self.rail_top.left, self.rail_top.right, self.rail_top.bottom, "ntap")
-        actives = span([placed.active for placed in self.pmos] + [self.rail_top])
-        canvas.rect("NWell", actives.enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE))
-        for placed in self.pmos:
-            placed.tie("s", self.rail_top.center().y)
-        mirror_bars = [placed.gate_bar for placed in pmos[0] + pmos[1]]
-        mirror_bus = canvas.rect("Metal2", span(mirror_bars))
-        for placed in pmos[0]:
-            x = placed.active.center().x
-            track = middle_track(placed, "d", left=x - DROP // 2, right=x + DROP // 2)
-            column(canvas, x, [track, placed.gate_bar])
-        first_tracks = [middle_track(placed, "d", right=self.x_first + DROP // 2) for placed in pmos[1]]
-        second_bars = [placed.gate_bar for placed in pmos[2]]
-        second_bus = canvas.rect("Metal2", span(second_bars + [db.Box(self.x_first - DROP // 2, second_bars[0].bottom,
-                                                                          self.x_first + DROP // 2, second_bars[0].top)]))
-        out_tracks += [middle_track(placed, "d", right=self.x_out + DROP // 2) for placed in pmos[2]]
-
-        # run mirror from the pair up to the mirror gates
-        x_mirror = self.x_first - 2 * PAIR_OFFSET
-        mirror_boxes = [tracks["mirror"].transformed(shift) for tracks in self.pair.row_tracks]
-        column(canvas, x_mirror, mirror_boxes + [mirror_bus])
-
-        # run first from the pair up to the capacitors
-        first_boxes = [tracks["first"].transformed(shift) for tracks in self.pair.row_tracks]
-        column(canvas, self.x_first, first_boxes + first_tracks + [second_bus], top=self.stack_bottom + STACK)
-        self.capacitors()
-
-        # run out down the right edge through the resistors
-        out_boxes = list(out_tracks)
-        comp_top = []
-        for body, (lower, upper) in self.placed_resistors:
-            landing = db.Box(lower.left, lower.bottom - LANDING, lower.right, lower.bottom + 10)
-            canvas.via("Via1", landing)
-            out_boxes.append(canvas.rect("Metal2", db.Box(self.x_out - DROP // 2, landing.bottom, landing.right, landing.top)))
-            landing = db.Box(upper.left, upper.top - 10, upper.right, upper.top + LANDING)
-            canvas.stack(landing, "Metal1", "Metal3")
-            comp_top.append(landing)
-        self.out = column(canvas, self.x_out, out_boxes)
-
-        # run comp from the bottom plates to the resistors
-        strap = span(comp_top + [db.Box(self.x_comp - DROP // 2, comp_top[0].bottom, self.x_comp + DROP // 2, comp_top[0].top)])
-        canvas.rect("Metal3", strap)
-        vertical(canvas, "Metal3", self.x_comp, strap.bottom, self.stack_bottom + STACK)
+        # join the nets found in both channels
+        for net in sorted(set(lower.nets) & set(upper.nets)):
+            xs = lower.reach[net] + upper.reach[net]
+            router.riser(net, self.left + SPINE, self.right - SPINE, lower.trunk(net).bottom, upper.trunk(net).top,
+                         sum(xs) // len(xs), (lower, upper))
+        self.trunks = {"lower": lower.draw(canvas), "upper": upper.draw(canvas)}
 
         # name the ports
+        shift = db.Trans(self.pair_x, self.pair_y)
         self.labels = {
             "vdd": ("Metal1", self.rail_top),
             "vss": ("Metal1", self.rail_bottom),
-            "inn": ("Metal2", self.pair.gate_tracks["inn"].transformed(shift)),
-            "inp": ("Metal2", self.pair.gate_tracks["inp"].transformed(shift)),
-            "out": ("Metal3", self.out),
-            "ibias": ("Metal2", self.bus),
+            "inn": ("Metal2", self.pair.gate_tracks[PAIR_NETS["a"]].transformed(shift)),
+            "inp": ("Metal2", self.pair.gate_tracks[PAIR_NETS["b"]].transformed(shift)),
+            "out": ("Metal4", self.trunks["upper"]["out"]),
+            "ibias": ("Metal4", self.trunks["lower"].get("ibias") or self.trunks["upper"]["ibias"]),
         }
 
-    def capacitors(self):
-        """Top plates down to Metal3 on the first column, bottom plates on the comp column."""
+    def power(self):
+        """Rails, the PMOS well and its ntap strip, and every source tied to its rail."""
         canvas = self.canvas
-        bottom, top = self.stack_bottom, self.stack_bottom + STACK
-        x_tab = min(max(self.x_first, self.top_plate.left + STACK), self.top_plate.right - STACK)
-        x_comp = self.x_comp
-        if abs(x_tab - x_comp) < STACK + PLATE_SPACE:
-            raise LayoutError("the Miller capacitors are too narrow for both plate connections")
-        pad = db.Box(x_tab - STACK // 2, bottom, x_tab + STACK // 2, top)
-        canvas.stack(pad, "Metal3", "TopMetal1")
-        canvas.rect("TopMetal1", db.Box(pad.left, bottom, pad.right, self.top_plate.bottom + STACK // 2))
-        if x_tab != self.x_first:
-            jog = horizontal(canvas, "Metal4", pad.center().y, min(x_tab, self.x_first) - DROP // 2,
-                             max(x_tab, self.x_first) + DROP // 2, STACK)
-            canvas.stack(db.Box(self.x_first - DROP // 2, jog.bottom, self.x_first + DROP // 2, jog.top), "Metal3", "Metal4")
-        pad = db.Box(x_comp - STACK // 2, bottom, x_comp + STACK // 2, top)
-        canvas.stack(pad, "Metal3", "Metal5")
-        canvas.rect("Metal5", db.Box(pad.left, bottom, pad.right, self.plate.bottom + STACK // 2))
+        for box, kind in self.rails:
+            rail(canvas, box.left, box.right, box.bottom, kind)
+        canvas.rect("NWell", self.well)
+        for x in (self.left + SPINE // 2, self.right - SPINE // 2):
+            vertical(canvas, "Metal1", x, self.rail_bottom.bottom, self.rail_middle.top, SPINE)
+            vertical(canvas, "Metal1", x, self.rail_strip.bottom, self.rail_top.top, SPINE)
+        for part in self.lower + self.upper + self.pmos:
+            if part is self.pair or part.terminals["s"] != part.rail:
+                continue
+            part.placed.tie("s", part.rail_box.center().y)
+
+    def tie_pair(self):
+        """The guard ring, and the dummies tied to the middle rail apart from the ring."""
+        guard_ring(self.canvas, self.ring_inner)
+        reach = self.ring_outer.enlarged(-RING_WIDTH // 2, -RING_WIDTH // 2).moved(-self.pair_x, -self.pair_y)
+        self.pair.tie_dummies(reach)
+        top = max(dummy.active.top for dummy in self.pair.dummies) + self.pair_y
+        for x in (self.ring_outer.left + RING_WIDTH // 2, self.ring_outer.right - RING_WIDTH // 2):
+            vertical(self.canvas, "Metal1", x, self.rail_middle.bottom, top, RING_WIDTH - 200)
+
+    def top_wires(self, router):
+        """First up to the top plates, comp from the bottom plates to the resistors, out up to the resistors."""
+        canvas, upper = self.canvas, self.channel_upper
+        half = DROP // 2
+
+        # top plates over a TopVia1 pad below the bank, or left of it level with the trunk
+        trunk = upper.trunk("first")
+        if self.beside:
+            y = snap(min(max(trunk.center().y, self.top_plate.bottom + STACK), self.top_plate.top - STACK))
+            x = self.plate.left - PLATE_SPACE - STACK // 2
+            pad = db.Box(x - STACK // 2, y - STACK // 2, x + STACK // 2, y + STACK // 2)
+            canvas.rect("TopMetal1", db.Box(pad.left, pad.bottom, self.top_plate.left + STACK, pad.top))
+        else:
+            x = snap(min(max(self.top_plate.center().x, self.top_plate.left + STACK), self.top_plate.right - STACK))
+            pad = db.Box(x - STACK // 2, self.plate.bottom - PLATE_SPACE - STACK, x + STACK // 2, self.plate.bottom - PLATE_SPACE)
+            canvas.rect("TopMetal1", db.Box(pad.left, pad.bottom, pad.right, self.top_plate.bottom + STACK))
+        canvas.via("TopVia1", pad)
+        router.riser("first", x - half, x + half, min(trunk.bottom, pad.bottom), max(trunk.top, pad.top), x, (upper,))
+        router.taken["Metal5"].append((pad, "first"))
+
+        # resistors: comp strapped to the bottom plates, out joined along the lower ends
+        lows = []
+        for body, lower, upper_end in self.placed_resistors:
+            top = db.Box(upper_end.left, upper_end.top - 10, upper_end.right, upper_end.top + LANDING)
+            canvas.stack(top, "Metal1", "Metal5")
+            y = min(max(top.center().y, self.plate.bottom + STACK), self.plate.top - STACK)
+            riser = db.Box(top.left, min(top.bottom, y - STRAP // 2), top.right, max(top.top, y + STRAP // 2))
+            strap = db.Box(self.plate.right - STACK, y - STRAP // 2, top.right, y + STRAP // 2)
+            for box in (riser, strap):
+                router.claim("Metal5", "comp", box)
+            low = db.Box(lower.left, lower.bottom - LANDING, lower.right, lower.bottom + 10)
+            canvas.stack(low, "Metal1", "Metal5")
+            lows.append(low)
+        x = snap(lows[-1].right + KEEP + DROP)
+        strap = span(lows + [db.Box(x - half, lows[-1].bottom, x + half, lows[-1].top)])
+        trunk = upper.trunk("out")
+        router.riser("out", x - half, x + half, min(trunk.bottom, strap.bottom), max(trunk.top, strap.top), x, (upper,))
+        router.claim("Metal5", "out", strap)
+        router.taken["Metal5"].append((self.plate, "comp"))
 
     def label(self):
         """Each port's name on its metal, near the left end of a wire along x, or at the middle of one along y."""
@@ -432,11 +558,30 @@ def build(layout, point):
         raise LayoutError("the OTA's connectivity in cells.py is not the one that this floorplan draws")
     if abs(layout.dbu - 0.001) > 1e-9:
         raise LayoutError(f"the layout's database unit is {layout.dbu} um, not 0.001 um")
+    before = {cell.cell_index() for cell in layout.each_cell()}
     plan = Floorplan(layout, devices)
-    plan.place()
-    plan.route()
-    plan.label()
-    return plan.cell
+    arrangements = plan.arrangements()
+    for count, width in enumerate(arrangements):
+        try:
+            plan.arrange(width)
+            plan.place()
+            plan.route()
+            plan.label()
+
+            # drop the PCell variants left over from units that were folded
+            for cell in [cell.cell_index() for cell in layout.top_cells() if cell.cell_index() not in before]:
+                if cell != plan.cell.cell_index():
+                    layout.prune_cell(cell, -1)
+            return plan.cell
+        except LayoutError:
+            if count == len(arrangements) - 1:
+                raise
+
+        # clear the failed attempt away and start again with the next arrangement
+        for cell in [cell.cell_index() for cell in layout.each_cell() if cell.cell_index() not in before]:
+            if layout.is_valid_cell_index(cell):
+                layout.delete_cell(cell)
+        plan = Floorplan(layout, devices)
 
 
 def draw(point, gds_dir):

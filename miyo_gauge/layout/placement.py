@@ -119,6 +119,44 @@ class Mos:
         boxes = self.strips_of(terminal)
         return boxes[0].center().x - PAD // 2, boxes[-1].center().x + PAD // 2
 
+    def lay_tracks(self, terminals, left, right):
+        """Metal2 tracks over the Activ, one for each terminal, running from left to right.
+
+        Fingers too short for the tracks get the strips of those terminals carried on in Metal1
+        beyond the Activ edge away from the gate, and the tracks lie over that extension.
+        """
+        self.tracks = {}
+        self.reach = 0
+        if not terminals:
+            return self.tracks
+        count = len(terminals)
+        finger = self.active.height()
+        height = min(TRACK_MAX, (finger - 2 * TRACK_MARGIN - (count - 1) * TRACK_SPACE) // count)
+        height = max(TRACK_MIN, height - height % 10)
+        group = count * height + (count - 1) * TRACK_SPACE + 2 * TRACK_MARGIN
+        self.reach = max(0, group - finger)
+        slack = max(0, (finger - group) // 2)
+        if self.gate_side > 0:
+            start = self.active.top - TRACK_MARGIN - slack
+            end = self.active.bottom - self.reach
+        else:
+            start = self.active.top + self.reach - TRACK_MARGIN - slack
+            end = self.active.top + self.reach
+        if self.reach:
+            for terminal in terminals:
+                self.extend_strips(terminal, end)
+        for k, terminal in enumerate(terminals):
+            top = snap(start - k * (height + TRACK_SPACE))
+            self.tap_strips(terminal, top - height, top)
+            self.tracks[terminal] = self.canvas.rect("Metal2", db.Box(left, top - height, right, top))
+        return self.tracks
+
+    def widen_gate(self, left, right):
+        """Carry the Metal2 gate bar on from left to right."""
+        bar = self.gate_bar
+        self.gate_bar = self.canvas.rect("Metal2", db.Box(min(left, bar.left), bar.bottom, max(right, bar.right), bar.top))
+        return self.gate_bar
+
 
 class Placed:
     """A Mos placed in a parent cell at an offset, with its boxes given in the parent's coordinates."""
@@ -250,7 +288,7 @@ class InputPair:
         self.gate_tracks = self.gate_channel()
 
     def source_drain(self, placed, row, edge, finger):
-        """Tracks for tail, mirror and first over one row, outward from the channel.
+        """Tracks for the source and both drains over one row, outward from the channel.
 
         Fingers too short for three tracks get their strips carried on in Metal1 beyond the
         Activ's outer edge, and the tracks run over that extension.
@@ -279,7 +317,7 @@ class InputPair:
                     unit.track("s", *span)
                 elif key == half:
                     unit.track("d", *span)
-            net = self.nets[{"s": "tail", "a": "mirror", "b": "first"}[key]]
+            net = self.nets[{"s": "source", "a": "drain_a", "b": "drain_b"}[key]]
             left, right = placed[0][1].active.left, placed[-1][1].active.right
             tracks[net] = self.canvas.rect("Metal2", db.Box(left, span[0], right, span[1]))
         return tracks

@@ -1,0 +1,1106 @@
+"""Preamplifier sizer."""
+
+import json
+import math
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import asdict, dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import design, gmid, noise, spice
+
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+CELL = "preamp_ota"
+SHEET_RPPD = 260.0
+MIM_AREA = 1.5e-3
+MIM_EDGE = 40e-12
+CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+RES_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+OUT_SWING = 0.27
+NOISE_FREQUENCY = 1e6
+SOLVER_PASSES = 40
+SOLVER_TOLERANCE = 1e-5
+
+
+class SizingError(RuntimeError):
+    """A sizing that cannot be made, with the row that stopped it and the best value reached."""
+
+
+# specification and choices
+
+def load_toml(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: no {what}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not valid TOML ({error})") from None
+
+
+def _limit(rows, name, key, path):
+    if name not in rows:
+        raise SizingError(f"{path}: no row {name!r}")
+    value = rows[name].get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{path}: row {name!r} has no usable {key} ({value!r})")
+    return float(value)
+
+
+def _spice_value(text, key, path):
+    from .writers import spice_number
+
+    try:
+        return spice_number(str(text))
+    except ValueError:
+        raise SizingError(f"{path}: {key} of {text!r} is not a SPICE number") from None
+
+
+@dataclass(frozen=True)
+class Specification:
+    """The limits that the sizer designs to, read from a limits file of the locked form."""
+
+    vn_1meg: float
+    in_1k_1meg: float
+    in_1k_100k: float
+    offset: float
+    idd: float
+    pulse: float
+    supplies: tuple
+    source: float
+    load: float
+    pulse_current: float
+    pulse_time: float
+    corners: tuple
+
+    @classmethod
+    def read(cls, path):
+        body = load_toml(path, "limits file")
+        rows = {row.get("name"): row for row in body.get("spec", []) if isinstance(row, dict)}
+        if not rows:
+            raise SizingError(f"{path}: no [[spec]] rows")
+        for name in ("vn_1meg", "in_1k_1meg", "in_1k_100k", "offset", "idd", "pulse"):
+            if name not in rows:
+                raise SizingError(f"{path}: no row {name!r}")
+        include = body.get("include")
+        if not include:
+            raise SizingError(f"{path}: no corners included")
+        corners = load_toml(include, "corners file").get("corner", [])
+        if not corners:
+            raise SizingError(f"{include}: no [[corner]] entries")
+        for corner in corners:
+            for key in ("name", "process", "temp"):
+                if key not in corner:
+                    raise SizingError(f"{include}: a corner has no {key}")
+        supplies = rows.get("vn_1meg", {}).get("at", {}).get("vdd")
+        if not isinstance(supplies, list) or not supplies:
+            raise SizingError(f"{path}: row 'vn_1meg' names no supplies")
+        noise_at = rows.get("in_1k_1meg", {}).get("at", {})
+        pulse_at = rows.get("pulse", {}).get("at", {})
+        for key, table in (("csrc", noise_at), ("cload", noise_at), ("ipulse", pulse_at), ("tpulse", pulse_at)):
+            if key not in table:
+                raise SizingError(f"{path}: no {key} in the rows' parameters")
+        return cls(
+            vn_1meg=_limit(rows, "vn_1meg", "max", path) * 1e-9,
+            in_1k_1meg=_limit(rows, "in_1k_1meg", "max", path) * 1e-12,
+            in_1k_100k=_limit(rows, "in_1k_100k", "max", path) * 1e-12,
+            offset=_limit(rows, "offset", "max", path) * 1e-3,
+            idd=_limit(rows, "idd", "max", path) * 1e-3,
+            pulse=_limit(rows, "pulse", "max", path) / 100,
+            supplies=tuple(float(value) for value in supplies),
+            source=_spice_value(noise_at["csrc"], "csrc", path),
+            load=_spice_value(noise_at["cload"], "cload", path),
+            pulse_current=_spice_value(pulse_at["ipulse"], "ipulse", path),
+            pulse_time=_spice_value(pulse_at["tpulse"], "tpulse", path),
+            corners=tuple({"name": corner["name"], "process": corner["process"], "temp": corner["temp"],
+                           "cap": corner.get("cap", "typ"), "res": corner.get("res", "typ")} for corner in corners),
+        )
+
+
+def choice(choices, section, key):
+    try:
+        return choices[section][key]
+    except (KeyError, TypeError):
+        raise SizingError(f"{section}.{key}: missing from the design choices") from None
+
+
+def kit_mismatch():
+    """Pelgrom coefficients of the lv devices from the kit's mismatch library, in V*m and m."""
+    path = spice.model_folder() / "sg13g2_moslv_mismatch.lib"
+    if not path.is_file():
+        raise SizingError(f"{path}: the kit's mismatch library is missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        fields = line.replace("=", " ").split()
+        if len(fields) >= 3 and fields[0] == ".param":
+            values[fields[1]] = float(fields[2])
+    try:
+        return {device: {"vt": values[f"sg13g2_{device[5:]}_delvto_mm"] * 1e-6,
+                         "beta": values[f"sg13g2_{device[5:]}_factuo_mm"] * 1e-6}
+                for device in (NMOS, PMOS)}
+    except KeyError as error:
+        raise SizingError(f"{path}: no {error.args[0]}") from None
+
+
+# operating points from the device tables
+
+class Tables:
+    """The tables of both lv devices at each corner, loaded once."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self._tables = {}
+
+    def __call__(self, model, process, temperature):
+        key = (model, process, temperature)
+        if key not in self._tables:
+            self._tables[key] = gmid.Table(model, process, temperature, self.folder)
+        return self._tables[key]
+
+
+AXIS = np.asarray(gmid.GM_ID)
+SMALL_SIGNAL = ("gm", "gds", "gmb", "cgg", "sid", "sfl", "ig")
+
+
+def _clamp_bias(vds, vsb):
+    return min(max(vds, gmid.DRAIN[0]), gmid.DRAIN[-1]), min(max(vsb, gmid.BODY[0]), gmid.BODY[-1])
+
+
+def _branch(table, length, vds, vsb, quantity):
+    vds, vsb = _clamp_bias(vds, vsb)
+    column = table.column(quantity, length, vds, vsb)
+    valid = np.isfinite(column)
+    if valid.sum() < 2:
+        raise SizingError(f"{table.device} at L = {length:g} m, VDS = {vds:.3f} V has no usable gm/ID column")
+    return AXIS[valid], column[valid]
+
+
+def gm_id_at_current(table, length, width, current, vds, vsb):
+    """The gm/ID at which a device of this width carries the current (weaker inversion at higher gm/ID)."""
+    axis, values = _branch(table, length, vds, vsb, "id")
+    target = current / width * gmid.WIDTH
+    logs = np.log(values)
+    if target > values[0] or target < values[-1]:
+        return None
+    return float(np.interp(np.log(target), logs[::-1], axis[::-1]))
+
+
+def gm_id_at_gate(table, length, vgs, vds, vsb):
+    axis, values = _branch(table, length, vds, vsb, "vgs")
+    if vgs > values[0] or vgs < values[-1]:
+        return None
+    return float(np.interp(vgs, values[::-1], axis[::-1]))
+
+
+def quantity(table, name, length, gm_id, vds, vsb, width=gmid.WIDTH):
+    axis, values = _branch(table, length, vds, vsb, name)
+    scale = width / gmid.WIDTH if name in SMALL_SIGNAL or name == "id" else 1.0
+    return float(np.interp(gm_id, axis, values)) * scale
+
+
+@dataclass
+class Point:
+    """One device's operating point at one corner."""
+
+    gm_id: float
+    vgs: float
+    vds: float
+    vsb: float
+    current: float
+    ok: bool = True
+
+    def saturation(self):
+        """VDS less the saturation voltage 2/(gm/ID)."""
+        return self.vds - 2.0 / self.gm_id
+
+
+def by_current(table, device, current, vds, vsb):
+    gm_id = gm_id_at_current(table, device["length"], device["total_width"], current, vds, vsb)
+    if gm_id is None:
+        return Point(gmid.GM_ID[0] if current > 0 else gmid.GM_ID[-1], 0.0 if current <= 0 else 1.2, vds, vsb, current, False)
+    return Point(gm_id, quantity(table, "vgs", device["length"], gm_id, vds, vsb), vds, vsb, current)
+
+
+def by_gate(table, device, vgs, vds, vsb):
+    gm_id = gm_id_at_gate(table, device["length"], vgs, vds, vsb)
+    if gm_id is None:
+        return Point(gmid.GM_ID[-1], vgs, vds, vsb, 0.0, False)
+    current = quantity(table, "id", device["length"], gm_id, vds, vsb, device["total_width"])
+    return Point(gm_id, vgs, vds, vsb, current)
+
+
+def small_signal(table, device, point):
+    values = {name: quantity(table, name, device["length"], point.gm_id, point.vds, point.vsb, device["total_width"])
+              for name in SMALL_SIGNAL}
+    values.update(gm_id=point.gm_id, vgs=point.vgs, vds=point.vds, vsb=point.vsb, id=point.current,
+                  margin=point.saturation(), ok=point.ok)
+    return values
+
+
+# the OTA at one corner, supply and output level
+
+def solve(devices, tables, corner, vdd, out, bias_current):
+    """Node voltages and operating points, by substitution from ibias through every branch."""
+    nmos = tables(NMOS, corner["process"], corner["temp"])
+    pmos = tables(PMOS, corner["process"], corner["temp"])
+    vcm = vdd / 2
+    volts = {"ibias": 0.45, "casp": vdd - 0.6, "pbias": vdd - 0.5, "casn": vcm + 0.25, "cass": 0.45, "tail": 0.15, "drain": 0.3,
+             "mirror": vdd - 0.5, "load": vdd - 0.2, "first": vdd - 0.5, "sink": 0.15}
+    points = {}
+    converged = False
+    for _ in range(SOLVER_PASSES):
+        before = dict(volts)
+
+        # bias chain
+        points["bias_reference"] = by_current(nmos, devices["bias_reference"], bias_current, volts["ibias"], 0.0)
+        volts["ibias"] = points["bias_reference"].vgs
+        points["casp_sink"] = by_gate(nmos, devices["casp_sink"], volts["ibias"], volts["casp"], 0.0)
+        points["casp_diode"] = by_current(pmos, devices["casp_diode"], points["casp_sink"].current, vdd - volts["casp"], 0.0)
+        volts["casp"] = vdd - points["casp_diode"].vgs
+        points["pbias_sink"] = by_gate(nmos, devices["pbias_sink"], volts["ibias"], volts["pbias"], 0.0)
+        points["pbias_diode"] = by_current(pmos, devices["pbias_diode"], points["pbias_sink"].current, vdd - volts["pbias"], 0.0)
+        volts["pbias"] = vdd - points["pbias_diode"].vgs
+        points["casn_source"] = by_gate(pmos, devices["casn_source"], vdd - volts["pbias"], vdd - volts["casn"], 0.0)
+        points["cass_source"] = by_gate(pmos, devices["cass_source"], vdd - volts["pbias"], vdd - volts["cass"], 0.0)
+        points["cass_diode"] = by_current(nmos, devices["cass_diode"], points["cass_source"].current, volts["cass"], 0.0)
+        volts["cass"] = points["cass_diode"].vgs
+
+        # first stage, with the casn branch's current entering the tail
+        points["tail_source"] = by_gate(nmos, devices["tail_source"], volts["ibias"], volts["tail"], 0.0)
+        half = (points["tail_source"].current - points["casn_source"].current) / 2
+        points["input_pair"] = by_current(nmos, devices["input_pair"], half, volts["drain"] - volts["tail"], volts["tail"])
+        volts["tail"] = vcm - points["input_pair"].vgs
+        points["casn_diode"] = by_current(nmos, devices["casn_diode"], points["casn_source"].current,
+                                          volts["casn"] - volts["tail"], volts["tail"])
+        volts["casn"] = volts["tail"] + points["casn_diode"].vgs
+        points["input_cascode"] = by_current(nmos, devices["input_cascode"], half, volts["mirror"] - volts["drain"], volts["drain"])
+        volts["drain"] = volts["casn"] - points["input_cascode"].vgs
+        points["load_mirror"] = by_current(pmos, devices["load_mirror"], half, vdd - volts["load"], 0.0)
+        volts["mirror"] = vdd - points["load_mirror"].vgs
+        points["load_cascode"] = by_current(pmos, devices["load_cascode"], half, volts["load"] - volts["mirror"], vdd - volts["load"])
+        volts["load"] = volts["casp"] + points["load_cascode"].vgs
+
+        # second stage at the held output
+        points["output_sink"] = by_gate(nmos, devices["output_sink"], volts["ibias"], volts["sink"], 0.0)
+        second = points["output_sink"].current
+        points["output_cascode"] = by_current(nmos, devices["output_cascode"], second, out - volts["sink"], volts["sink"])
+        volts["sink"] = volts["cass"] - points["output_cascode"].vgs
+        points["second_stage"] = by_current(pmos, devices["second_stage"], second, vdd - out, 0.0)
+        volts["first"] = vdd - points["second_stage"].vgs
+
+        if max(abs(volts[key] - before[key]) for key in volts) < SOLVER_TOLERANCE:
+            converged = True
+            break
+
+    # the output side of the first stage, at the first-stage output that the second stage needs
+    points["input_cascode_b"] = by_current(nmos, devices["input_cascode"], half, volts["first"] - volts["drain"], volts["drain"])
+    points["load_cascode_b"] = by_current(pmos, devices["load_cascode"], half, volts["load"] - volts["first"], vdd - volts["load"])
+    return volts, points, converged
+
+
+def small_signals(devices, tables, corner, points):
+    nmos = tables(NMOS, corner["process"], corner["temp"])
+    pmos = tables(PMOS, corner["process"], corner["temp"])
+    values = {}
+    for name, point in points.items():
+        group = name[:-2] if name.endswith("_b") else name
+        table = nmos if devices[group]["model"] == NMOS else pmos
+        values[name] = small_signal(table, devices[group], point)
+    return values
+
+
+def cascode_resistance(upper, lower):
+    return 1 / upper["gds"] + 1 / lower["gds"] + (upper["gm"] + upper["gmb"]) / (upper["gds"] * lower["gds"])
+
+
+def stage_gains(values):
+    """Low-frequency gains of both stages from the operating points."""
+    pull_down = cascode_resistance(values["input_cascode_b"], values["input_pair"])
+    pull_up = cascode_resistance(values["load_cascode_b"], values["load_mirror"])
+    first = values["input_pair"]["gm"] / (1 / pull_down + 1 / pull_up)
+    sink = cascode_resistance(values["output_cascode"], values["output_sink"])
+    second = values["second_stage"]["gm"] / (values["second_stage"]["gds"] + 1 / sink)
+    return first, second, 1 / (1 / pull_down + 1 / pull_up)
+
+
+# candidates
+
+@dataclass(frozen=True)
+class Candidate:
+    """The free variables of the OTA, with gm/ID taken at tt, 27 C."""
+
+    pair_length: float
+    pair_area: float
+    pair_current: float
+    load_gm_id: float
+    casn_gm_id: float
+    second_current: float
+    cass_gm_id: float
+    miller_cap: float
+    cascode_length: float = 0.5e-6
+    cascode_gm_id: float = 18.0
+    load_length: float = 2e-6
+    load_cascode_length: float = 1e-6
+    load_cascode_gm_id: float = 14.0
+    mirror_length: float = 1e-6
+    mirror_gm_id: float = 24.0
+    sink_cascode_length: float = 0.5e-6
+    sink_cascode_gm_id: float = 18.0
+    bias_length: float = 2e-6
+    casp_gm_id: float = 5.0
+    pbias_gm_id: float = 14.0
+
+    def label(self):
+        return (f"pair {self.pair_area * 1e12:.0f} um2 L {self.pair_length * 1e6:g} um {self.pair_current * 1e6:.0f} uA, "
+                f"gm/ID of load {self.load_gm_id:g}, load cascode {self.load_cascode_gm_id:g}, "
+                f"cascode {self.cascode_gm_id:g}, casn {self.casn_gm_id:g}, casp {self.casp_gm_id:g}, "
+                f"cass {self.cass_gm_id:g}, second {self.second_current * 1e6:.0f} uA, Cc {self.miller_cap * 1e12:g} pF")
+
+
+GRID_STEP = 1e-8
+FINGER_MAX = 5e-6
+SIZING_VDS = 0.25
+
+
+def _snap(value):
+    return round(value / GRID_STEP) * GRID_STEP
+
+
+def mos(model, width, length, units=1, finger=FINGER_MAX):
+    """A MOS group of whole fingers on the 10 nm grid, no finger wider than the given one."""
+    per_unit = width / units
+    fingers = max(1, math.ceil(per_unit / finger - 1e-9))
+    finger_width = max(_snap(per_unit / fingers), 0.15e-6)
+    return {"model": model, "total_width": round(finger_width * fingers * units, 12), "length": length,
+            "units": units, "fingers_per_unit": fingers}
+
+
+def ratioed(reference, ratio):
+    """A group that mirrors the reference with the same finger width and a whole number of fingers."""
+    finger = design.finger_width(reference)
+    fingers = max(1, round(reference["fingers_per_unit"] * reference["units"] * ratio))
+    return {"model": reference["model"], "total_width": round(finger * fingers, 12), "length": reference["length"],
+            "units": 1, "fingers_per_unit": fingers}
+
+
+def width_for(table, gm_id, length, current, vds=SIZING_VDS, vsb=0.0):
+    density = table.value("id", gm_id, length, vds, vsb) / gmid.WIDTH
+    return current / density
+
+
+def draw(candidate, tables, bias_current, pair_units):
+    """Device sizes of a candidate, each group's width from its gm/ID at tt, 27 C.
+
+    Each NMOS cascode's gate diode has its cascode's length at a lower current density, so that the
+    VDS it leaves under the cascode follows the cascode over temperature.
+    """
+    nmos, pmos = tables(NMOS, "tt", 27), tables(PMOS, "tt", 27)
+    half = candidate.pair_current
+    reference = mos(NMOS, width_for(nmos, candidate.mirror_gm_id, candidate.mirror_length, bias_current),
+                    candidate.mirror_length, finger=2.5e-6)
+    load = mos(PMOS, width_for(pmos, candidate.load_gm_id, candidate.load_length, half), candidate.load_length)
+    pair_width = candidate.pair_area / candidate.pair_length
+    casp_diode = mos(PMOS, width_for(pmos, candidate.casp_gm_id, candidate.bias_length, bias_current, vds=0.6),
+                     candidate.bias_length)
+    pbias_diode = mos(PMOS, width_for(pmos, candidate.pbias_gm_id, candidate.bias_length, bias_current, vds=0.5),
+                      candidate.bias_length)
+    devices = {
+        "input_pair": mos(NMOS, pair_width, candidate.pair_length, pair_units),
+        "input_dummy": None,
+        "input_cascode": mos(NMOS, width_for(nmos, candidate.cascode_gm_id, candidate.cascode_length, half, vsb=0.2),
+                             candidate.cascode_length),
+        "load_cascode": mos(PMOS, width_for(pmos, candidate.load_cascode_gm_id, candidate.load_cascode_length, half, vsb=0.2),
+                            candidate.load_cascode_length),
+        "load_mirror": load,
+        "tail_source": ratioed(reference, (2 * half + bias_current) / bias_current),
+        "second_stage": ratioed(load, candidate.second_current / half),
+        "output_cascode": mos(NMOS, width_for(nmos, candidate.sink_cascode_gm_id, candidate.sink_cascode_length,
+                                              candidate.second_current, vsb=0.15), candidate.sink_cascode_length),
+        "output_sink": ratioed(reference, candidate.second_current / bias_current),
+        "bias_reference": reference,
+        "casp_sink": ratioed(reference, 1.0),
+        "casp_diode": casp_diode,
+        "pbias_sink": ratioed(reference, 1.0),
+        "pbias_diode": pbias_diode,
+        "casn_source": dict(pbias_diode),
+        "casn_diode": mos(NMOS, width_for(nmos, candidate.casn_gm_id, candidate.cascode_length, bias_current, vds=0.5,
+                                          vsb=0.2), candidate.cascode_length),
+        "cass_source": dict(pbias_diode),
+        "cass_diode": mos(NMOS, width_for(nmos, candidate.cass_gm_id, candidate.sink_cascode_length, bias_current, vds=0.5),
+                          candidate.sink_cascode_length),
+    }
+    pair = devices["input_pair"]
+    devices["input_dummy"] = {"model": NMOS, "total_width": design.finger_width(pair), "length": pair["length"],
+                              "units": 1, "fingers_per_unit": 1}
+
+    # a square MIM unit of at most 30 um a side, repeated
+    side = 30e-6
+    units = max(1, math.ceil(candidate.miller_cap / mim_value(side, side) - 1e-9))
+    side = _snap(math.sqrt(candidate.miller_cap / units / MIM_AREA))
+    devices["miller_cap"] = {"model": "cap_cmim", "unit_width": side, "unit_length": side, "units": units}
+    return devices
+
+
+def mim_value(width, length, scale=1.0):
+    """cap_cmim at a cap corner: 1.5 fF/um2 of area and 40 aF/um of edge."""
+    return scale * (MIM_AREA * width * length + MIM_EDGE * 2 * (width + length))
+
+
+def nulling_resistor(resistance):
+    """An rppd bar of 1 um width and the length that gives the resistance, at least 0.5 um."""
+    length = max(0.5e-6, _snap(resistance / SHEET_RPPD * 1e-6))
+    return {"model": "rppd", "width": 1e-6, "length": length, "units": 1}
+
+
+# figures of one sized OTA
+
+def capacitance(devices, scale):
+    miller = devices["miller_cap"]
+    return miller["units"] * mim_value(miller["unit_width"], miller["unit_length"], scale)
+
+
+def loop_response(first_gain, second_gain, gm_in, gm_second, first_resistance, c_first, c_load, c_miller, r_null, beta,
+                  mirror_pole=math.inf):
+    """Crossover and phase margin of beta times the two-stage Miller response, with the nulling resistor and
+    the mirror's pole-zero doublet (half the signal passes the mirror)."""
+    frequencies = np.logspace(3, 10, 1401)
+    s = 2j * np.pi * frequencies
+    gain = first_gain * second_gain
+
+    # the Miller network of the two-stage amplifier, solved exactly for the two poles and the zero
+    g1, g2 = 1 / first_resistance, gm_second / second_gain
+    admittance = c_miller * s / (1 + s * r_null * c_miller)
+    numerator = gm_in * (gm_second - admittance)
+    denominator = (g1 + s * c_first + admittance) * (g2 + s * c_load + admittance) + admittance * (gm_second - admittance)
+    response = numerator / denominator * (1 + 1 / (1 + s / mirror_pole)) / 2
+    response *= gain / abs(response[0])
+    loop = beta * response
+    magnitude = np.abs(loop)
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0 or below[0] == 0:
+        return None, None
+    index = below[0]
+    fraction = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
+    crossover = 10 ** (math.log10(frequencies[index - 1]) + fraction * (math.log10(frequencies[index]) - math.log10(frequencies[index - 1])))
+    phase = np.unwrap(np.angle(loop))
+    margin = 180 + math.degrees(np.interp(math.log10(crossover), np.log10(frequencies), phase))
+    return crossover, margin
+
+
+def evaluate(devices, tables, corner, vdd, spec, choices, bias_current, levels=(0.0, -OUT_SWING, OUT_SWING)):
+    """Every figure of the OTA at one corner and supply, the gain at the output's rest and extremes."""
+    vcm = vdd / 2
+    margins_needed = {"rest": choice(choices, "ota", "saturation_margin"),
+                      "extremes": choice(choices, "ota", "saturation_margin_extremes")}
+    result = {"corner": corner["name"], "vdd": vdd, "gain_db": {}, "margins": {}, "converged": True}
+    for level in levels:
+        volts, points, converged = solve(devices, tables, corner, vdd, vcm + level, bias_current)
+        values = small_signals(devices, tables, corner, points)
+        first, second, first_resistance = stage_gains(values)
+        key = {0.0: "rest", -OUT_SWING: "low", OUT_SWING: "high"}[level]
+        result["gain_db"][key] = 20 * math.log10(max(first * second, 1e-30))
+        result["converged"] = result["converged"] and converged
+        needed = margins_needed["rest" if key == "rest" else "extremes"]
+        for name, value in values.items():
+            result["margins"][(name, key)] = value["margin"] - needed if value["ok"] else -math.inf
+        if level == 0.0:
+            rest = (volts, values, first, second, first_resistance)
+
+    volts, values, first, second, first_resistance = rest
+    pair, load, stage = values["input_pair"], values["load_mirror"], values["second_stage"]
+    gm_in = pair["gm"]
+    c_scale = CAP_SCALE[corner["cap"]]
+    c_miller = capacitance(devices, c_scale)
+
+    # noise referred to the input, with the second stage divided by the first stage's gain at 1 MHz
+    white = 2 * (pair["sid"] + load["sid"]) / gm_in**2
+    flicker = 2 * (pair["sfl"] + load["sfl"]) / gm_in**2
+    second_noise = stage["sid"] + stage["sfl"] / NOISE_FREQUENCY + values["output_sink"]["sid"]
+    later = second_noise / stage["gm"] ** 2 * (2 * math.pi * NOISE_FREQUENCY * c_miller / gm_in) ** 2
+    vn = math.sqrt(white + flicker / NOISE_FREQUENCY + later)
+
+    # loop figures: the open-loop unity gain and the phase margin at the largest and least feedback factors
+    c_first = stage["cgg"] + values["load_cascode_b"]["cgg"] * 0.1
+    c_load = spec.load
+    r_null = devices["nulling_resistor"]["length"] / devices["nulling_resistor"]["width"] * SHEET_RPPD * RES_SCALE[corner["res"]]
+    args = (first, second, gm_in, stage["gm"], first_resistance, c_first, c_load, c_miller, r_null)
+    mirror_pole = load["gm"] / (2 * load["cgg"] + values["load_cascode"]["cgg"] * 0.1 + values["input_cascode"]["cgg"] * 0.1)
+    gbw, _ = loop_response(*args, beta=1.0, mirror_pole=mirror_pole)
+    feedback = choice(choices, "feedback", "capacitor") * c_scale
+    sum_c = spec.source + feedback + pair["cgg"] + choice(choices, "feedback", "wiring_to_ground") + choice(choices, "feedback", "servo_input")
+    crossover, phase_margin = loop_response(*args, beta=feedback / sum_c, mirror_pole=mirror_pole)
+    supply = (bias_current + values["casp_diode"]["id"] + values["pbias_diode"]["id"] + values["casn_source"]["id"]
+              + values["cass_source"]["id"]
+              + 2 * pair["id"] + stage["id"])
+    result.update({
+        "gm_in": gm_in, "gm_id_in": pair["gm_id"], "gm_id_load": load["gm_id"], "vsg_load": load["vgs"],
+        "vsg_second": stage["vgs"], "vn_1meg": vn, "vn_white": math.sqrt(white), "flicker": flicker,
+        "first_gain": first, "second_gain": second, "gbw": gbw, "crossover": crossover, "phase_margin": phase_margin,
+        "sum_c": sum_c, "beta": feedback / sum_c, "cin": pair["cgg"], "gate_current": pair["ig"], "supply": supply,
+        "volts": volts, "systematic": (volts["first"] - volts["mirror"]) / first,
+        "pair": pair, "load": load,
+    })
+    return result
+
+
+# budgets of the preamplifier around the OTA
+
+def budgets(spec, choices, sum_c, beta_min, gain_floor_db):
+    """ΣC, the pulse shares, the servo's G_p and integral corner, and the servo bias."""
+    feedback = choice(choices, "feedback", "capacitor")
+    lowest = feedback * min(CAP_SCALE[corner["cap"]] for corner in spec.corners)
+    available = spec.pulse * (1 - choice(choices, "margins", "corner"))
+    wiring = noise.wiring_error(choice(choices, "pulse_budget", "wiring_capacitance"), lowest)
+    gain = noise.gain_error(gain_floor_db, beta_min)
+    droop = available - wiring - gain
+    if droop <= 0:
+        raise SizingError(f"pulse: the wiring and gain shares ({wiring:.3%} and {gain:.3%}) leave no droop share "
+                          f"within {available:.3%}")
+
+    # the slowest servo time constant that keeps the droop within its share
+    low, high = 1e-6, 1.0
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if noise.pulse_droop(spec.pulse_time, middle) > droop:
+            low = middle
+        else:
+            high = middle
+    tau = high
+    conductance = lowest / tau
+    return {
+        "feedback_capacitor": feedback, "feedback_capacitor_lowest": lowest, "sum_capacitance": sum_c,
+        "beta_min": beta_min, "shares": {"droop": droop, "gain": gain, "wiring": wiring},
+        "gain_target_db": max(gain_floor_db, 20 * math.log10((1 / gain - 1) / beta_min)),
+        "servo_time_constant": tau, "servo_conductance": conductance,
+        "integral_corner": conductance / (4 * feedback),
+        "servo_bias": choice(choices, "feedback", "servo_bias"),
+    }
+
+
+def gate_leakage(corner, result, area, choices):
+    """The gate current of the in device: the measured density at 85 C, the tables elsewhere."""
+    if corner["temp"] >= 85:
+        return max(choice(choices, "feedback", "leakage_density") * area, result["gate_current"])
+    return result["gate_current"]
+
+
+def clamp_noise(result, corner, area, budget, choices):
+    gate = gate_leakage(corner, result, area, choices)
+    model = noise.ClampNoise(
+        sum_capacitance=result["sum_c"], voltage_noise=result["vn_white"], flicker=result["flicker"],
+        servo_current=2 * budget["servo_bias"] + gate, gate_current=gate,
+        feedback_resistance=1 / budget["servo_conductance"], temperature=corner["temp"] + 273.15)
+    return {"in_1k_1meg": model.rms(1e3, 1e6), "in_1k_100k": model.rms(1e3, 1e5), "in_10k": model.density(1e4),
+            "gate_current": gate}
+
+
+def offset_sigma(devices, result, mismatch):
+    """Random input offset from the pair and the load mirror, after Pelgrom, in V."""
+    pair, load = devices["input_pair"], devices["load_mirror"]
+    area_in = pair["total_width"] * pair["length"]
+    area_load = load["total_width"] * load["length"]
+    n, p = mismatch[NMOS], mismatch[PMOS]
+    ratio = result["load"]["gm_id"] / result["pair"]["gm_id"]
+    variance = 2 * (n["vt"] ** 2 + (n["beta"] / result["pair"]["gm_id"]) ** 2) / area_in
+    variance += 2 * ratio**2 * (p["vt"] ** 2 + (p["beta"] / result["load"]["gm_id"]) ** 2) / area_load
+    return math.sqrt(variance)
+
+
+FIRST_STAGE = ("input_pair", "input_cascode", "input_cascode_b", "load_mirror", "load_cascode", "load_cascode_b",
+               "tail_source", "bias_reference", "casp_sink", "casp_diode", "pbias_sink", "pbias_diode",
+               "casn_source", "casn_diode")
+
+
+# the search
+
+# corners in the order that rejects most candidates first
+ORDER = ("ss_hot", "ss_cold", "ff_hot", "tt", "ff_cold", "sf", "fs")
+
+
+class Judge:
+    """The targets of every row with its margin, and the value at which a candidate first missed one."""
+
+    def __init__(self, spec, choices, gain_floor_db):
+        corner_margin = choice(choices, "margins", "corner")
+        sampled = choice(choices, "margins", "sampled")
+        self.spec, self.choices, self.gain_floor_db = spec, choices, gain_floor_db
+        self.targets = {
+            "vn_1meg": spec.vn_1meg * (1 - corner_margin),
+            "in_1k_1meg": spec.in_1k_1meg * (1 - corner_margin),
+            "in_1k_100k": spec.in_1k_100k * (1 - corner_margin),
+            "offset": spec.offset * (1 - sampled),
+            "ota_gain": gain_floor_db + 20 * math.log10(1 + corner_margin),
+            "phase_margin": choice(choices, "ota", "phase_margin"),
+            "saturation": 0.0,
+            "load_vsg": choice(choices, "ota", "load_vsg_max"),
+        }
+        self.failed = None
+
+    def note(self, row, value, where, greater_is_better=False):
+        """Say whether a value meets its row's target, and keep the first value that misses."""
+        target = self.targets[row]
+        met = value >= target if greater_is_better else value <= target
+        if not met and self.failed is None:
+            self.failed = (row, value, where)
+        return met
+
+
+def _ordered(spec):
+    ranks = {name: index for index, name in enumerate(ORDER)}
+    points = [(corner, vdd) for corner in spec.corners for vdd in sorted(spec.supplies)]
+    return sorted(points, key=lambda item: (ranks.get(item[0]["name"], len(ORDER)), item[1]))
+
+
+_TABLES = {}
+
+
+def _tables(folder):
+    if folder not in _TABLES:
+        _TABLES[folder] = Tables(folder)
+    return _TABLES[folder]
+
+
+def assess(job):
+    """Evaluate one candidate at every corner and supply, stopping at the first row it misses."""
+    candidate, spec, choices, folder, full, gain_floor_db = job
+    centring = full is None
+    tables = _tables(folder)
+    judge = Judge(spec, choices, gain_floor_db)
+    bias = choice(choices, "ota", "bias_current")
+    devices = draw(candidate, tables, bias, choice(choices, "ota", "pair_units"))
+    gm_second = candidate.second_current * candidate.load_gm_id
+    devices["nulling_resistor"] = nulling_resistor((1 + (spec.load + 0.3e-12) / candidate.miller_cap) / gm_second)
+    levels = (0.0, -OUT_SWING, OUT_SWING) if full else (0.0,)
+    pair = devices["input_pair"]
+    area = pair["total_width"] * pair["length"]
+    mismatch = kit_mismatch()
+    results = []
+    failure = None
+    least_margin = math.inf
+    for corner, vdd in _ordered(spec):
+        result = evaluate(devices, tables, corner, vdd, spec, choices, bias, levels)
+        results.append((corner, vdd, result))
+        where = f"{corner['name']} {vdd:g} V"
+
+        # operating regions, of the first stage alone in the first pass
+        margins = {key: value for key, value in result["margins"].items() if full or key[0] in FIRST_STAGE}
+        (device, level), worst = min(margins.items(), key=lambda item: item[1])
+        least_margin = min(least_margin, worst if result["converged"] else -math.inf)
+        if centring:
+            continue
+        if not result["converged"] or not judge.note("saturation", worst, f"{device} at out {level}, {where}", True):
+            failure = f"saturation: {device} at out {level}, {where}, {worst * 1e3:+.0f} mV past its margin"
+            break
+        if corner["name"] == "ss_cold" and vdd == min(spec.supplies):
+            if not judge.note("load_vsg", result["vsg_load"], where):
+                failure = f"load_vsg: {result['vsg_load']:.3f} V at {where}"
+                break
+        if not judge.note("vn_1meg", result["vn_1meg"], where):
+            failure = f"vn_1meg: {result['vn_1meg'] * 1e9:.2f} nV/rtHz at {where}"
+            break
+        if corner["name"] in ("ss_cold", "ss_hot") and vdd == min(spec.supplies):
+            spread = 3 * offset_sigma(devices, result, mismatch)
+            if not judge.note("offset", spread, where):
+                failure = f"offset: 3 sigma of {spread * 1e3:.2f} mV at {where}"
+                break
+        if full:
+            gain = min(result["gain_db"].values())
+            if not judge.note("ota_gain", gain, where, True):
+                failure = f"ota_gain: {gain:.1f} dB at {where}"
+                break
+            if full == "compensated" and (result["phase_margin"] is None
+                                          or not judge.note("phase_margin", result["phase_margin"], where, True)):
+                failure = f"phase_margin: {result['phase_margin']} deg at {where}"
+                break
+    if centring:
+        failure = "centring only"
+    if failure is None:
+        figures = summarise(devices, results, spec, choices, gain_floor_db, mismatch)
+        for row in ("in_1k_1meg", "in_1k_100k"):
+            value, where = figures["worst"][row]
+            if not judge.note(row, value, where):
+                failure = f"{row}: {value * 1e12:.2f} pA rms at {where}"
+                break
+    else:
+        figures = None
+    blocked = None
+    if failure and not centring:
+        blocked = judge.failed
+    return {"candidate": candidate, "devices": devices, "failure": failure, "figures": figures, "blocked": blocked,
+            "evaluated": len(results), "least_margin": least_margin}
+
+
+def summarise(devices, results, spec, choices, gain_floor_db, mismatch):
+    """The worst figure of each row over corners and supplies, the budgets and the noise rows."""
+    pair = devices["input_pair"]
+    area = pair["total_width"] * pair["length"]
+    sum_c = max(result["sum_c"] for _, _, result in results)
+    beta_min = min(result["beta"] for _, _, result in results)
+    budget = budgets(spec, choices, sum_c, beta_min, gain_floor_db)
+    leakage = max(gate_leakage(corner, result, area, choices) for corner, _, result in results if corner["temp"] >= 85)
+    budget["leakage_85c"] = leakage
+    budget["servo_sourcing_min"] = choice(choices, "feedback", "servo_range") * leakage
+    worst = {}
+
+    def keep(row, value, where, greatest=True):
+        if row not in worst or (value > worst[row][0] if greatest else value < worst[row][0]):
+            worst[row] = (value, where)
+
+    corners = {}
+    for corner, vdd, result in results:
+        where = f"{corner['name']} {vdd:g} V"
+        rows = clamp_noise(result, corner, area, budget, choices)
+        corners[where] = {"result": result, "noise": rows}
+        keep("vn_1meg", result["vn_1meg"], where)
+        keep("in_1k_1meg", rows["in_1k_1meg"], where)
+        keep("in_1k_100k", rows["in_1k_100k"], where)
+        keep("in_10k", rows["in_10k"], where)
+        keep("supply", result["supply"], where)
+        keep("gate_current", rows["gate_current"], where)
+        keep("ota_gain", min(result["gain_db"].values()), where, greatest=False)
+        keep("gbw", result["gbw"], where, greatest=False)
+        if result["phase_margin"] is not None:
+            keep("phase_margin", result["phase_margin"], where, greatest=False)
+        if result["crossover"] is not None:
+            keep("crossover", result["crossover"], where, greatest=False)
+    typical = next(result for corner, vdd, result in results if corner["name"] == "tt" and vdd == min(spec.supplies))
+    sigma = offset_sigma(devices, typical, mismatch)
+    systematic = typical["systematic"]
+    return {"worst": worst, "budget": budget, "corners": corners, "typical": typical,
+            "offset_sigma": sigma, "offset_systematic": systematic, "offset_whole": math.hypot(sigma, systematic),
+            "area": area}
+
+
+def grid(choices):
+    """The centring pass's bias settings on the nominal pair, and the value lists of the later passes."""
+    search = choices.get("search")
+    if not isinstance(search, dict):
+        raise SizingError("search: missing from the design choices")
+    keys = ("nominal_pair", "load_gm_id", "casn_gm_id", "casp_gm_id", "cascode_gm_id", "load_cascode_gm_id",
+            "pair_length", "pair_area", "pair_current", "second_current", "cass_gm_id", "mirror_gm_id",
+            "sink_cascode_gm_id", "miller_cap")
+    for key in keys:
+        values = search.get(key)
+        if not isinstance(values, list) or not values:
+            raise SizingError(f"search.{key}: expected a list of values")
+    length, area, current = search["nominal_pair"]
+    nominal = Candidate(length, area, current, search["load_gm_id"][0], search["casn_gm_id"][0],
+                        search["second_current"][0], search["cass_gm_id"][0], search["miller_cap"][0])
+    centring = [replace(nominal, load_gm_id=load, casn_gm_id=casn, casp_gm_id=casp, cascode_gm_id=cascode,
+                        load_cascode_gm_id=upper)
+                for load in search["load_gm_id"] for casn in search["casn_gm_id"]
+                for casp in search["casp_gm_id"] for cascode in search["cascode_gm_id"]
+                for upper in search["load_cascode_gm_id"]]
+    window = choice(choices, "ota", "input_gate_area_min"), choice(choices, "ota", "input_gate_area_max")
+    pairs = [(length, area, current) for length in search["pair_length"] for area in search["pair_area"]
+             for current in search["pair_current"]
+             if length >= choice(choices, "ota", "input_length_min") and window[0] <= area <= window[1]]
+    seconds = [dict(second_current=current, cass_gm_id=cass, mirror_gm_id=mirror, sink_cascode_gm_id=cascode)
+               for current in search["second_current"] for cass in search["cass_gm_id"]
+               for mirror in search["mirror_gm_id"] for cascode in search["sink_cascode_gm_id"]]
+    return centring, pairs, seconds, list(search["miller_cap"])
+
+
+def _run(jobs, tasks):
+    if jobs == 1:
+        return [assess(task) for task in tasks]
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(assess, tasks, chunksize=4))
+
+
+def _supply(outcome):
+    return outcome["figures"]["worst"]["supply"][0]
+
+
+def search(spec, choices, folder, gain_floor_db, jobs=1, report=print):
+    """The three passes of the search; the chosen outcome, the frontier and the counts."""
+    centring, pairs, seconds, caps = grid(choices)
+    tasks = lambda candidates, full: [(candidate, spec, choices, folder, full, gain_floor_db) for candidate in candidates]
+
+    # centre the bias: the settings whose worst first-stage margin is largest on the nominal pair
+    report(f"size: centring pass, {len(centring)} bias settings of the first stage on the nominal pair")
+    centred = _run(jobs, tasks(centring, None))
+    keep = choice(choices, "search", "centred_settings")
+    settings = sorted(centred, key=lambda outcome: -_margin_of(outcome))[:keep]
+    report("size: kept " + ", ".join(f"{outcome['candidate'].label()} ({_margin_of(outcome) * 1e3:+.0f} mV)"
+                                      for outcome in settings))
+
+    # size the pair on each kept bias setting
+    first = [replace(outcome["candidate"], pair_length=length, pair_area=area, pair_current=current)
+             for outcome in settings for length, area, current in pairs]
+    report(f"size: pair pass, {len(first)} first stages at every corner and supply")
+    outcomes = _run(jobs, tasks(first, False))
+    feasible = [outcome for outcome in outcomes if outcome["failure"] is None]
+    if not feasible:
+        raise SizingError(_stopped(centred + outcomes, "no first stage meets every row"))
+
+    # the cheapest first stage of each pair area, then its second stage at the middle Miller cap
+    by_area = {}
+    for outcome in sorted(feasible, key=_supply):
+        by_area.setdefault(outcome["candidate"].pair_area, outcome)
+    middle = caps[len(caps) // 2]
+    finalists = [replace(outcome["candidate"], miller_cap=middle, **second)
+                 for outcome in by_area.values() for second in seconds]
+    report(f"size: second-stage pass, {len(finalists)} whole OTAs on the cheapest first stage of {len(by_area)} pair areas")
+    finals = _run(jobs, tasks(finalists, True))
+    met = [outcome for outcome in finals if outcome["failure"] is None]
+    if not met:
+        raise SizingError(_stopped(finals, "no whole OTA meets every row"))
+
+    # each area's cheapest whole OTA, then the least Miller cap that keeps the phase margin
+    frontier = {}
+    for outcome in sorted(met, key=lambda item: round(_supply(item), 7)):
+        frontier.setdefault(outcome["candidate"].pair_area, outcome)
+    compensated = _run(jobs, tasks([replace(outcome["candidate"], miller_cap=cap)
+                                    for outcome in frontier.values() for cap in caps], "compensated"))
+    for area in list(frontier):
+        kept = [outcome for outcome in compensated if outcome["candidate"].pair_area == area and outcome["failure"] is None]
+        if kept:
+            frontier[area] = kept[0]
+        else:
+            del frontier[area]
+    if not frontier:
+        raise SizingError(_stopped(compensated, "no Miller cap gives the phase margin"))
+    target = choice(choices, "ota", "offset_sigma_target")
+    pool = [outcome for outcome in frontier.values() if outcome["figures"]["offset_whole"] <= target] or list(frontier.values())
+    least = min(_supply(outcome) for outcome in pool)
+    close = [outcome for outcome in pool if _supply(outcome) <= least * (1 + choice(choices, "search", "current_tie"))]
+    chosen = min(close, key=lambda item: (item["figures"]["worst"]["in_1k_1meg"][0], _supply(item)))
+    finals += compensated
+    finalists += [outcome["candidate"] for outcome in compensated]
+    counts = {"candidates": len(centring) + len(first) + len(finalists),
+              "corner_points": sum(outcome["evaluated"] for outcome in centred + outcomes + finals)}
+    return chosen, sorted(frontier.values(), key=lambda item: item["candidate"].pair_area), counts
+
+
+def _margin_of(outcome):
+    """The worst first-stage saturation margin that a centring candidate reached at any corner."""
+    return outcome["least_margin"]
+
+
+GREATER = ("ota_gain", "phase_margin", "saturation")
+UNITS = {"vn_1meg": (1e9, "nV/rtHz"), "load_vsg": (1, "V"), "in_1k_1meg": (1e12, "pA rms"), "in_1k_100k": (1e12, "pA rms"),
+         "offset": (1e3, "mV"), "ota_gain": (1, "dB"), "phase_margin": (1, "deg"), "saturation": (1e3, "mV")}
+
+
+def _stopped(outcomes, message):
+    """The row that stopped most candidates, with the best value that a candidate reached on it."""
+    blocked = [outcome["blocked"] for outcome in outcomes if outcome["blocked"]]
+    if not blocked:
+        return f"{message}: no candidate was judged"
+    counts = {}
+    for row, _, _ in blocked:
+        counts[row] = counts.get(row, 0) + 1
+    row = max(counts, key=lambda key: (counts[key], key))
+    values = [(value, where) for name, value, where in blocked if name == row]
+    value, where = (max if row in GREATER else min)(values, key=lambda item: item[0])
+    scale, unit = UNITS[row]
+    return (f"{message}: row {row} stopped {counts[row]} of {len(outcomes)} candidates, "
+            f"best {value * scale:.3g} {unit} at {where}")
+
+
+# confirmation in ngspice
+
+def header(corner, vdd, netlist):
+    return [
+        f".lib cornerMOSlv.lib mos_{corner['process']}",
+        f".lib cornerCAP.lib cap_{corner['cap']}",
+        f".lib cornerRES.lib res_{corner['res']}",
+        f".temp {corner['temp']}",
+        f".param vdd={vdd:g}",
+        f".include {Path(netlist).resolve()}",
+    ]
+
+
+def printed(log, names, folder):
+    """The values that a run printed as 'name = value', every name required."""
+    values = {}
+    for line in log.splitlines():
+        fields = line.split("=")
+        if len(fields) == 2 and fields[0].strip().lower() in names:
+            try:
+                values[fields[0].strip().lower()] = float(fields[1].split()[0])
+            except (ValueError, IndexError):
+                raise SizingError(f"{folder}: garbled line {line.strip()!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SizingError(f"{folder}: the run printed no {', '.join(missing)}")
+    return values
+
+
+def operating_deck(devices, bias_current):
+    units = devices["input_pair"]["units"]
+    probes = " ".join(f"@n.xdut.xminput_pair_b{unit}.nsg13_lv_nmos[gm]" if units > 1 else
+                      "@n.xdut.xminput_pair_b.nsg13_lv_nmos[gm]" for unit in range(1, units + 1))
+    total = " + ".join(probes.split())
+    return [
+        "vsupply vdd 0 {vdd}", "vground vss 0 0", f"ibias vdd ibias {bias_current * 1e6:g}u",
+        "vinput inp 0 {vdd/2}", "vfollow inn out 0", "cload out 0 2p",
+        "xdut vdd vss inp inn out ibias preamp_ota",
+        ".control", "set num_threads=1", "op",
+        f"let input_gm = {total}", "let supply_current = -i(vsupply)",
+        "print input_gm supply_current", ".endc", ".end",
+    ]
+
+
+def _simulate(job):
+    bench, lines, folder = job
+    log = spice.run("\n".join(lines) + "\n", folder, name=bench)
+    return bench, log
+
+
+def confirm(devices, bias_current, spec, corners, build, jobs=1, report=print):
+    """Run the OTA's gain and noise benches and an operating point at each named corner and supply."""
+    from . import writers
+
+    point = design_point(devices, bias_current, "candidate under confirmation")
+    drawn = writers.write_views(point, Path(build) / "views", source="the sizer's candidate")
+    netlist = drawn["netlist"]
+    decks = {path.stem.split("_")[-1]: path.read_text().splitlines() for path in drawn["benches"]}
+    jobs_list, keys = [], []
+    for corner, vdd in corners:
+        tag = f"{corner['name']}_{vdd:g}"
+        for bench in ("otagain", "otanoise", "op"):
+            body = operating_deck(devices, bias_current) if bench == "op" else decks[bench][1:]
+            lines = [f"* {bench} of the sizer's candidate at {tag}"] + header(corner, vdd, netlist) + body
+            jobs_list.append((bench, lines, str(Path(build) / "runs" / f"{tag}_{bench}")))
+            keys.append((corner["name"], vdd))
+    report(f"size: confirming in ngspice, {len(jobs_list)} runs")
+    if jobs == 1:
+        logs = [_simulate(job) for job in jobs_list]
+    else:
+        with ProcessPoolExecutor(max_workers=jobs) as pool:
+            logs = list(pool.map(_simulate, jobs_list))
+    simulated = {}
+    names = {"otagain": ("gain_db", "gain_mid_db", "gain_low_db", "gain_high_db", "gbw_mhz"),
+             "otanoise": ("vn_1meg_nv",), "op": ("input_gm", "supply_current")}
+    for (bench, log), key, job in zip(logs, keys, jobs_list):
+        simulated.setdefault(key, {}).update(printed(log, names[bench], job[2]))
+    return simulated, len(jobs_list)
+
+
+# the design point
+
+def design_point(devices, bias_current, origin):
+    ordered = {name: devices[name] for name in DEVICE_ORDER}
+    return {"origin": origin, "kit": spice.KIT, "cells": {CELL: {"bias_current": bias_current, "devices": ordered}}}
+
+
+DEVICE_ORDER = ("input_pair", "input_dummy", "input_cascode", "load_cascode", "load_mirror", "tail_source",
+                "second_stage", "output_cascode", "output_sink", "miller_cap", "nulling_resistor", "bias_reference",
+                "casp_sink", "casp_diode", "pbias_sink", "pbias_diode", "casn_source", "casn_diode", "cass_source",
+                "cass_diode")
+
+
+def significant(value, digits=4):
+    if isinstance(value, float) and value != 0 and math.isfinite(value):
+        return float(f"{value:.{digits}g}")
+    return value
+
+
+def _rounded(body):
+    if isinstance(body, dict):
+        return {key: _rounded(value) for key, value in body.items()}
+    if isinstance(body, (list, tuple)):
+        return [_rounded(value) for value in body]
+    return significant(body)
+
+
+def predicted_figures(result, noise_rows):
+    return {"input_gm": result["gm_in"], "gbw_mhz": result["gbw"] / 1e6, "gain_mid_db": result["gain_db"]["rest"],
+            "gain_low_db": result["gain_db"]["low"], "gain_high_db": result["gain_db"]["high"],
+            "gain_db": min(result["gain_db"].values()), "vn_1meg_nv": result["vn_1meg"] * 1e9,
+            "supply_current": result["supply"], "phase_margin_deg": result["phase_margin"],
+            "crossover_mhz": result["crossover"] / 1e6, "in_1k_1meg_pa": noise_rows["in_1k_1meg"] * 1e12,
+            "in_1k_100k_pa": noise_rows["in_1k_100k"] * 1e12}
+
+
+def gain_floor(config="signoff/preamp.toml"):
+    """The least gain of the own row ota_gain, which the sizer's gain target may raise and never lower."""
+    body = load_toml(config, "sign-off configuration")
+    for row in body.get("spec", []):
+        if row.get("name") == "ota_gain":
+            value = row.get("min")
+            if isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value):
+                return float(value)
+            raise SizingError(f"{config}: row 'ota_gain' has no usable min ({value!r})")
+    raise SizingError(f"{config}: no row 'ota_gain'")
+
+
+def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", tables="build/gmid",
+         out="build/design/preamp.json", config="signoff/preamp.toml", jobs=1, confirm_runs=True, report=print):
+    """Size the OTA from the specification and write the design point; return it with the run counts."""
+    started = time.monotonic()
+    spec = Specification.read(limits)
+    choices = load_toml(choices_path, "design choices")
+    floor = gain_floor(config)
+    chosen, frontier, counts = search(spec, choices, tables, floor, jobs, report)
+    figures = chosen["figures"]
+    devices = chosen["devices"]
+    bias = choice(choices, "ota", "bias_current")
+
+    # confirm at tt and at the worst predicted corners of noise and gain
+    lowest = min(spec.supplies)
+    named = {(corner["name"], vdd): (corner, vdd) for corner in spec.corners for vdd in spec.supplies}
+    worst = {"vn_1meg": figures["worst"]["vn_1meg"][1], "ota_gain": figures["worst"]["ota_gain"][1]}
+    points = [("tt", lowest)]
+    for where in worst.values():
+        name, vdd = where.split()[0], float(where.split()[1])
+        if (name, vdd) not in points:
+            points.append((name, vdd))
+    table = {}
+    runs = 0
+    if confirm_runs:
+        simulated, runs = confirm(devices, bias, spec, [named[key] for key in points], Path(out).parent / "confirm",
+                                  jobs, report)
+    for key in points:
+        where = f"{key[0]} {key[1]:g} V"
+        entry = {"predicted": predicted_figures(figures["corners"][where]["result"], figures["corners"][where]["noise"])}
+        if confirm_runs:
+            entry["simulated"] = simulated[key]
+        table[where] = entry
+
+    budget = figures["budget"]
+    point = design_point(devices, bias, "written by the preamplifier sizer (miyo-gauge size) from specs/preamp.toml "
+                                        "and the locked limits, and committed with make design")
+    body = point["cells"][CELL]
+    body["candidate"] = asdict(chosen["candidate"])
+    body["worst"] = {row: {"value": value, "at": where} for row, (value, where) in figures["worst"].items()}
+    body["offset"] = {"sigma_mv": figures["offset_sigma"] * 1e3, "systematic_mv": figures["offset_systematic"] * 1e3,
+                      "whole_mv": figures["offset_whole"] * 1e3,
+                      "target_mv": choice(choices, "ota", "offset_sigma_target") * 1e3,
+                      "met": figures["offset_whole"] <= choice(choices, "ota", "offset_sigma_target")}
+    body["figures"] = table
+    body["runs"] = {
+        "predicted": "device tables of build/gmid through the sizer's operating-point solution, every corner and supply",
+        "simulated": "ngspice on the candidate's schematic netlist: otagain, otanoise and an operating point, "
+                     f"at {', '.join(table)}" if confirm_runs else "not run",
+    }
+    point["budgets"] = budget
+    point["frontier"] = [{
+        "pair_area_um2": outcome["candidate"].pair_area * 1e12, "pair_current_ua": outcome["candidate"].pair_current * 1e6,
+        "supply_ua": _supply(outcome) * 1e6, "offset_sigma_mv": outcome["figures"]["offset_sigma"] * 1e3,
+        "offset_whole_mv": outcome["figures"]["offset_whole"] * 1e3,
+        "in_1k_1meg_pa": outcome["figures"]["worst"]["in_1k_1meg"][0] * 1e12,
+        "in_1k_100k_pa": outcome["figures"]["worst"]["in_1k_100k"][0] * 1e12,
+        "vn_1meg_nv": outcome["figures"]["worst"]["vn_1meg"][0] * 1e9,
+    } for outcome in frontier]
+    point["search"] = dict(counts, ngspice_runs=runs)
+    sizes = point["cells"][CELL]["devices"]
+    point = _rounded(point)
+    point["cells"][CELL]["devices"] = sizes
+    design.validate(point)
+
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(point, indent=2) + "\n")
+    report(f"size: offset at tt predicted at sigma {body['offset']['sigma_mv']:.3f} mV, systematic "
+           f"{body['offset']['systematic_mv']:+.3f} mV, whole {body['offset']['whole_mv']:.3f} mV against the "
+           f"{body['offset']['target_mv']:.2f} mV target")
+    report(f"size: {counts['candidates']} candidates, {counts['corner_points']} corner points, {runs} ngspice runs "
+           f"in {time.monotonic() - started:.1f} s on {jobs} workers")
+    return point, out

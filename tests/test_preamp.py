@@ -1,0 +1,183 @@
+"""Preamplifier sizer."""
+
+import json
+import math
+import shutil
+
+import pytest
+
+from miyo_gauge import gmid, noise, preamp
+from miyo_gauge.preamp import SizingError
+
+from conftest import DESIGN, ROOT
+
+LIMITS = ROOT / "signoff" / "preamp.limits.toml"
+CHOICES = ROOT / "specs" / "preamp.toml"
+TABLES = "build/gmid"
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return preamp.Specification.read(LIMITS)
+
+
+@pytest.fixture(scope="module")
+def choices():
+    return preamp.load_toml(CHOICES, "design choices")
+
+
+@pytest.fixture(scope="module")
+def committed():
+    return json.loads(DESIGN.read_text())
+
+
+def test_specification_reads_the_locked_limits(spec):
+    assert spec.vn_1meg == pytest.approx(6e-9)
+    assert spec.in_1k_100k == pytest.approx(6e-12)
+    assert spec.offset == pytest.approx(5e-3)
+    assert spec.supplies == (1.08, 1.2)
+    assert spec.source == pytest.approx(1e-12) and spec.load == pytest.approx(2e-12)
+    assert spec.pulse_current == pytest.approx(4e-9) and spec.pulse_time == pytest.approx(10e-6)
+    assert [corner["name"] for corner in spec.corners] == ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf", "fs"]
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(SizingError, match="no limits file"):
+        preamp.Specification.read(tmp_path / "nokit.limits.toml")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("max = 6.0", "max = \"six\""), "row 'vn_1meg' has no usable max"),
+    (("name = \"vn_1meg\"", "name = \"vn_10meg\""), "no row 'vn_1meg'"),
+    (("csrc = \"1p\", ", ""), "no csrc"),
+    (("[[spec]]", "[[spec]"), "not valid TOML"),
+])
+def test_garbled_limits_fail(tmp_path, edit, message):
+    text = LIMITS.read_text().replace(*edit, 1)
+    path = tmp_path / "preamp.limits.toml"
+    path.write_text(text)
+    with pytest.raises(SizingError, match=message):
+        preamp.Specification.read(path)
+
+
+def test_gain_floor_is_the_own_row(tmp_path):
+    assert preamp.gain_floor(ROOT / "signoff" / "preamp.toml") == pytest.approx(80.4)
+    broken = tmp_path / "preamp.toml"
+    broken.write_text((ROOT / "signoff" / "preamp.toml").read_text().replace("min = 80.4", "min = \"80.4\""))
+    with pytest.raises(SizingError, match="ota_gain"):
+        preamp.gain_floor(broken)
+
+
+def test_kit_mismatch_coefficients():
+    mismatch = preamp.kit_mismatch()
+    assert mismatch[preamp.NMOS]["vt"] == pytest.approx(3.9e-9)
+    assert mismatch[preamp.PMOS]["vt"] == pytest.approx(2.2e-9)
+
+
+def test_offset_sigma_by_hand():
+    mismatch = {preamp.NMOS: {"vt": 3.9e-9, "beta": 0.0}, preamp.PMOS: {"vt": 2.2e-9, "beta": 0.0}}
+    devices = {"input_pair": {"total_width": 200e-6, "length": 1e-6}, "load_mirror": {"total_width": 50e-6, "length": 2e-6}}
+    result = {"pair": {"gm_id": 20.0}, "load": {"gm_id": 10.0}}
+
+    # sqrt(2) 3.9 mV / sqrt(200) and a quarter of sqrt(2) 2.2 mV / sqrt(100), added in power
+    by_hand = math.sqrt(2 * 3.9e-3**2 / 200 + 0.25 * 2 * 2.2e-3**2 / 100)
+    assert preamp.offset_sigma(devices, result, mismatch) == pytest.approx(by_hand, rel=1e-9)
+
+
+class TestJudge:
+    @pytest.fixture
+    def judge(self, spec, choices):
+        return preamp.Judge(spec, choices, 80.4)
+
+    def test_targets_carry_the_margins(self, judge):
+        assert judge.targets["vn_1meg"] == pytest.approx(5.4e-9)
+        assert judge.targets["offset"] == pytest.approx(3.5e-3)
+        assert judge.targets["ota_gain"] == pytest.approx(80.4 + 20 * math.log10(1.1))
+
+    @pytest.mark.parametrize("row, inside, outside, greater", [
+        ("vn_1meg", 5.399e-9, 5.401e-9, False),
+        ("in_1k_100k", 5.399e-12, 5.401e-12, False),
+        ("ota_gain", 81.23, 81.22, True),
+        ("saturation", 0.0, -1e-6, True),
+        ("load_vsg", 0.65, 0.6501, False),
+    ])
+    def test_just_inside_and_just_past(self, judge, row, inside, outside, greater):
+        assert judge.note(row, inside, "here", greater)
+        assert judge.failed is None
+        assert not judge.note(row, outside, "there", greater)
+        assert judge.failed == (row, outside, "there")
+
+
+def blocked(row, value, where="tt 1.08 V"):
+    return {"blocked": (row, value, where)}
+
+
+def test_stopped_names_the_commonest_row_and_its_best_value_in_both_orders():
+    outcomes = [blocked("vn_1meg", 2.6e-9, "ss_hot 1.08 V"), blocked("vn_1meg", 2.4e-9, "tt 1.2 V"),
+                blocked("ota_gain", 70.0)]
+    for order in (outcomes, outcomes[::-1]):
+        message = preamp._stopped(order, "no OTA")
+        assert "row vn_1meg stopped 2 of 3" in message and "best 2.4 nV/rtHz at tt 1.2 V" in message
+    gains = [blocked("ota_gain", 79.0), blocked("ota_gain", 80.1)]
+    for order in (gains, gains[::-1]):
+        assert "best 80.1 dB" in preamp._stopped(order, "no OTA")
+
+
+def test_budgets_by_hand(spec, choices):
+    budget = preamp.budgets(spec, choices, 2.5e-12, 0.054, 80.4)
+    shares = budget["shares"]
+    assert sum(shares.values()) == pytest.approx(0.018)
+    assert shares["wiring"] == pytest.approx(0.75e-15 / 0.135e-12)
+    assert shares["gain"] == pytest.approx(1 / (1 + 10 ** (80.4 / 20) * 0.054))
+
+    # a 10 us ramp droops by t/(2 tau) to first order, so tau is near 10 us / (2 droop)
+    assert budget["servo_time_constant"] == pytest.approx(10e-6 / (2 * shares["droop"]), rel=0.01)
+    assert noise.pulse_droop(10e-6, budget["servo_time_constant"]) == pytest.approx(shares["droop"], rel=1e-6)
+    assert budget["servo_conductance"] == pytest.approx(0.135e-12 / budget["servo_time_constant"])
+    assert budget["integral_corner"] == pytest.approx(budget["servo_conductance"] / (4 * 0.15e-12))
+
+
+def test_gm_id_look_up_inverts_the_current():
+    table = gmid.Table(preamp.NMOS, "tt", 27, TABLES)
+    device = {"total_width": 20e-6, "length": 1e-6}
+    current = table.value("id", 18.0, 1e-6, 0.3, 0.1) * 4
+    point = preamp.by_current(table, device, current, 0.3, 0.1)
+    assert point.gm_id == pytest.approx(18.0, rel=2e-3)
+    assert point.vgs == pytest.approx(table.value("vgs", 18.0, 1e-6, 0.3, 0.1), abs=1e-3)
+    assert not preamp.by_current(table, device, 1.0, 0.3, 0.1).ok
+
+
+def test_committed_design_point_meets_its_targets(committed):
+    body = committed["cells"]["preamp_ota"]
+    worst = body["worst"]
+    assert worst["vn_1meg"]["value"] <= 5.4e-9
+    assert worst["ota_gain"]["value"] >= 80.4 + 20 * math.log10(1.1)
+    assert committed["budgets"]["gain_target_db"] <= preamp.gain_floor(ROOT / "signoff" / "preamp.toml") + 1e-9
+    assert body["runs"]["simulated"].startswith("ngspice")
+    budget = committed["budgets"]
+    assert budget["servo_sourcing_min"] == pytest.approx(3 * budget["leakage_85c"], rel=1e-3)
+    assert budget["leakage_85c"] >= 0.7 * body["candidate"]["pair_area"] * (1 - 1e-3)
+    print(f"sizer: worst vn_1meg {worst['vn_1meg']['value'] * 1e9:.2f} nV/rtHz at {worst['vn_1meg']['at']}, "
+          f"least gain {worst['ota_gain']['value']:.1f} dB at {worst['ota_gain']['at']}")
+
+
+@pytest.fixture(scope="module")
+def variant_search(spec, choices):
+    def run(limits):
+        variant = preamp.Specification.read(limits)
+        return preamp.search(variant, choices, TABLES, 80.4, jobs=gmid.cores(), report=print)
+    return run
+
+
+def test_looser_noise_needs_less_current(variant_search, committed):
+    chosen, _, _ = variant_search(ROOT / "tests" / "cases" / "preamp_loose.limits.toml")
+    loose = preamp._supply(chosen)
+    default = committed["cells"]["preamp_ota"]["worst"]["supply"]["value"]
+    print(f"sizer: {loose * 1e6:.0f} uA for vn_1meg <= 8 nV/rtHz, {default * 1e6:.0f} uA for 6 nV/rtHz")
+    assert loose < default * 0.95
+
+
+def test_unreachable_noise_fails_with_the_row_and_its_best_value(variant_search):
+    with pytest.raises(SizingError, match=r"row vn_1meg stopped .* best [0-9.]+ nV/rtHz at") as raised:
+        variant_search(ROOT / "tests" / "cases" / "preamp_tight.limits.toml")
+    print(f"sizer: {raised.value}")
