@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was checked by reading and by hand calculation before any design work began. Findings 1 to 12 came from that design review, and finding 13 came later, from ngspice trials made while the first design point of the OTA was sized. Finding 14 is a case from a second reading of the plan and the specification, which one ngspice run of the OTA then confirmed. Findings 15 to 19 came from a second review of the changed plan and a trial of it, and the sizer of this release answers them. Finding 21 is a fault of the device tables themselves, found by direct runs of the devices outside the project after the tables had been built. Each fix named here is in the architecture unless the row says otherwise.
+The architecture was checked by reading and by hand calculation before any design work began. Findings 1 to 12 came from that design review, and finding 13 came later, from ngspice trials made while the first design point of the OTA was sized. Finding 14 is a case from a second reading of the plan and the specification, which one ngspice run of the OTA then confirmed. Findings 15 to 20 came from a second review of the changed plan, a trial of it and a reading after that, and the sizer and the preamplifier cell of this release answer them. Finding 21 is a fault of the device tables themselves, found by direct runs of the devices outside the project after the tables had been built. Each fix named here is in the architecture unless the row says otherwise.
 
 A row is covered either by a test or run that exists now or by the row of the open-items list (``signoff/pending``) that tracks the part still to be built.
 
@@ -20,43 +20,43 @@ A row is covered either by a test or run that exists now or by the row of the op
      - With C_F/G_p = 250 µs the servo droops the step of a 10 µs pulse by 1 − (τ/t)(1 − e^(−t/τ)) = 1.97 %, and 70 dB of OTA gain at a noise gain of 12 costs another 0.38 %. At ff with bcs passives τ falls to about 207 µs (2.38 % of droop by the same formula), and every 1.5 fF between ``in`` and ``fb`` costs a further 1 %, so the step reads more than 2 % low before any layout coupling is added.
      - serious
      - The 2 % is shared out as droop ≤ 1.2 % (C_F/G_p ≥ 420 µs at the lowest R·C corner), OTA gain ≥ 80 dB (≤ 0.12 %) and wiring capacitance from ``in`` to ``fb`` ≤ 0.75 fF (≤ 0.5 %). The step is read 2 µs after the pulse ends. The shares are ``pulse_budget`` in ``specs/preamp.toml``, and ``miyo-gauge pulse`` adds them up against the specification's limit. Note that 80 dB at β = 0.08 gives 0.125 %, so the gain share of 0.12 % needs 80.4 dB there. Finding 13 shows that the gain share is not met yet.
-     - ``test_droop_by_hand`` (1.97 % at 250 µs, 1.18 % at 420 µs), ``test_budget_point_meets_every_share`` and ``test_each_share_just_past`` in ``tests/test_noise.py``, with the limit read from the locked specification. The row itself is ``preamp:spec:pulse``, whose bench is tracked by ``gauge:build:preamp-benches``, and the wiring limit by ``gauge:build:preamp-layout``.
+     - The pulse row on the schematic of ``preamp`` at every corner and supply (worst 1.33 % at ff_hot, 1.08 V in the sign-off run of this release), the sizer's budget, which moves the shares within 1.8 % and sets C_F/G_p ≥ 464 µs (``test_budgets_by_hand``), and ``test_droop_by_hand``, ``test_budget_point_meets_every_share`` and ``test_each_share_just_past`` in ``tests/test_noise.py``. The row after extraction waits for the layout (``preamp:spec:pulse``), and so does the wiring limit (``gauge:build:preamp-layout``).
    * - 2
      - A proportional servo moves the output's rest point and clips the pulse
      - 60 pA of gate leakage through a 3.1 GΩ proportional servo lifts ``out`` about 0.19 V above its 0.54 V rest point at 1.08 V. A 4 nA, 10 µs pulse in the same direction adds about a quarter of a volt and takes ``out`` close to 1 V, where the output PMOS is in triode. A pulse bench that runs +4 nA and then −4 nA back to back never sees this side.
      - serious
-     - The servo gets an integral path beside the proportional one, so ``out`` rests at ``vcm`` for any leakage. The integral corner is held to ω_i ≤ G_p/(4·C_F) to keep the double pole damped. Each pulse direction is a separate run from rest, and the crossings run the pulse bench too.
-     - ``preamp:spec:pulse``, and ``vout_v`` of the op bench at ff_hot under ``gauge:build:preamp-benches``. The crossings are tracked by ``gauge:study:crossings``.
+     - The servo has a proportional path and an integral path, so ``out`` rests at ``vcm`` for any leakage. The integral corner stays under G_p/(4·C_F). Each pulse direction is a separate run from rest, and the crossings run the pulse bench too.
+     - The pulse row on the schematic in both directions at every corner, and ``vout_v`` of the op bench (within 8 mV of vcm at every corner in the sign-off run of this release). The crossings are tracked by ``gauge:study:crossings``.
    * - 3
      - Re-sizing erases the planted design-point faults, and the rebuilt check compares files with themselves
      - comp_cap_third cuts the Miller capacitor in the committed design point, but a build that sizes again writes the full value back, so spec:pm passes and the fault escapes. In CI the same build rewrote the committed views before the rebuilt check compared them, so each view was compared with itself.
      - serious
      - The sizer writes to ``build/design/``, and every writer and the layout generator read the committed ``design/``. ``make views`` draws from the committed design point without sizing and is the build step of every circuit fault. The rebuilt check compares each drawn view with its committed copy, and will compare ``build/design/`` with ``design/`` once the sizer writes it. The drawing side of this fix is in the Makefile and the ``miyo-gauge views`` command now.
-     - The rebuilt entries of the sign-off configuration for the OTA's schematic, symbol and benches. Tests in ``tests/test_writers.py`` and ``tests/test_layout.py`` change a value of a design point and find it in the drawn bench, netlist or layout. The faults check once comp_cap_third is written, tracked by ``gauge:fault:comp_cap_third``.
+     - The rebuilt entries of the sign-off configuration for the OTA's schematic, symbol and benches. Tests in ``tests/test_writers.py`` and ``tests/test_layout.py`` change a value of a design point and find it in the drawn bench, netlist or layout. The rebuilt entry that holds ``design/preamp.json`` equal to the one just sized, and the faults check, which caught comp_cap_third, tail_half and servo_bias_x10 in the sign-off run of this release with ``make views`` as their build step.
    * - 4
      - OTA noise referred to ``vcm`` reads 12 % to 19 % high
      - A signal on ``vcm`` carries the pair's tail node with it, so no signal current flows in the Cgs of the ``in``-side input device, while that device's own channel noise still works against its Cgs. With about 0.3 pF of Cgs against 1.25 pF of source, C_F and wiring, an OTA of 5.4 nV/√Hz reads 6.1 nV/√Hz referred to ``vcm``, and 6.3 nV/√Hz with its current-noise term.
      - serious
      - The OTA is a cell of its own, ``preamp_ota``, and vn_1meg is measured on that cell alone as a follower, with the noise referred to its non-inverting input. This is built now.
-     - The otanoise bench of the sign-off configuration, which measures ``preamp_ota`` alone as a follower referred to ``inp`` (row vn_1meg), and the follower check of ``tests/test_writers.py``. The sizer's agreement on v_n is tracked by ``gauge:agreement:preamp``.
+     - The otanoise bench of the sign-off configuration, which measures ``preamp_ota`` alone as a follower referred to ``inp`` (row vn_1meg), and the follower check of ``tests/test_writers.py``. The sizer's agreement on v_n (within 2.1 % at tt and ss_hot) in ``tests/test_agreement.py``.
    * - 5
      - Power-up and overload recovery take milliseconds and no bench covers them
      - ``in`` has no DC path but the servo. After a 10 µs supply ramp it sits near 0 V with ``out`` at a rail, and a servo current of a few hundred picoamperes takes 5 ms to 30 ms to bring it to ``vcm``. A 100 µs overload leaves the channel dead for about 2 ms. Every bench started from an operating point.
      - serious
      - A startup bench, the binding row startup (``in`` within 1 mV of ``vcm`` at most 20 ms after the ramp) and the stretch row recovery (at most 5 ms after the overload).
-     - ``preamp:spec:startup`` at every corner, with the startup bench under ``gauge:build:preamp-benches``. The recovery row is a stretch row and gates nothing.
+     - The startup row on the schematic at every corner and supply, from below and above ``vcm`` (worst 6.39 ms at ff_cold, 1.08 V in the sign-off run of this release), and the recovery stretch row after ±4 nA for 100 µs (worst 2.35 ms at ss_hot, 1.08 V). The startup bench's largest step is 2 µs through the overload, because a 20 µs step aborted there. The rows after extraction wait for the layout (``preamp:spec:startup``).
    * - 6
      - The servo bias fault is caught only by a noise row of the low band
      - A tenfold servo bias raises the servo's shot noise by √10. Against the requested rows alone, in_1k_1meg rises from about 35 pA to 49 pA rms, still under its 60 pA, and vn_1meg does not move, so servo_bias_x10 escapes.
      - serious
-     - The binding row in_1k_100k (at most 6 pA rms from 1 kHz to 100 kHz) covers the band of single-channel work, where the servo's floor dominates. With a class-A standing bias of 60 pA to 300 pA, the tenfold fault gives about 6.8 pA rms or more in that band.
-     - The faults check with servo_bias_x10 against spec:in_1k_100k, once the fault is written (``gauge:fault:servo_bias_x10``). The row itself is tracked by ``preamp:spec:in_1k_100k``.
+     - The binding row in_1k_100k (at most 6 pA rms from 1 kHz to 100 kHz) covers the band of single-channel work, where the servo's floor dominates. The servo's class-AB output runs at about 110 pA a side at tt, and ten times that puts in_1k_100k above 11 pA rms.
+     - The fault ``servo_bias_x10`` against spec:in_1k_100k/schematic, caught in the sign-off run of this release. Its patch widens the class-AB stack's reference currents 4.7 times, which gives ten times the quiescent current because the class-AB loop is translinear.
    * - 7
      - The bandwidth figure can pick up the servo's corner
      - With the servo's corner at 624 Hz the closed-loop transimpedance is already 3 dB under 1/(2πf·C_F) below that frequency. A bench that reports the first −3 dB crossing from a low start prints 0.0006 MHz.
      - minor
      - bw is the highest −3 dB crossing in a sweep from 10 kHz to 100 MHz.
-     - ``preamp:spec:bw``. The unit test of the bandwidth measurement with a 624 Hz corner comes with the loop bench under ``gauge:build:preamp-benches``.
+     - The loop bench takes the last −3 dB fall from 10 kHz, and ``tests/test_benches.py`` runs it on a stand-in whose servo corner is at 624 Hz, which still prints the loop's bandwidth. The bw row on the schematic is at least 10.7 MHz over the corners in the sign-off run of this release.
    * - 8
      - The sensor fault targets a row that fails on the clean copy
      - The sensor has no layout in this release, so spec:slope fails on a clean copy and npn_ratio_1to1 can never turn it from a pass into a fail.
@@ -86,25 +86,25 @@ A row is covered either by a test or run that exists now or by the row of the op
      - With R_F = 1.7 GΩ the bound √(GBW/(2π·R_F·ΣC)) is about 51 kHz, far below the 1 MHz of the bw row. The bound limits f_c = 1/(2π·R_F·C_F), the servo's corner at a few hundred hertz. Above f_c, C_F sets the gain up to the loop crossover β·GBW, so the bound and the bw row do not conflict.
      - no fault
      - None to the design. The architecture now says what f_c means, and the model predicts the loop crossover on its own.
-     - ``test_stability_bound_of_the_budget_point`` (36.4 kHz against f_c = 354 Hz), ``test_servo_corner_just_inside_and_just_past_the_bound`` and ``test_loop_crossover_is_beta_times_gbw`` in ``tests/test_noise.py``. The sizer's agreement on the loop crossover is tracked by ``gauge:agreement:preamp``.
+     - ``test_stability_bound_of_the_budget_point`` (36.4 kHz against f_c = 354 Hz), ``test_servo_corner_just_inside_and_just_past_the_bound`` and ``test_loop_crossover_is_beta_times_gbw`` in ``tests/test_noise.py``. The sizer's agreement on the loop crossover (within 4.2 %) in ``tests/test_agreement.py``, and ``test_loop_crossover_by_hand`` in ``tests/test_preamp.py``.
    * - 13
      - The two-stage Miller OTA falls 30 dB short of the gain that the pulse budget assumes
      - The plain two-stage Miller OTA (NMOS pair, PMOS mirror, PMOS second stage, NMOS sink) with input L = 0.5 µm and 2 µm loads reaches only 48.8 dB to 52.8 dB of DC gain over the seven corners at 1.08 V and 1.2 V (open-loop ngspice trials of the first design point on its schematic, one a corner and supply; 50.2 dB at tt, 27 °C, 1.08 V). The pulse budget assumes 80 dB, a gain error of 0.12 % at a noise gain of about 12. At 50 dB the error is about 3.8 %, so the pulse row cannot be met with this topology. The short-channel input device, at a drain-source voltage of 0.2 V to 0.35 V, has an intrinsic gain of only about 18, and a longer one is held back by the gate-area window of 50 µm² to 80 µm² and by noise.
      - serious
-     - A telescopic cascode first stage (NMOS pair and cascodes, low-voltage PMOS cascode mirror) with a PMOS common-source second stage and a cascoded NMOS sink, every cascode gate biased from ibias inside the cell, sized by the preamplifier sizer. Its least gain over out at vcm and vcm ± 0.27 V is predicted at 82.8 dB (ss_hot, 1.08 V) and simulated at 82.2 dB there in the sizer's confirmation. The compensation is a Miller capacitor with an rppd nulling resistor, sized for the loop that the OTA sits in (β of 0.054 to 0.066, a noise gain of 15 to 18) and not for unity gain: the sizer takes the least of 2, 3, 4 and 5 pF that keeps 60° of phase margin at each corner's β, 3 pF in place of the first cut's 10 pF. A compensation through the cascode node was not needed at that size, so it was not drawn.
+     - A telescopic cascode first stage (NMOS pair and cascodes, low-voltage PMOS cascode mirror) with a PMOS common-source second stage and a cascoded NMOS sink, every cascode gate biased from ibias inside the cell, sized by the preamplifier sizer. Its least gain over out at vcm and vcm ± 0.27 V is predicted at 83.3 dB (ss_hot, 1.08 V) and simulated at 82.96 dB there in the sign-off run of this release. The compensation is a Miller capacitor with an rppd nulling resistor, sized for the loop that the OTA sits in (β of 0.055 to 0.066, a noise gain of 15 to 18) and not for unity gain: the sizer takes the least of 2, 3, 4 and 5 pF that keeps 60° of predicted phase margin at each corner's β, 4 pF in place of the first cut's 10 pF. A compensation through the cascode node was not needed at that size, so it was not drawn.
      - The own binding row ``ota_gain`` (``otagain.gain_db`` at least 80.4 dB at every corner and supply), met in the sign-off run, and the sizer's agreement on DC gain in ``tests/test_agreement.py``. The pulse row itself is ``preamp:spec:pulse``, which waits for the preamplifier's benches.
    * - 14
      - The offset budget keeps a share of parts from ever meeting the startup row
      - After start-up the servo brings ``out`` to ``vcm``, but ``in`` rests at ``vcm`` plus the OTA's offset for good. The startup row wants ``in`` within 1 mV of ``vcm``, while the offset budget allows 3σ = 3.5 mV (σ = 1.17 mV), so about 39 % of parts pass the ±5 mV offset row and never settle, and the yield row, which counts every binding row, stops near 61 %. The first-cut OTA shows the case on its own: In the sign-off run of this release, the stretch row ``ota_offset_sigma`` took 40 mismatch samples at tt and 1.08 V and gave σ = 0.70 mV about a mean of −0.05 mV, with 7 samples more than 1 mV from ``vcm``. The startup bench runs without mismatch and the yield run is outside CI, so no CI row would show it.
      - serious
-     - The sizer predicts the whole offset at tt (random part from the kit's Pelgrom coefficients, systematic part from the first stage's output error) and prefers a pair that reaches σ ≤ 0.30 mV where no binding row loses its margin. The chosen 350 µm² pair is predicted at 0.306 mV, so the 0.30 mV target of finding 18 is missed by prediction and waits for the planned offset trim.
-     - The stretch row ``ota_offset_sigma``, which gave σ = 0.290 mV from 40 samples at tt and 1.08 V in the sign-off run of this release, the offset figures and the frontier table of the sizer's guide, and ``gauge:study:yield``. The startup row itself is ``preamp:spec:startup``.
+     - The sizer predicts the whole offset at tt (random part from the kit's Pelgrom coefficients, systematic part from the first stage's output error) and prefers a pair that reaches σ ≤ 0.30 mV where no binding row loses its margin. The chosen 300 µm² pair is predicted at 0.328 mV, so the 0.30 mV target of finding 18 is missed and waits for the planned offset trim.
+     - The stretch row ``ota_offset_sigma``, which gave σ = 0.349 mV from 40 samples at tt and 1.08 V in the sign-off run of this release, the offset figures and the frontier table of the sizer's guide, and ``gauge:study:yield``. The startup row itself is met on the schematic.
    * - 15
      - A class-A servo whose standing current carries the leakage of a larger pair fails in_1k_100k or its range rule
      - At 85 °C a 200 µm² pair leaks 140 pA at 0.7 pA/µm². Carrying three times that on the standing current needs 420 pA of bias, above the 300 pA window, and in_1k_100k reads 6.13 pA rms against 6 pA.
      - serious
-     - The servo's output is class AB, and the loop-driven sourcing side carries the leakage. The sizer's noise rows use the floor 4q·(I_bias + I_gate) + 4kT·G_p with I_bias = 60 pA and the gate current at 0.7 pA/µm² at 85 °C.
-     - The sizer's predicted in_1k_100k (4.97 pA rms at ss_hot, 1.08 V, with 245 pA of gate current) in its guide. The servo itself comes with the preamplifier cell, tracked by ``gauge:build:preamp-schematic``, and its rows by ``preamp:spec:in_1k_100k``.
+     - The servo's output is class AB, and the loop drives both sides, so the sourcing side carries the leakage. The sizer's noise rows use the floor 4q·(I_bias + I_gate) + 4kT·G_p with I_bias = 110 pA and the gate current at 0.7 pA/µm² at 85 °C, and the budget requires a sourcing range of three times that leakage (630 pA).
+     - in_1k_100k on the schematic at every corner (worst 5.14 pA rms at ff_hot, 1.2 V in the sign-off run of this release), floor_10k (worst 13.8 fA/√Hz), and the startup row, which needs the servo's range.
    * - 16
      - A stacked PMOS cascode mirror leaves the first stage no headroom at ss and −20 °C
      - A stacked mirror rests its diode side at 1.08 V − 0.49 V − 0.49 V = 0.10 V, below the 0.15 V tail node.
@@ -115,20 +115,26 @@ A row is covered either by a test or run that exists now or by the row of the op
      - A fixed 80.4 dB gain row no longer holds the gain share once ΣC grows
      - At ΣC = 2.3 pF and C_F 10 % low, β = 0.059, and 80.4 dB gives a gain error of 0.16 % against a 0.12 % share, while the row passes.
      - minor
-     - The sizer moves the pulse shares within the row's limit less its margin. The gain share is the error that 80.4 dB leaves at the least β (0.18 % at β = 0.054), the droop share takes the rest (1.07 %, C_F/G_p = 465 µs), and the gain target 1/(gain share · β) is then 80.4 dB, the own row's limit.
+     - The sizer moves the pulse shares within the row's limit less its margin. The gain share is the error that 80.4 dB leaves at the least β (0.17 % at β = 0.055), the droop share takes the rest (1.07 %, C_F/G_p = 464 µs), and the gain target 1/(gain share · β) is then 80.4 dB, the own row's limit.
      - ``test_budgets_by_hand`` and ``test_committed_design_point_meets_its_targets`` in ``tests/test_preamp.py``, which hold the design point's gain target to the row ``ota_gain``.
    * - 18
      - The offset target has no sampling margin and counts the pair alone
      - A true σ of 0.39 mV reads above 0.39 mV from 40 samples with about 47 % probability, and the load mirror adds to the pair.
      - minor
      - The target is σ ≤ 0.30 mV for the whole offset, load mirror and systematic part included. The sizer meets it by area only where no binding row loses its margin, and reports the frontier.
-     - The frontier table of the sizer's guide, ``ota_offset_sigma`` and ``gauge:study:yield``, where the 0.306 mV predicted miss is listed.
+     - The frontier table of the sizer's guide, ``ota_offset_sigma`` and ``gauge:study:yield``, where the 0.328 mV predicted miss is listed.
    * - 19
      - The gain share was budgeted at rest, but the pulse reads the OTA at the output's extremes
      - A cascoded OTA at 89.3 dB at rest fell to 77.9 dB and 82.3 dB with ``out`` at vcm ∓ 0.27 V at ss, 85 °C.
      - serious
      - The otagain bench holds ``out`` at vcm and vcm ± 0.27 V through a DC shift in its follower path and prints the least gain, and the sizer predicts the gain and checks saturation at all three levels.
-     - ``ota_gain`` at every corner and supply, the otagain tests of ``tests/test_writers.py``, and the sizer's agreement on the least gain (82.8 dB predicted, 82.2 dB simulated at ss_hot, 1.08 V).
+     - ``ota_gain`` at every corner and supply (82.96 dB at worst in the sign-off run of this release), the otagain tests of ``tests/test_writers.py``, and the sizer's agreement on the least gain (83.3 dB predicted, 83.0 dB simulated at ss_hot, 1.08 V).
+   * - 20
+     - A class-A servo moves charge in one direction only at its standing current, so startup and recovery fail in that direction
+     - With the fix of finding 15 a fixed source sinks 60 pA. A 100 µs, 4 nA overload that puts 0.4 pC into ``in`` is removed in 6.7 ms, past the recovery row's 5 ms, and ``in`` coming out of the ramp above ``vcm`` with 1.15 pC on 2.3 pF takes 19 ms. A bench that overloads in one direction or starts ``in`` on one side sees only the loop-driven side.
+     - serious
+     - The servo's output is class AB, with both sides driven by the loop through the 1:3600 mirrors, and its integral path adds its current at the same node. The startup and recovery benches run the ramp and the overload in both directions, each from rest, and take the worse.
+     - The startup row (worst 6.39 ms) and the recovery stretch row (worst 2.35 ms) on the schematic at every corner and supply in the sign-off run of this release.
    * - 21
      - The device tables biased the body the wrong way
      - The sweep put the source, gate and drain of sg13_lv_nmos at −VSB (and of sg13_lv_pmos at +VSB) with the body at 0 V, which forward-biases the body by VSB. The VSB = 0.2 V column of sg13_lv_nmos at ss, −20 °C, gm/ID = 15 S/A, L = 1 µm and VDS = 0.6 V read VGS = 0.380 V, 26 mV below its own VSB = 0 column, where a direct run with the body reverse-biased by 0.2 V gives 0.429 V. sg13_lv_pmos at ff, 85 °C, gm/ID = 8 S/A, L = 2 µm and VDS = 0.4 V read 0.441 V against 0.518 V. The agreement test did not see it, because its direct run used the same convention, and finding 10's tail headroom was wrong by the body effect twice over.

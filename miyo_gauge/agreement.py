@@ -12,6 +12,9 @@ COMPARED = {
     "gain_mid_db": "db",
     "gain_db": "db",
     "vn_1meg_nv": "linear",
+    "in_1k_1meg_pa": "linear",
+    "ugf_mhz": "linear",
+    "gp_ns": "linear",
 }
 
 

@@ -9,8 +9,12 @@ from .cells import KIT
 MODELS = {
     "sg13_lv_nmos": "mos",
     "sg13_lv_pmos": "mos",
+    "sg13_hv_nmos": "mos",
+    "sg13_hv_pmos": "mos",
     "cap_cmim": "cap",
     "rppd": "res",
+    "rhigh": "res",
+    "preamp_ota": "cell",
 }
 
 # keys every device of a kind must carry
@@ -18,6 +22,7 @@ REQUIRED = {
     "mos": ("model", "total_width", "length", "units", "fingers_per_unit"),
     "cap": ("model", "unit_width", "unit_length", "units"),
     "res": ("model", "width", "length", "units"),
+    "cell": ("model", "units"),
 }
 
 # which keys of a kind hold the drawn width and length
@@ -25,6 +30,7 @@ SIZE_KEYS = {
     "mos": ("total_width", "length"),
     "cap": ("unit_width", "unit_length"),
     "res": ("width", "length"),
+    "cell": (),
 }
 
 # smallest drawable sizes of the kit's devices, in metres
@@ -32,7 +38,10 @@ MINIMUM = {
     "sg13_lv_nmos": {"width": 1.5e-07, "length": 1.3e-07},
     "sg13_lv_pmos": {"width": 1.5e-07, "length": 1.3e-07},
     "cap_cmim": {"width": 1.14e-06, "length": 1.14e-06},
+    "sg13_hv_nmos": {"width": 3e-07, "length": 4.5e-07},
+    "sg13_hv_pmos": {"width": 3e-07, "length": 4e-07},
     "rppd": {"width": 5e-07, "length": 5e-07},
+    "rhigh": {"width": 5e-07, "length": 9.6e-07},
 }
 
 

@@ -284,6 +284,10 @@ class Table:
             raise TableError(f"{path}: the table was swept with another kit, ngspice or plan; run miyo-gauge gmid")
         self.path = path
         self._grid = {name: values.astype(float) for name, values in grid.items()}
+        self._names = list(self._grid)
+        self._stacked = np.stack([self._grid[name] for name in self._names])
+        self._logarithmic = np.array([name in LOGARITHMIC for name in self._names])
+        self._recent = {}
         axes = (np.asarray(GM_ID), np.log(np.asarray(LENGTHS)), np.asarray(DRAIN), np.asarray(BODY))
         self._interpolators = {name: RegularGridInterpolator(axes, values.astype(float), method="linear", bounds_error=True)
                                for name, values in grid.items()}
@@ -306,19 +310,30 @@ class Table:
         """A quantity over the whole gm/ID axis at a swept length, linear in VDS and VSB (NaN where unreached)."""
         if quantity not in self._grid:
             raise TableError(f"unknown quantity {quantity!r}; the tables hold {', '.join(self._grid)}")
+        return self.columns(length, vds, vsb)[self._names.index(quantity)]
+
+    def columns(self, length, vds, vsb=0.0):
+        """Every quantity's column at once, in the order of the stored names; the last bias points are kept."""
+        key = (length, vds, vsb)
+        if key in self._recent:
+            return self._recent[key]
         matches = [index for index, swept in enumerate(LENGTHS) if abs(swept / length - 1) < 1e-6]
         if not matches:
             raise TableError(f"L of {length:g} m is not a swept length")
         check_range("VDS", vds, DRAIN[0], DRAIN[-1], "V")
         check_range("VSB", vsb, BODY[0], BODY[-1], "V")
-        block = self._grid[quantity][:, matches[0]]
+        block = self._stacked[:, :, matches[0]]
         drain = min(np.searchsorted(DRAIN, vds, side="right") - 1, len(DRAIN) - 2)
         body = min(np.searchsorted(BODY, vsb, side="right") - 1, len(BODY) - 2)
         along = (vds - DRAIN[drain]) / (DRAIN[drain + 1] - DRAIN[drain])
         across = (vsb - BODY[body]) / (BODY[body + 1] - BODY[body])
-        result = ((1 - along) * (1 - across) * block[:, drain, body] + along * (1 - across) * block[:, drain + 1, body]
-                  + (1 - along) * across * block[:, drain, body + 1] + along * across * block[:, drain + 1, body + 1])
-        return np.exp(result) if quantity in LOGARITHMIC else result
+        result = ((1 - along) * (1 - across) * block[:, :, drain, body] + along * (1 - across) * block[:, :, drain + 1, body]
+                  + (1 - along) * across * block[:, :, drain, body + 1] + along * across * block[:, :, drain + 1, body + 1])
+        result[self._logarithmic] = np.exp(result[self._logarithmic])
+        if len(self._recent) > 256:
+            self._recent.clear()
+        self._recent[key] = result
+        return result
 
     def density(self, gm_id, length, vds, vsb=0.0):
         """Drain current per metre of width at the given gm/ID."""

@@ -21,6 +21,7 @@ MIM_EDGE = 40e-12
 CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 RES_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 OUT_SWING = 0.27
+BW_SWEEP = (1e4, 1e8)
 NOISE_FREQUENCY = 1e6
 SOLVER_PASSES = 40
 SOLVER_TOLERANCE = 1e-5
@@ -163,7 +164,7 @@ class Tables:
 
 
 AXIS = np.asarray(gmid.GM_ID)
-SMALL_SIGNAL = ("gm", "gds", "gmb", "cgg", "sid", "sfl", "ig")
+SMALL_SIGNAL = ("gm", "gds", "gmb", "cgg", "cgs", "sid", "sfl", "ig")
 
 
 def _clamp_bias(vds, vsb):
@@ -464,9 +465,9 @@ def capacitance(devices, scale):
 
 
 def loop_response(first_gain, second_gain, gm_in, gm_second, first_resistance, c_first, c_load, c_miller, r_null, beta,
-                  mirror_pole=math.inf):
+                  mirror_pole=math.inf, cascode_pole=math.inf):
     """Crossover and phase margin of beta times the two-stage Miller response, with the nulling resistor and
-    the mirror's pole-zero doublet (half the signal passes the mirror)."""
+    the mirror's pole-zero doublet (half the signal passes the mirror) and the PMOS cascode's source pole."""
     frequencies = np.logspace(3, 10, 1401)
     s = 2j * np.pi * frequencies
     gain = first_gain * second_gain
@@ -476,19 +477,24 @@ def loop_response(first_gain, second_gain, gm_in, gm_second, first_resistance, c
     admittance = c_miller * s / (1 + s * r_null * c_miller)
     numerator = gm_in * (gm_second - admittance)
     denominator = (g1 + s * c_first + admittance) * (g2 + s * c_load + admittance) + admittance * (gm_second - admittance)
-    response = numerator / denominator * (1 + 1 / (1 + s / mirror_pole)) / 2
+    response = numerator / denominator * (1 + 1 / (1 + s / mirror_pole)) / 2 / (1 + s / cascode_pole)
     response *= gain / abs(response[0])
     loop = beta * response
     magnitude = np.abs(loop)
     below = np.nonzero(magnitude < 1)[0]
     if len(below) == 0 or below[0] == 0:
-        return None, None
+        return None, None, None
+
+    # the highest frequency in the bw row's sweep at which the loop holds the transimpedance within 3 dB
+    closed = np.abs(loop / (1 + loop))
+    inside = (frequencies >= BW_SWEEP[0]) & (frequencies <= BW_SWEEP[1]) & (closed >= 1 / math.sqrt(2))
+    bandwidth = float(frequencies[np.nonzero(inside)[0][-1]]) if inside.any() else None
     index = below[0]
     fraction = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
     crossover = 10 ** (math.log10(frequencies[index - 1]) + fraction * (math.log10(frequencies[index]) - math.log10(frequencies[index - 1])))
     phase = np.unwrap(np.angle(loop))
     margin = 180 + math.degrees(np.interp(math.log10(crossover), np.log10(frequencies), phase))
-    return crossover, margin
+    return crossover, margin, bandwidth
 
 
 def evaluate(devices, tables, corner, vdd, spec, choices, bias_current, levels=(0.0, -OUT_SWING, OUT_SWING)):
@@ -529,10 +535,15 @@ def evaluate(devices, tables, corner, vdd, spec, choices, bias_current, levels=(
     r_null = devices["nulling_resistor"]["length"] / devices["nulling_resistor"]["width"] * SHEET_RPPD * RES_SCALE[corner["res"]]
     args = (first, second, gm_in, stage["gm"], first_resistance, c_first, c_load, c_miller, r_null)
     mirror_pole = load["gm"] / (2 * load["cgg"] + values["load_cascode"]["cgg"] * 0.1 + values["input_cascode"]["cgg"] * 0.1)
-    gbw, _ = loop_response(*args, beta=1.0, mirror_pole=mirror_pole)
+
+    # the load cascode's source node, loaded by its own gate-source capacitance
+    upper = values["load_cascode_b"]
+    cascode_pole = (upper["gm"] + upper["gmb"]) / upper["cgg"]
+    poles = {"mirror_pole": mirror_pole, "cascode_pole": cascode_pole}
+    gbw, _, _ = loop_response(*args, beta=1.0, **poles)
     feedback = choice(choices, "feedback", "capacitor") * c_scale
     sum_c = spec.source + feedback + pair["cgg"] + choice(choices, "feedback", "wiring_to_ground") + choice(choices, "feedback", "servo_input")
-    crossover, phase_margin = loop_response(*args, beta=feedback / sum_c, mirror_pole=mirror_pole)
+    crossover, phase_margin, bandwidth = loop_response(*args, beta=feedback / sum_c, **poles)
     supply = (bias_current + values["casp_diode"]["id"] + values["pbias_diode"]["id"] + values["casn_source"]["id"]
               + values["cass_source"]["id"]
               + 2 * pair["id"] + stage["id"])
@@ -540,7 +551,9 @@ def evaluate(devices, tables, corner, vdd, spec, choices, bias_current, levels=(
         "gm_in": gm_in, "gm_id_in": pair["gm_id"], "gm_id_load": load["gm_id"], "vsg_load": load["vgs"],
         "vsg_second": stage["vgs"], "vn_1meg": vn, "vn_white": math.sqrt(white), "flicker": flicker,
         "first_gain": first, "second_gain": second, "gbw": gbw, "crossover": crossover, "phase_margin": phase_margin,
+        "bandwidth": bandwidth,
         "sum_c": sum_c, "beta": feedback / sum_c, "cin": pair["cgg"], "gate_current": pair["ig"], "supply": supply,
+        "cgs_in": pair["cgs"], "white_in": pair["sid"] / gm_in**2, "flicker_in": pair["sfl"] / gm_in**2,
         "volts": volts, "systematic": (volts["first"] - volts["mirror"]) / first,
         "pair": pair, "load": load,
     })
@@ -589,9 +602,14 @@ def gate_leakage(corner, result, area, choices):
 
 
 def clamp_noise(result, corner, area, budget, choices):
+    """The clamp's input current noise. The in device's own channel noise works against its Cgs as well as
+    against ΣC, so its share of v_n is scaled up by ((ΣC + Cgs)/ΣC)^2 - 1 on top of the common term."""
     gate = gate_leakage(corner, result, area, choices)
+    extra = ((result["sum_c"] + result["cgs_in"]) / result["sum_c"]) ** 2 - 1
+    white = math.sqrt(result["vn_white"] ** 2 + extra * result["white_in"])
+    flicker = result["flicker"] + extra * result["flicker_in"]
     model = noise.ClampNoise(
-        sum_capacitance=result["sum_c"], voltage_noise=result["vn_white"], flicker=result["flicker"],
+        sum_capacitance=result["sum_c"], voltage_noise=white, flicker=flicker,
         servo_current=2 * budget["servo_bias"] + gate, gate_current=gate,
         feedback_resistance=1 / budget["servo_conductance"], temperature=corner["temp"] + 273.15)
     return {"in_1k_1meg": model.rms(1e3, 1e6), "in_1k_100k": model.rms(1e3, 1e5), "in_10k": model.density(1e4),
@@ -767,6 +785,8 @@ def summarise(devices, results, spec, choices, gain_floor_db, mismatch):
             keep("phase_margin", result["phase_margin"], where, greatest=False)
         if result["crossover"] is not None:
             keep("crossover", result["crossover"], where, greatest=False)
+        if result["bandwidth"] is not None:
+            keep("bandwidth", result["bandwidth"], where, greatest=False)
     typical = next(result for corner, vdd, result in results if corner["name"] == "tt" and vdd == min(spec.supplies))
     sigma = offset_sigma(devices, typical, mismatch)
     systematic = typical["systematic"]
@@ -905,9 +925,13 @@ def _stopped(outcomes, message):
 
 # confirmation in ngspice
 
-def header(corner, vdd, netlist):
-    return [
+def header(corner, vdd, netlist, spec=None):
+    rows = []
+    if spec is not None:
+        rows = [f".param csrc={spec.source:g} cload={spec.load:g} ipulse={spec.pulse_current:g} tpulse={spec.pulse_time:g}"]
+    return rows + [
         f".lib cornerMOSlv.lib mos_{corner['process']}",
+        f".lib cornerMOShv.lib mos_{corner['process']}",
         f".lib cornerCAP.lib cap_{corner['cap']}",
         f".lib cornerRES.lib res_{corner['res']}",
         f".temp {corner['temp']}",
@@ -947,26 +971,52 @@ def operating_deck(devices, bias_current):
     ]
 
 
+def admittance_deck(bias_current):
+    """The closed loop's input admittance at 300 Hz, whose real part is the servo's G_p."""
+    return [
+        "vsupply vdd 0 {vdd}", "vground vss 0 0", f"ibias vdd ibias {bias_current * 1e6:g}u",
+        "vcommon vcm 0 {vdd/2}", "iinput 0 in dc 0 ac 1", "csrc in 0 {csrc}", "cload out 0 {cload}",
+        "vfb out fb 0", "xdut vdd vss in vcm ibias out fb preamp",
+        ".control", "set num_threads=1", f"ac lin 1 {SERVO_FREQUENCY:g} {SERVO_FREQUENCY:g}",
+        "let gp_ns = real(-1 / v(out)) * 1e9", "print gp_ns", ".endc", ".end",
+    ]
+
+
 def _simulate(job):
     bench, lines, folder = job
     log = spice.run("\n".join(lines) + "\n", folder, name=bench)
     return bench, log
 
 
-def confirm(devices, bias_current, spec, corners, build, jobs=1, report=print):
-    """Run the OTA's gain and noise benches and an operating point at each named corner and supply."""
+CONFIRMED = {"otagain": ("gain_db", "gain_mid_db", "gain_low_db", "gain_high_db", "gbw_mhz"),
+             "otanoise": ("vn_1meg_nv",), "op": ("input_gm", "supply_current"), "admittance": ("gp_ns",),
+             "noise": ("in_1k_1meg_pa", "in_1k_100k_pa", "in_10k_fa"), "loop": ("pm_deg", "ugf_mhz", "bw_mhz")}
+
+
+def confirm(devices, bias_current, spec, corners, build, jobs=1, report=print, preamp=None):
+    """Run the OTA's gain and noise benches, an operating point and, with the preamplifier, its noise and
+    loop benches at each named corner and supply."""
     from . import writers
 
-    point = design_point(devices, bias_current, "candidate under confirmation")
+    point = design_point(devices, bias_current, "candidate under confirmation", preamp)
     drawn = writers.write_views(point, Path(build) / "views", source="the sizer's candidate")
-    netlist = drawn["netlist"]
     decks = {path.stem.split("_")[-1]: path.read_text().splitlines() for path in drawn["benches"]}
+    benches = ["otagain", "otanoise", "op"]
+    if preamp is not None:
+        decks.update({path.stem.split("_")[-1]: path.read_text().splitlines() for path in drawn["preamp benches"]})
+        benches += ["noise", "loop", "admittance"]
     jobs_list, keys = [], []
     for corner, vdd in corners:
         tag = f"{corner['name']}_{vdd:g}"
-        for bench in ("otagain", "otanoise", "op"):
-            body = operating_deck(devices, bias_current) if bench == "op" else decks[bench][1:]
-            lines = [f"* {bench} of the sizer's candidate at {tag}"] + header(corner, vdd, netlist) + body
+        for bench in benches:
+            if bench == "op":
+                body = operating_deck(devices, bias_current)
+            elif bench == "admittance":
+                body = admittance_deck(bias_current)
+            else:
+                body = decks[bench][1:]
+            netlist = drawn["preamp netlist"] if bench in ("noise", "loop", "admittance") else drawn["netlist"]
+            lines = [f"* {bench} of the sizer's candidate at {tag}"] + header(corner, vdd, netlist, spec) + body
             jobs_list.append((bench, lines, str(Path(build) / "runs" / f"{tag}_{bench}")))
             keys.append((corner["name"], vdd))
     report(f"size: confirming in ngspice, {len(jobs_list)} runs")
@@ -976,18 +1026,19 @@ def confirm(devices, bias_current, spec, corners, build, jobs=1, report=print):
         with ProcessPoolExecutor(max_workers=jobs) as pool:
             logs = list(pool.map(_simulate, jobs_list))
     simulated = {}
-    names = {"otagain": ("gain_db", "gain_mid_db", "gain_low_db", "gain_high_db", "gbw_mhz"),
-             "otanoise": ("vn_1meg_nv",), "op": ("input_gm", "supply_current")}
     for (bench, log), key, job in zip(logs, keys, jobs_list):
-        simulated.setdefault(key, {}).update(printed(log, names[bench], job[2]))
+        simulated.setdefault(key, {}).update(printed(log, CONFIRMED[bench], job[2]))
     return simulated, len(jobs_list)
 
 
 # the design point
 
-def design_point(devices, bias_current, origin):
+def design_point(devices, bias_current, origin, preamp=None):
     ordered = {name: devices[name] for name in DEVICE_ORDER}
-    return {"origin": origin, "kit": spice.KIT, "cells": {CELL: {"bias_current": bias_current, "devices": ordered}}}
+    point = {"origin": origin, "kit": spice.KIT, "cells": {CELL: {"bias_current": bias_current, "devices": ordered}}}
+    if preamp is not None:
+        point["cells"]["preamp"] = {"bias_current": bias_current, "devices": preamp}
+    return point
 
 
 DEVICE_ORDER = ("input_pair", "input_dummy", "input_cascode", "load_cascode", "load_mirror", "tail_source",
@@ -1014,9 +1065,10 @@ def predicted_figures(result, noise_rows):
     return {"input_gm": result["gm_in"], "gbw_mhz": result["gbw"] / 1e6, "gain_mid_db": result["gain_db"]["rest"],
             "gain_low_db": result["gain_db"]["low"], "gain_high_db": result["gain_db"]["high"],
             "gain_db": min(result["gain_db"].values()), "vn_1meg_nv": result["vn_1meg"] * 1e9,
-            "supply_current": result["supply"], "phase_margin_deg": result["phase_margin"],
-            "crossover_mhz": result["crossover"] / 1e6, "in_1k_1meg_pa": noise_rows["in_1k_1meg"] * 1e12,
-            "in_1k_100k_pa": noise_rows["in_1k_100k"] * 1e12}
+            "supply_current": result["supply"], "pm_deg": result["phase_margin"],
+            "ugf_mhz": result["crossover"] / 1e6, "bw_mhz": result["bandwidth"] / 1e6,
+            "in_1k_1meg_pa": noise_rows["in_1k_1meg"] * 1e12, "in_1k_100k_pa": noise_rows["in_1k_100k"] * 1e12,
+            "in_10k_fa": noise_rows["in_10k"] * 1e15}
 
 
 def gain_floor(config="signoff/preamp.toml"):
@@ -1042,11 +1094,13 @@ def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", 
     figures = chosen["figures"]
     devices = chosen["devices"]
     bias = choice(choices, "ota", "bias_current")
+    preamp = size_servo(preamp_devices(choices), spec, choices,
+                        figures["budget"]["servo_conductance"] * (1 - choice(choices, "margins", "corner")))
 
     # confirm at tt and at the worst predicted corners of noise and gain
     lowest = min(spec.supplies)
     named = {(corner["name"], vdd): (corner, vdd) for corner in spec.corners for vdd in spec.supplies}
-    worst = {"vn_1meg": figures["worst"]["vn_1meg"][1], "ota_gain": figures["worst"]["ota_gain"][1]}
+    worst = {row: figures["worst"][row][1] for row in ("vn_1meg", "ota_gain", "in_1k_1meg")}
     points = [("tt", lowest)]
     for where in worst.values():
         name, vdd = where.split()[0], float(where.split()[1])
@@ -1056,17 +1110,18 @@ def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", 
     runs = 0
     if confirm_runs:
         simulated, runs = confirm(devices, bias, spec, [named[key] for key in points], Path(out).parent / "confirm",
-                                  jobs, report)
+                                  jobs, report, preamp)
     for key in points:
         where = f"{key[0]} {key[1]:g} V"
         entry = {"predicted": predicted_figures(figures["corners"][where]["result"], figures["corners"][where]["noise"])}
+        entry["predicted"]["gp_ns"] = servo_conductance(preamp, named[key][0]) * 1e9
         if confirm_runs:
             entry["simulated"] = simulated[key]
         table[where] = entry
 
     budget = figures["budget"]
     point = design_point(devices, bias, "written by the preamplifier sizer (miyo-gauge size) from specs/preamp.toml "
-                                        "and the locked limits, and committed with make design")
+                                        "and the locked limits, and committed with make design", preamp)
     body = point["cells"][CELL]
     body["candidate"] = asdict(chosen["candidate"])
     body["worst"] = {row: {"value": value, "at": where} for row, (value, where) in figures["worst"].items()}
@@ -1077,10 +1132,17 @@ def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", 
     body["figures"] = table
     body["runs"] = {
         "predicted": "device tables of build/gmid through the sizer's operating-point solution, every corner and supply",
-        "simulated": "ngspice on the candidate's schematic netlist: otagain, otanoise and an operating point, "
+        "simulated": "ngspice on the candidate's schematic netlists: the OTA's otagain and otanoise benches and an "
+                     "operating point, and the preamplifier's noise and loop benches and its input admittance at 300 Hz, "
                      f"at {', '.join(table)}" if confirm_runs else "not run",
     }
     point["budgets"] = budget
+    point["cells"]["preamp"]["servo"] = {
+        "mirror_ratio": mirror_ratio(preamp),
+        "proportional_resistance": sum(rppd_resistance(preamp[name]) for name in PROPORTIONAL),
+        "conductance_ns": {corner["name"]: servo_conductance(preamp, corner) * 1e9 for corner in spec.corners},
+        "target_ns": budget["servo_conductance"] * (1 - choice(choices, "margins", "corner")) * 1e9,
+    }
     point["frontier"] = [{
         "pair_area_um2": outcome["candidate"].pair_area * 1e12, "pair_current_ua": outcome["candidate"].pair_current * 1e6,
         "supply_ua": _supply(outcome) * 1e6, "offset_sigma_mv": outcome["figures"]["offset_sigma"] * 1e3,
@@ -1090,9 +1152,10 @@ def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", 
         "vn_1meg_nv": outcome["figures"]["worst"]["vn_1meg"][0] * 1e9,
     } for outcome in frontier]
     point["search"] = dict(counts, ngspice_runs=runs)
-    sizes = point["cells"][CELL]["devices"]
+    sizes = {cell: body["devices"] for cell, body in point["cells"].items()}
     point = _rounded(point)
-    point["cells"][CELL]["devices"] = sizes
+    for cell, devices_of_cell in sizes.items():
+        point["cells"][cell]["devices"] = devices_of_cell
     design.validate(point)
 
     out = Path(out)
@@ -1104,3 +1167,87 @@ def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", 
     report(f"size: {counts['candidates']} candidates, {counts['corner_points']} corner points, {runs} ngspice runs "
            f"in {time.monotonic() - started:.1f} s on {jobs} workers")
     return point, out
+
+
+# the preamplifier cell around the OTA
+
+def square_side(capacitance):
+    """The side of a square cap_cmim of this value at the typical cap corner, on the 10 nm grid."""
+    # 1.5 fF/um2 of area and 40 aF/um of edge: 1.5e-3 a^2 + 4 * 40e-12 a = C, in SI units
+    side = (-4 * MIM_EDGE + math.sqrt((4 * MIM_EDGE) ** 2 + 4 * MIM_AREA * capacitance)) / (2 * MIM_AREA)
+    return _snap(side)
+
+
+def preamp_devices(choices):
+    """The preamplifier around the OTA: the OTA instance, C_F and the servo's devices as chosen."""
+    servo = choices.get("servo", {}).get("devices")
+    if not isinstance(servo, dict) or not servo:
+        raise SizingError("servo.devices: missing from the design choices")
+    side = square_side(choice(choices, "feedback", "capacitor"))
+    devices = {"ota": {"model": CELL, "units": 1},
+               "feedback_cap": {"model": "cap_cmim", "unit_width": side, "unit_length": side, "units": 1}}
+    for name, entry in servo.items():
+        devices[name] = chosen_device(name, entry)
+    return devices
+
+
+def chosen_device(name, entry):
+    """A device of the design choices' [servo.devices] table, as a design-point group."""
+    model = entry.get("model")
+    kind = design.MODELS.get(model)
+    try:
+        if kind == "mos":
+            return {"model": model, "total_width": entry["width"], "length": entry["length"], "units": 1,
+                    "fingers_per_unit": entry.get("fingers", 1)}
+        if kind == "res":
+            return {"model": model, "width": entry["width"], "length": entry["length"], "units": 1,
+                    "bends": entry.get("bends", 0)}
+        if kind == "cap":
+            return {"model": model, "unit_width": entry["width"], "unit_length": entry["length"], "units": 1}
+    except KeyError as error:
+        raise SizingError(f"servo.devices.{name}.{error.args[0]}: missing") from None
+    raise SizingError(f"servo.devices.{name}.model: {model!r} is not a device the servo can use")
+
+
+def rppd_resistance(device, corner=None):
+    """An rppd bar or serpentine after the kit's model: sheet resistance times effective length over width."""
+    sheet = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}[corner["res"] if corner else "typ"]
+    width, length, bends = device["width"], device["length"], device.get("bends", 0)
+    effective_width = width + 6e-9
+    effective_length = (bends + 1) * length + (2 / 1.85 * effective_width + 0.18e-6) * bends
+    warming = 1 + 170e-6 * ((corner["temp"] if corner else 27) - 27)
+    return sheet * effective_length / effective_width * warming
+
+
+# the servo's proportional conductance
+
+PROPORTIONAL = ("upper", "lower")
+MIRROR = ("source_diode", "source_out")
+SERVO_FREQUENCY = 300.0
+
+
+def mirror_ratio(devices):
+    """The 1:N ratio of the servo's output mirror, from widths at one length and one finger width."""
+    diode, output = (devices[name] for name in MIRROR)
+    if diode["length"] != output["length"] or abs(design.finger_width(diode) / design.finger_width(output) - 1) > 1e-6:
+        raise SizingError(f"servo mirror: {MIRROR[0]} and {MIRROR[1]} must share length and finger width")
+    return diode["total_width"] / output["total_width"]
+
+
+def servo_conductance(devices, corner=None):
+    """G_p by hand: 1/(N R_P), with R_P from the kit's rppd model at the corner."""
+    resistance = sum(rppd_resistance(devices[name], corner) for name in PROPORTIONAL)
+    return 1 / (mirror_ratio(devices) * resistance)
+
+
+def size_servo(devices, spec, choices, target):
+    """Scale both pieces of R_P alike so that the highest hand G_p over the corners meets the target."""
+    for _ in range(8):
+        highest = max(servo_conductance(devices, corner) for corner in spec.corners)
+        scale = highest / target
+        for name in PROPORTIONAL:
+            devices[name] = dict(devices[name], length=_snap(devices[name]["length"] * scale))
+    highest = max(servo_conductance(devices, corner) for corner in spec.corners)
+    if highest > target * (1 + 1e-3):
+        raise SizingError(f"servo: G_p of {highest * 1e9:.3f} nS stays above its target of {target * 1e9:.3f} nS")
+    return devices

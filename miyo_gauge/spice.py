@@ -36,6 +36,9 @@ def environment():
     env = dict(os.environ)
     env["PDK"] = KIT
     env["OMP_NUM_THREADS"] = "1"
+
+    # ngspice 45 starts two OpenMP threads whatever OMP_NUM_THREADS says
+    env["OMP_THREAD_LIMIT"] = "1"
     return env
 
 

@@ -9,7 +9,9 @@ from pathlib import Path
 import jinja2
 
 from . import design, spice
-from .cells import KIT, OTA_DEVICES, OTA_DUMMY, OTA_PORTS
+from dataclasses import dataclass
+
+from .cells import KIT, OTA_DEVICES, OTA_DUMMY, OTA_PORTS, PREAMP_DEVICES, PREAMP_PORTS
 from .design import DesignError
 
 CELL = "preamp_ota"
@@ -23,7 +25,7 @@ PINS = {
     "cap": {"plus": "c0", "minus": "c1"},
     "res": {"plus": "P", "minus": "M"},
 }
-PREFIXES = {"mos": "M", "cap": "C", "res": "R"}
+PREFIXES = {"mos": "M", "cap": "C", "res": "R", "cell": "x"}
 
 # port symbol and side of the cell symbol
 PORTS = {
@@ -33,6 +35,15 @@ PORTS = {
     "inn": ("ipin", "left"),
     "out": ("opin", "right"),
     "ibias": ("ipin", "bottom"),
+}
+PREAMP_SIDES = {
+    "vdd": ("iopin", "top"),
+    "vss": ("iopin", "bottom"),
+    "in": ("ipin", "left"),
+    "vcm": ("ipin", "left"),
+    "ibias": ("ipin", "bottom"),
+    "out": ("opin", "right"),
+    "fb": ("ipin", "right"),
 }
 DIRECTIONS = {"ipin": "in", "opin": "out", "iopin": "inout"}
 
@@ -77,6 +88,38 @@ class WriterError(RuntimeError):
 
 # benches of the OTA cell, each from its own template
 BENCHES = ("otanoise", "otaoffset", "otagain")
+PREAMP_BENCHES = ("op", "loop", "noise", "pulse", "psrr", "offset", "startup")
+
+
+@dataclass(frozen=True)
+class Plan:
+    """What the writers draw of one cell: ports, devices, schematic rows and benches."""
+
+    name: str
+    ports: tuple
+    devices: tuple
+    sides: dict
+    rows: dict
+    benches: tuple
+    dummy: str = ""
+
+
+PREAMP_ROWS = dict(
+    {"ota": 0, "feedback_cap": 0},
+    **dict.fromkeys(("bias_sink", "bias_diode", "buffer_tail", "gate_sink", "gate_source", "stack_n_source",
+                     "stack_p_sink", "shift_tail", "reference_source", "chain_sink", "chain_p_diode", "chain_p_copy",
+                     "chain_n_diode", "chain_n_copy", "chain_q_diode"), 1),
+    **dict.fromkeys(("upper", "lower", "buffer_a", "buffer_b", "buffer_load_a", "buffer_load_b", "compensation"), 2),
+    **dict.fromkeys(("float_n", "float_p", "stack_n_top", "stack_n_bottom", "stack_p_top", "stack_p_bottom",
+                     "sum_n", "sum_p", "copy_n", "copy_p"), 3),
+    **dict.fromkeys(("source_diode", "sink_diode", "source_out", "sink_out"), 4),
+)
+
+# the OTA first, because the preamplifier's schematic places its symbol
+PLANS = {
+    "preamp_ota": Plan("preamp_ota", OTA_PORTS, OTA_DEVICES, PORTS, ROWS, BENCHES, OTA_DUMMY),
+    "preamp": Plan("preamp", PREAMP_PORTS, PREAMP_DEVICES, PREAMP_SIDES, PREAMP_ROWS, PREAMP_BENCHES),
+}
 
 
 def header(source):
@@ -102,6 +145,12 @@ def kit_symbol_pins(model):
     path = kit_root() / "libs.tech" / "xschem" / "sg13g2_pr" / f"{model}.sym"
     if not path.is_file():
         raise WriterError(f"the kit has no xschem symbol for {model}")
+    return symbol_pins(path, model)
+
+
+def symbol_pins(path, model):
+    if not Path(path).is_file():
+        raise WriterError(f"no xschem symbol for {model} at {path}")
     pins = {}
     for line in path.read_text().splitlines():
         fields = line.split()
@@ -123,20 +172,22 @@ def cell_devices(point, cell):
     devices = body["devices"]
 
     # refuse groups that the schematic would drop
-    known = {group for group, _, _ in OTA_DEVICES} | {OTA_DUMMY}
+    plan = PLANS[cell]
+    known = {group for group, _, _ in plan.devices} | ({plan.dummy} if plan.dummy else set())
     for name in devices:
         if name not in known:
             raise DesignError(f"cells.{cell}.devices.{name}: not a device of {cell}")
 
     # expand each device into its unit instances
     instances = []
-    for group, suffix, terminals in OTA_DEVICES:
+    for group, suffix, terminals in plan.devices:
         key = f"cells.{cell}.devices.{group}"
         if group not in devices:
             raise DesignError(f"{key}: missing")
         device = devices[group]
         kind = design.MODELS[device["model"]]
-        if set(PINS[kind]) != set(terminals) - {"body"}:
+        pins = PLANS[device["model"]].ports if kind == "cell" else PINS[kind]
+        if set(pins) != set(terminals) - {"body"}:
             raise DesignError(f"{key}.model: {device['model']} does not fit the terminals {', '.join(terminals)}")
         units = device["units"]
         for unit in range(1, units + 1):
@@ -153,14 +204,18 @@ def cell_devices(point, cell):
 
 
 def unit_sizes(kind, device):
+    if kind == "cell":
+        return {}
     if kind == "mos":
         return {"w": design.unit_width(device), "l": device["length"], "ng": device["fingers_per_unit"]}
     if kind == "cap":
         return {"w": device["unit_width"], "l": device["unit_length"]}
-    return {"w": device["width"], "l": device["length"]}
+    return {"w": device["width"], "l": device["length"], "b": device.get("bends", 0)}
 
 
 def instance_properties(instance):
+    if instance["kind"] == "cell":
+        return f"name={instance['name']}"
     sizes = instance["sizes"]
     width, length = micro(sizes["w"]), micro(sizes["l"])
     if instance["kind"] == "mos":
@@ -171,22 +226,28 @@ def instance_properties(instance):
 
     # the kit's rppd takes its substrate net as a property, not a pin
     return (f"name={instance['name']} w={width} l={length} model={instance['model']} "
-            f"body={instance['terminals']['body']} spiceprefix=X b=0 m=1")
+            f"body={instance['terminals']['body']} spiceprefix=X b={sizes['b']} m=1")
 
 
-def schematic_context(instances, source):
+def schematic_context(instances, source, plan=None, folder=None):
+    plan = plan or PLANS[CELL]
     placed, labels, wires, texts = [], [], [], []
-    pins = {model: kit_symbol_pins(model) for model in sorted({item["model"] for item in instances})}
+    pins = {}
+    for instance in instances:
+        model = instance["model"]
+        if model not in pins:
+            own = instance["kind"] == "cell"
+            pins[model] = symbol_pins(Path(folder) / f"{model}.sym", model) if own else kit_symbol_pins(model)
 
     # place instances row by row
     columns = {}
     for instance in instances:
-        row = ROWS.get(instance["group"], max(ROWS.values()) + 1)
+        row = plan.rows.get(instance["group"], max(plan.rows.values()) + 1)
         column = columns.get(row, 0)
         columns[row] = column + 1
         x, y = column * COLUMN_PITCH, row * ROW_PITCH
-        placed.append({"symbol": f"sg13g2_pr/{instance['model']}.sym", "x": x, "y": y,
-                       "properties": instance_properties(instance)})
+        symbol = f"{instance['model']}.sym" if instance["kind"] == "cell" else f"sg13g2_pr/{instance['model']}.sym"
+        placed.append({"symbol": symbol, "x": x, "y": y, "properties": instance_properties(instance)})
         if not texts or texts[-1]["body"] != instance["group"]:
             texts.append({"body": instance["group"], "x": x - 20, "y": y - 110})
 
@@ -194,9 +255,9 @@ def schematic_context(instances, source):
         for terminal, net in instance["terminals"].items():
             if terminal == "body":
                 continue
-            pin = PINS[instance["kind"]][terminal]
+            pin = terminal if instance["kind"] == "cell" else PINS[instance["kind"]][terminal]
             if pin not in pins[instance["model"]]:
-                raise WriterError(f"the kit's {instance['model']}.sym has no pin {pin}")
+                raise WriterError(f"the symbol {instance['model']}.sym has no pin {pin}")
             offset_x, offset_y = pins[instance["model"]][pin]
             start = (x + offset_x, y + offset_y)
             end = start
@@ -207,17 +268,18 @@ def schematic_context(instances, source):
 
     # place the ports in the cell's order
     ports = []
-    for index, port in enumerate(OTA_PORTS):
-        symbol, _ = PORTS[port]
+    for index, port in enumerate(plan.ports):
+        symbol, _ = plan.sides[port]
         ports.append({"symbol": f"{symbol}.sym", "x": PORT_COLUMN, "y": index * PORT_PITCH, "net": port})
     return {"header": header(source), "version": XSCHEM_VERSION, "instances": placed,
             "labels": labels, "wires": wires, "texts": texts, "ports": ports}
 
 
-def symbol_context(source):
+def symbol_context(source, plan=None):
+    plan = plan or PLANS[CELL]
     sides = {}
-    for port in OTA_PORTS:
-        sides.setdefault(PORTS[port][1], []).append(port)
+    for port in plan.ports:
+        sides.setdefault(plan.sides[port][1], []).append(port)
 
     pins = []
     for side, names in sides.items():
@@ -236,10 +298,10 @@ def symbol_context(source):
                 edge, end = HALF_HEIGHT, HALF_HEIGHT + STUB
                 line, pin, text = (offset, edge, offset, end), (offset, end), (offset, edge - 15, 0)
             pins.append({"name": name, "side": side, "line": line, "pin": pin, "text": text,
-                         "direction": DIRECTIONS[PORTS[name][0]]})
+                         "direction": DIRECTIONS[plan.sides[name][0]]})
 
     # keep the pins in the order of the subcircuit's ports
-    pins.sort(key=lambda item: OTA_PORTS.index(item["name"]))
+    pins.sort(key=lambda item: plan.ports.index(item["name"]))
     return {"header": header(source), "version": XSCHEM_VERSION, "width": HALF_WIDTH,
             "height": HALF_HEIGHT, "pins": pins}
 
@@ -248,7 +310,12 @@ def bench_context(point, cell, source):
     body = point["cells"][cell]
     if "bias_current" not in body:
         raise DesignError(f"cells.{cell}.bias_current: missing")
-    return {"header": header(source), "cell": cell, "bias": micro(body["bias_current"]), "ports": " ".join(OTA_PORTS)}
+    context = {"header": header(source), "cell": cell, "bias": micro(body["bias_current"]),
+               "ports": " ".join(PLANS[cell].ports)}
+    feedback = body["devices"].get("feedback_cap")
+    if feedback:
+        context.update(feedback_width=micro(feedback["unit_width"]), feedback_length=micro(feedback["unit_length"]))
+    return context
 
 
 def write_text(path, text):
@@ -282,7 +349,7 @@ def netlist(schematic, target, ports, check=None):
     log.unlink(missing_ok=True)
     try:
         result = subprocess.run(command, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                                env=environment, cwd=folder, timeout=XSCHEM_SECONDS)
+                                env=environment, cwd=schematic.resolve().parent, timeout=XSCHEM_SECONDS)
     except subprocess.TimeoutExpired:
         raise WriterError(f"xschem did not finish within {XSCHEM_SECONDS} s, see {log}") from None
     with open(log, "a") as stream:
@@ -326,10 +393,15 @@ def spice_number(text):
     return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
 
 
-def read_devices(path):
+def read_devices(path, cell=None):
     devices = {}
+    inside = cell is None
     for line in Path(path).read_text().splitlines():
-        if not line[:1].lower() == "x":
+        if cell is not None and line.lower().startswith(".subckt "):
+            inside = line.split()[1] == cell
+        elif cell is not None and line.lower().startswith(".ends"):
+            inside = False
+        if not inside or not line[:1].lower() == "x":
             continue
         fields = line.split()
         positional = [field for field in fields[1:] if "=" not in field]
@@ -338,9 +410,13 @@ def read_devices(path):
     return devices
 
 
-def check_netlist(path, instances):
-    found = read_devices(path)
-    expected = {f"x{instance['name']}".lower(): instance for instance in instances}
+def netlist_name(instance):
+    return instance["name"].lower() if instance["kind"] == "cell" else f"x{instance['name']}".lower()
+
+
+def check_netlist(path, instances, cell=None):
+    found = read_devices(path, cell)
+    expected = {netlist_name(instance): instance for instance in instances}
     missing, extra = sorted(set(expected) - set(found)), sorted(set(found) - set(expected))
     if missing or extra:
         raise WriterError(f"{path}: instances missing ({' '.join(missing)}) or extra ({' '.join(extra)})")
@@ -357,27 +433,40 @@ def check_netlist(path, instances):
                 raise WriterError(f"{path}: {name} has {key}={device['parameters'][key]}, not a number") from None
             if abs(written - value) > 1e-9 * abs(value):
                 raise WriterError(f"{path}: {name} has {key}={device['parameters'][key]}, not {value:g}")
-        if device["parameters"].get("m") != "1":
+        if instance["kind"] != "cell" and device["parameters"].get("m") != "1":
             raise WriterError(f"{path}: {name} has m={device['parameters'].get('m')}, not 1")
 
 
-def write_views(point, build, source=SOURCE):
-    build = Path(build)
-    instances = cell_devices(point, CELL)
-    bench = bench_context(point, CELL, source)
+def draw_cell(point, build, cell, source):
+    """The schematic, symbol, benches and netlist of one planned cell."""
+    plan = PLANS[cell]
+    instances = cell_devices(point, cell)
+    bench = bench_context(point, cell, source)
+    folder = build / "xschem"
 
-    # draw the schematic, symbol and bench
-    schematic = build / "xschem" / f"{CELL}.sch"
-    symbol = build / "xschem" / f"{CELL}.sym"
-    write_text(schematic, TEMPLATES.get_template("cell.sch.j2").render(schematic_context(instances, source)))
-    write_text(symbol, TEMPLATES.get_template("cell.sym.j2").render(symbol_context(source)))
+    # draw the schematic, symbol and benches
+    schematic = folder / f"{cell}.sch"
+    symbol = folder / f"{cell}.sym"
+    write_text(symbol, TEMPLATES.get_template("cell.sym.j2").render(symbol_context(source, plan)))
+    write_text(schematic, TEMPLATES.get_template("cell.sch.j2").render(schematic_context(instances, source, plan, folder)))
     decks = []
-    for name in BENCHES:
-        deck = build / "benches" / f"{CELL}_{name}.sp"
+    for name in plan.benches:
+        deck = build / "benches" / f"{cell}_{name}.sp"
         write_text(deck, TEMPLATES.get_template(f"{name}.sp.j2").render(bench))
         decks.append(deck)
 
     # netlist the drawn schematic
-    spice = netlist(schematic, build / "netlist" / f"{CELL}.spice", OTA_PORTS,
-                    check=lambda path: check_netlist(path, instances))
+    spice = netlist(schematic, build / "netlist" / f"{cell}.spice", plan.ports,
+                    check=lambda path: check_netlist(path, instances, cell))
     return {"schematic": schematic, "symbol": symbol, "netlist": spice, "benches": decks}
+
+
+def write_views(point, build, source=SOURCE):
+    """Every planned cell of the design point, the OTA first; the OTA's views keep the plain keys."""
+    build = Path(build)
+    drawn = draw_cell(point, build, CELL, source)
+    for cell in PLANS:
+        if cell != CELL and cell in point.get("cells", {}):
+            for kind, path in draw_cell(point, build, cell, source).items():
+                drawn[f"{cell} {kind}"] = path
+    return drawn

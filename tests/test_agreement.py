@@ -10,7 +10,8 @@ from miyo_gauge.agreement import AgreementError
 
 from conftest import DESIGN
 
-SIMULATED = {"input_gm": 2.0e-3, "gbw_mhz": 40.0, "gain_mid_db": 90.0, "gain_db": 84.0, "vn_1meg_nv": 5.0}
+SIMULATED = {"input_gm": 2.0e-3, "gbw_mhz": 40.0, "gain_mid_db": 90.0, "gain_db": 84.0, "vn_1meg_nv": 5.0,
+             "in_1k_1meg_pa": 50.0, "ugf_mhz": 6.0, "gp_ns": 0.23}
 
 
 def figures(**predicted):
@@ -18,14 +19,17 @@ def figures(**predicted):
     return {"tt 1.08 V": body}
 
 
-@pytest.mark.parametrize("figure", ["input_gm", "gbw_mhz", "vn_1meg_nv"])
+LINEAR = ["input_gm", "gbw_mhz", "vn_1meg_nv", "in_1k_1meg_pa", "ugf_mhz", "gp_ns"]
+
+
+@pytest.mark.parametrize("figure", LINEAR)
 @pytest.mark.parametrize("factor", [1.201, 0.799])
 def test_linear_figure_just_past_twenty_percent_fails(figure, factor):
     with pytest.raises(AgreementError, match=figure):
         agreement.check(figures(**{figure: SIMULATED[figure] * factor}))
 
 
-@pytest.mark.parametrize("figure", ["input_gm", "gbw_mhz", "vn_1meg_nv"])
+@pytest.mark.parametrize("figure", LINEAR)
 @pytest.mark.parametrize("factor", [1.199, 0.801])
 def test_linear_figure_just_inside_passes(figure, factor):
     agreement.check(figures(**{figure: SIMULATED[figure] * factor}))

@@ -3,6 +3,7 @@
 import json
 import math
 import shutil
+import subprocess
 
 import pytest
 
@@ -181,3 +182,87 @@ def test_unreachable_noise_fails_with_the_row_and_its_best_value(variant_search)
     with pytest.raises(SizingError, match=r"row vn_1meg stopped .* best [0-9.]+ nV/rtHz at") as raised:
         variant_search(ROOT / "tests" / "cases" / "preamp_tight.limits.toml")
     print(f"sizer: {raised.value}")
+
+
+def test_loop_crossover_by_hand(committed):
+    body = committed["cells"]["preamp_ota"]
+    typical = body["figures"]["tt 1.08 V"]["predicted"]
+    cap = body["devices"]["miller_cap"]
+    miller = cap["units"] * (1.5e-3 * cap["unit_width"] * cap["unit_length"] + 40e-12 * 2 * (cap["unit_width"] + cap["unit_length"]))
+    beta = committed["budgets"]["feedback_capacitor"] / committed["budgets"]["sum_capacitance"]
+
+    # a dominant-pole loop crosses over at beta times the unity-gain frequency gm/(2 pi Cc)
+    by_hand = beta * typical["input_gm"] / (2 * math.pi * miller)
+    print(f"loop crossover at tt: sizer {typical['ugf_mhz']:.2f} MHz, by hand {by_hand / 1e6:.2f} MHz")
+    assert typical["ugf_mhz"] * 1e6 == pytest.approx(by_hand, rel=0.3)
+
+
+def test_feedback_capacitor_square_by_hand():
+    side = preamp.square_side(0.15e-12)
+
+    # 1.5 fF/um2 over 99 um2 plus 40 aF/um over 39.8 um of edge is 0.1501 pF
+    assert side == pytest.approx(9.95e-6)
+    assert preamp.mim_value(side, side) == pytest.approx(0.15e-12, rel=2e-3)
+
+
+def test_rppd_resistance_by_hand():
+    bar = {"width": 1e-6, "length": 10e-6, "bends": 0}
+    assert preamp.rppd_resistance(bar) == pytest.approx(260 * 10 / 1.006, rel=1e-9)
+
+    # each bend adds 2 w/1.85 + 0.18 um of length to the (b + 1) straight pieces
+    bent = {"width": 0.5e-6, "length": 27e-6, "bends": 19}
+    length = 20 * 27 + 19 * (2 / 1.85 * 0.506 + 0.18)
+    assert preamp.rppd_resistance(bent) == pytest.approx(260 * length / 0.506, rel=1e-9)
+    hot_fast = {"res": "bcs", "temp": 85}
+    assert preamp.rppd_resistance(bent, hot_fast) == pytest.approx(234 * length / 0.506 * (1 + 170e-6 * 58), rel=1e-9)
+
+
+def test_servo_devices_come_from_the_choices(choices):
+    devices = preamp.preamp_devices(choices)
+    assert devices["ota"] == {"model": "preamp_ota", "units": 1}
+    assert devices["feedback_cap"]["unit_width"] == pytest.approx(9.95e-6)
+    assert set(choices["servo"]["devices"]) <= set(devices)
+
+
+@pytest.mark.parametrize("entry, message", [
+    ({"model": "sg13_hv_nmos", "width": 1e-6}, r"servo\.devices\.probe\.length: missing"),
+    ({"model": "nokit_nmos", "width": 1e-6, "length": 1e-6}, r"servo\.devices\.probe\.model"),
+    ({"model": "rppd", "length": 1e-6}, r"servo\.devices\.probe\.width: missing"),
+])
+def test_garbled_servo_device_fails(choices, entry, message):
+    broken = dict(choices, servo={"devices": {"probe": entry}})
+    with pytest.raises(SizingError, match=message):
+        preamp.preamp_devices(broken)
+
+
+def test_missing_servo_fails(choices):
+    with pytest.raises(SizingError, match="servo.devices: missing"):
+        preamp.preamp_devices({key: value for key, value in choices.items() if key != "servo"})
+
+
+@pytest.mark.parametrize("fault", sorted(path.name for path in (ROOT / "tests" / "faults").glob("*.patch")))
+def test_fault_patch_applies_to_the_committed_design_point(tmp_path, fault):
+    patch = ROOT / "tests" / "faults" / fault
+    assert patch.read_text().lower().startswith("deliberate test bug")
+    (tmp_path / "design").mkdir()
+    shutil.copy(DESIGN, tmp_path / "design" / "preamp.json")
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    print(f"{fault}: {result.stdout.strip()}")
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_servo_conductance_by_hand(committed):
+    devices = committed["cells"]["preamp"]["devices"]
+
+    # a 1:N mirror of equal fingers after an rppd of sheet 260 ohm/sq over its effective length
+    ratio = devices["source_diode"]["total_width"] / devices["source_out"]["total_width"]
+    squares = 0.0
+    for name in ("upper", "lower"):
+        piece = devices[name]
+        width = piece["width"] + 6e-9
+        squares += ((piece["bends"] + 1) * piece["length"] + piece["bends"] * (2 / 1.85 * width + 0.18e-6)) / width
+    by_hand = 1 / (ratio * 260 * squares)
+    simulated = committed["cells"]["preamp_ota"]["figures"]["tt 1.08 V"]["simulated"]["gp_ns"] * 1e-9
+    print(f"servo G_p at tt: by hand {by_hand * 1e9:.3f} nS (1:{ratio:.0f}, {260 * squares / 1e6:.3f} MOhm), "
+          f"ngspice {simulated * 1e9:.3f} nS")
+    assert simulated == pytest.approx(by_hand, rel=0.15)

@@ -1,6 +1,7 @@
 """Schematic, symbol, netlist and bench writers."""
 
 import math
+import json
 import os
 import re
 import stat
@@ -463,3 +464,53 @@ def test_gain_bench_voids_a_run_that_never_reaches_unity_gain(point, tmp_path):
     with pytest.raises(spice.SpiceError, match=r"gbw_hz"):
         spice.run(gain_deck(point, stand_in(-6.0, -6.0, -6.0)), tmp_path)
     assert "gbw_mhz" not in printed((tmp_path / "run.log").read_text())
+
+
+# ---------------------------------------------------------------- the preamplifier cell
+
+def with_preamp(point):
+    """The committed design point, which holds the preamplifier cell."""
+    assert "preamp" in point["cells"]
+    return point
+
+
+@pytest.fixture(scope="module")
+def preamp_drawn(tmp_path_factory):
+    build = tmp_path_factory.mktemp("preamp")
+    point = with_preamp(json.loads(DESIGN.read_text()))
+    views = writers.write_views(point, build)
+    print(f"drew the OTA and the preamplifier into {build}")
+    return views
+
+
+def test_preamp_places_the_ota_in_port_order(preamp_drawn):
+    devices = writers.read_devices(preamp_drawn["preamp netlist"], "preamp")
+    assert devices["xota"]["nodes"] == ["vdd", "vss", "vcm", "in", "out", "ibias"]
+    assert devices["xota"]["model"] == "preamp_ota"
+    assert devices["xcfeedback_cap"]["nodes"] == ["in", "fb"]
+    lines = preamp_drawn["preamp netlist"].read_text().splitlines()
+    assert ".subckt preamp vdd vss in vcm ibias out fb" in lines
+    assert ".subckt preamp_ota vdd vss inp inn out ibias" in lines
+
+
+def test_preamp_symbol_has_the_ports_in_order(preamp_drawn):
+    pins = re.findall(r"^B 5 .*\{name=(\w+) ", preamp_drawn["preamp symbol"].read_text(), re.M)
+    assert tuple(pins) == ("vdd", "vss", "in", "vcm", "ibias", "out", "fb")
+
+
+def test_preamp_check_refuses_a_miswired_ota(preamp_drawn, tmp_path):
+    point = with_preamp(json.loads(DESIGN.read_text()))
+    instances = writers.cell_devices(point, "preamp")
+    text = preamp_drawn["preamp netlist"].read_text().replace("xota vdd vss vcm in out", "xota vdd vss in vcm out")
+    path = tmp_path / "preamp.spice"
+    path.write_text(text)
+    with pytest.raises(WriterError, match="xota is wired vdd vss in vcm out"):
+        writers.check_netlist(path, instances, "preamp")
+    writers.check_netlist(preamp_drawn["preamp netlist"], instances, "preamp")
+
+
+def test_preamp_refuses_an_unknown_group(tmp_path):
+    point = with_preamp(json.loads(DESIGN.read_text()))
+    point["cells"]["preamp"]["devices"]["nokit_servo"] = {"model": "rhigh", "width": 5e-07, "length": 1e-06, "units": 1}
+    with pytest.raises(DesignError, match="nokit_servo: not a device of preamp"):
+        writers.cell_devices(point, "preamp")

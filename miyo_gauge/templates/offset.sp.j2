@@ -1,0 +1,21 @@
+* {{ cell }} input offset ({{ header }})
+
+* power the cell and hold vcm at mid-rail
+vsupply vdd 0 {vdd}
+vground vss 0 0
+ibias vdd ibias {{ bias }}
+vcommon vcm 0 {vdd/2}
+
+* load in and out and join out to fb
+csrc in 0 {csrc}
+cload out 0 {cload}
+vfb out fb 0
+xdut {{ ports }} {{ cell }}
+
+* take the offset as in minus vcm
+.control
+op
+let vos_mv = (v(in) - v(vcm)) * 1e3
+print vos_mv
+.endc
+.end

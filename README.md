@@ -1,10 +1,10 @@
 # miyo-gauge
 
-miyo-gauge sizes current-input front ends on IHP SG13G2. It turns a block's specification into device sizes and draws from them an xschem schematic and symbol, ngspice testbenches, a layout made with klayout.db, and the hand-over views (LEF, a Verilog-A model and a datasheet). Two blocks of a single-channel recording chip prove it. The first is `preamp`, a voltage-clamp transimpedance preamplifier built around the two-stage Miller OTA cell `preamp_ota`. The second is `tempsense`, a ΔVBE temperature sensor.
+miyo-gauge sizes current-input front ends on IHP SG13G2. It turns a block's specification into device sizes and draws from them an xschem schematic and symbol, ngspice testbenches, a layout made with klayout.db, and the hand-over views (LEF, a Verilog-A model and a datasheet). Two blocks of a single-channel recording chip prove it. The first is `preamp`, a voltage-clamp transimpedance preamplifier built around the OTA cell `preamp_ota`. The second is `tempsense`, a ΔVBE temperature sensor.
 
 Sizing and drawing meet in one file, the design point. It holds every device size, bias current and capacitor value of a block, together with the figures predicted for them and the run that predicted them. Everything that is drawn is drawn from the committed design point, so what you commit is what gets simulated and signed off.
 
-The OTA `preamp_ota` is a telescopic cascode with a PMOS common-source second stage, and the preamplifier sizer (`miyo-gauge size`) writes its design point from the specification. How the sizer works, its agreement with ngspice and the frontier of noise against offset are in the sizer's guide in `doc/`.
+The OTA `preamp_ota` is a telescopic cascode with a PMOS common-source second stage. The cell `preamp` places it with the feedback capacitor C_F, a DC servo and the servo's bias. The preamplifier sizer (`miyo-gauge size`) writes the design point of both cells from the specification. How the sizer works, its agreement with ngspice and the frontier of noise against offset are in the sizer's guide in `doc/`, and the preamplifier cell, its servo and its figures over the corners are in the preamplifier's guide there.
 
 ## Getting started
 
@@ -15,7 +15,7 @@ make
 make check
 ```
 
-`make` makes the Python virtual environment `.venv` from `requirements.txt`, installs the package into it, and runs the main job on the embedded default. It first sweeps the device tables into `build/gmid/` where they are missing or stale (see the device tables guide in `doc/`). It then sizes the OTA into `build/design/preamp.json`, and draws the OTA's schematic, symbol, netlist, testbenches (otanoise, otaoffset and otagain) and layout from the committed design point `design/preamp.json` into `build/`. `make design` copies the sizing over the committed design point when you accept it. The design point is first checked against the kit's smallest sizes and against the design choices in `specs/preamp.toml` (input device, least input length and the gate-area window of each input device). A value that fails stops the run with its key named. The other design choices (C_F, the servo's bias, the margins, the saturation margins and the search grid) also live in `specs/preamp.toml`.
+`make` makes the Python virtual environment `.venv` from `requirements.txt`, installs the package into it, and runs the main job on the embedded default. It first sweeps the device tables into `build/gmid/` where they are missing or stale (see the device tables guide in `doc/`). It then sizes both cells into `build/design/preamp.json`, and draws from the committed design point `design/preamp.json` into `build/`: the OTA's schematic, symbol, netlist, testbenches (otanoise, otaoffset and otagain) and layout, and the preamplifier's schematic, symbol, netlist and testbenches (op, loop, noise, pulse, psrr, offset and startup). `make design` copies the sizing over the committed design point when you accept it. The design point is first checked against the kit's smallest sizes and against the design choices in `specs/preamp.toml` (input device, least input length and the gate-area window of each input device). A value that fails stops the run with its key named. The other design choices (C_F, the servo's bias and devices, the margins, the saturation margins and the search grid) also live in `specs/preamp.toml`.
 
 `make check` runs `make`, then pytest, then `signoff run signoff/preamp.toml`. CI runs `.ci/run` with an empty HOME. That script installs `make` and `patch` from Debian, stops if a tool or the kit is missing, calls exactly `make check`, and prints the open-items list.
 
@@ -38,7 +38,7 @@ The steps can also be run one at a time with the `miyo-gauge` command in `.venv`
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool that the project needs but does not contain. It must be on the machine's PATH, and `signoff help` prints its manual. It builds nothing itself. `signoff/preamp.toml` tells it what to judge: the cell `preamp_ota` with its layout and netlist, the otanoise, otaoffset and otagain benches, the committed design point and views, and the planted fault `tail_half`. The otagain bench feeds the project's own binding row `ota_gain` (the least open-loop gain at 10 Hz with `out` at vcm and vcm ± 0.27 V, at least 80.4 dB), and the otaoffset bench feeds the stretch row `ota_offset_sigma`, which prints the OTA's offset spread from 40 mismatch samples at tt and gates nothing. From these it runs DRC, LVS, extraction, every row of the specification at every corner, the planted faults and the rebuilt check. The limits are the specification's and stay in the locked files `signoff/preamp.limits.toml`, `signoff/tempsense.limits.toml` and `signoff/corners.toml`, which the project does not edit.
+The project is judged by `signoff`, a tool that the project needs but does not contain. It must be on the machine's PATH, and `signoff help` prints its manual. It builds nothing itself. `signoff/preamp.toml` tells it what to judge: the cell `preamp_ota` with its layout and netlist, the cell `preamp` with its netlist and no layout yet (so its rows are judged on the schematic as ROW/schematic), the benches of both cells, the committed design point and views, and the planted faults `tail_half`, `comp_cap_third` and `servo_bias_x10`. The otagain bench feeds the project's own binding row `ota_gain` (the least open-loop gain at 10 Hz with `out` at vcm and vcm ± 0.27 V, at least 80.4 dB), and the otaoffset bench feeds the stretch row `ota_offset_sigma`, which prints the OTA's offset spread from 40 mismatch samples at tt and gates nothing. From these it runs DRC, LVS, extraction, every row of the specification at every corner, the planted faults and the rebuilt check. The limits are the specification's and stay in the locked files `signoff/preamp.limits.toml`, `signoff/tempsense.limits.toml` and `signoff/corners.toml`, which the project does not edit.
 
 The last line of a run is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure of the run is listed in `signoff/pending`, and the run exits 0. `SIGNOFF FAIL` (exit 1) means that something failed that the list does not hold, and `SIGNOFF ERROR` (exit 2) means a configuration that cannot be read. CI prints the open-items list on every run, and no release is cut while it holds a row. Start a whole run in the background, because it takes minutes. Its report and every tool's log are left in `build/signoff/preamp/`.
 
@@ -79,11 +79,11 @@ klayout-pex is used from the extraction issue on (`gauge:build:kpex`), and the s
 
 The design point is the single hand-off between sizing and drawing. The sizer will write its output to `build/design/<block>.json`, and you commit that file as `design/<block>.json` when you accept a new sizing. Every writer and the layout generator read the committed `design/` and never the build copy. A planted fault that changes one value of the committed design point therefore reaches the schematic, the layout and the extracted netlist together after `make views`, and no re-sizing can undo it.
 
-Today's `design/preamp.json` has one cell, `preamp_ota`. Its first key, `origin`, says where the sizes came from. Its `figures` table holds each figure as the sizer predicted it and as ngspice simulated it, `runs` names both runs, and `budgets` and `frontier` hold the preamplifier's budgets and the explored trade of noise against offset.
+Today's `design/preamp.json` has two cells, `preamp_ota` and `preamp`. Its first key, `origin`, says where the sizes came from. Its `figures` table holds each figure as the sizer predicted it and as ngspice simulated it, `runs` names both runs, and `budgets` and `frontier` hold the preamplifier's budgets and the explored trade of noise against offset.
 
 ## Committed views
 
-The small views are committed so that you can read them without building: `xschem/preamp_ota.sch`, `xschem/preamp_ota.sym`, `benches/preamp_ota_otanoise.sp`, `benches/preamp_ota_otaoffset.sp` and `benches/preamp_ota_otagain.sp`. Each `[[rebuilt]]` entry of the sign-off configuration requires its committed view to equal the one just drawn, and the committed design point to equal the one just sized, so a stale file fails the run. After any change to a design point, a template or a writer, run `make commit-views` and commit the five files with your change.
+The small views are committed so that you can read them without building: the schematic and symbol of each cell under `xschem/`, and every testbench under `benches/`. Each `[[rebuilt]]` entry of the sign-off configuration requires its committed view to equal the one just drawn, and the committed design point to equal the one just sized, so a stale file fails the run. After any change to a design point, a template or a writer, run `make commit-views` and commit the refreshed files with your change.
 
 ## Open items
 
@@ -91,17 +91,16 @@ The small views are committed so that you can read them without building: `xsche
 
 ## What is built and what is planned
 
-Built so far are the design point loader with its checks, the device tables (`make tables`), the noise and stability model, the OTA's sizer and its agreement check, the schematic, symbol and bench writers, the OTA's schematic, symbol, netlist and testbenches, the OTA's layout, the tail_half fault and the sign-off configuration of the OTA. The open-items list holds no row for the OTA's DRC, LVS, extraction, committed views, vn_1meg, ota_gain or tail_half, so a run must pass them.
+Built so far are the design point loader with its checks, the device tables (`make tables`), the noise and stability model, the OTA's sizer and its agreement check, the schematic, symbol and bench writers, the OTA's schematic, symbol, netlist and testbenches, the OTA's layout, the preamplifier's schematic, symbol and testbenches with its DC servo and bias, the faults tail_half, comp_cap_third and servo_bias_x10, and the sign-off configuration of both cells. The open-items list holds no row for the OTA's DRC, LVS, extraction, committed views, vn_1meg, ota_gain or the three faults, so a run must pass them.
 
 Everything else is planned, and each part has its `gauge` row in `signoff/pending`:
 
 | part | open item |
 |---|---|
-| the servo, bias and C_F in the sizer | `gauge:build:preamp-sizer` |
-| preamplifier cell (schematic, testbenches, layout, own layout check) | `gauge:build:preamp-schematic`, `gauge:build:preamp-benches`, `gauge:build:preamp-layout`, `gauge:build:layout-check` |
+| preamplifier layout and the own layout check | `gauge:build:preamp-layout`, `gauge:build:layout-check` |
 | extraction with klayout-pex | `gauge:build:kpex` |
-| hand-over views (symbol, Verilog-A model, datasheet) | `gauge:build:symbol`, `gauge:build:veriloga`, `gauge:build:datasheet` |
+| hand-over views (Verilog-A model, datasheet) | `gauge:build:veriloga`, `gauge:build:datasheet` |
 | temperature sensor | `gauge:build:tempsense-sizer`, `gauge:build:tempsense-layout` |
 | eight-channel tile | `gauge:build:tile` |
 | planted faults | `gauge:fault:*` |
-| predictions held against ngspice, crossings and the yield run | `gauge:agreement:*`, `gauge:study:crossings`, `gauge:study:yield` |
+| the sensor's predictions held against ngspice, crossings and the yield run | `gauge:agreement:tempsense`, `gauge:study:crossings`, `gauge:study:yield` |

@@ -2,4 +2,6 @@
 
 A test case that fails stays in the suite and is listed here with its reason. A listed case is marked `xfail(strict=True)`, so CI reports it without failing and fails once it starts to pass.
 
-No case is listed at present.
+| test | what it finds | reason |
+|---|---|---|
+| `tests/test_layout.py::test_draw_writes_the_cell` | the drawn OTA is 22,565 µm², over the test's bound of 20,000 µm² | The sizer of this release chose a 300 µm² input pair at 120 µA and a 4 pF Miller capacitor once its noise model counted the input device's own Cgs (the OTA of the first sizing was 19,997 µm²). The bound was set for the first-cut OTA and is kept. The preamplifier's area, which the stretch row area holds to 40,000 µm², is measured with its layout. |

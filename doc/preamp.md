@@ -1,0 +1,73 @@
+# Voltage-clamp preamplifier
+
+The cell `preamp` holds the electrode node `in` at the clamp voltage `vcm` and converts the current into `in` to a voltage at `out`. It contains the OTA `preamp_ota`, the feedback capacitor C_F from `fb` to `in`, a DC servo and the servo's bias. Every element is a kit device. The sizer writes the cell into the design point beside the OTA, and the writers draw its schematic, symbol and seven testbenches from there. The cell has no layout yet, so signoff judges its rows on the schematic as ROW/schematic.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.08 V to 1.2 V |
+| in | input | electrode node, the OTA's inverting input |
+| vcm | input | clamp reference at mid-rail, from outside the cell |
+| ibias | input | 10 µA bias current from outside the cell, which the OTA takes and the servo's bias mirrors |
+| out | output | OTA output |
+| fb | input | bottom plate of C_F and the servo's sense input, joined to `out` outside the cell |
+
+## Signal path
+
+Above the servo's corner, a few hundred hertz, the transimpedance is 1/(2πf·C_F) up to the loop's crossover near 6 MHz. C_F is one square cap_cmim of 9.95 µm (0.150 pF at the typical cap corner) with its top plate on `in`. The OTA and its sizing are described in the sizer's guide.
+
+## DC servo
+
+The servo senses `fb` against `vcm` and returns I = G_p·(1 + ω_i/s)·(V_fb − V_vcm) into `in`.
+
+- **Proportional path.** `fb` drives an rppd resistor R_P (two serpentines, `upper` and `lower`, about 1.19 MΩ) into the node `sum`, which a small lv amplifier holds at `vcm` through a class-AB output pair (`sum_n`, `sum_p`) with a floating class-AB control. Copies of that pair feed two hv diodes of 3600 fingers, which mirror the current 1:3600 into two hv devices of one finger at `in`. G_p is therefore 1/(3600·R_P). Each diode finger has the output device's width and length, so that the ratio follows the finger count at every corner, and the sinking side at `sum` becomes the sourcing side at `in`, which is the sign that the loop needs.
+- **Integral path.** An hv PMOS gm-C integrator with a tail of picoamperes senses a 1/8 tap of R_P against `sum` and charges a 46 µm × 46 µm cap_cmim. Its output drives a degenerated hv PMOS pair that injects the integral current at `sum`, so the integral current passes the same 1:3600 mirrors. At DC the integrator carries the gate leakage of `in` and holds `out` at `vcm`.
+- **Bias.** The servo's lv branches mirror the OTA's `ibias` net at 0.1 µA and more. A chain of hv mirrors takes the integrator's tail down to picoamperes. Every device that runs at picoamperes is an hv device, because a thin-oxide NMOS leaks 0.15 nA at VGS = 0 at 27 °C and up to 5 nA at ff and 85 °C.
+
+The quiescent current of the two output devices at `in` is the servo bias, and their shot noise together with the gate current's is the white floor of the input noise. The sizer scales R_P so that the highest hand value of G_p over the corners meets the droop budget less 10 %. The hand value and ngspice agree within 2 % at tt (0.234 nS and 0.230 nS, in the sizer's confirmation of the committed design point).
+
+## Figures over the corners
+
+The table gives each row's least, typical and greatest value over the seven corners at 1.08 V and 1.2 V, from the sign-off run of this release (`signoff run signoff/preamp.toml`) on the schematic of `preamp`. Typ is tt at 1.08 V. The offset row is 3σ of 40 mismatch samples at ss_cold and ss_hot and 1.08 V.
+
+| row | Min | Typ | Max | limit | status |
+|---|---|---|---|---|---|
+| in_1k_1meg (pA rms) | 41.4 | 47.2 | 55.3 | ≤ 60 | met on the schematic |
+| in_1k_100k (pA rms) | 3.19 | 3.87 | 5.14 | ≤ 6 | met on the schematic |
+| pm (deg) | 58.0 | 62.1 | 65.5 | ≥ 50 | met on the schematic |
+| bw (MHz) | 10.7 | 13.3 | 16.4 | ≥ 1 | met on the schematic |
+| idd (mA) | 0.315 | 0.363 | 0.431 | ≤ 2 | met on the schematic |
+| offset, 3σ about the mean (mV) | −0.89 | | 1.04 | within ±5 | met on the schematic |
+| pulse (%) | 0.85 | 1.05 | 1.33 | ≤ 2 | met on the schematic |
+| startup (ms) | 5.32 | 5.71 | 6.39 | ≤ 20 | met on the schematic |
+| pm_6p (deg), stretch | 80.3 | 81.8 | 83.0 | ≥ 50 | met on the schematic |
+| floor_10k (fA/√Hz), stretch | 7.60 | 9.76 | 13.8 | ≤ 15 | met on the schematic |
+| psrr (dB), stretch | 35.0 | 36.8 | 38.2 | ≥ 40 | missed on the schematic |
+| recovery (ms), stretch | 1.49 | 2.02 | 2.35 | ≤ 5 | met on the schematic |
+
+The worst in_1k_1meg and in_1k_100k are at ff_hot, where the servo's quiescent current and the input device's gate current are highest. The worst phase margin is at ff_cold and 1.2 V. The psrr stretch row misses by 5 dB at every corner, and its cause is not studied yet. No row has been judged after extraction, because the cell has no layout.
+
+## Testbenches
+
+Each bench is a plain ngspice deck under `benches/`, drawn by the writers from the committed design point. It joins `out` to `fb` with a 0 V source, loads `in` with `csrc` and `out` with `cload`, and takes the supply and the row's parameters from signoff.
+
+| bench | analysis | figures |
+|---|---|---|
+| op | .op | `idd_ma`, `vout_v`, `vin_v` |
+| loop | Tian probe at the `out`-`fb` break (two .ac runs), then a third .ac with the loop closed | `pm_deg`, `ugf_mhz`, `gm_db`, `bw_mhz` (the last −3 dB fall of the transimpedance against 1/(2πf·C_F) from 10 kHz to 100 MHz) |
+| noise | .noise at `out` against an AC current into `in` | `in_1k_1meg_pa`, `in_1k_100k_pa`, `in_10k_fa` |
+| pulse | two .tran runs from rest, ±ipulse for tpulse, read 2 µs after the pulse, with C_F measured on an identical cap_cmim | `err_pct`, the worse direction |
+| psrr | .ac with 1 V on vdd and on vcm | `psrr_10k_db` |
+| offset | .op under mismatch | `vos_mv` |
+| startup | .tran from a 10 µs ramp with `in` starting below and above `vcm`, then ±4 nA for 100 µs from rest, largest step 2 µs through the overload | `settle_ms`, `recover_ms`, the worse of each |
+
+`tests/test_benches.py` runs every bench on a stand-in cell with an ideal servo (`tests/cases/`), against hand values and in failing cases. A bandwidth bench with a servo corner at 624 Hz still prints the loop's bandwidth there.
+
+## Planted faults
+
+| fault | edit of the design point | caught by | sign-off run of this release |
+|---|---|---|---|
+| comp_cap_third | the OTA's Miller capacitor keeps one unit of three | spec:pm/schematic | caught |
+| servo_bias_x10 | the class-AB stack's reference currents 4.7 times wider, which gives ten times the servo bias (1.12 nA and 1.08 nA at tt and 1.08 V against 129 pA and 92 pA), because the class-AB loop is translinear | spec:in_1k_100k/schematic | caught |
+| tail_half | the OTA's tail source keeps half its fingers | spec:vn_1meg | caught |
+
+The servo bias figures of the second row come from a run of the op point with the patched widths at tt and 1.08 V, outside signoff, made while the patch was written.
