@@ -972,13 +972,32 @@ def operating_deck(devices, bias_current):
 
 
 def admittance_deck(bias_current):
-    """The closed loop's input admittance at 300 Hz, whose real part is the servo's G_p."""
+    """The closed loop's input admittance Y = G_p (1 + w_i/s) + s C_F at 30 Hz and 300 Hz. Its real part at
+    300 Hz is G_p, and its imaginary parts at both frequencies give C_F and G_p w_i."""
+    low, high = SERVO_FREQUENCY / 10, SERVO_FREQUENCY
     return [
         "vsupply vdd 0 {vdd}", "vground vss 0 0", f"ibias vdd ibias {bias_current * 1e6:g}u",
         "vcommon vcm 0 {vdd/2}", "iinput 0 in dc 0 ac 1", "csrc in 0 {csrc}", "cload out 0 {cload}",
         "vfb out fb 0", "xdut vdd vss in vcm ibias out fb preamp",
-        ".control", "set num_threads=1", f"ac lin 1 {SERVO_FREQUENCY:g} {SERVO_FREQUENCY:g}",
-        "let gp_ns = real(-1 / v(out)) * 1e9", "print gp_ns", ".endc", ".end",
+        ".control", "set num_threads=1", f"ac dec 1 {low:g} {high:g}",
+        "let admittance = -1 / v(out)", "let omega = 2 * pi * real(frequency)",
+        "let gp_ns = real(admittance[1]) * 1e9",
+        "let product = (imag(admittance[1]) * omega[1] - imag(admittance[0]) * omega[0])"
+        " / (omega[1] / omega[0] - omega[0] / omega[1])",
+        "let wi_rad = product / real(admittance[1])",
+        "print gp_ns wi_rad", ".endc", ".end",
+    ]
+
+
+def range_deck(bias_current, leakage):
+    """The operating point with the budgeted leakage drawn out of in, which the servo's sourcing side must carry."""
+    return [
+        "vsupply vdd 0 {vdd}", "vground vss 0 0", f"ibias vdd ibias {bias_current * 1e6:g}u",
+        "vcommon vcm 0 {vdd/2}", f"ileak in 0 dc {leakage:.4g}", "csrc in 0 {csrc}", "cload out 0 {cload}",
+        "vfb out fb 0", "xdut vdd vss in vcm ibias out fb preamp",
+        ".control", "set num_threads=1", "op",
+        "let range_out_mv = (v(out) - v(vcm)) * 1e3", "let range_in_mv = (v(in) - v(vcm)) * 1e3",
+        "print range_out_mv range_in_mv", ".endc", ".end",
     ]
 
 
@@ -989,11 +1008,12 @@ def _simulate(job):
 
 
 CONFIRMED = {"otagain": ("gain_db", "gain_mid_db", "gain_low_db", "gain_high_db", "gbw_mhz"),
-             "otanoise": ("vn_1meg_nv",), "op": ("input_gm", "supply_current"), "admittance": ("gp_ns",),
+             "otanoise": ("vn_1meg_nv",), "op": ("input_gm", "supply_current"), "admittance": ("gp_ns", "wi_rad"),
+             "range": ("range_out_mv", "range_in_mv"),
              "noise": ("in_1k_1meg_pa", "in_1k_100k_pa", "in_10k_fa"), "loop": ("pm_deg", "ugf_mhz", "bw_mhz")}
 
 
-def confirm(devices, bias_current, spec, corners, build, jobs=1, report=print, preamp=None):
+def confirm(devices, bias_current, spec, corners, build, jobs=1, report=print, preamp=None, leakage=0.0):
     """Run the OTA's gain and noise benches, an operating point and, with the preamplifier, its noise and
     loop benches at each named corner and supply."""
     from . import writers
@@ -1004,7 +1024,7 @@ def confirm(devices, bias_current, spec, corners, build, jobs=1, report=print, p
     benches = ["otagain", "otanoise", "op"]
     if preamp is not None:
         decks.update({path.stem.split("_")[-1]: path.read_text().splitlines() for path in drawn["preamp benches"]})
-        benches += ["noise", "loop", "admittance"]
+        benches += ["noise", "loop", "admittance", "range"]
     jobs_list, keys = [], []
     for corner, vdd in corners:
         tag = f"{corner['name']}_{vdd:g}"
@@ -1013,9 +1033,11 @@ def confirm(devices, bias_current, spec, corners, build, jobs=1, report=print, p
                 body = operating_deck(devices, bias_current)
             elif bench == "admittance":
                 body = admittance_deck(bias_current)
+            elif bench == "range":
+                body = range_deck(bias_current, leakage)
             else:
                 body = decks[bench][1:]
-            netlist = drawn["preamp netlist"] if bench in ("noise", "loop", "admittance") else drawn["netlist"]
+            netlist = drawn["preamp netlist"] if bench in ("noise", "loop", "admittance", "range") else drawn["netlist"]
             lines = [f"* {bench} of the sizer's candidate at {tag}"] + header(corner, vdd, netlist, spec) + body
             jobs_list.append((bench, lines, str(Path(build) / "runs" / f"{tag}_{bench}")))
             keys.append((corner["name"], vdd))
@@ -1110,7 +1132,7 @@ def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", 
     runs = 0
     if confirm_runs:
         simulated, runs = confirm(devices, bias, spec, [named[key] for key in points], Path(out).parent / "confirm",
-                                  jobs, report, preamp)
+                                  jobs, report, preamp, figures["budget"]["leakage_85c"] * choice(choices, "feedback", "servo_range"))
     for key in points:
         where = f"{key[0]} {key[1]:g} V"
         entry = {"predicted": predicted_figures(figures["corners"][where]["result"], figures["corners"][where]["noise"])}
@@ -1133,7 +1155,8 @@ def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", 
     body["runs"] = {
         "predicted": "device tables of build/gmid through the sizer's operating-point solution, every corner and supply",
         "simulated": "ngspice on the candidate's schematic netlists: the OTA's otagain and otanoise benches and an "
-                     "operating point, and the preamplifier's noise and loop benches and its input admittance at 300 Hz, "
+                     "operating point, and the preamplifier's noise and loop benches, its input admittance at 30 Hz and "
+                     "300 Hz, and its operating point with three times the leakage drawn out of in, "
                      f"at {', '.join(table)}" if confirm_runs else "not run",
     }
     point["budgets"] = budget

@@ -266,3 +266,40 @@ def test_servo_conductance_by_hand(committed):
     print(f"servo G_p at tt: by hand {by_hand * 1e9:.3f} nS (1:{ratio:.0f}, {260 * squares / 1e6:.3f} MOhm), "
           f"ngspice {simulated * 1e9:.3f} nS")
     assert simulated == pytest.approx(by_hand, rel=0.15)
+
+
+def confirmed(committed):
+    return committed["cells"]["preamp_ota"]["figures"].items()
+
+
+def test_servo_integral_corner_keeps_the_double_pole_damped(committed):
+    scale = {"tt": 1.0, "ss_hot": 1.1, "ss_cold": 1.1, "ff_hot": 0.9, "ff_cold": 0.9, "sf": 1.0, "fs": 1.0}
+    for where, entry in confirmed(committed):
+        simulated = entry["simulated"]
+        feedback = committed["budgets"]["feedback_capacitor"] * scale[where.split()[0]]
+        bound = simulated["gp_ns"] * 1e-9 / (4 * feedback)
+        print(f"{where}: w_i {simulated['wi_rad']:.0f} rad/s against G_p/(4 C_F) = {bound:.0f} rad/s")
+        assert 0 < simulated["wi_rad"] <= bound
+
+
+def test_servo_carries_three_times_the_leakage(committed):
+    leakage = committed["budgets"]["servo_sourcing_min"]
+    for where, entry in confirmed(committed):
+        simulated = entry["simulated"]
+        print(f"{where}: {leakage * 1e12:.0f} pA out of in moves out by {simulated['range_out_mv']:+.1f} mV "
+              f"and in by {simulated['range_in_mv']:+.3f} mV")
+        assert abs(simulated["range_out_mv"]) < 100 and abs(simulated["range_in_mv"]) < 1
+
+
+def test_servo_floor_by_hand():
+    result = {"sum_c": 2.5e-12, "vn_white": 0.0, "flicker": 0.0, "cgs_in": 1e-12, "white_in": 0.0, "flicker_in": 0.0,
+              "gate_current": 0.0}
+    budget = {"servo_bias": 110e-12, "servo_conductance": 0.29e-9}
+    corner = {"temp": 85}
+    rows = preamp.clamp_noise(result, corner, 300e-12, budget, {"feedback": {"leakage_density": 0.7}})
+
+    # 4q (I_bias + I_gate) + 4kT G_p with I_gate = 0.7 pA/um2 of 300 um2 at 85 C
+    by_hand = 4 * 1.602177e-19 * (110e-12 + 210e-12) + 4 * 1.380649e-23 * 358.15 * 0.29e-9
+    print(f"servo floor: {rows['in_10k'] * 1e15:.2f} fA/rtHz, by hand {math.sqrt(by_hand) * 1e15:.2f} fA/rtHz")
+    assert rows["gate_current"] == pytest.approx(210e-12)
+    assert rows["in_10k"] == pytest.approx(math.sqrt(by_hand), rel=1e-6)

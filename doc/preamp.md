@@ -25,6 +25,13 @@ The servo senses `fb` against `vcm` and returns I = G_p·(1 + ω_i/s)·(V_fb −
 
 The quiescent current of the two output devices at `in` is the servo bias, and their shot noise together with the gate current's is the white floor of the input noise. The sizer scales R_P so that the highest hand value of G_p over the corners meets the droop budget less 10 %. The hand value and ngspice agree within 2 % at tt (0.234 nS and 0.230 nS, in the sizer's confirmation of the committed design point).
 
+The same confirmation reads the integral corner from the input admittance at 30 Hz and 300 Hz, and the sourcing range from an operating point with three times the budgeted leakage (630 pA) drawn out of `in`.
+
+| corner | G_p | ω_i | G_p/(4·C_F) | out − vcm with 630 pA out of in | in − vcm |
+|---|---|---|---|---|---|
+| tt, 1.08 V | 0.230 nS | 234 rad/s | 383 rad/s | +15.2 mV | +0.03 mV |
+| ss_hot, 1.08 V | 0.209 nS | 283 rad/s | 316 rad/s | +27.7 mV | +0.05 mV |
+
 ## Figures over the corners
 
 The table gives each row's least, typical and greatest value over the seven corners at 1.08 V and 1.2 V, from the sign-off run of this release (`signoff run signoff/preamp.toml`) on the schematic of `preamp`. Typ is tt at 1.08 V. The offset row is 3σ of 40 mismatch samples at ss_cold and ss_hot and 1.08 V.
