@@ -4,7 +4,6 @@ import functools
 import hashlib
 import json
 import os
-import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 

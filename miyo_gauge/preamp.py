@@ -693,8 +693,6 @@ def assess(job):
     gm_second = candidate.second_current * candidate.load_gm_id
     devices["nulling_resistor"] = nulling_resistor((1 + (spec.load + 0.3e-12) / candidate.miller_cap) / gm_second)
     levels = (0.0, -OUT_SWING, OUT_SWING) if full else (0.0,)
-    pair = devices["input_pair"]
-    area = pair["total_width"] * pair["length"]
     mismatch = kit_mismatch()
     results = []
     failure = None

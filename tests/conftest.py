@@ -2,6 +2,7 @@
 
 import copy
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -23,3 +24,13 @@ def write_point(tmp_path):
         return path
 
     return write
+
+
+def printed(log):
+    """The figures that an ngspice run printed as 'name = value'."""
+    figures = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures

@@ -1,6 +1,5 @@
 """Sizer predictions held against ngspice."""
 
-import copy
 import json
 
 import pytest

@@ -8,7 +8,7 @@ import pytest
 
 from miyo_gauge import design, spice, writers
 
-from conftest import DESIGN, ROOT
+from conftest import DESIGN, printed, ROOT
 
 STAND_IN = ROOT / "tests" / "cases" / "preamp_standin.spice"
 PORTS = "vdd vss in vcm ibias out fb"
@@ -59,15 +59,6 @@ def deck(text, ota, cell, row=ROW):
     header = (".lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n.lib cornerRES.lib res_typ\n"
               f".temp 27\n{row}\n.include {cell}\n.include {ota}\n")
     return f"{title}\n{header}{body}"
-
-
-def printed(log):
-    figures = {}
-    for line in log.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
 
 
 def simulate(name, ota, folder, text=None, **values):

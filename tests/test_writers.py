@@ -14,7 +14,7 @@ from miyo_gauge.cells import OTA_DEVICES, OTA_PORTS
 from miyo_gauge.design import DesignError
 from miyo_gauge.writers import WriterError
 
-from conftest import DESIGN
+from conftest import DESIGN, printed
 
 COMMITTED = design.load(DESIGN)["cells"]["preamp_ota"]["devices"]
 SINK = writers.micro(design.unit_width(COMMITTED["output_sink"]))
@@ -421,15 +421,6 @@ def gain_deck(point, subcircuit):
     deck = writers.TEMPLATES.get_template("otagain.sp.j2").render(context)
     assert deck.count(".control\n") == 1
     return deck.replace(".control\n", subcircuit + ".control\n")
-
-
-def printed(log):
-    figures = {}
-    for line in log.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
 
 
 @pytest.mark.parametrize("mid, low, high", [(83.0, 80.3, 80.5), (83.0, 80.5, 80.3), (80.3, 83.0, 80.5)])
