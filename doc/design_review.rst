@@ -104,7 +104,7 @@ A row is covered either by a test or run that exists now or by the row of the op
      - At 85 °C a 200 µm² pair leaks 140 pA at 0.7 pA/µm². Carrying three times that on the standing current needs 420 pA of bias, above the 300 pA window, and in_1k_100k reads 6.13 pA rms against 6 pA.
      - serious
      - The servo's output is class AB, and the loop drives both sides, so the sourcing side carries the leakage. The sizer's noise rows use the floor 4q·(I_bias + I_gate) + 4kT·G_p with I_bias = 110 pA and the gate current at 0.7 pA/µm² at 85 °C, and the budget requires a sourcing range of three times that leakage (630 pA).
-     - in_1k_100k on the schematic at every corner (worst 5.14 pA rms at ff_hot, 1.2 V in the sign-off run of this release), floor_10k (worst 13.8 fA/√Hz), and the startup row, which needs the servo's range.
+     - in_1k_100k on the schematic at every corner (worst 5.14 pA rms at ff_hot, 1.2 V in the sign-off run of this release), floor_10k (worst 13.8 fA/√Hz), the startup row, which needs the servo's range, and ``test_servo_carries_three_times_the_leakage`` in ``tests/test_preamp.py``: with 630 pA drawn out of ``in``, ``out`` moves by 15 mV at tt and 28 mV at ss_hot in the sizer's confirmation of the committed design point.
    * - 16
      - A stacked PMOS cascode mirror leaves the first stage no headroom at ss and −20 °C
      - A stacked mirror rests its diode side at 1.08 V − 0.49 V − 0.49 V = 0.10 V, below the 0.15 V tail node.
