@@ -14,7 +14,7 @@ VIEWS := xschem/preamp_ota.sch xschem/preamp_ota.sym benches/preamp_ota_otanoise
 	$(foreach bench,op loop noise pulse psrr offset startup,benches/preamp_$(bench).sp)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install tables bench-tables size bench-size design views commit-views check test signoff clean
+.PHONY: all install tables bench-tables size bench-size design views commit-views layout-check signoff-layout check test signoff clean
 
 all: tables size views
 
@@ -50,6 +50,10 @@ views: install
 	@mkdir -p $(HOME)/.xschem
 	$(MIYO) views
 
+# check the pair, its guard ring and the shielded in route on the drawn GDS
+layout-check: install
+	$(MIYO) layout-check
+
 commit-views: views
 	@for view in $(VIEWS); do cp build/$$view $$view; echo "committed copy refreshed: $$view"; done
 
@@ -59,7 +63,11 @@ test: install
 signoff:
 	signoff run signoff/$(BLOCK).toml
 
-check: all test
+# the preamplifier's layout in DRC, LVS and extraction, which the whole run leaves out for now
+signoff-layout:
+	signoff run signoff/preamp.toml -D preamp_layout=build/gds/preamp.gds --only drc,lvs,pex
+
+check: all test layout-check signoff-layout
 	signoff run signoff/preamp.toml
 
 clean:

@@ -31,13 +31,21 @@ def _report(written):
             print(f"miyo-gauge: {kind} written to {path}")
 
 
+def _layouts(point, folder):
+    from .layout import generator, preamp
+
+    paths = [generator.draw(point, folder)]
+    if preamp.CELL in point["cells"]:
+        paths.append(preamp.draw(point, folder))
+    return paths
+
+
 def _views(args):
     from . import writers
-    from .layout import generator
 
     point = _load(args)
     _report(writers.write_views(point, Path(args.build)))
-    _report({"layout": generator.draw(point, Path(args.build) / "gds")})
+    _report({"layout": _layouts(point, Path(args.build) / "gds")})
     return 0
 
 
@@ -50,11 +58,22 @@ def _schematic(args):
 
 
 def _layout(args):
-    from .layout import generator
-
     point = _load(args)
-    _report({"layout": generator.draw(point, Path(args.build) / "gds")})
+    _report({"layout": _layouts(point, Path(args.build) / "gds")})
     return 0
+
+
+def _layout_check(args):
+    from .layout import check
+
+    gds = Path(args.build) / "gds"
+    failed = []
+    for rule, held, finding in check.judge(gds / f"{check.OTA_CELL}.gds", gds / f"{check.PREAMP_CELL}.gds"):
+        print(f"{rule}: {'pass' if held else 'FAIL'}, {finding}", flush=True)
+        if not held:
+            failed.append(rule)
+    print(f"layout check: FAIL ({', '.join(failed)})" if failed else "layout check: PASS")
+    return 1 if failed else 0
 
 
 def _gmid(args):
@@ -111,6 +130,7 @@ def main(argv=None):
     commands.add_parser("views", help="draw schematics, benches and layouts from the design point").set_defaults(run=_views)
     commands.add_parser("schematic", help="write schematics, symbols, netlists and benches").set_defaults(run=_schematic)
     commands.add_parser("layout", help="draw the layouts").set_defaults(run=_layout)
+    commands.add_parser("layout-check", help="check the drawn layouts' pair, ring and shield rules").set_defaults(run=_layout_check)
     tables = commands.add_parser("gmid", help="sweep the device tables that are missing or stale")
     tables.add_argument("--tables", default="build/gmid", help="folder of the tables")
     tables.add_argument("--force", action="store_true", help="sweep every table again")

@@ -241,11 +241,17 @@ def test_missing_servo_fails(choices):
 
 
 @pytest.mark.parametrize("fault", sorted(path.name for path in (ROOT / "tests" / "faults").glob("*.patch")))
-def test_fault_patch_applies_to_the_committed_design_point(tmp_path, fault):
+def test_fault_patch_applies_to_the_committed_files(tmp_path, fault):
     patch = ROOT / "tests" / "faults" / fault
-    assert patch.read_text().lower().startswith("deliberate test bug")
-    (tmp_path / "design").mkdir()
-    shutil.copy(DESIGN, tmp_path / "design" / "preamp.json")
+    text = patch.read_text()
+    assert text.lower().startswith("deliberate test bug")
+
+    # copy the files that the patch edits
+    targets = [line[6:].split("\t")[0] for line in text.splitlines() if line.startswith("+++ b/")]
+    assert targets
+    for target in targets:
+        (tmp_path / target).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / target, tmp_path / target)
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
     print(f"{fault}: {result.stdout.strip()}")
     assert result.returncode == 0, result.stdout + result.stderr

@@ -172,10 +172,10 @@ def guard_ring(canvas, inner):
 class Part:
     """One MOS unit of the floorplan: its cell, its nets, and the slot it takes in its row."""
 
-    def __init__(self, layout, name, unit, terminals, kind):
+    def __init__(self, layout, name, unit, terminals, kind, rail=None):
         model, width, length, fingers = unit
         self.name, self.unit, self.kind, self.terminals = name, unit, kind, terminals
-        self.rail = "vss" if kind == "nmos" else "vdd"
+        self.rail = rail or ("vss" if kind == "nmos" else "vdd")
         self.mos = Mos(layout, name, model, width, length, fingers, 1 if kind == "nmos" else -1)
         routed = [terminal for terminal in ("d", "s") if terminals[terminal] != self.rail]
         active = self.mos.active
@@ -196,7 +196,7 @@ class Part:
         widths = [snap(width * count / fingers) for count in counts[:-1]]
         widths.append(width - sum(widths))
         layout.delete_cell(self.mos.cell.cell_index())
-        return [Part(layout, f"{self.name}_{k + 1}", (model, piece, length, count), self.terminals, self.kind)
+        return [Part(layout, f"{self.name}_{k + 1}", (model, piece, length, count), self.terminals, self.kind, self.rail)
                 for k, (piece, count) in enumerate(zip(widths, counts))]
 
     def place(self, canvas, left, rail_edge):

@@ -25,7 +25,7 @@ TRACK_MIN = 290
 UNIT_GAP = 600
 DUMMY_GAP = 600
 
-MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 
 
 def shapes(cell, layer):

@@ -18,6 +18,8 @@ LAYERS = {
     "Cont": (6, 0),
     "pSD": (14, 0),
     "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
+    "PolyRes": (128, 0),
     "Metal1": (8, 0),
     "Via1": (19, 0),
     "Metal2": (10, 0),

@@ -1,6 +1,6 @@
 # Voltage-clamp preamplifier
 
-The cell `preamp` holds the electrode node `in` at the clamp voltage `vcm` and converts the current into `in` to a voltage at `out`. It contains the OTA `preamp_ota`, the feedback capacitor C_F from `fb` to `in`, a DC servo and the servo's bias. Every element is a kit device. The sizer writes the cell into the design point beside the OTA, and the writers draw its schematic, symbol and seven testbenches from there. The cell has no layout yet, so signoff judges its rows on the schematic as ROW/schematic.
+The cell `preamp` holds the electrode node `in` at the clamp voltage `vcm` and converts the current into `in` to a voltage at `out`. It contains the OTA `preamp_ota`, the feedback capacitor C_F from `fb` to `in`, a DC servo and the servo's bias. Every element is a kit device. The sizer writes the cell into the design point beside the OTA, and the writers draw its schematic, symbol and seven testbenches from there. The layout generator draws the cell from the same design point. Its layout passes DRC, LVS and extraction, but the sign-off configuration still judges the cell's rows on the schematic as ROW/schematic, because an extracted run takes minutes (see Layout).
 
 | port | direction | function |
 |---|---|---|
@@ -31,6 +31,32 @@ The same confirmation reads the integral corner from the input admittance at 30 
 |---|---|---|---|---|---|
 | tt, 1.08 V | 0.230 nS | 234 rad/s | 383 rad/s | +15.2 mV | +0.03 mV |
 | ss_hot, 1.08 V | 0.209 nS | 283 rad/s | 316 rad/s | +27.7 mV | +0.05 mV |
+
+## Layout
+
+`miyo_gauge/layout/preamp.py` draws the cell with klayout.db. The OTA's own layout is placed as an instance. The servo and its bias fill a block of rows to its left, around one routing channel, with every hv device in its thick-oxide well and the hv devices whose body is a net other than vdd or vss in wells of their own. Each 3600-finger mirror diode is folded into 46 rows of parallel devices with fingers of 0.3 µm at L = 2 µm, and the capacitors `hold` and `compensation` lie over the source diode's array. C_F sits beside the OTA's `inn`, with its top plate on `in`.
+
+The `in` net runs on Metal2 inside the subcell `in_route`, between a Metal1 shield below and a Metal3 shield above, both on `vcm` and tied together by via stacks 1.1 µm from the route. Other nets' Metal2 stays at least 1 µm from the route. Five short Metal2 links of `in` lie outside `in_route`, and 7.1 µm² of them are not under both shields (a listed miss of `tests/test_layout_check.py`): about 1.1 µm from each output device's drain track to the route, the rise to C_F's via stack, and the crossing of the OTA's guard ring to its `inn` track. The wiring capacitance from `in` to `fb` beside C_F reads 0.780 fF in signoff's extracted netlist of this release, over the 0.75 fF that the pulse budget gives it, and its largest part has not been found yet.
+
+`make signoff-layout`, which `make check` runs, passes the layout to signoff for DRC on the kit's full deck, LVS with pins and device sizes, and extraction of both cells, and those pass. A whole sign-off run of this release with the layout in the configuration was stopped during its spec check. Magic extracts each 0.3 µm finger of the two mirror diodes as a device, so the extracted `preamp` holds 8,402 devices, and one extracted noise run took about 12 minutes at ss_hot against 7 s on the schematic. The rows after extraction therefore wait for an extracted netlist that merges the parallel fingers (the planned klayout-pex extraction) or for a mirror with fewer fingers.
+
+The areas below are bounding boxes measured with klayout.db on `build/gds/preamp.gds`, drawn from the committed design point of this release.
+
+| part | width × height | area |
+|---|---|---|
+| whole cell | 352.2 µm × 328.4 µm | 115,650 µm² |
+| OTA (`preamp_ota`) | 137.2 µm × 164.4 µm | 22,565 µm² |
+| servo and bias (`servo`) | 195.0 µm × 328.4 µm | 64,036 µm² |
+| of which the sink diode array | 195.0 µm × 90.8 µm | 17,710 µm² |
+| of which the source diode array, with `hold` and `compensation` over it | 195.0 µm × 100.0 µm | 19,504 µm² |
+| of which `upper` (R_P) | 112.3 µm × 45.1 µm | 5,066 µm² |
+| of which `hold` | 47.2 µm × 47.2 µm | 2,228 µm² |
+| shielded route (`in_route`) | 39.6 µm × 36.6 µm | 1,449 µm² |
+| C_F | 11.2 µm × 11.2 µm | 124 µm² |
+
+The cell is nearly three times the stretch row's 40,000 µm². The two diode arrays alone take about 37,000 µm², and the space above the OTA (about 164 µm × 158 µm) is empty.
+
+`make layout-check` reads both GDS files and confirms that the pair is common-centroid (the halves' area-weighted centroids within 5 nm, rows ABBA over BAAB), that a dummy ends each row of the pair, that a closed ptap ring encloses the pair, and that the Metal2 of `in` in `in_route` lies under `vcm` on Metal1 and Metal3 with no via and no other net's Metal2 within 1 µm. It looks at `in_route` alone, so it does not see the short links above.
 
 ## Figures over the corners
 

@@ -28,7 +28,7 @@ The sizer works as a designer does by hand, from the device tables. For each can
 1. **Budgets.** ΣC is the 1 pF source, C_F, the input device's Cgg and the wiring and servo capacitances of the choices. The pulse row's limit less its 10 % margin (1.8 %) is shared out: the wiring share is 0.75 fF on the lowest C_F (0.56 %), the gain share is the error that the own row's 80.4 dB leaves at the least β (0.18 %), and the droop takes the rest (1.07 %). The droop share sets C_F/G_p, and with it G_p and the integral corner ω_i = G_p/(4·C_F).
 2. **Search.** A centring pass tries 128 bias settings (the gm/ID of the load, load cascode, input cascode, `casn_diode` and `casp_diode`) on a nominal pair and keeps the two whose worst first-stage saturation margin over corners is largest. The pair pass then tries each pair length, W·L and current on those settings. The second-stage pass sizes the second stage, the sink and `cass` on the cheapest first stage of each pair area. Last, the compensation pass picks the least Miller capacitor that keeps the phase margin. A candidate is dropped at the first row that it misses, in the order ss_hot, ss_cold, ff_hot, tt, ff_cold, sf and fs. Of the whole OTAs that meet every row, the sizer keeps the one with the least supply current, and among those within 5 % of it the one with the least in_1k_1meg.
 3. **The preamplifier.** The cell `preamp` takes C_F as a square cap_cmim of the chosen capacitance, and the servo's devices from the choices' `[servo.devices]` table. The sizer scales the two rppd pieces of the servo's R_P alike until the highest hand value of G_p = 1/(N·R_P) over the corners meets the droop budget's G_p less 10 %, where N is the servo's output mirror ratio (3600, from equal fingers) and R_P follows the kit's rppd model at each corner's sheet resistance and temperature.
-4. **Confirmation.** The chosen candidate's schematics are drawn and netlisted, and ngspice runs the OTA's otagain and otanoise benches and an operating point, and the preamplifier's noise and loop benches and its input admittance at 300 Hz, at tt and 1.08 V and at the worst predicted corner of noise and of gain. The real part of that admittance is G_p, because the integral path and C_F are both imaginary there. Both sets of figures are written into the design point.
+4. **Confirmation.** The chosen candidate's schematics are drawn and netlisted, and ngspice runs the OTA's otagain and otanoise benches and an operating point, and the preamplifier's noise and loop benches, its input admittance at 30 Hz and 300 Hz and its operating point with three times the leakage drawn out of `in`, at tt and 1.08 V and at the worst predicted corner of noise and of gain. The real part of that admittance is G_p, because the integral path and C_F are both imaginary there. Both sets of figures are written into the design point.
 
 A candidate is held to these targets at every corner and supply.
 
@@ -109,4 +109,4 @@ The pair areas of 100 µm² to 200 µm² gave no whole OTA within the search. Th
 
 ## Run time
 
-`make bench-size JOBS=2` sizes once into `build/design-bench/` and prints the counts and the time. Its run on this machine printed `size: 432 candidates, 2873 corner points, 12 ngspice runs in 71.7 s on 2 workers`, against a target of 2 minutes, and the design point it wrote equals the committed one, which was sized on 8 workers.
+`make bench-size JOBS=2` sizes once into `build/design-bench/` and prints the counts and the time. Its run on this machine printed `size: 432 candidates, 2873 corner points, 14 ngspice runs in 65.3 s on 2 workers`, against a target of 2 minutes, and the design point it wrote equals the committed one, which was sized on 4 workers.
