@@ -14,7 +14,7 @@ VIEWS := xschem/preamp_ota.sch xschem/preamp_ota.sym benches/preamp_ota_otanoise
 	$(foreach bench,op loop noise pulse psrr offset startup,benches/preamp_$(bench).sp)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install tables bench-tables size bench-size design views commit-views layout-check signoff-layout check test signoff clean
+.PHONY: all install tables bench-tables size bench-size design views commit-views layout-check pex check test signoff clean
 
 all: tables size views
 
@@ -63,11 +63,12 @@ test: install
 signoff:
 	signoff run signoff/$(BLOCK).toml
 
-# the preamplifier's layout in DRC, LVS and extraction, which the whole run leaves out for now
-signoff-layout:
-	signoff run signoff/preamp.toml -D preamp_layout=build/gds/preamp.gds --only drc,lvs,pex
+# signoff's Magic extraction of the preamplifier, with its parallel fingers merged for the benches
+pex: views
+	signoff extract signoff/preamp.toml preamp -D preamp_extracted=
+	$(MIYO) pex
 
-check: all test layout-check signoff-layout
+check: all test layout-check pex
 	signoff run signoff/preamp.toml
 
 clean:

@@ -20,13 +20,13 @@ A row is covered either by a test or run that exists now or by the row of the op
      - With C_F/G_p = 250 µs the servo droops the step of a 10 µs pulse by 1 − (τ/t)(1 − e^(−t/τ)) = 1.97 %, and 70 dB of OTA gain at a noise gain of 12 costs another 0.38 %. At ff with bcs passives τ falls to about 207 µs (2.38 % of droop by the same formula), and every 1.5 fF between ``in`` and ``fb`` costs a further 1 %, so the step reads more than 2 % low before any layout coupling is added.
      - serious
      - The 2 % is shared out as droop ≤ 1.2 % (C_F/G_p ≥ 420 µs at the lowest R·C corner), OTA gain ≥ 80 dB (≤ 0.12 %) and wiring capacitance from ``in`` to ``fb`` ≤ 0.75 fF (≤ 0.5 %). The step is read 2 µs after the pulse ends. The shares are ``pulse_budget`` in ``specs/preamp.toml``, and ``miyo-gauge pulse`` adds them up against the specification's limit. Note that 80 dB at β = 0.08 gives 0.125 %, so the gain share of 0.12 % needs 80.4 dB there. Finding 13 shows that the gain share is not met yet.
-     - The pulse row on the schematic of ``preamp`` at every corner and supply (worst 1.33 % at ff_hot, 1.08 V in the sign-off run of this release), the sizer's budget, which moves the shares within 1.8 % and sets C_F/G_p ≥ 464 µs (``test_budgets_by_hand``), and ``test_droop_by_hand``, ``test_budget_point_meets_every_share`` and ``test_each_share_just_past`` in ``tests/test_noise.py``. The wiring limit is held by the layout: the extracted capacitance from ``in`` to ``fb`` beside C_F reads 0.780 fF in the sign-off extraction of this release, over its 0.75 fF, and the miss is listed under ``gauge:build:preamp-layout``.
+     - The pulse row after extraction at every corner and supply (worst 1.96 % at ff_cold, 1.2 V in the sign-off run of this release), the sizer's budget, which moves the shares within 1.8 % and sets C_F/G_p ≥ 464 µs (``test_budgets_by_hand``), and ``test_droop_by_hand``, ``test_budget_point_meets_every_share`` and ``test_each_share_just_past`` in ``tests/test_noise.py``. The wiring limit is held by the layout: the extracted capacitance from ``in`` to ``fb`` beside C_F reads 0.780 fF in the sign-off extraction of this release, over its 0.75 fF, and the miss is listed under ``gauge:build:preamp-layout``.
    * - 2
      - A proportional servo moves the output's rest point and clips the pulse
      - 60 pA of gate leakage through a 3.1 GΩ proportional servo lifts ``out`` about 0.19 V above its 0.54 V rest point at 1.08 V. A 4 nA, 10 µs pulse in the same direction adds about a quarter of a volt and takes ``out`` close to 1 V, where the output PMOS is in triode. A pulse bench that runs +4 nA and then −4 nA back to back never sees this side.
      - serious
      - The servo has a proportional path and an integral path, so ``out`` rests at ``vcm`` for any leakage. The integral corner stays under G_p/(4·C_F). Each pulse direction is a separate run from rest, and the crossings run the pulse bench too.
-     - The pulse row on the schematic in both directions at every corner, and ``vout_v`` of the op bench (within 8 mV of vcm at every corner in the sign-off run of this release). The crossings are tracked by ``gauge:study:crossings``.
+     - The pulse row after extraction in both directions at every corner, and ``vout_v`` of the op bench (within 7.7 mV of vcm at every corner in the sign-off run of this release). The crossings are tracked by ``gauge:study:crossings``.
    * - 3
      - Re-sizing erases the planted design-point faults, and the rebuilt check compares files with themselves
      - comp_cap_third cuts the Miller capacitor in the committed design point, but a build that sizes again writes the full value back, so spec:pm passes and the fault escapes. In CI the same build rewrote the committed views before the rebuilt check compared them, so each view was compared with itself.
@@ -44,19 +44,19 @@ A row is covered either by a test or run that exists now or by the row of the op
      - ``in`` has no DC path but the servo. After a 10 µs supply ramp it sits near 0 V with ``out`` at a rail, and a servo current of a few hundred picoamperes takes 5 ms to 30 ms to bring it to ``vcm``. A 100 µs overload leaves the channel dead for about 2 ms. Every bench started from an operating point.
      - serious
      - A startup bench, the binding row startup (``in`` within 1 mV of ``vcm`` at most 20 ms after the ramp) and the stretch row recovery (at most 5 ms after the overload).
-     - The startup row on the schematic at every corner and supply, from below and above ``vcm`` (worst 6.39 ms at ff_cold, 1.08 V in the sign-off run of this release), and the recovery stretch row after ±4 nA for 100 µs (worst 2.35 ms at ss_hot, 1.08 V). The startup bench's largest step is 2 µs through the overload, because a 20 µs step aborted there. The rows after extraction wait for the layout (``preamp:spec:startup``).
+     - The startup row after extraction at every corner and supply, from below and above ``vcm`` (worst 5.45 ms at fs, 1.08 V in the sign-off run of this release), and the recovery stretch row after ±4 nA for 100 µs (worst 2.39 ms at ss_hot, 1.08 V). The startup bench's largest step is 2 µs through the overload, because a 20 µs step aborted there.
    * - 6
      - The servo bias fault is caught only by a noise row of the low band
      - A tenfold servo bias raises the servo's shot noise by √10. Against the requested rows alone, in_1k_1meg rises from about 35 pA to 49 pA rms, still under its 60 pA, and vn_1meg does not move, so servo_bias_x10 escapes.
      - serious
      - The binding row in_1k_100k (at most 6 pA rms from 1 kHz to 100 kHz) covers the band of single-channel work, where the servo's floor dominates. The servo's class-AB output runs at about 110 pA a side at tt, and ten times that puts in_1k_100k above 11 pA rms.
-     - The fault ``servo_bias_x10`` against spec:in_1k_100k/schematic, caught in the sign-off run of this release. Its patch widens the class-AB stack's reference currents 4.7 times, which gives ten times the quiescent current because the class-AB loop is translinear.
+     - The fault ``servo_bias_x10`` against spec:in_1k_100k, caught in the sign-off run of this release. Its patch widens the class-AB stack's reference currents 4.7 times, which gives ten times the quiescent current because the class-AB loop is translinear.
    * - 7
      - The bandwidth figure can pick up the servo's corner
      - With the servo's corner at 624 Hz the closed-loop transimpedance is already 3 dB under 1/(2πf·C_F) below that frequency. A bench that reports the first −3 dB crossing from a low start prints 0.0006 MHz.
      - minor
      - bw is the highest −3 dB crossing in a sweep from 10 kHz to 100 MHz.
-     - The loop bench takes the last −3 dB fall from 10 kHz, and ``tests/test_benches.py`` runs it on a stand-in whose servo corner is at 624 Hz, which still prints the loop's bandwidth. The bw row on the schematic is at least 10.7 MHz over the corners in the sign-off run of this release.
+     - The loop bench takes the last −3 dB fall from 10 kHz, and ``tests/test_benches.py`` runs it on a stand-in whose servo corner is at 624 Hz, which still prints the loop's bandwidth. The bw row after extraction is at least 10.6 MHz over the corners in the sign-off run of this release.
    * - 8
      - The sensor fault targets a row that fails on the clean copy
      - The sensor has no layout in this release, so spec:slope fails on a clean copy and npn_ratio_1to1 can never turn it from a pass into a fail.
@@ -98,13 +98,13 @@ A row is covered either by a test or run that exists now or by the row of the op
      - After start-up the servo brings ``out`` to ``vcm``, but ``in`` rests at ``vcm`` plus the OTA's offset for good. The startup row wants ``in`` within 1 mV of ``vcm``, while the offset budget allows 3σ = 3.5 mV (σ = 1.17 mV), so about 39 % of parts pass the ±5 mV offset row and never settle, and the yield row, which counts every binding row, stops near 61 %. The first-cut OTA shows the case on its own: In the sign-off run of this release, the stretch row ``ota_offset_sigma`` took 40 mismatch samples at tt and 1.08 V and gave σ = 0.70 mV about a mean of −0.05 mV, with 7 samples more than 1 mV from ``vcm``. The startup bench runs without mismatch and the yield run is outside CI, so no CI row would show it.
      - serious
      - The sizer predicts the whole offset at tt (random part from the kit's Pelgrom coefficients, systematic part from the first stage's output error) and prefers a pair that reaches σ ≤ 0.30 mV where no binding row loses its margin. The chosen 300 µm² pair is predicted at 0.328 mV, so the 0.30 mV target of finding 18 is missed and waits for the planned offset trim.
-     - The stretch row ``ota_offset_sigma``, which gave σ = 0.349 mV from 40 samples at tt and 1.08 V in the sign-off run of this release, the offset figures and the frontier table of the sizer's guide, and ``gauge:study:yield``. The startup row itself is met on the schematic.
+     - The stretch row ``ota_offset_sigma``, which gave σ = 0.349 mV from 40 samples at tt and 1.08 V in the sign-off run of this release, the offset figures and the frontier table of the sizer's guide, and ``gauge:study:yield``. The startup row itself is met after extraction.
    * - 15
      - A class-A servo whose standing current carries the leakage of a larger pair fails in_1k_100k or its range rule
      - At 85 °C a 200 µm² pair leaks 140 pA at 0.7 pA/µm². Carrying three times that on the standing current needs 420 pA of bias, above the 300 pA window, and in_1k_100k reads 6.13 pA rms against 6 pA.
      - serious
      - The servo's output is class AB, and the loop drives both sides, so the sourcing side carries the leakage. The sizer's noise rows use the floor 4q·(I_bias + I_gate) + 4kT·G_p with I_bias = 110 pA and the gate current at 0.7 pA/µm² at 85 °C, and the budget requires a sourcing range of three times that leakage (630 pA).
-     - in_1k_100k on the schematic at every corner (worst 5.14 pA rms at ff_hot, 1.2 V in the sign-off run of this release), floor_10k (worst 13.8 fA/√Hz), the startup row, which needs the servo's range, and ``test_servo_carries_three_times_the_leakage`` in ``tests/test_preamp.py``: with 630 pA drawn out of ``in``, ``out`` moves by 15 mV at tt and 28 mV at ss_hot in the sizer's confirmation of the committed design point.
+     - in_1k_100k after extraction at every corner (worst 5.04 pA rms at ff_hot, 1.2 V in the sign-off run of this release), floor_10k (worst 13.7 fA/√Hz), the startup row, which needs the servo's range, and ``test_servo_carries_three_times_the_leakage`` in ``tests/test_preamp.py``: with 630 pA drawn out of ``in``, ``out`` moves by 15 mV at tt and 28 mV at ss_hot in the sizer's confirmation of the committed design point.
    * - 16
      - A stacked PMOS cascode mirror leaves the first stage no headroom at ss and −20 °C
      - A stacked mirror rests its diode side at 1.08 V − 0.49 V − 0.49 V = 0.10 V, below the 0.15 V tail node.
@@ -134,7 +134,7 @@ A row is covered either by a test or run that exists now or by the row of the op
      - With the fix of finding 15 a fixed source sinks 60 pA. A 100 µs, 4 nA overload that puts 0.4 pC into ``in`` is removed in 6.7 ms, past the recovery row's 5 ms, and ``in`` coming out of the ramp above ``vcm`` with 1.15 pC on 2.3 pF takes 19 ms. A bench that overloads in one direction or starts ``in`` on one side sees only the loop-driven side.
      - serious
      - The servo's output is class AB, with both sides driven by the loop through the 1:3600 mirrors, and its integral path adds its current at the same node. The startup and recovery benches run the ramp and the overload in both directions, each from rest, and take the worse.
-     - The startup row (worst 6.39 ms) and the recovery stretch row (worst 2.35 ms) on the schematic at every corner and supply in the sign-off run of this release.
+     - The startup row (worst 5.45 ms) and the recovery stretch row (worst 2.39 ms) after extraction at every corner and supply in the sign-off run of this release.
    * - 21
      - The device tables biased the body the wrong way
      - The sweep put the source, gate and drain of sg13_lv_nmos at −VSB (and of sg13_lv_pmos at +VSB) with the body at 0 V, which forward-biases the body by VSB. The VSB = 0.2 V column of sg13_lv_nmos at ss, −20 °C, gm/ID = 15 S/A, L = 1 µm and VDS = 0.6 V read VGS = 0.380 V, 26 mV below its own VSB = 0 column, where a direct run with the body reverse-biased by 0.2 V gives 0.429 V. sg13_lv_pmos at ff, 85 °C, gm/ID = 8 S/A, L = 2 µm and VDS = 0.4 V read 0.441 V against 0.518 V. The agreement test did not see it, because its direct run used the same convention, and finding 10's tail headroom was wrong by the body effect twice over.

@@ -17,7 +17,7 @@ make check
 
 `make` makes the Python virtual environment `.venv` from `requirements.txt`, installs the package into it, and runs the main job on the embedded default. It first sweeps the device tables into `build/gmid/` where they are missing or stale (see the device tables guide in `doc/`). It then sizes both cells into `build/design/preamp.json`, and draws from the committed design point `design/preamp.json` into `build/`: the OTA's schematic, symbol, netlist, testbenches (otanoise, otaoffset and otagain) and layout, and the preamplifier's schematic, symbol, netlist and testbenches (op, loop, noise, pulse, psrr, offset and startup). `make design` copies the sizing over the committed design point when you accept it. The design point is first checked against the kit's smallest sizes and against the design choices in `specs/preamp.toml` (input device, least input length and the gate-area window of each input device). A value that fails stops the run with its key named. The other design choices (C_F, the servo's bias and devices, the margins, the saturation margins and the search grid) also live in `specs/preamp.toml`.
 
-`make check` runs `make`, then pytest, `make layout-check` and `make signoff-layout`, then `signoff run signoff/preamp.toml`. CI runs `.ci/run` with an empty HOME. That script installs `make` and `patch` from Debian, stops if a tool or the kit is missing, calls exactly `make check`, and prints the open-items list.
+`make check` runs `make`, then pytest, `make layout-check` and `make pex`, then `signoff run signoff/preamp.toml`. CI runs `.ci/run` with an empty HOME. That script installs `make` and `patch` from Debian, stops if a tool or the kit is missing, calls exactly `make check`, and prints the open-items list.
 
 The steps can also be run one at a time with the `miyo-gauge` command in `.venv` (`gmid`, `views`, `schematic` or `layout`). Two more commands are calculators of the noise and stability model (`miyo_gauge.noise`). `miyo-gauge reference` recomputes the reference design of Noise Optimization for High-Bandwidth Ion Channel Recordings, section 3.7, beside its measured 24 pA rms, as a comparison that gates nothing. `miyo-gauge pulse` adds up the errors of the pulse row (servo droop, OTA gain and wiring from `in` to `fb`) against their shares in `specs/preamp.toml` and against the specification's limit, which it reads from the locked `signoff/preamp.limits.toml`. The options `--design`, `--choices` and `--build` point it at another design point, another choices file or another output folder.
 
@@ -34,13 +34,13 @@ The steps can also be run one at a time with the `miyo-gauge` command in `.venv`
 | `make commit-views` | draws, then copies the drawn schematic, symbol and benches over their committed copies in `xschem/` and `benches/` |
 | `make test` | runs pytest alone |
 | `make layout-check` | checks the drawn GDS: the pair's common centroid and dummies, its closed guard ring and the shielded `in` route |
-| `make signoff-layout` | runs signoff's DRC, LVS and extraction alone on both cells with the preamplifier's layout, which the whole run leaves out for now |
+| `make pex` | takes signoff's Magic extraction of the preamplifier and merges its parallel MOS fingers into `build/pex/preamp.spice`, the netlist that signoff simulates |
 | `make signoff BLOCK=preamp` | runs `signoff run signoff/preamp.toml` on what `build/` holds now, without drawing first |
 | `make clean` | removes `build/` |
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool that the project needs but does not contain. It must be on the machine's PATH, and `signoff help` prints its manual. It builds nothing itself. `signoff/preamp.toml` tells it what to judge: the cell `preamp_ota` with its layout and netlist, the cell `preamp` with its netlist (its layout is drawn but kept out of the configuration for now, so its rows are judged on the schematic as ROW/schematic), the benches of both cells, the committed design point and views, and the planted faults `tail_half`, `comp_cap_third`, `servo_bias_x10` and `guard_ring_deleted`. The otagain bench feeds the project's own binding row `ota_gain` (the least open-loop gain at 10 Hz with `out` at vcm and vcm ± 0.27 V, at least 80.4 dB), and the otaoffset bench feeds the stretch row `ota_offset_sigma`, which prints the OTA's offset spread from 40 mismatch samples at tt and gates nothing. From these it runs DRC, LVS, extraction, every row of the specification at every corner, the planted faults and the rebuilt check. The limits are the specification's and stay in the locked files `signoff/preamp.limits.toml`, `signoff/tempsense.limits.toml` and `signoff/corners.toml`, which the project does not edit.
+The project is judged by `signoff`, a tool that the project needs but does not contain. It must be on the machine's PATH, and `signoff help` prints its manual. It builds nothing itself. `signoff/preamp.toml` tells it what to judge: the cell `preamp_ota` with its layout and netlist, the cell `preamp` with its layout, netlist and merged extraction, the benches of both cells, the committed design point and views, and the planted faults `tail_half`, `comp_cap_third`, `servo_bias_x10` and `guard_ring_deleted`. The otagain bench feeds the project's own binding row `ota_gain` (the least open-loop gain at 10 Hz with `out` at vcm and vcm ± 0.27 V, at least 80.4 dB), and the otaoffset bench feeds the stretch row `ota_offset_sigma`, which prints the OTA's offset spread from 40 mismatch samples at tt and gates nothing. From these it runs DRC, LVS, extraction, every row of the specification at every corner, the planted faults and the rebuilt check. The limits are the specification's and stay in the locked files `signoff/preamp.limits.toml`, `signoff/tempsense.limits.toml` and `signoff/corners.toml`, which the project does not edit.
 
 The last line of a run is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure of the run is listed in `signoff/pending`, and the run exits 0. `SIGNOFF FAIL` (exit 1) means that something failed that the list does not hold, and `SIGNOFF ERROR` (exit 2) means a configuration that cannot be read. CI prints the open-items list on every run, and no release is cut while it holds a row. Start a whole run in the background, because it takes minutes. Its report and every tool's log are left in `build/signoff/preamp/`.
 
@@ -99,7 +99,7 @@ Everything else is planned, and each part has its `gauge` row in `signoff/pendin
 
 | part | open item |
 |---|---|
-| the preamplifier's layout in sign-off, its wiring and area | `gauge:build:preamp-layout` |
+| the preamplifier layout's wiring, shielding and area | `gauge:build:preamp-layout` |
 | extraction with klayout-pex | `gauge:build:kpex` |
 | hand-over views (Verilog-A model, datasheet) | `gauge:build:veriloga`, `gauge:build:datasheet` |
 | temperature sensor | `gauge:build:tempsense-sizer`, `gauge:build:tempsense-layout` |

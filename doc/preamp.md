@@ -1,6 +1,6 @@
 # Voltage-clamp preamplifier
 
-The cell `preamp` holds the electrode node `in` at the clamp voltage `vcm` and converts the current into `in` to a voltage at `out`. It contains the OTA `preamp_ota`, the feedback capacitor C_F from `fb` to `in`, a DC servo and the servo's bias. Every element is a kit device. The sizer writes the cell into the design point beside the OTA, and the writers draw its schematic, symbol and seven testbenches from there. The layout generator draws the cell from the same design point. Its layout passes DRC, LVS and extraction, but the sign-off configuration still judges the cell's rows on the schematic as ROW/schematic, because an extracted run takes minutes (see Layout).
+The cell `preamp` holds the electrode node `in` at the clamp voltage `vcm` and converts the current into `in` to a voltage at `out`. It contains the OTA `preamp_ota`, the feedback capacitor C_F from `fb` to `in`, a DC servo and the servo's bias. Every element is a kit device. The sizer writes the cell into the design point beside the OTA, and the writers draw its schematic, symbol and seven testbenches from there. The layout generator draws the cell from the same design point, and signoff judges the cell's rows on its extracted netlist (see Layout).
 
 | port | direction | function |
 |---|---|---|
@@ -38,7 +38,7 @@ The same confirmation reads the integral corner from the input admittance at 30 
 
 The `in` net runs on Metal2 inside the subcell `in_route`, between a Metal1 shield below and a Metal3 shield above, both on `vcm` and tied together by via stacks 1.1 µm from the route. Other nets' Metal2 stays at least 1 µm from the route. Five short Metal2 links of `in` lie outside `in_route`, and 7.1 µm² of them are not under both shields (a listed miss of `tests/test_layout_check.py`): about 1.1 µm from each output device's drain track to the route, the rise to C_F's via stack, and the crossing of the OTA's guard ring to its `inn` track. The wiring capacitance from `in` to `fb` beside C_F reads 0.780 fF in signoff's extracted netlist of this release, over the 0.75 fF that the pulse budget gives it, and its largest part has not been found yet.
 
-`make signoff-layout`, which `make check` runs, passes the layout to signoff for DRC on the kit's full deck, LVS with pins and device sizes, and extraction of both cells, and those pass. A whole sign-off run of this release with the layout in the configuration was stopped during its spec check. Magic extracts each 0.3 µm finger of the two mirror diodes as a device, so the extracted `preamp` holds 8,402 devices, and one extracted noise run took about 12 minutes at ss_hot against 7 s on the schematic. The rows after extraction therefore wait for an extracted netlist that merges the parallel fingers (the planned klayout-pex extraction) or for a mirror with fewer fingers.
+Magic extracts each 0.3 µm finger of the two mirror diodes as a device of its own, so its netlist of `preamp` holds 8,402 devices, and one noise run on it took about 12 minutes at ss_hot against 7 s on the schematic. `make pex` therefore takes signoff's Magic extraction (`signoff extract`) and merges every set of parallel MOS fingers with equal gate, body, length and finger width into one device with their widths, areas and perimeters summed (`miyo_gauge/pex.py`), which leaves 64 devices and every one of Magic's 517 capacitors. The configuration names that copy as the cell's `extracted` netlist, which signoff holds to the schematic in LVS and to at least half of Magic's capacitance, and a noise run on it takes 4 s.
 
 The areas below are bounding boxes measured with klayout.db on `build/gds/preamp.gds`, drawn from the committed design point of this release.
 
@@ -60,24 +60,25 @@ The cell is nearly three times the stretch row's 40,000 µm². The two diode arr
 
 ## Figures over the corners
 
-The table gives each row's least, typical and greatest value over the seven corners at 1.08 V and 1.2 V, from the sign-off run of this release (`signoff run signoff/preamp.toml`) on the schematic of `preamp`. Typ is tt at 1.08 V. The offset row is 3σ of 40 mismatch samples at ss_cold and ss_hot and 1.08 V.
+The table gives each row's least, typical and greatest value over the seven corners at 1.08 V and 1.2 V, from the sign-off run of this release (`signoff run signoff/preamp.toml`, which ended SIGNOFF PASS) on the merged extraction of the layout. Typ is tt at 1.08 V. The offset row is 3σ of 40 mismatch samples at ss_cold and ss_hot and 1.08 V.
 
 | row | Min | Typ | Max | limit | status |
 |---|---|---|---|---|---|
-| in_1k_1meg (pA rms) | 41.4 | 47.2 | 55.3 | ≤ 60 | met on the schematic |
-| in_1k_100k (pA rms) | 3.19 | 3.87 | 5.14 | ≤ 6 | met on the schematic |
-| pm (deg) | 58.0 | 62.1 | 65.5 | ≥ 50 | met on the schematic |
-| bw (MHz) | 10.7 | 13.3 | 16.4 | ≥ 1 | met on the schematic |
-| idd (mA) | 0.315 | 0.363 | 0.431 | ≤ 2 | met on the schematic |
-| offset, 3σ about the mean (mV) | −0.89 | | 1.04 | within ±5 | met on the schematic |
-| pulse (%) | 0.85 | 1.05 | 1.33 | ≤ 2 | met on the schematic |
-| startup (ms) | 5.32 | 5.71 | 6.39 | ≤ 20 | met on the schematic |
-| pm_6p (deg), stretch | 80.3 | 81.8 | 83.0 | ≥ 50 | met on the schematic |
-| floor_10k (fA/√Hz), stretch | 7.60 | 9.76 | 13.8 | ≤ 15 | met on the schematic |
-| psrr (dB), stretch | 35.0 | 36.8 | 38.2 | ≥ 40 | missed on the schematic |
-| recovery (ms), stretch | 1.49 | 2.02 | 2.35 | ≤ 5 | met on the schematic |
+| in_1k_1meg (pA rms) | 40.0 | 45.6 | 53.4 | ≤ 60 | met |
+| in_1k_100k (pA rms) | 3.10 | 3.78 | 5.04 | ≤ 6 | met |
+| pm (deg) | 57.8 | 61.9 | 65.4 | ≥ 50 | met |
+| bw (MHz) | 10.6 | 13.1 | 16.2 | ≥ 1 | met |
+| idd (mA) | 0.315 | 0.363 | 0.431 | ≤ 2 | met |
+| offset, 3σ about the mean (mV) | −1.04 | | 1.13 | within ±5 | met |
+| pulse (%) | 1.35 | 1.60 | 1.96 | ≤ 2 | met |
+| startup (ms) | 4.49 | 4.82 | 5.45 | ≤ 20 | met |
+| pm_6p (deg), stretch | 80.2 | 81.7 | 82.9 | ≥ 50 | met |
+| floor_10k (fA/√Hz), stretch | 7.54 | 9.69 | 13.7 | ≤ 15 | met |
+| psrr (dB), stretch | 36.2 | 38.0 | 39.3 | ≥ 40 | missed |
+| recovery (ms), stretch | 1.53 | 2.06 | 2.39 | ≤ 5 | met |
+| area (µm²), stretch | | 115,650 | | ≤ 40,000 | missed |
 
-The worst in_1k_1meg and in_1k_100k are at ff_hot, where the servo's quiescent current and the input device's gate current are highest. The worst phase margin is at ff_cold and 1.2 V. The psrr stretch row misses by 5 dB at every corner, and its cause is not studied yet. No row has been judged after extraction, because the cell has no layout.
+The worst in_1k_1meg and in_1k_100k are at ff_hot, where the servo's quiescent current and the input device's gate current are highest. The worst phase margin is at ff_cold and 1.2 V. The pulse row has the least margin, 1.96 % at ff_cold and 1.2 V against 2 %, because the 0.780 fF from `in` to `fb` takes 0.58 % of it at the bcs cap corner, above its 0.56 % share. The psrr stretch row misses by up to 4 dB, and its cause is not studied yet. `vout_v` of the op bench stays within 7.7 mV of vcm at every corner.
 
 ## Testbenches
 
@@ -97,10 +98,11 @@ Each bench is a plain ngspice deck under `benches/`, drawn by the writers from t
 
 ## Planted faults
 
-| fault | edit of the design point | caught by | sign-off run of this release |
+| fault | edit | caught by | sign-off run of this release |
 |---|---|---|---|
-| comp_cap_third | the OTA's Miller capacitor keeps one unit of three | spec:pm/schematic | caught |
-| servo_bias_x10 | the class-AB stack's reference currents 4.7 times wider, which gives ten times the servo bias (1.12 nA and 1.08 nA at tt and 1.08 V against 129 pA and 92 pA), because the class-AB loop is translinear | spec:in_1k_100k/schematic | caught |
+| comp_cap_third | the OTA's Miller capacitor keeps one unit of three | spec:pm | caught |
+| servo_bias_x10 | the class-AB stack's reference currents 4.7 times wider, which gives ten times the servo bias (1.12 nA and 1.08 nA at tt and 1.08 V against 129 pA and 92 pA), because the class-AB loop is translinear | spec:in_1k_100k | caught |
 | tail_half | the OTA's tail source keeps half its fingers | spec:vn_1meg | caught |
+| guard_ring_deleted | the OTA's generator leaves out the guard ring | `make layout-check` printing `guard ring: FAIL` | caught |
 
-The servo bias figures of the second row come from a run of the op point with the patched widths at tt and 1.08 V, outside signoff, made while the patch was written.
+The circuit faults are built with `make views pex`, or `make views` for the OTA's. The servo bias figures of the second row come from a run of the op point with the patched widths at tt and 1.08 V, outside signoff, made while the patch was written.
