@@ -93,7 +93,7 @@ The small views are committed so that you can read them without building: the sc
 
 ## What is built and what is planned
 
-Built so far are the design point loader with its checks, the device tables (`make tables`), the noise and stability model, the OTA's sizer and its agreement check, the schematic, symbol and bench writers, the OTA's schematic, symbol, netlist and testbenches, the OTA's layout, the preamplifier's schematic, symbol, testbenches and layout with its DC servo and bias, the own layout check, the faults tail_half, comp_cap_third, servo_bias_x10 and guard_ring_deleted, and the sign-off configuration of both cells. The open-items list holds no row for the OTA's DRC, LVS, extraction, committed views, vn_1meg, ota_gain or the three faults, so a run must pass them.
+Built so far are the design point loader with its checks, the device tables (`make tables`), the noise and stability model, the OTA's sizer and its agreement check, the schematic, symbol and bench writers, the OTA's schematic, symbol, netlist and testbenches, the OTA's layout, the preamplifier's schematic, symbol, testbenches and layout with its DC servo and bias, the own layout check, the faults tail_half, comp_cap_third, servo_bias_x10 and guard_ring_deleted, and the sign-off configuration of both cells. The open-items list holds no row for either cell's DRC, LVS, extraction or binding rows, nor for the committed views, the design point or the four faults, so a run must pass them. The last sign-off run of this release ended SIGNOFF PASS for `preamp`.
 
 Everything else is planned, and each part has its `gauge` row in `signoff/pending`:
 
