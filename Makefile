@@ -63,8 +63,8 @@ test: install
 signoff:
 	signoff run signoff/$(BLOCK).toml
 
-# signoff's Magic extraction of the preamplifier, with its parallel fingers merged for the benches
-pex: views
+# signoff's Magic extraction of the drawn preamplifier, with its parallel fingers merged for the benches
+pex: install
 	signoff extract signoff/preamp.toml preamp -D preamp_extracted=
 	$(MIYO) pex
 

@@ -89,13 +89,18 @@ STRAP = 600
 PIN_SIZE = 200
 
 
+def cell_devices(point, name):
+    """One cell's devices from a validated design point."""
+    design.validate(point)
+    cell = point["cells"].get(name)
+    if not isinstance(cell, dict):
+        raise design.DesignError(f"cells.{name}: missing")
+    return cell["devices"]
+
+
 def devices_of(point):
     """The OTA's devices from a design point, validated."""
-    design.validate(point)
-    cell = point["cells"].get(CELL)
-    if not isinstance(cell, dict):
-        raise design.DesignError(f"cells.{CELL}: missing")
-    devices = cell["devices"]
+    devices = cell_devices(point, CELL)
     for group, model in MODELS.items():
         if group not in devices:
             raise design.DesignError(f"cells.{CELL}.devices.{group}: missing")

@@ -7,7 +7,7 @@ import klayout.db as db
 from .. import design
 from ..cells import PREAMP_DEVICES, PREAMP_PORTS
 from . import generator
-from .generator import Part, pack
+from .generator import Part, cell_devices, pack
 from .placement import cap_bank, shapes
 from .primitives import LAYERS, Canvas, LayoutError, microns, nm, pcell, snap
 from .routing import DROP, KEEP, RAIL, Channel, Router, rail
@@ -76,11 +76,7 @@ PIN_SIZE = 200
 
 def devices_of(point):
     """The preamplifier's devices from a design point, validated."""
-    design.validate(point)
-    cell = point["cells"].get(CELL)
-    if not isinstance(cell, dict):
-        raise design.DesignError(f"cells.{CELL}: missing")
-    devices = cell["devices"]
+    devices = cell_devices(point, CELL)
     for group, _, _ in PREAMP_DEVICES:
         if group not in devices:
             raise design.DesignError(f"cells.{CELL}.devices.{group}: missing")

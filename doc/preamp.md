@@ -38,7 +38,7 @@ The same confirmation reads the integral corner from the input admittance at 30 
 
 The `in` net runs on Metal2 inside the subcell `in_route`, between a Metal1 shield below and a Metal3 shield above, both on `vcm` and tied together by via stacks 1.1 µm from the route. Other nets' Metal2 stays at least 1 µm from the route. Five short Metal2 links of `in` lie outside `in_route`, and 7.1 µm² of them are not under both shields (a listed miss of `tests/test_layout_check.py`): about 1.1 µm from each output device's drain track to the route, the rise to C_F's via stack, and the crossing of the OTA's guard ring to its `inn` track. The wiring capacitance from `in` to `fb` beside C_F reads 0.780 fF in signoff's extracted netlist of this release, over the 0.75 fF that the pulse budget gives it, and its largest part has not been found yet.
 
-Magic extracts each 0.3 µm finger of the two mirror diodes as a device of its own, so its netlist of `preamp` holds 8,402 devices, and one noise run on it took about 12 minutes at ss_hot against 7 s on the schematic. `make pex` therefore takes signoff's Magic extraction (`signoff extract`) and merges every set of parallel MOS fingers with equal gate, body, length and finger width into one device with their widths, areas and perimeters summed (`miyo_gauge/pex.py`), which leaves 64 devices and every one of Magic's 517 capacitors. The configuration names that copy as the cell's `extracted` netlist, which signoff holds to the schematic in LVS and to at least half of Magic's capacitance, and a noise run on it takes 4 s.
+Magic extracts each 0.3 µm finger of the two mirror diodes as a device of its own, so its netlist of `preamp` holds 8,402 devices, and one noise run on it took about 12 minutes at ss_hot, in a sign-off run of this release that was stopped for it, against 7 s on the schematic. `make pex` therefore takes signoff's Magic extraction (`signoff extract`) and merges every set of parallel MOS fingers with equal gate, body, length and finger width into one device with their widths, areas and perimeters summed (`miyo_gauge/pex.py`), which leaves 64 devices and every one of Magic's 517 capacitors. The configuration names that copy as the cell's `extracted` netlist, which signoff holds to the schematic in LVS and to at least half of Magic's capacitance, and a direct ngspice run of the noise bench on it at tt and 1.08 V took 4 s.
 
 The areas below are bounding boxes measured with klayout.db on `build/gds/preamp.gds`, drawn from the committed design point of this release.
 
