@@ -20,13 +20,13 @@ A row is covered either by a test or run that exists now or by the row of the op
      - With C_F/G_p = 250 µs the servo droops the step of a 10 µs pulse by 1 − (τ/t)(1 − e^(−t/τ)) = 1.97 %, and 70 dB of OTA gain at a noise gain of 12 costs another 0.38 %. At ff with bcs passives τ falls to about 207 µs (2.38 % of droop by the same formula), and every 1.5 fF between ``in`` and ``fb`` costs a further 1 %, so the step reads more than 2 % low before any layout coupling is added.
      - serious
      - The 2 % is shared out as droop ≤ 1.2 % (C_F/G_p ≥ 420 µs at the lowest R·C corner), OTA gain ≥ 80 dB (≤ 0.12 %) and wiring capacitance from ``in`` to ``fb`` ≤ 0.75 fF (≤ 0.5 %). The step is read 2 µs after the pulse ends. The shares are ``pulse_budget`` in ``specs/preamp.toml``, and ``miyo-gauge pulse`` adds them up against the specification's limit. Note that 80 dB at β = 0.08 gives 0.125 %, so the gain share of 0.12 % needs 80.4 dB there. Finding 13 shows that the gain share is not met yet.
-     - The pulse row after extraction at every corner and supply (worst 1.96 % at ff_cold, 1.2 V in the sign-off run of this release), the sizer's budget, which moves the shares within 1.8 % and sets C_F/G_p ≥ 464 µs (``test_budgets_by_hand``), and ``test_droop_by_hand``, ``test_budget_point_meets_every_share`` and ``test_each_share_just_past`` in ``tests/test_noise.py``. The wiring limit is held by the layout: the extracted capacitance from ``in`` to ``fb`` beside C_F reads 0.780 fF in the sign-off extraction of this release, over its 0.75 fF, and the miss is listed under ``gauge:build:preamp-layout``.
+     - The pulse row after extraction at every corner and supply (worst 1.61 % at ff_cold, 1.2 V in the sign-off run of this release), the sizer's budget, which moves the shares within 1.8 % and sets C_F/G_p ≥ 464 µs (``test_budgets_by_hand``), and ``test_droop_by_hand``, ``test_budget_point_meets_every_share`` and ``test_each_share_just_past`` in ``tests/test_noise.py``. The wiring limit is held by ``make pex``, which fails when the extracted capacitance from ``in`` to ``fb`` beside C_F is over 0.75 fF (``test_pex_command_holds_the_wiring_limit`` in ``tests/test_pex.py``). It reads 0.301 fF in the sign-off extraction of this release.
    * - 2
      - A proportional servo moves the output's rest point and clips the pulse
      - 60 pA of gate leakage through a 3.1 GΩ proportional servo lifts ``out`` about 0.19 V above its 0.54 V rest point at 1.08 V. A 4 nA, 10 µs pulse in the same direction adds about a quarter of a volt and takes ``out`` close to 1 V, where the output PMOS is in triode. A pulse bench that runs +4 nA and then −4 nA back to back never sees this side.
      - serious
      - The servo has a proportional path and an integral path, so ``out`` rests at ``vcm`` for any leakage. The integral corner stays under G_p/(4·C_F). Each pulse direction is a separate run from rest, and the crossings run the pulse bench too.
-     - The pulse row after extraction in both directions at every corner, and ``vout_v`` of the op bench (within 7.7 mV of vcm at every corner in the sign-off run of this release). The crossings are tracked by ``gauge:study:crossings``.
+     - The pulse row after extraction in both directions at every corner, and ``vout_v`` of the op bench (within 7.8 mV of vcm at every corner in the sign-off run of this release). The crossings are tracked by ``gauge:study:crossings``.
    * - 3
      - Re-sizing erases the planted design-point faults, and the rebuilt check compares files with themselves
      - comp_cap_third cuts the Miller capacitor in the committed design point, but a build that sizes again writes the full value back, so spec:pm passes and the fault escapes. In CI the same build rewrote the committed views before the rebuilt check compared them, so each view was compared with itself.

@@ -86,3 +86,31 @@ def merge(source, target, origin):
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(out) + "\n")
     return sum(group["count"] for group in groups.values()), len(groups)
+
+
+def coupling(netlist, first, second):
+    """The sum of the extracted capacitors between two ports of the cell, in F, and their count."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise PexError(f"{netlist}: no extracted netlist")
+    lines = netlist.read_text().splitlines()
+    heads = [line.split() for line in lines if line.lower().startswith(".subckt ")]
+    if len(heads) != 1:
+        raise PexError(f"{netlist}: {len(heads)} .subckt lines, not one")
+    for net in (first, second):
+        if net not in heads[0][2:]:
+            raise PexError(f"{netlist}: {net} is not a port of {heads[0][1]}")
+
+    total, count = 0.0, 0
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields or fields[0][:1] not in "Cc":
+            continue
+        if len(fields) < 4:
+            raise PexError(f"line {number}: a capacitor needs two nodes and a value: {line!r}")
+        if {fields[1], fields[2]} == {first, second}:
+            total += value(fields[3], f"line {number}")
+            count += 1
+    if count == 0:
+        raise PexError(f"{netlist}: no capacitor between {first} and {second}")
+    return total, count

@@ -417,7 +417,7 @@ def preamp_drawn(tmp_path_factory):
     return path
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: five short Metal2 links of in lie outside in_route, 7.1 um2 of them unshielded")
+@pytest.mark.xfail(strict=True, reason="listed miss: five short Metal2 links of in lie outside in_route, 0.395 um2 of them in shield gaps")
 def test_links_of_in_outside_the_route_cell_are_shielded(preamp_drawn):
     layout = db.Layout()
     layout.read(str(preamp_drawn))

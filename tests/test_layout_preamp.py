@@ -5,8 +5,8 @@ import pytest
 
 from miyo_gauge import design
 from miyo_gauge.cells import PREAMP_PORTS
-from miyo_gauge.layout import preamp
-from miyo_gauge.layout.primitives import LABEL, LAYERS
+from miyo_gauge.layout import placement, preamp
+from miyo_gauge.layout.primitives import LABEL, LAYERS, LayoutError
 
 from conftest import DESIGN
 
@@ -72,6 +72,24 @@ def test_feedback_cap_is_drawn_at_its_size(drawn):
     box = mims[0].bbox()
     assert box.width() == round(device["unit_width"] * 1e9)
     assert box.height() == round(device["unit_length"] * 1e9)
+
+
+def test_feedback_cap_top_plate_is_reached_by_a_tongue(drawn):
+    _, layout, _ = drawn
+    cell = layout.cell("feedback_cap")
+    mim = region(cell, MIM)
+    metal = region(cell, "TopMetal1")
+    vias = region(cell, "Vmim")
+    print(f"feedback_cap: TopMetal1 {metal.bbox()} over MIM {mim.bbox()}, {vias.count()} Vmim")
+    assert metal.count() == 1 and metal.bbox().width() == placement.TONGUE_WIDTH
+    assert metal.bbox().bottom < mim.bbox().bottom and (metal & mim).area() < mim.area() / 10
+    assert vias.count() == placement.TONGUE_VIAS and (vias - mim).is_empty() and (vias - metal).is_empty()
+
+
+@pytest.mark.parametrize("width, length", [(1500, 9950), (9950, 2900), (0, 9950)])
+def test_tongue_cap_refuses_a_mim_too_small(width, length):
+    with pytest.raises(LayoutError, match="tongue|MIM of"):
+        placement.tongue_cap(db.Layout(), "small", width, length)
 
 
 def test_mirror_diodes_keep_their_fingers(drawn):

@@ -63,3 +63,47 @@ def test_missing_or_empty_extraction_fails(tmp_path):
     empty.write_text("* nothing\n")
     with pytest.raises(PexError, match="no .subckt"):
         pex.merge(empty, tmp_path / "out.spice", "x")
+
+
+def netlist(tmp_path, body, ports="vdd vss in fb"):
+    path = tmp_path / "wiring.spice"
+    path.write_text(f"* cell, extracted by Magic\n.subckt cell {ports}\n{body}.ends\n")
+    return path
+
+
+def test_coupling_sums_both_orders(tmp_path):
+    path = netlist(tmp_path, "Cw1 in fb 0.25f\nCw2 fb in 0.5f\nCw3 in vss 40f\nCw4 fb vdd 3f\n")
+    total, count = pex.coupling(path, "in", "fb")
+    print(f"in to fb: {total * 1e15:.3f} fF in {count} capacitors")
+    assert count == 2 and total == pytest.approx(0.75e-15)
+    assert pex.coupling(path, "fb", "in") == (total, count)
+
+
+@pytest.mark.parametrize("body, message", [
+    ("Cw1 in vss 1f\n", "no capacitor between in and fb"),
+    ("Cw1 in fb 0.3ff\n", "not a number"),
+    ("Cw1 in fb\n", "two nodes and a value"),
+])
+def test_garbled_or_absent_coupling_fails(tmp_path, body, message):
+    with pytest.raises(PexError, match=message):
+        pex.coupling(netlist(tmp_path, body), "in", "fb")
+
+
+def test_coupling_needs_both_ports(tmp_path):
+    with pytest.raises(PexError, match="fb is not a port"):
+        pex.coupling(netlist(tmp_path, "Cw1 in fb 0.3f\n", ports="vdd vss in out"), "in", "fb")
+    with pytest.raises(PexError, match="no extracted netlist"):
+        pex.coupling(tmp_path / "nokit.spice", "in", "fb")
+
+
+@pytest.mark.parametrize("femtofarads, status", [(0.75, 0), (0.7501, 1)])
+def test_pex_command_holds_the_wiring_limit(tmp_path, capsys, femtofarads, status):
+    from miyo_gauge import cli
+
+    extracted = netlist(tmp_path, f"Cw1 in fb {femtofarads}f\nX0 in fb vss vss sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=1u\n")
+    out = tmp_path / "merged.spice"
+    code = cli.main(["pex", "--extracted", str(extracted), "--out", str(out)])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert code == status
+    assert ("wiring from in to fb: pass" if status == 0 else "wiring from in to fb: FAIL") in printed

@@ -25,6 +25,16 @@ TRACK_MIN = 290
 UNIT_GAP = 600
 DUMMY_GAP = 600
 
+# a MIM unit reached by a TopMetal1 tongue (nm): Metal5 around MIM (MIM.c), TopMetal1's least width
+# (TM1.a), Vmim's size and space (TV1.a, TV1.b), TopMetal1 around Vmim (TV1.d), and the lowest Vmim's
+# inset from the MIM edge, over the 360 nm of MIM.d
+MIM_ENCLOSURE = 600
+TONGUE_WIDTH = 1640
+VMIM = 420
+VMIM_ENCLOSURE = 420
+VMIM_INSET = 420
+TONGUE_VIAS = 3
+
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 
 
@@ -227,6 +237,35 @@ def cap_bank(layout, name, width, length, count, columns):
     for polygon in top.merged().each():
         canvas.polygon("TopMetal1", polygon)
     return cell, units, bottom.bbox(), top.bbox()
+
+
+def tongue_cap(layout, name, width, length):
+    """One MIM unit whose top plate is reached by a TopMetal1 tongue from below, with no lid over it.
+
+    The PCell's lid covers the MIM to 0.57 um from its edge, and Magic's fringe from the lid's edges to
+    the 0.6 um of Metal5 around the MIM is most of the capacitance from top plate to bottom plate that
+    lies outside the device. The tongue crosses that margin once, on TopMetal1's least width, and holds
+    a column of Vmim. Returns the cell, the MIM, the Metal5 plate and the tongue, whose foot is the
+    plate's lower edge.
+    """
+    if width <= 0 or length <= 0:
+        raise LayoutError(f"{name}: a MIM of {width} x {length} nm")
+    depth = VMIM_INSET + (2 * TONGUE_VIAS - 1) * VMIM + VMIM_ENCLOSURE
+    if depth > length - VMIM_INSET or TONGUE_WIDTH > width:
+        raise LayoutError(f"{name}: a MIM of {width} x {length} nm cannot hold a tongue {depth} nm deep")
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    mim = db.Box(0, 0, width, length)
+    plate = mim.enlarged(MIM_ENCLOSURE, MIM_ENCLOSURE)
+    middle = snap(width // 2)
+    tongue = db.Box(middle - TONGUE_WIDTH // 2, plate.bottom, middle + TONGUE_WIDTH // 2, depth)
+    canvas.rect("MIM", mim)
+    canvas.rect("Metal5", plate)
+    canvas.rect("TopMetal1", tongue)
+    for k in range(TONGUE_VIAS):
+        bottom = VMIM_INSET + 2 * k * VMIM
+        canvas.rect("Vmim", db.Box(middle - VMIM // 2, bottom, middle + VMIM // 2, bottom + VMIM))
+    return cell, mim, plate, tongue
 
 
 def resistor(layout, name, width, length):

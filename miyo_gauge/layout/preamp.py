@@ -8,7 +8,7 @@ from .. import design
 from ..cells import PREAMP_DEVICES, PREAMP_PORTS
 from . import generator
 from .generator import Part, cell_devices, pack
-from .placement import cap_bank, shapes
+from .placement import cap_bank, shapes, tongue_cap
 from .primitives import LAYERS, Canvas, LayoutError, microns, nm, pcell, snap
 from .routing import DROP, KEEP, RAIL, Channel, Router, rail
 
@@ -70,7 +70,8 @@ COLUMN_GAP = 2000
 CAP_CLEARANCE = 3000
 STACK_SPACE = 400
 RUN_END = 1800
-LOWER_END = 2000
+TERMINAL_SPACE = 250
+PLATE_MARGIN = 100
 PIN_SIZE = 200
 
 
@@ -302,8 +303,8 @@ class Servo:
         self.route()
         return self.cell
 
-    def lay(self, row, rail_box, kind):
-        x = EDGE
+    def lay(self, row, rail_box, kind, start=EDGE):
+        x = start
         for part in row:
 
             # push an output device to the row's right end, so that the in route leaves the rows at once
@@ -371,22 +372,25 @@ class Servo:
         self.well = db.Box(self.left, self.strip.bottom, self.right, self.source.core.top).enlarged(WELL_ENCLOSURE, HV_WELL_ENCLOSURE)
         canvas.rect("NWell", self.well)
 
-        # islands: each pair of hv PMOS in a well of its own, tied to its body net
+        # islands: each pair of hv PMOS in a well of its own, tied to its body net, set side by side
         below = self.source.oxide.top + WELL_SPACE
+        depth = max(part.mos.active.top - part.mos.cell.bbox().bottom + part.mos.reach
+                    for _, parts in self.islands for part in parts)
+        bottom = below + depth + RAIL_GAP
+        x = EDGE
         self.island_rails = []
         for net, parts in self.islands:
-            depth = max(part.mos.active.top - part.mos.cell.bbox().bottom + part.mos.reach for part in parts)
-            bottom = below + depth + RAIL_GAP
             length = sum(part.width for part in parts) + DEVICE_GAP * (len(parts) - 1)
-            box = well_rail(canvas, EDGE - WELL_ENCLOSURE, EDGE + length + WELL_ENCLOSURE, bottom, "ntap")
-            self.lay(parts, box, "pmos")
+            box = well_rail(canvas, x - WELL_ENCLOSURE, x + length + WELL_ENCLOSURE, bottom, "ntap")
+            self.lay(parts, box, "pmos", x)
             tiles = [self.cell_box(part) for part in parts] + [box]
             well = generator.span(tiles).enlarged(WELL_ENCLOSURE + 400, HV_WELL_ENCLOSURE)
             canvas.rect("NWell", well)
             canvas.rect("ThickGateOx", well)
             self.island_rails.append((net, box))
-            below = well.top + WELL_SPACE
-        self.island_top = below - WELL_SPACE
+            x = well.right + WELL_SPACE + WELL_ENCLOSURE + 400
+        if x > self.right:
+            raise LayoutError(f"the islands need {x} nm, more than the rows' {self.right} nm")
 
         # the capacitors stand over the source array, which has no metal above Metal2
         self.capacitor_strip(self.source.core.bottom + PLATE_SPACE + STACK)
@@ -538,7 +542,7 @@ class Preamp:
         self.servo = servo
         width = nm(self.devices["feedback_cap"]["unit_width"] * 1e6)
         length = nm(self.devices["feedback_cap"]["unit_length"] * 1e6)
-        cap, _, plate, lid = cap_bank(self.layout, "feedback_cap", width, length, 1, 1)
+        cap, _, plate, tongue = tongue_cap(self.layout, "feedback_cap", width, length)
         column = COLUMN_GAP + SHIELD_WIDTH + CAP_CLEARANCE + plate.width() + CAP_CLEARANCE
         _, ibias_box, _ = self.ota_pins["ibias"]
         band = servo.channel.trunk("ibias")
@@ -567,10 +571,13 @@ class Preamp:
         half = ROUTE_WIDTH // 2
         y = inn.center().y
         tracks = []
+        links = []
         for part, track, stretch in servo.stretches:
             track, stretch = track.transformed(shift), stretch.transformed(shift)
-            canvas.rect("Metal2", db.Box(track.right - DROP, track.bottom, stretch.left + DROP, track.top))
+            canvas.rect("Metal2", db.Box(track.right, track.bottom, stretch.left + DROP, track.top))
             tracks.append(db.Box(stretch.left, stretch.bottom, x + half, stretch.top))
+            links.append(db.Box(track.right + TERMINAL_SPACE, track.bottom - SHIELD_MARGIN, stretch.left,
+                                track.top + SHIELD_MARGIN))
         run = db.Box(x - half, y - half, ota_box.left + RUN_END, y + half)
         riser = db.Box(x - half, min(box.bottom for box in tracks + [run]), x + half, max(box.top for box in tracks + [run]))
         wires = tracks + [run, riser]
@@ -578,7 +585,8 @@ class Preamp:
             drawn.rect("Metal2", box)
 
         # carry the run on across the guard ring to the inn track outside the route cell
-        canvas.rect("Metal2", db.Box(run.right - DROP, inn.bottom, inn.left + ROUTE_WIDTH, inn.top))
+        crossing = canvas.rect("Metal2", db.Box(run.right - DROP, inn.bottom, inn.left, inn.top))
+        ring = self.ring_metal(crossing)
 
         # C_F's top plate above the run, reached by a stub outside the route cell
         cap_x = x + SHIELD_WIDTH // 2 + CAP_CLEARANCE
@@ -597,19 +605,32 @@ class Preamp:
         shielded = db.Region()
         for box in wires:
             shielded.insert(box.enlarged(SHIELD_MARGIN, SHIELD_MARGIN))
+        for box in links:
+            shielded.insert(box)
         for tie in ties:
             shielded.insert(db.Box(x, tie.bottom, tie.right, tie.top).enlarged(100, 100))
         shielded.merge()
-        lower = shielded & db.Region(db.Box(shielded.bbox().left, shielded.bbox().bottom, ota_box.left + LOWER_END,
+
+        # stop the lower shield short of the OTA's guard ring, and lay it under the stub to C_F's stack
+        lower = shielded & db.Region(db.Box(shielded.bbox().left, shielded.bbox().bottom, ring.left - TERMINAL_SPACE,
                                             shielded.bbox().top))
+        rise = db.Box(stack_x - half, y + half, stack_x + half, stack.top)
+        lower = (lower + db.Region(stack.enlarged(SHIELD_MARGIN, SHIELD_MARGIN))
+                 + db.Region(rise.enlarged(SHIELD_MARGIN, 0))).merged()
         upper = (shielded + db.Region(db.Box(ota_box.left - SPINE, y - half - 2 * SHIELD_MARGIN, inn.left + 12000,
-                                             inp.top + SHIELD_MARGIN))).merged()
+                                             inp.top + SHIELD_MARGIN))
+                 + db.Region(db.Box(rise.left - SHIELD_MARGIN, y, rise.right + SHIELD_MARGIN,
+                                    stack.bottom - TERMINAL_SPACE))).merged()
         for polygon in lower.each():
             drawn.polygon("Metal1", polygon)
         for polygon in upper.each():
             drawn.polygon("Metal3", polygon)
         for tie in ties:
             drawn.stack(tie, "Metal1", "Metal3")
+
+        # lay a vss plate from the ring under the crossing inside it
+        canvas.rect("Metal1", db.Box(ring.right - 10, crossing.bottom - PLATE_MARGIN, crossing.right,
+                                     crossing.top + PLATE_MARGIN))
 
         # tie the upper shield to the OTA's inp and to the vcm trunk
         drawn.via("Via2", db.Box(inn.left + 6000, inp.bottom, inn.left + 6000 + DROP, inp.top))
@@ -629,10 +650,10 @@ class Preamp:
         cap_bottom = stack.top + CAP_CLEARANCE + PLATE_SPACE
         cdx, cdy = cap_x - plate.left, cap_bottom - plate.bottom
         canvas.place(cap, cdx, cdy)
-        plate, lid = plate.moved(cdx, cdy), lid.moved(cdx, cdy)
+        plate, tongue = plate.moved(cdx, cdy), tongue.moved(cdx, cdy)
         self.feedback = plate
         canvas.stack(stack, "Metal2", "TopMetal1")
-        canvas.rect("TopMetal1", db.Box(stack.left, stack.bottom, stack.right, lid.bottom + STACK))
+        canvas.rect("TopMetal1", db.Box(tongue.left, stack.bottom, tongue.right, tongue.top))
         fb = trunks["fb"]
         riser_x = plate.left + DROP
         canvas.rect("Metal5", db.Box(riser_x - DROP // 2, min(fb.bottom, plate.bottom), riser_x + DROP // 2, max(fb.top, plate.bottom + STACK)))
@@ -642,6 +663,19 @@ class Preamp:
         self.power(servo, shift, shielded)
         self.label(trunks, run)
         return self.cell
+
+    def ring_metal(self, crossing):
+        """The Metal1 of the OTA's guard ring where the crossing to inn passes over it."""
+        metal1 = db.Region(self.ota.begin_shapes_rec(self.layout.layer(*LAYERS["Metal1"]))).merged()
+        under = metal1 & db.Region(crossing)
+        if under.count() != 1:
+            raise LayoutError(f"the crossing to inn passes over {under.count()} pieces of the OTA's Metal1, not the ring alone")
+        ring = under.bbox()
+        plate = db.Box(ring.right, crossing.bottom - PLATE_MARGIN, crossing.right, crossing.top + PLATE_MARGIN)
+        near = metal1.interacting(db.Region(plate.enlarged(TERMINAL_SPACE, TERMINAL_SPACE))) - metal1.interacting(under)
+        if not near.is_empty():
+            raise LayoutError(f"the vss plate under the crossing to inn comes within {TERMINAL_SPACE} nm of {near.bbox()}")
+        return ring
 
     def power(self, servo, shift, shielded):
         canvas = self.canvas

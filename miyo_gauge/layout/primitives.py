@@ -31,6 +31,8 @@ LAYERS = {
     "Metal5": (67, 0),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
+    "MIM": (36, 0),
+    "Vmim": (129, 0),
 }
 PIN, LABEL = 2, 25
 

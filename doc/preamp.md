@@ -34,27 +34,37 @@ The same confirmation reads the integral corner from the input admittance at 30 
 
 ## Layout
 
-`miyo_gauge/layout/preamp.py` draws the cell with klayout.db. The OTA's own layout is placed as an instance. The servo and its bias fill a block of rows to its left, around one routing channel, with every hv device in its thick-oxide well and the hv devices whose body is a net other than vdd or vss in wells of their own. Each 3600-finger mirror diode is folded into 46 rows of parallel devices with fingers of 0.3 µm at L = 2 µm, and the capacitors `hold` and `compensation` lie over the source diode's array. C_F sits beside the OTA's `inn`, with its top plate on `in`.
+`miyo_gauge/layout/preamp.py` draws the cell with klayout.db. The OTA's own layout is placed as an instance. The servo and its bias fill a block of rows to its left, around one routing channel, with every hv device in its thick-oxide well and the hv devices whose body is a net other than vdd or vss in wells of their own, which stand side by side above the source array. Each 3600-finger mirror diode is folded into 46 rows of parallel devices with fingers of 0.3 µm at L = 2 µm, and the capacitors `hold` and `compensation` lie over the source diode's array. C_F sits beside the OTA's `inn`, with its top plate on `in`.
 
-The `in` net runs on Metal2 inside the subcell `in_route`, between a Metal1 shield below and a Metal3 shield above, both on `vcm` and tied together by via stacks 1.1 µm from the route. Other nets' Metal2 stays at least 1 µm from the route. Five short Metal2 links of `in` lie outside `in_route`, and 7.1 µm² of them are not under both shields (a listed miss of `tests/test_layout_check.py`): about 1.1 µm from each output device's drain track to the route, the rise to C_F's via stack, and the crossing of the OTA's guard ring to its `inn` track. The wiring capacitance from `in` to `fb` beside C_F reads 0.780 fF in signoff's extracted netlist of this release, over the 0.75 fF that the pulse budget gives it, and its largest part has not been found yet.
+C_F is drawn without the PCell's TopMetal1 lid. One TopMetal1 tongue of the least width (1.64 µm) crosses the 0.6 µm Metal5 margin of the bottom plate from below and holds a column of three Vmim. Note that Magic counts the fringe from the edges of a full lid to that margin as wiring from `in` to `fb`, and with the lid the wiring read 0.780 fF in signoff's extraction of the last release. Magic runs on edited copies of that layout, made outside the project, put about 0.47 fF of it on the lid and about 0.19 fF on the TopMetal1 strip that joined the lid to the via stack. With the tongue it reads 0.301 fF in the extraction of this release's sign-off run, against the 0.75 fF that the pulse budget gives it. `make pex` prints this figure and fails when it is over the budget. As a hand check from the coefficients of the kit's Magic extraction rules, the tongue's crossing of the margin gives 0.042 fF of overlap (1.64 µm × 0.6 µm at 42.7 aF/µm²), at most 0.079 fF of fringe from its two edges (65.9 aF/µm) and at most 0.060 fF from the margin's edge below it (36.4 aF/µm), 0.18 fF in all. The same edited-copy runs put 0.175 fF on the tongue and its strip and 0.126 fF on the rest of the route.
 
-Magic extracts each 0.3 µm finger of the two mirror diodes as a device of its own, so its netlist of `preamp` holds 8,402 devices, and one noise run on it took about 12 minutes at ss_hot, in a sign-off run of this release that was stopped for it, against 7 s on the schematic. `make pex` therefore takes signoff's Magic extraction (`signoff extract`) and merges every set of parallel MOS fingers with equal gate, body, length and finger width into one device with their widths, areas and perimeters summed (`miyo_gauge/pex.py`), which leaves 64 devices and every one of Magic's 517 capacitors. The configuration names that copy as the cell's `extracted` netlist, which signoff holds to the schematic in LVS and to at least half of Magic's capacitance, and a direct ngspice run of the noise bench on it at tt and 1.08 V took 4 s.
+The `in` net runs on Metal2 inside the subcell `in_route`, between a Metal1 shield below and a Metal3 shield above, both on `vcm` and tied together by via stacks 1.1 µm from the route. Other nets' Metal2 stays at least 1 µm from the route. Five short Metal2 links of `in` lie outside `in_route`: one from each output device's drain track to the route, the rise to C_F's via stack, and the crossing of the OTA's guard ring to its `inn` track. The shields reach over them too, and inside the ring the crossing lies over a vss plate of Metal1 joined to the ring. Where a shield must keep its space from other metal, a gap of 0.25 µm is left: next to each output drain's Metal1, on Metal3 below C_F's stack, and on Metal1 before the guard ring. These gaps come to 0.395 µm² (7.1 µm² in the last release) and are a listed miss of `tests/test_layout_check.py`.
+
+Magic extracts each 0.3 µm finger of the two mirror diodes as a device of its own, so its netlist of `preamp` holds 8,402 devices, and one noise run on it took about 12 minutes at ss_hot, in a sign-off run of this release that was stopped for it, against 7 s on the schematic. `make pex` therefore takes signoff's Magic extraction (`signoff extract`) and merges every set of parallel MOS fingers with equal gate, body, length and finger width into one device with their widths, areas and perimeters summed (`miyo_gauge/pex.py`), which leaves 64 MOS devices beside the 12 resistors and capacitors and every one of Magic's 493 parasitic capacitors. The configuration names that copy as the cell's `extracted` netlist, which signoff holds to the schematic in LVS and to at least half of Magic's capacitance, and a direct ngspice run of the noise bench on it at tt and 1.08 V took 4 s.
 
 The areas below are bounding boxes measured with klayout.db on `build/gds/preamp.gds`, drawn from the committed design point of this release.
 
 | part | width × height | area |
 |---|---|---|
-| whole cell | 352.2 µm × 328.4 µm | 115,650 µm² |
+| whole cell | 352.2 µm × 318.1 µm | 112,028 µm² |
 | OTA (`preamp_ota`) | 137.2 µm × 164.4 µm | 22,565 µm² |
-| servo and bias (`servo`) | 195.0 µm × 328.4 µm | 64,036 µm² |
+| servo and bias (`servo`) | 195.0 µm × 318.1 µm | 62,030 µm² |
 | of which the sink diode array | 195.0 µm × 90.8 µm | 17,710 µm² |
 | of which the source diode array, with `hold` and `compensation` over it | 195.0 µm × 100.0 µm | 19,504 µm² |
 | of which `upper` (R_P) | 112.3 µm × 45.1 µm | 5,066 µm² |
 | of which `hold` | 47.2 µm × 47.2 µm | 2,228 µm² |
-| shielded route (`in_route`) | 39.6 µm × 36.6 µm | 1,449 µm² |
+| shielded route (`in_route`) | 40.2 µm × 36.6 µm | 1,472 µm² |
 | C_F | 11.2 µm × 11.2 µm | 124 µm² |
 
-The cell is nearly three times the stretch row's 40,000 µm². The two diode arrays alone take about 37,000 µm², and the space above the OTA (about 164 µm × 158 µm) is empty.
+The cell is 2.8 times the stretch row's 40,000 µm². The OTA and the two diode arrays alone take about 59,800 µm², so the row cannot be met with mirrors of this ratio and finger. Three floorplans of the servo were drawn from the same design point and measured the same way:
+
+| rows | PMOS islands | cell area |
+|---|---|---|
+| 190 µm | stacked | 115,652 µm² (the last release) |
+| 250 µm | stacked | 118,704 µm² |
+| 190 µm | side by side | 112,028 µm² (this release) |
+
+Wider rows shorten the arrays, but the cell grows by more than its height falls. From 300 µm on the servo's vdd spine no longer reaches the OTA's vdd rail, and the generator stops with that error. The space above and below the OTA (137 µm wide, about 154 µm high in all) stays empty, because the OTA's ibias trunk sets its height beside the servo's channel.
 
 `make layout-check` reads both GDS files and confirms that the pair is common-centroid (the halves' area-weighted centroids within 5 nm, rows ABBA over BAAB), that a dummy ends each row of the pair, that a closed ptap ring encloses the pair, and that the Metal2 of `in` in `in_route` lies under `vcm` on Metal1 and Metal3 with no via and no other net's Metal2 within 1 µm. It looks at `in_route` alone, so it does not see the short links above.
 
@@ -64,21 +74,21 @@ The table gives each row's least, typical and greatest value over the seven corn
 
 | row | Min | Typ | Max | limit | status |
 |---|---|---|---|---|---|
-| in_1k_1meg (pA rms) | 40.0 | 45.6 | 53.4 | ≤ 60 | met |
+| in_1k_1meg (pA rms) | 40.0 | 45.5 | 53.4 | ≤ 60 | met |
 | in_1k_100k (pA rms) | 3.10 | 3.78 | 5.04 | ≤ 6 | met |
-| pm (deg) | 57.8 | 61.9 | 65.4 | ≥ 50 | met |
+| pm (deg) | 57.9 | 62.0 | 65.5 | ≥ 50 | met |
 | bw (MHz) | 10.6 | 13.1 | 16.2 | ≥ 1 | met |
 | idd (mA) | 0.315 | 0.363 | 0.431 | ≤ 2 | met |
 | offset, 3σ about the mean (mV) | −1.04 | | 1.13 | within ±5 | met |
-| pulse (%) | 1.35 | 1.60 | 1.96 | ≤ 2 | met |
-| startup (ms) | 4.49 | 4.82 | 5.45 | ≤ 20 | met |
-| pm_6p (deg), stretch | 80.2 | 81.7 | 82.9 | ≥ 50 | met |
+| pulse (%) | 1.07 | 1.29 | 1.61 | ≤ 2 | met |
+| startup (ms) | 4.70 | 5.12 | 5.82 | ≤ 20 | met |
+| pm_6p (deg), stretch | 80.2 | 81.7 | 83.0 | ≥ 50 | met |
 | floor_10k (fA/√Hz), stretch | 7.54 | 9.69 | 13.7 | ≤ 15 | met |
-| psrr (dB), stretch | 36.2 | 38.0 | 39.3 | ≥ 40 | missed |
-| recovery (ms), stretch | 1.53 | 2.06 | 2.39 | ≤ 5 | met |
-| area (µm²), stretch | | 115,650 | | ≤ 40,000 | missed |
+| psrr (dB), stretch | 36.2 | 38.0 | 39.4 | ≥ 40 | missed |
+| recovery (ms), stretch | 1.54 | 2.07 | 2.40 | ≤ 5 | met |
+| area (µm²), stretch | | 112,028 | | ≤ 40,000 | missed |
 
-The worst in_1k_1meg and in_1k_100k are at ff_hot, where the servo's quiescent current and the input device's gate current are highest. The worst phase margin is at ff_cold and 1.2 V. The pulse row has the least margin, 1.96 % at ff_cold and 1.2 V against 2 %, because the 0.780 fF from `in` to `fb` takes 0.58 % of it at the bcs cap corner, above its 0.56 % share. The psrr stretch row misses by up to 4 dB, and its cause is not studied yet. `vout_v` of the op bench stays within 7.7 mV of vcm at every corner.
+The worst in_1k_1meg and in_1k_100k are at ff_hot, where the servo's quiescent current and the input device's gate current are highest. The worst phase margin is at ff_cold and 1.2 V. The pulse row's worst is 1.61 % at ff_cold and 1.2 V against 2 %. The 0.301 fF from `in` to `fb` takes about 0.22 % of it at the bcs cap corner, well inside its 0.56 % share. The psrr stretch row misses by up to 3.8 dB, and the schematic misses it too (34.97 to 38.20 dB). Direct ngspice runs outside the project, on both netlists at every corner and supply, trace the loss to the OTA. Its pbias sink has an output conductance of 8.7 µS against the 168 µS of the pbias diode, so pbias follows vdd at 0.95 V/V. casn ripples with it, and so do the input pair's drains, whose gate-drain capacitance carries the ripple into `in`. The servo and its bias alone would give 63.7 dB. The extraction reads about 1.2 dB better than the schematic because the extracted devices take the model's layout overlap and Magic adds back only part of it, while all the wiring together costs about 1.1 dB. In the same runs a cascode on the pbias sink, its gate on `cass`, met 40 dB after extraction at every corner (worst 40.7 dB at ff_hot and 1.08 V) and on the schematic at all but ff_hot and 1.08 V (39.8 dB). That change to the OTA is not made in this release. `vout_v` of the op bench stays within 7.8 mV of vcm at every corner.
 
 ## Testbenches
 
