@@ -11,6 +11,28 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "preamp.json"
 
 
+@pytest.fixture(scope="session")
+def ota_gds(tmp_path_factory):
+    """The OTA drawn once from the committed design point, for the tests that only read it."""
+    from miyo_gauge import design
+    from miyo_gauge.layout import generator
+
+    path = generator.draw(design.load(DESIGN), tmp_path_factory.mktemp("ota_gds"))
+    print(f"drew {path}")
+    return path
+
+
+@pytest.fixture(scope="session")
+def preamp_gds(tmp_path_factory):
+    """The preamplifier drawn once from the committed design point, for the tests that only read it."""
+    from miyo_gauge import design
+    from miyo_gauge.layout import preamp
+
+    path = preamp.draw(design.load(DESIGN), tmp_path_factory.mktemp("preamp_gds"))
+    print(f"drew {path}")
+    return path
+
+
 @pytest.fixture
 def point():
     return copy.deepcopy(json.loads(DESIGN.read_text()))

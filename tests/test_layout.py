@@ -62,12 +62,8 @@ def gate_centroid(top, half):
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gds")
-    point = design.load(DESIGN)
-    path = generator.draw(point, folder)
-    print(f"drew {path}")
-    return point, path
+def drawn(ota_gds):
+    return design.load(DESIGN), ota_gds
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the sized OTA is 22,565 um2, over this test's 20,000 um2")

@@ -5,11 +5,9 @@ import shutil
 import klayout.db as db
 import pytest
 
-from miyo_gauge import cli, design
-from miyo_gauge.layout import check, generator
+from miyo_gauge import cli
+from miyo_gauge.layout import check
 from miyo_gauge.layout.primitives import LABEL, LAYERS
-
-from conftest import DESIGN
 
 # Activ's least space in SG13G2 (Act.b), the narrowest slot that opens the ring
 SLOT = 210
@@ -46,11 +44,8 @@ def instance(layout, parent, child):
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gds")
-    path = generator.draw(design.load(DESIGN), folder)
-    print(f"drew {path}")
-    return path
+def drawn(ota_gds):
+    return ota_gds
 
 
 @pytest.fixture(scope="module")
@@ -406,21 +401,10 @@ def test_command_fails_without_the_preamp(drawn, tmp_path, capsys):
     assert printed.splitlines()[-1] == "layout check: FAIL (shield)"
 
 
-@pytest.fixture(scope="module")
-def preamp_drawn(tmp_path_factory):
-    from miyo_gauge.layout import preamp as preamp_layout
-
-    folder = tmp_path_factory.mktemp("preamp_gds")
-    point = design.load(DESIGN)
-    path = preamp_layout.draw(point, folder)
-    print(f"drew the preamplifier into {path}")
-    return path
-
-
 @pytest.mark.xfail(strict=True, reason="listed miss: five short Metal2 links of in lie outside in_route, 0.395 um2 of them in shield gaps")
-def test_links_of_in_outside_the_route_cell_are_shielded(preamp_drawn):
+def test_links_of_in_outside_the_route_cell_are_shielded(preamp_gds):
     layout = db.Layout()
-    layout.read(str(preamp_drawn))
+    layout.read(str(preamp_gds))
     top = layout.cell("preamp")
     metal1, metal2, metal3 = (layer(layout, name) for name in ("Metal1", "Metal2", "Metal3"))
 
@@ -435,5 +419,5 @@ def test_links_of_in_outside_the_route_cell_are_shielded(preamp_drawn):
     # every link must lie under Metal1 and Metal3 of the whole cell
     cover = db.Region(top.begin_shapes_rec(metal1)) & db.Region(top.begin_shapes_rec(metal3))
     bare = links - cover
-    print(f"{links.count()} links of in outside in_route, {bare.area() * layout.dbu ** 2:.2f} um2 of them without both shields")
+    print(f"{links.count()} links of in outside in_route, {bare.area() * layout.dbu ** 2:.3f} um2 of them without both shields")
     assert bare.is_empty()

@@ -10,7 +10,6 @@ from miyo_gauge.layout.primitives import LABEL, LAYERS, LayoutError
 
 from conftest import DESIGN
 
-MIM = (36, 0)
 THICK_OXIDE = (44, 0)
 
 
@@ -33,14 +32,10 @@ def children(top):
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gds")
-    point = design.load(DESIGN)
-    path = preamp.draw(point, folder)
-    print(f"drew {path}")
+def drawn(preamp_gds):
     layout = db.Layout()
-    layout.read(str(path))
-    return point, layout, layout.cell(preamp.CELL)
+    layout.read(str(preamp_gds))
+    return design.load(DESIGN), layout, layout.cell(preamp.CELL)
 
 
 def test_cell_holds_the_ota_and_the_route(drawn):
@@ -66,7 +61,7 @@ def test_feedback_cap_is_drawn_at_its_size(drawn):
     point, layout, top = drawn
     device = devices(point)["feedback_cap"]
     cell = layout.cell("feedback_cap")
-    mims = list(region(cell, MIM).each())
+    mims = list(region(cell, "MIM").each())
     print(f"feedback_cap MIM: {[mim.bbox() for mim in mims]}")
     assert len(mims) == 1
     box = mims[0].bbox()
@@ -77,7 +72,7 @@ def test_feedback_cap_is_drawn_at_its_size(drawn):
 def test_feedback_cap_top_plate_is_reached_by_a_tongue(drawn):
     _, layout, _ = drawn
     cell = layout.cell("feedback_cap")
-    mim = region(cell, MIM)
+    mim = region(cell, "MIM")
     metal = region(cell, "TopMetal1")
     vias = region(cell, "Vmim")
     print(f"feedback_cap: TopMetal1 {metal.bbox()} over MIM {mim.bbox()}, {vias.count()} Vmim")

@@ -589,16 +589,21 @@ def build(layout, point):
         plan = Floorplan(layout, devices)
 
 
-def draw(point, gds_dir):
-    """Draw the OTA from a design point into gds_dir/preamp_ota.gds and return that path."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    build(layout, point)
+def write(layout, gds_dir, name):
+    """Write a layout to gds_dir/name.gds with no timestamps or PCell context, and return that path."""
     gds_dir = Path(gds_dir)
     gds_dir.mkdir(parents=True, exist_ok=True)
-    path = gds_dir / f"{CELL}.gds"
+    path = gds_dir / f"{name}.gds"
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     options.gds2_write_timestamps = False
     layout.write(str(path), options)
     return path
+
+
+def draw(point, gds_dir):
+    """Draw the OTA from a design point into gds_dir/preamp_ota.gds and return that path."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    build(layout, point)
+    return write(layout, gds_dir, CELL)

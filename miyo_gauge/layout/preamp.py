@@ -1,7 +1,5 @@
 """Preamplifier layout generator"""
 
-from pathlib import Path
-
 import klayout.db as db
 
 from .. import design
@@ -388,9 +386,9 @@ class Servo:
             canvas.rect("NWell", well)
             canvas.rect("ThickGateOx", well)
             self.island_rails.append((net, box))
+            if well.right > self.right + WELL_ENCLOSURE:
+                raise LayoutError(f"the islands reach {well.right} nm, past the rows' {self.right} nm")
             x = well.right + WELL_SPACE + WELL_ENCLOSURE + 400
-        if x > self.right:
-            raise LayoutError(f"the islands need {x} nm, more than the rows' {self.right} nm")
 
         # the capacitors stand over the source array, which has no metal above Metal2
         self.capacitor_strip(self.source.core.bottom + PLATE_SPACE + STACK)
@@ -718,11 +716,4 @@ def draw(point, gds_dir):
     layout = db.Layout()
     layout.dbu = 0.001
     build(layout, point)
-    gds_dir = Path(gds_dir)
-    gds_dir.mkdir(parents=True, exist_ok=True)
-    path = gds_dir / f"{CELL}.gds"
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    options.gds2_write_timestamps = False
-    layout.write(str(path), options)
-    return path
+    return generator.write(layout, gds_dir, CELL)

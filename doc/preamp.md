@@ -38,7 +38,7 @@ The same confirmation reads the integral corner from the input admittance at 30 
 
 C_F is drawn without the PCell's TopMetal1 lid. One TopMetal1 tongue of the least width (1.64 µm) crosses the 0.6 µm Metal5 margin of the bottom plate from below and holds a column of three Vmim. Note that Magic counts the fringe from the edges of a full lid to that margin as wiring from `in` to `fb`, and with the lid the wiring read 0.780 fF in signoff's extraction of the last release. Magic runs on edited copies of that layout, made outside the project, put about 0.47 fF of it on the lid and about 0.19 fF on the TopMetal1 strip that joined the lid to the via stack. With the tongue it reads 0.301 fF in the extraction of this release's sign-off run, against the 0.75 fF that the pulse budget gives it. `make pex` prints this figure and fails when it is over the budget. As a hand check from the coefficients of the kit's Magic extraction rules, the tongue's crossing of the margin gives 0.042 fF of overlap (1.64 µm × 0.6 µm at 42.7 aF/µm²), at most 0.079 fF of fringe from its two edges (65.9 aF/µm) and at most 0.060 fF from the margin's edge below it (36.4 aF/µm), 0.18 fF in all. The same edited-copy runs put 0.175 fF on the tongue and its strip and 0.126 fF on the rest of the route.
 
-The `in` net runs on Metal2 inside the subcell `in_route`, between a Metal1 shield below and a Metal3 shield above, both on `vcm` and tied together by via stacks 1.1 µm from the route. Other nets' Metal2 stays at least 1 µm from the route. Five short Metal2 links of `in` lie outside `in_route`: one from each output device's drain track to the route, the rise to C_F's via stack, and the crossing of the OTA's guard ring to its `inn` track. The shields reach over them too, and inside the ring the crossing lies over a vss plate of Metal1 joined to the ring. Where a shield must keep its space from other metal, a gap of 0.25 µm is left: next to each output drain's Metal1, on Metal3 below C_F's stack, and on Metal1 before the guard ring. These gaps come to 0.395 µm² (7.1 µm² in the last release) and are a listed miss of `tests/test_layout_check.py`.
+The `in` net runs on Metal2 inside the subcell `in_route`, between a Metal1 shield below and a Metal3 shield above, both on `vcm` and tied together by via stacks 1.1 µm from the route. Other nets' Metal2 stays at least 1 µm from the route. Five short Metal2 links of `in` lie outside `in_route`: one from each output device's drain track to the route, the rise to C_F's via stack, and the crossing of the OTA's guard ring to its `inn` track. The shields reach over them too, and inside the ring the crossing lies over a vss plate of Metal1 joined to the ring. Where a shield must keep its space from other metal, a gap of 0.25 µm is left: next to each output drain's Metal1, on Metal3 below C_F's stack, and on Metal1 before the guard ring. These gaps come to 0.395 µm² (7.1 µm² in the last release), as the listed case of `tests/test_layout_check.py` measures them on the drawn cell and prints them under `pytest -s`.
 
 Magic extracts each 0.3 µm finger of the two mirror diodes as a device of its own, so its netlist of `preamp` holds 8,402 devices, and one noise run on it took about 12 minutes at ss_hot, in a sign-off run of this release that was stopped for it, against 7 s on the schematic. `make pex` therefore takes signoff's Magic extraction (`signoff extract`) and merges every set of parallel MOS fingers with equal gate, body, length and finger width into one device with their widths, areas and perimeters summed (`miyo_gauge/pex.py`), which leaves 64 MOS devices beside the 12 resistors and capacitors and every one of Magic's 493 parasitic capacitors. The configuration names that copy as the cell's `extracted` netlist, which signoff holds to the schematic in LVS and to at least half of Magic's capacitance, and a direct ngspice run of the noise bench on it at tt and 1.08 V took 4 s.
 
@@ -56,7 +56,7 @@ The areas below are bounding boxes measured with klayout.db on `build/gds/preamp
 | shielded route (`in_route`) | 40.2 µm × 36.6 µm | 1,472 µm² |
 | C_F | 11.2 µm × 11.2 µm | 124 µm² |
 
-The cell is 2.8 times the stretch row's 40,000 µm². The OTA and the two diode arrays alone take about 59,800 µm², so the row cannot be met with mirrors of this ratio and finger. Three floorplans of the servo were drawn from the same design point and measured the same way:
+The cell is 2.8 times the stretch row's 40,000 µm². The OTA and the two diode arrays alone take about 59,800 µm², so the row cannot be met with mirrors of this ratio and finger. Three floorplans of the servo were drawn from the same design point and measured the same way. The generator of this release draws the last one, and the 250 µm rows were drawn by a copy of it with that row width, outside the project.
 
 | rows | PMOS islands | cell area |
 |---|---|---|
@@ -88,7 +88,7 @@ The table gives each row's least, typical and greatest value over the seven corn
 | recovery (ms), stretch | 1.54 | 2.07 | 2.40 | ≤ 5 | met |
 | area (µm²), stretch | | 112,028 | | ≤ 40,000 | missed |
 
-The worst in_1k_1meg and in_1k_100k are at ff_hot, where the servo's quiescent current and the input device's gate current are highest. The worst phase margin is at ff_cold and 1.2 V. The pulse row's worst is 1.61 % at ff_cold and 1.2 V against 2 %. The 0.301 fF from `in` to `fb` takes about 0.22 % of it at the bcs cap corner, well inside its 0.56 % share. The psrr stretch row misses by up to 3.8 dB, and the schematic misses it too (34.97 to 38.20 dB). Direct ngspice runs outside the project, on both netlists at every corner and supply, trace the loss to the OTA. Its pbias sink has an output conductance of 8.7 µS against the 168 µS of the pbias diode, so pbias follows vdd at 0.95 V/V. casn ripples with it, and so do the input pair's drains, whose gate-drain capacitance carries the ripple into `in`. The servo and its bias alone would give 63.7 dB. The extraction reads about 1.2 dB better than the schematic because the extracted devices take the model's layout overlap and Magic adds back only part of it, while all the wiring together costs about 1.1 dB. In the same runs a cascode on the pbias sink, its gate on `cass`, met 40 dB after extraction at every corner (worst 40.7 dB at ff_hot and 1.08 V) and on the schematic at all but ff_hot and 1.08 V (39.8 dB). That change to the OTA is not made in this release. `vout_v` of the op bench stays within 7.8 mV of vcm at every corner.
+The worst in_1k_1meg and in_1k_100k are at ff_hot, where the servo's quiescent current and the input device's gate current are highest. The worst phase margin is at ff_cold and 1.2 V. The pulse row's worst is 1.61 % at ff_cold and 1.2 V against 2 %. The 0.301 fF from `in` to `fb` takes about 0.22 % of it on the lowest C_F of the committed design point (0.135 pF at the bcs cap corner), well inside its 0.56 % share. The psrr stretch row misses by up to 3.8 dB, and the schematic misses it too (34.97 to 38.20 dB). Direct ngspice runs outside the project, on both netlists at every corner and supply, trace the loss to the OTA. Its pbias sink has an output conductance of 8.7 µS against the 168 µS of the pbias diode, so pbias follows vdd at 0.95 V/V. casn ripples with it, and so do the input pair's drains, whose gate-drain capacitance carries the ripple into `in`. The servo and its bias alone would give 63.7 dB. The extraction reads about 1.2 dB better than the schematic because the extracted devices take the model's layout overlap and Magic adds back only part of it, while all the wiring together costs about 1.1 dB. In the same runs a cascode on the pbias sink, its gate on `cass`, met 40 dB after extraction at every corner (worst 40.7 dB at ff_hot and 1.08 V) and on the schematic at all but ff_hot and 1.08 V (39.8 dB). That change to the OTA is not made in this release. `vout_v` of the op bench stays within 7.8 mV of vcm at every corner.
 
 ## Testbenches
 
