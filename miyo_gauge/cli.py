@@ -35,9 +35,13 @@ def _report(written):
 def _layouts(point, folder):
     from .layout import generator, preamp
 
-    paths = [generator.draw(point, folder)]
+    # draw the OTA once, and place that same cell in the preamplifier
+    layout = generator.new_layout()
+    generator.build(layout, point)
+    paths = [generator.write(layout, folder, generator.CELL)]
     if preamp.CELL in point["cells"]:
-        paths.append(preamp.draw(point, folder))
+        preamp.build(layout, point)
+        paths.append(generator.write(layout, folder, preamp.CELL))
     return paths
 
 

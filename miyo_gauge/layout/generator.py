@@ -589,6 +589,13 @@ def build(layout, point):
         plan = Floorplan(layout, devices)
 
 
+def new_layout():
+    """An empty layout on the 1 nm database unit that every cell here is drawn in."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
 def write(layout, gds_dir, name):
     """Write a layout to gds_dir/name.gds with no timestamps or PCell context, and return that path."""
     gds_dir = Path(gds_dir)
@@ -603,7 +610,6 @@ def write(layout, gds_dir, name):
 
 def draw(point, gds_dir):
     """Draw the OTA from a design point into gds_dir/preamp_ota.gds and return that path."""
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     build(layout, point)
     return write(layout, gds_dir, CELL)

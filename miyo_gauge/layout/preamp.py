@@ -713,7 +713,6 @@ def build(layout, point):
 
 def draw(point, gds_dir):
     """Draw the preamplifier into gds_dir/preamp.gds and return that path."""
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout = generator.new_layout()
     build(layout, point)
     return generator.write(layout, gds_dir, CELL)
