@@ -90,13 +90,16 @@ def _pex(args):
                                 "parallel MOS fingers merged, do not edit")
     print(f"miyo-gauge: {devices} extracted MOS merged into {merged}, written to {args.out}")
 
-    # hold the wiring beside C_F to its share of the pulse budget
+    # hold the wiring beside C_F to its share of the pulse budget, fb and out being one node in use
     limit = choice(design.load_choices(args.choices), "pulse_budget", "wiring_capacitance")
-    wiring, count = pex.coupling(args.out, "in", "fb")
+    parts = pex.coupling(args.out, "in", ("fb", "out"))
+    (feedback, feedback_count), (output, output_count) = parts["fb"], parts["out"]
+    wiring = feedback + output
 
     # allow the last bit of a value printed in femtofarads
     met = wiring <= limit * (1 + 1e-9)
-    print(f"wiring from in to fb: {'pass' if met else 'FAIL'}, {wiring * 1e15:.3f} fF in {count} capacitors, "
+    print(f"wiring beside C_F (in to fb and in to out): {'pass' if met else 'FAIL'}, {wiring * 1e15:.3f} fF "
+          f"({feedback * 1e15:.3f} fF and {output * 1e15:.3f} fF in {feedback_count + output_count} capacitors), "
           f"limit {limit * 1e15:.3f} fF")
     return 0 if met else 1
 
@@ -180,7 +183,7 @@ def main(argv=None):
     pulse.add_argument("--duration", type=float, default=10e-6, help="pulse length in s")
     pulse.add_argument("--gain", type=float, default=80.0, help="OTA DC gain in dB")
     pulse.add_argument("--beta", type=float, default=0.083, help="feedback factor C_F/sum_C")
-    pulse.add_argument("--wiring", type=float, default=0.75e-15, help="capacitance from in to fb in F")
+    pulse.add_argument("--wiring", type=float, default=0.75e-15, help="wiring capacitance beside C_F, from in to fb and out, in F")
     pulse.add_argument("--feedback", type=float, default=0.15e-12, help="C_F in F")
     pulse.set_defaults(run=_pulse)
     args = parser.parse_args(argv)

@@ -265,7 +265,7 @@ def gain_error(dc_gain_db, beta):
 
 
 def wiring_error(wiring_capacitance, feedback_capacitance):
-    """Share added by capacitance from in to fb beside C_F."""
+    """Share added by the wiring beside C_F, from in to fb and out."""
     return _not_negative("wiring_capacitance", wiring_capacitance) / _positive("feedback_capacitance", feedback_capacitance)
 
 

@@ -88,8 +88,8 @@ def merge(source, target, origin):
     return sum(group["count"] for group in groups.values()), len(groups)
 
 
-def coupling(netlist, first, second):
-    """The sum of the extracted capacitors between two ports of the cell, in F, and their count."""
+def coupling(netlist, node, others):
+    """The extracted capacitance from one port to each of the others, in F, with its capacitor count."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise PexError(f"{netlist}: no extracted netlist")
@@ -97,20 +97,25 @@ def coupling(netlist, first, second):
     heads = [line.split() for line in lines if line.lower().startswith(".subckt ")]
     if len(heads) != 1:
         raise PexError(f"{netlist}: {len(heads)} .subckt lines, not one")
-    for net in (first, second):
+    for net in (node, *others):
         if net not in heads[0][2:]:
             raise PexError(f"{netlist}: {net} is not a port of {heads[0][1]}")
 
-    total, count = 0.0, 0
+    parts = {other: [0.0, 0] for other in others}
     for number, line in enumerate(lines, start=1):
         fields = line.split()
         if not fields or fields[0][:1] not in "Cc":
             continue
         if len(fields) < 4:
             raise PexError(f"line {number}: a capacitor needs two nodes and a value: {line!r}")
-        if {fields[1], fields[2]} == {first, second}:
-            total += value(fields[3], f"line {number}")
-            count += 1
-    if count == 0:
-        raise PexError(f"{netlist}: no capacitor between {first} and {second}")
-    return total, count
+        if node not in fields[1:3]:
+            continue
+        other = fields[2] if fields[1] == node else fields[1]
+        if other in parts:
+            parts[other][0] += value(fields[3], f"line {number}")
+            parts[other][1] += 1
+
+    # An other with no capacitor reads 0, but none at all fails: a node lost in extraction would pass as no wiring.
+    if not any(count for _, count in parts.values()):
+        raise PexError(f"{netlist}: no capacitor between {node} and {' or '.join(others)}")
+    return {other: tuple(part) for other, part in parts.items()}

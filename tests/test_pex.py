@@ -65,45 +65,84 @@ def test_missing_or_empty_extraction_fails(tmp_path):
         pex.merge(empty, tmp_path / "out.spice", "x")
 
 
-def netlist(tmp_path, body, ports="vdd vss in fb"):
+def netlist(tmp_path, body, ports="vdd vss in out fb"):
     path = tmp_path / "wiring.spice"
     path.write_text(f"* cell, extracted by Magic\n.subckt cell {ports}\n{body}.ends\n")
     return path
 
 
-def test_coupling_sums_both_orders(tmp_path):
-    path = netlist(tmp_path, "Cw1 in fb 0.25f\nCw2 fb in 0.5f\nCw3 in vss 40f\nCw4 fb vdd 3f\n")
-    total, count = pex.coupling(path, "in", "fb")
-    print(f"in to fb: {total * 1e15:.3f} fF in {count} capacitors")
-    assert count == 2 and total == pytest.approx(0.75e-15)
-    assert pex.coupling(path, "fb", "in") == (total, count)
+BESIDE = ("fb", "out")
+
+
+def test_coupling_sums_each_net_in_both_orders(tmp_path):
+    path = netlist(tmp_path, "Cw1 in fb 0.25f\nCw2 fb in 0.5f\nCw3 in vss 40f\nCw4 fb vdd 3f\n"
+                             "Cw5 out in 0.1f\nCw6 in out 20a\nCw7 out fb 2f\n")
+    parts = pex.coupling(path, "in", BESIDE)
+    for net, (total, count) in parts.items():
+        print(f"in to {net}: {total * 1e15:.3f} fF in {count} capacitors")
+    assert parts["fb"][1] == 2 and parts["fb"][0] == pytest.approx(0.75e-15)
+    assert parts["out"][1] == 2 and parts["out"][0] == pytest.approx(0.12e-15)
+
+
+@pytest.mark.parametrize("body, present, absent", [
+    ("Cw1 in fb 0.3f\nCw2 out vss 1f\n", "fb", "out"),
+    ("Cw1 out in 0.3f\nCw2 fb vss 1f\n", "out", "fb"),
+])
+def test_one_absent_part_reads_zero(tmp_path, body, present, absent):
+    parts = pex.coupling(netlist(tmp_path, body), "in", BESIDE)
+    print(parts)
+    assert parts[present] == (pytest.approx(0.3e-15), 1)
+    assert parts[absent] == (0.0, 0)
 
 
 @pytest.mark.parametrize("body, message", [
-    ("Cw1 in vss 1f\n", "no capacitor between in and fb"),
+    ("Cw1 in vss 1f\nCw2 out fb 1f\n", "no capacitor between in and fb or out"),
     ("Cw1 in fb 0.3ff\n", "not a number"),
-    ("Cw1 in fb\n", "two nodes and a value"),
+    ("Cw1 out in 0.3f\nCw2 in fb\n", "two nodes and a value"),
 ])
 def test_garbled_or_absent_coupling_fails(tmp_path, body, message):
     with pytest.raises(PexError, match=message):
-        pex.coupling(netlist(tmp_path, body), "in", "fb")
+        pex.coupling(netlist(tmp_path, body), "in", BESIDE)
 
 
-def test_coupling_needs_both_ports(tmp_path):
-    with pytest.raises(PexError, match="fb is not a port"):
-        pex.coupling(netlist(tmp_path, "Cw1 in fb 0.3f\n", ports="vdd vss in out"), "in", "fb")
+@pytest.mark.parametrize("ports, missing", [("vdd vss in out", "fb"), ("vdd vss in fb", "out"), ("vdd vss out fb", "in")])
+def test_coupling_needs_every_port(tmp_path, ports, missing):
+    path = netlist(tmp_path, "Cw1 in fb 0.3f\nCw2 in out 0.1f\n", ports=ports)
+    with pytest.raises(PexError, match=f"{missing} is not a port"):
+        pex.coupling(path, "in", BESIDE)
+
+
+def test_coupling_needs_the_netlist(tmp_path):
     with pytest.raises(PexError, match="no extracted netlist"):
-        pex.coupling(tmp_path / "nokit.spice", "in", "fb")
+        pex.coupling(tmp_path / "nokit.spice", "in", BESIDE)
 
 
-@pytest.mark.parametrize("femtofarads, status", [(0.75, 0), (0.7501, 1)])
-def test_pex_command_holds_the_wiring_limit(tmp_path, capsys, femtofarads, status):
+@pytest.mark.parametrize("capacitors, status, figures", [
+    ("Cw1 in out 0.75f\n", 0, "pass, 0.750 fF (0.000 fF and 0.750 fF in 1 capacitors)"),
+    ("Cw1 in out 0.7501f\n", 1, "FAIL, 0.750 fF (0.000 fF and 0.750 fF in 1 capacitors)"),
+    ("Cw1 in fb 0.7f\nCw2 in out 0.5f\n", 1, "FAIL, 1.200 fF (0.700 fF and 0.500 fF in 2 capacitors)"),
+    ("Cw1 fb in 0.2f\nCw2 in fb 0.101f\nCw3 out in 0.1f\nCw4 in out 27a\n", 0,
+     "pass, 0.428 fF (0.301 fF and 0.127 fF in 4 capacitors)"),
+])
+def test_pex_command_holds_the_wiring_limit(tmp_path, capsys, capacitors, status, figures):
     from miyo_gauge import cli
 
-    extracted = netlist(tmp_path, f"Cw1 in fb {femtofarads}f\nX0 in fb vss vss sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=1u\n")
+    extracted = netlist(tmp_path, capacitors + "X0 in fb vss vss sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=1u\n")
     out = tmp_path / "merged.spice"
     code = cli.main(["pex", "--extracted", str(extracted), "--out", str(out)])
     printed = capsys.readouterr().out
     print(printed)
     assert code == status
-    assert ("wiring from in to fb: pass" if status == 0 else "wiring from in to fb: FAIL") in printed
+    assert f"wiring beside C_F (in to fb and in to out): {figures}, limit 0.750 fF" in printed
+
+
+def test_pex_command_fails_without_any_wiring_beside_the_capacitor(tmp_path, capsys):
+    from miyo_gauge import cli
+
+    extracted = netlist(tmp_path, "Cw1 in vss 40f\nCw2 fb out 1f\n")
+    code = cli.main(["pex", "--extracted", str(extracted), "--out", str(tmp_path / "merged.spice")])
+    printed = capsys.readouterr()
+    print(printed.out, printed.err)
+    assert code != 0
+    assert "no capacitor between in and fb or out" in printed.err
+    assert "pass" not in printed.out
