@@ -11,6 +11,7 @@ from miyo_gauge import design, spice, writers
 from conftest import DESIGN, printed, ROOT
 
 STAND_IN = ROOT / "tests" / "cases" / "preamp_standin.spice"
+LATCHING = ROOT / "tests" / "cases" / "preamp_latching.spice"
 PORTS = "vdd vss in vcm ibias out fb"
 CONTEXT = {"header": writers.header("a test"), "cell": "preamp", "ports": PORTS, "bias": "10u",
            "feedback_width": "10u", "feedback_length": "10u"}
@@ -114,6 +115,15 @@ def test_missing_feedback_size_fails(name):
         writers.TEMPLATES.get_template(f"{name}.sp.j2").render(context)
 
 
+def test_offset_bench_starts_from_the_clamped_state():
+    lines = render("offset").splitlines()
+    nodesets = [line.split()[1:] for line in lines if line.startswith(".nodeset")]
+    print(nodesets)
+    assert "vcommon vcm 0 {vdd/2}" in lines
+    assert len(nodesets) == 1
+    assert dict(field.split("=", 1) for field in nodesets[0]) == {f"v({net})": "{vdd/2}" for net in ("in", "out", "fb")}
+
+
 # every bench on the stand-in at tt, against hand values
 
 @pytest.fixture(scope="module")
@@ -175,6 +185,35 @@ def test_supply_rejection_and_timing_are_in_range(typical):
     assert 20 < typical["psrr"]["psrr_10k_db"] < 60
     assert 0 < typical["startup"]["settle_ms"] < 20
     assert 0 < typical["startup"]["recover_ms"] < 5
+
+
+# offset from the clamped state
+
+def without_nodeset(text):
+    lines = text.splitlines()
+    kept = [line for line in lines if not line.startswith(".nodeset")]
+    assert len(kept) == len(lines) - 1
+    return "\n".join(kept) + "\n"
+
+
+@pytest.mark.parametrize("shift", [2e-3, -3e-3])
+def test_nodeset_keeps_a_shifted_offset(typical, ota, tmp_path, shift):
+    figures = simulate("offset", ota, tmp_path / "nodeset", shift=shift)
+    plain = simulate("offset", ota, tmp_path / "plain", text=without_nodeset(render("offset")), shift=shift)
+    assert figures["vos_mv"] == pytest.approx(typical["offset"]["vos_mv"] + shift * 1e3, abs=0.01)
+    assert figures["vos_mv"] == pytest.approx(plain["vos_mv"], abs=1e-3)
+
+
+def test_nodeset_finds_the_clamped_of_two_operating_points(ota, tmp_path):
+    # the latching stand-in's plain op settles with out at vdd and in at vss
+    plain = printed(spice.run(deck(without_nodeset(render("offset")), ota, LATCHING), tmp_path / "plain"))
+    print(f"offset without the nodeset: {plain}")
+    assert plain["vos_mv"] < -500
+
+    # with the nodeset it settles 0.27 mV below vcm, the leak over the servo and the OTA's gain
+    clamped = printed(spice.run(deck(render("offset"), ota, LATCHING), tmp_path / "nodeset"))
+    print(f"offset with the nodeset: {clamped}")
+    assert clamped["vos_mv"] == pytest.approx(-0.54 / 100e9 / 0.2e-9 / 100 * 1e3, abs=0.01)
 
 
 # bandwidth

@@ -12,6 +12,9 @@ cload out 0 {cload}
 vfb out fb 0
 xdut {{ ports }} {{ cell }}
 
+* start the op from the clamped state, which a sample that fails gmin and source stepping can miss for a latched out
+.nodeset v(in)={vdd/2} v(out)={vdd/2} v(fb)={vdd/2}
+
 * take the offset as in minus vcm
 .control
 op
