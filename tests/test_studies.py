@@ -1,0 +1,156 @@
+"""Studies' readers and sums."""
+
+import json
+import shutil
+import sys
+
+import pytest
+
+from conftest import DESIGN, ROOT
+
+# the studies sit beside the package, not in it
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from studies import common, pbias_sink, psrr_schematic, servo_bias_x10  # noqa: E402
+
+NETLIST = """* a small drawn netlist
+.subckt preamp vdd vss in vcm ibias out fb
+xota vdd vss vcm in out ibias preamp_ota
+XMsource_out in source_gate vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=1
+XMsink_out in sink_gate vss vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1
+XCfeedback_cap in fb cap_cmim w=9.95u l=9.95u m=1
+.ends
+.subckt preamp_ota vdd vss inp inn out ibias
+XMpbias_sink pbias ibias vss vss sg13_lv_nmos w=32.11u l=1u ng=13 m=1
+XMpbias_diode pbias pbias vdd vdd sg13_lv_pmos w=34.16u l=2u ng=7 m=1
+.ends
+"""
+LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+sink_gds = 8.700000e-06
+diode_gm = 1.680000e-04
+diode_gds = 0.000000e+00
+No. of Data Rows : 1
+pbias_ac = 9.500000e-01
+"""
+
+
+@pytest.fixture
+def netlist(tmp_path):
+    path = tmp_path / "preamp.spice"
+    path.write_text(NETLIST)
+    return path
+
+
+# readers
+
+def test_figures_reads_each_printed_name():
+    values = common.figures(LOG, ("sink_gds", "diode_gm", "diode_gds", "pbias_ac"))
+    print(values)
+    assert values == {"sink_gds": 8.7e-6, "diode_gm": 1.68e-4, "diode_gds": 0.0, "pbias_ac": 0.95}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("", "printed no"),
+    (LOG.replace("pbias_ac = 9.500000e-01", ""), "printed no pbias_ac"),
+    (LOG.replace("9.500000e-01", "ten"), "garbled"),
+    (LOG.replace("9.500000e-01", "nan"), "nan"),
+    (LOG + "sink_gds = 1e-6\n", "twice"),
+])
+def test_figures_refuses_a_missing_or_garbled_run(log, message):
+    with pytest.raises(common.StudyError, match=message) as failure:
+        common.figures(log, ("sink_gds", "diode_gm", "diode_gds", "pbias_ac"))
+    print(failure.value)
+
+
+def test_probes_follow_the_drawn_names(netlist):
+    ota, _ = common.instance(netlist, "preamp", model="preamp_ota")
+    assert ota == "xota"
+    assert common.probe(netlist, "xdut.xota", "preamp_ota", "pbias_sink", "gds") == \
+        "@n.xdut.xota.xmpbias_sink.nsg13_lv_nmos[gds]"
+    assert common.probe(netlist, "xdut", "preamp", "source_out", "ids") == \
+        "@n.xdut.xmsource_out.nsg13_hv_pmos[ids]"
+
+
+def test_probes_refuse_a_device_that_is_not_drawn(netlist):
+    with pytest.raises(common.StudyError, match="no instance xmpbias_sink"):
+        common.probe(netlist, "xdut", "preamp", "pbias_sink", "gds")
+    netlist.write_text(NETLIST.replace("sink_gate vss vss sg13_hv_nmos", "sink_gate vss vss ideal_nmos"))
+    with pytest.raises(common.StudyError, match="not a kit MOS"):
+        common.probe(netlist, "xdut", "preamp", "sink_out", "ids")
+
+
+def test_decks_name_the_devices_of_the_committed_netlist(netlist):
+    point = common.load(DESIGN)
+    deck = pbias_sink.deck(netlist, point)
+    print(deck)
+    assert "let sink_gds = @n.xdut.xota.xmpbias_sink.nsg13_lv_nmos[gds]" in deck
+    assert "let pbias_ac = mag(v(xdut.xota.pbias))" in deck
+    assert "vsupply vdd 0 dc {vdd} ac 1" in deck and "ibias vdd ibias 10u" in deck
+    assert ".param vdd=1.08" in deck and ".lib cornerMOShv.lib mos_tt" in deck
+    deck = servo_bias_x10.deck(netlist, point, "a test")
+    assert "let sink_out = @n.xdut.xmsink_out.nsg13_hv_nmos[ids]" in deck
+
+
+# sums
+
+def test_pbias_follows_vdd_by_the_conductance_divider():
+    assert pbias_sink.follow(168e-6, 0.0, 8.7e-6) == pytest.approx(168 / 176.7)
+    assert pbias_sink.follow(1e-6, 1e-6, 0.0) == 1.0
+    with pytest.raises(common.StudyError):
+        pbias_sink.follow(168e-6, 0.0, -1e-6)
+
+
+def test_pbias_study_turns_the_run_into_figures():
+    values = pbias_sink.study(LOG)
+    assert values["pbias_sink_gds_us"] == pytest.approx(8.7)
+    assert values["diode_gm_over_sink_gds"] == pytest.approx(168 / 8.7)
+    assert values["pbias_per_vdd_10k"] == pytest.approx(0.95)
+
+
+def test_servo_study_takes_the_magnitude_and_the_ratio():
+    clean = servo_bias_x10.currents("source_out = -1.0e-10\nsink_out = 9.0e-11\n")
+    faulty = servo_bias_x10.currents("source_out = -1.1e-09\nsink_out = 9.9e-10\n")
+    values = servo_bias_x10.study(clean, faulty)
+    print(values)
+    assert values["source_out_clean_pa"] == pytest.approx(100)
+    assert values["sink_out_patched_pa"] == pytest.approx(990)
+    assert values["source_out_ratio"] == pytest.approx(11) and values["sink_out_ratio"] == pytest.approx(11)
+    with pytest.raises(common.StudyError, match="sink_out"):
+        servo_bias_x10.currents("source_out = 1e-10\n")
+    with pytest.raises(common.StudyError, match="no current"):
+        servo_bias_x10.study({"source_out": 0.0, "sink_out": 1e-10}, faulty)
+
+
+def test_psrr_spread_names_its_corners():
+    values = {"tt_1p08": 36.8, "ss_hot_1p08": 35.0, "ss_cold_1p2": 38.2}
+    extremes, worst, best = psrr_schematic.spread(values)
+    assert extremes == {"psrr_10k_db_min": 35.0, "psrr_10k_db_max": 38.2}
+    assert (worst, best) == ("ss_hot_1p08", "ss_cold_1p2")
+    assert psrr_schematic.label({"name": "ff_hot"}, 1.2) == "ff_hot_1p2"
+    with pytest.raises(common.StudyError, match="no corner"):
+        psrr_schematic.spread({})
+
+
+# the fault patch
+
+@pytest.mark.skipif(shutil.which("patch") is None, reason="patch is not on PATH")
+def test_patch_widens_the_stack_references(tmp_path):
+    copy = servo_bias_x10.patched(DESIGN, servo_bias_x10.PATCH, tmp_path / "patched")
+    clean = json.loads(DESIGN.read_text())["cells"]["preamp"]["devices"]
+    faulty = json.loads(copy.read_text())["cells"]["preamp"]["devices"]
+    for name in ("stack_n_source", "stack_p_sink"):
+        ratio = faulty[name]["total_width"] / clean[name]["total_width"]
+        print(f"{name}: {ratio:.2f} times wider")
+        assert ratio == pytest.approx(4.7, rel=0.01)
+    assert json.loads(DESIGN.read_text())["cells"]["preamp"]["devices"] == clean
+
+
+@pytest.mark.skipif(shutil.which("patch") is None, reason="patch is not on PATH")
+def test_patch_that_does_not_apply_stops_the_study(tmp_path):
+    # a point that already holds the fault refuses the patch
+    once = servo_bias_x10.patched(DESIGN, servo_bias_x10.PATCH, tmp_path / "once")
+    with pytest.raises(common.StudyError, match="does not apply"):
+        servo_bias_x10.patched(once, servo_bias_x10.PATCH, tmp_path / "twice")
+    with pytest.raises(common.StudyError, match="no fault patch"):
+        servo_bias_x10.patched(DESIGN, tmp_path / "missing.patch", tmp_path / "none")

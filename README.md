@@ -34,6 +34,7 @@ The steps can also be run one at a time with the `miyo-gauge` command in `.venv`
 | `make commit-views` | draws, then copies the drawn schematic, symbol and benches over their committed copies in `xschem/` and `benches/` |
 | `make test` | runs pytest alone |
 | `make layout-check` | checks the drawn GDS: the pair's common centroid and dummies, its closed guard ring and the shielded `in` route |
+| `make studies` | draws the committed design point into `build/studies/` and reruns the studies that the guides' figures name (the OTA's pbias sink against its diode, the schematic's psrr over the corners, and the servo bias under the planted fault `servo_bias_x10`), printing each figure with its run. It is not part of `make check` |
 | `make pex` | takes signoff's Magic extraction of the preamplifier and merges its parallel MOS fingers into `build/pex/preamp.spice`, the netlist that signoff simulates, and fails when the extracted wiring from `in` to `fb` is over the pulse budget's 0.75 fF |
 | `make signoff BLOCK=preamp` | runs `signoff run signoff/preamp.toml` on what `build/` holds now, without drawing first |
 | `make clean` | removes `build/` |

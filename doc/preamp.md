@@ -36,7 +36,7 @@ The same confirmation reads the integral corner from the input admittance at 30 
 
 `miyo_gauge/layout/preamp.py` draws the cell with klayout.db. The OTA's own layout is placed as an instance. The servo and its bias fill a block of rows to its left, around one routing channel, with every hv device in its thick-oxide well and the hv devices whose body is a net other than vdd or vss in wells of their own, which stand side by side above the source array. Each 3600-finger mirror diode is folded into 46 rows of parallel devices with fingers of 0.3 µm at L = 2 µm, and the capacitors `hold` and `compensation` lie over the source diode's array. C_F sits beside the OTA's `inn`, with its top plate on `in`.
 
-C_F is drawn without the PCell's TopMetal1 lid. One TopMetal1 tongue of the least width (1.64 µm) crosses the 0.6 µm Metal5 margin of the bottom plate from below and holds a column of three Vmim. Note that Magic counts the fringe from the edges of a full lid to that margin as wiring from `in` to `fb`, and with the lid the wiring read 0.780 fF in signoff's extraction of the last release. Magic runs on edited copies of that layout, made outside the project, put about 0.47 fF of it on the lid and about 0.19 fF on the TopMetal1 strip that joined the lid to the via stack. With the tongue it reads 0.301 fF in the extraction of this release's sign-off run, against the 0.75 fF that the pulse budget gives it. `make pex` prints this figure and fails when it is over the budget. As a hand check from the coefficients of the kit's Magic extraction rules, the tongue's crossing of the margin gives 0.042 fF of overlap (1.64 µm × 0.6 µm at 42.7 aF/µm²), at most 0.079 fF of fringe from its two edges (65.9 aF/µm) and at most 0.060 fF from the margin's edge below it (36.4 aF/µm), 0.18 fF in all. The same edited-copy runs put 0.175 fF on the tongue and its strip and 0.126 fF on the rest of the route.
+C_F is drawn without the PCell's TopMetal1 lid. One TopMetal1 tongue of the least width (1.64 µm) crosses the 0.6 µm Metal5 margin of the bottom plate from below and holds a column of three Vmim. Note that Magic counts the fringe from the edges of a full lid to that margin as wiring from `in` to `fb`, and with the lid the wiring read 0.780 fF in signoff's extraction of the last release. With the tongue it reads 0.301 fF in the extraction of this release's sign-off run, against the 0.75 fF that the pulse budget gives it. `make pex` prints this figure and fails when it is over the budget. As a hand check from the coefficients of the kit's Magic extraction rules, the tongue's crossing of the margin gives 0.042 fF of overlap (1.64 µm × 0.6 µm at 42.7 aF/µm²), at most 0.079 fF of fringe from its two edges (65.9 aF/µm) and at most 0.060 fF from the margin's edge below it (36.4 aF/µm), 0.18 fF in all.
 
 The `in` net runs on Metal2 inside the subcell `in_route`, between a Metal1 shield below and a Metal3 shield above, both on `vcm` and tied together by via stacks 1.1 µm from the route. Other nets' Metal2 stays at least 1 µm from the route. Five short Metal2 links of `in` lie outside `in_route`: one from each output device's drain track to the route, the rise to C_F's via stack, and the crossing of the OTA's guard ring to its `inn` track. The shields reach over them too, and inside the ring the crossing lies over a vss plate of Metal1 joined to the ring. Where a shield must keep its space from other metal, a gap of 0.25 µm is left: next to each output drain's Metal1, on Metal3 below C_F's stack, and on Metal1 before the guard ring. These gaps come to 0.395 µm² (7.1 µm² in the last release), as the listed case of `tests/test_layout_check.py` measures them on the drawn cell and prints them under `pytest -s`.
 
@@ -56,15 +56,14 @@ The areas below are bounding boxes measured with klayout.db on `build/gds/preamp
 | shielded route (`in_route`) | 40.2 µm × 36.6 µm | 1,472 µm² |
 | C_F | 11.2 µm × 11.2 µm | 124 µm² |
 
-The cell is 2.8 times the stretch row's 40,000 µm². The OTA and the two diode arrays alone take about 59,800 µm², so the row cannot be met with mirrors of this ratio and finger. Three floorplans of the servo were drawn from the same design point and measured the same way. The generator of this release draws the last one, and the 250 µm rows were drawn by a copy of it with that row width, outside the project.
+The cell is 2.8 times the stretch row's 40,000 µm². The OTA and the two diode arrays alone take about 59,800 µm², so the row cannot be met with mirrors of this ratio and finger. Two floorplans of the servo were drawn from the same design point and measured the same way, both with rows of 190 µm. The generator of this release draws the second.
 
 | rows | PMOS islands | cell area |
 |---|---|---|
 | 190 µm | stacked | 115,652 µm² (the last release) |
-| 250 µm | stacked | 118,704 µm² |
 | 190 µm | side by side | 112,028 µm² (this release) |
 
-Wider rows shorten the arrays, but the cell grows by more than its height falls. From 300 µm on the servo's vdd spine no longer reaches the OTA's vdd rail, and the generator stops with that error. The space above and below the OTA (137 µm wide, about 154 µm high in all) stays empty, because the OTA's ibias trunk sets its height beside the servo's channel.
+The space above and below the OTA (137 µm wide, about 154 µm high in all) stays empty, because the OTA's ibias trunk sets its height beside the servo's channel.
 
 `make layout-check` reads both GDS files and confirms that the pair is common-centroid (the halves' area-weighted centroids within 5 nm, rows ABBA over BAAB), that a dummy ends each row of the pair, that a closed ptap ring encloses the pair, and that the Metal2 of `in` in `in_route` lies under `vcm` on Metal1 and Metal3 with no via and no other net's Metal2 within 1 µm. It looks at `in_route` alone, so it does not see the short links above.
 
@@ -88,7 +87,7 @@ The table gives each row's least, typical and greatest value over the seven corn
 | recovery (ms), stretch | 1.54 | 2.07 | 2.40 | ≤ 5 | met |
 | area (µm²), stretch | | 112,028 | | ≤ 40,000 | missed |
 
-The worst in_1k_1meg and in_1k_100k are at ff_hot, where the servo's quiescent current and the input device's gate current are highest. The worst phase margin is at ff_cold and 1.2 V. The pulse row's worst is 1.61 % at ff_cold and 1.2 V against 2 %. The 0.301 fF from `in` to `fb` takes about 0.22 % of it on the lowest C_F of the committed design point (0.135 pF at the bcs cap corner), well inside its 0.56 % share. The psrr stretch row misses by up to 3.8 dB, and the schematic misses it too (34.97 to 38.20 dB). Direct ngspice runs outside the project, on both netlists at every corner and supply, trace the loss to the OTA. Its pbias sink has an output conductance of 8.7 µS against the 168 µS of the pbias diode, so pbias follows vdd at 0.95 V/V. casn ripples with it, and so do the input pair's drains, whose gate-drain capacitance carries the ripple into `in`. The servo and its bias alone would give 63.7 dB. The extraction reads about 1.2 dB better than the schematic because the extracted devices take the model's layout overlap and Magic adds back only part of it, while all the wiring together costs about 1.1 dB. In the same runs a cascode on the pbias sink, its gate on `cass`, met 40 dB after extraction at every corner (worst 40.7 dB at ff_hot and 1.08 V) and on the schematic at all but ff_hot and 1.08 V (39.8 dB). That change to the OTA is not made in this release. `vout_v` of the op bench stays within 7.8 mV of vcm at every corner.
+The worst in_1k_1meg and in_1k_100k are at ff_hot, where the servo's quiescent current and the input device's gate current are highest. The worst phase margin is at ff_cold and 1.2 V. The pulse row's worst is 1.61 % at ff_cold and 1.2 V against 2 %. The 0.301 fF from `in` to `fb` takes about 0.22 % of it on the lowest C_F of the committed design point (0.135 pF at the bcs cap corner), well inside its 0.56 % share. The psrr stretch row misses by up to 3.8 dB. The schematic misses it too, with 34.97 dB to 38.20 dB over the corners and supplies (worst at ss_hot and 1.08 V) in the `psrr_schematic` study of `make studies` on the committed design point of this release. The OTA's bias passes the supply on. In the `pbias_sink` study of `make studies` on the committed design point of this release, an operating point of the schematic at tt, 27 °C and 1.08 V, the OTA's pbias sink has an output conductance of 8.66 µS against the 168 µS of the pbias diode, so pbias follows a ripple on vdd at 0.951 V/V at 10 kHz. casn ripples with it, and so do the input pair's drains, whose gate-drain capacitance carries the ripple into `in`. A cascode on the pbias sink, its gate on `cass`, is planned for a later release, and this release does not change the OTA. `vout_v` of the op bench stays within 7.8 mV of vcm at every corner.
 
 ## Testbenches
 
@@ -104,15 +103,32 @@ Each bench is a plain ngspice deck under `benches/`, drawn by the writers from t
 | offset | .op under mismatch | `vos_mv` |
 | startup | .tran from a 10 µs ramp with `in` starting below and above `vcm`, then ±4 nA for 100 µs from rest, largest step 2 µs through the overload | `settle_ms`, `recover_ms`, the worse of each |
 
-`tests/test_benches.py` runs every bench on a stand-in cell with an ideal servo (`tests/cases/`), against hand values and in failing cases. A bandwidth bench with a servo corner at 624 Hz still prints the loop's bandwidth there.
+`tests/test_benches.py` runs every bench on a stand-in cell with an ideal servo (`tests/cases/`) at tt and 1.08 V, and in failing cases. Only some of the figures meet a hand value there. The others are held to a range, which catches a broken bench but not a wrong figure.
+
+| bench | figure | held to |
+|---|---|---|
+| op | `idd_ma` | hand value, the sum of the OTA's mirror branches at 10 µA, within 10 % |
+| op | `vout_v`, `vin_v` | hand value, vcm (0.54 V), within 2 mV and 1 mV |
+| pulse | `err_pct` | hand value, the stand-in servo's droop over C_F, within 0.05 % |
+| noise | `in_10k_fa` | hand value, between the stand-in servo's shot noise and 1.5 times it |
+| noise | `in_1k_100k_pa`, `in_1k_1meg_pa` | range, above that shot noise over the band and `in_1k_1meg_pa` under 60 pA |
+| loop | `pm_deg` | range, 45° to 75° |
+| loop | `gm_db`, `ugf_mhz` | range, over 6 dB and 2 MHz to 20 MHz |
+| loop | `bw_mhz` | range, 1.5 to 2.5 times `ugf_mhz` |
+| offset | `vos_mv` | range, within ±0.5 mV |
+| psrr | `psrr_10k_db` | range, 20 dB to 60 dB |
+| startup | `settle_ms` | range, 0 to 20 ms |
+| startup | `recover_ms` | range, 0 to 5 ms |
+
+So psrr, startup, recovery and the loop's phase margin are checked against ranges only. A loop bench with a stand-in servo corner at 624 Hz finds that corner within 5 % when its sweep starts at 1 Hz, and still prints the same loop bandwidth within 2 %.
 
 ## Planted faults
 
 | fault | edit | caught by | sign-off run of this release |
 |---|---|---|---|
 | comp_cap_third | the OTA's Miller capacitor keeps one unit of three | spec:pm | caught |
-| servo_bias_x10 | the class-AB stack's reference currents 4.7 times wider, which gives ten times the servo bias (1.12 nA and 1.08 nA at tt and 1.08 V against 129 pA and 92 pA), because the class-AB loop is translinear | spec:in_1k_100k | caught |
+| servo_bias_x10 | the class-AB stack's reference currents 4.7 times wider, which gives about ten times the servo bias because the class-AB loop is translinear (1.12 nA and 1.08 nA at tt and 1.08 V against 129 pA and 92 pA) | spec:in_1k_100k | caught |
 | tail_half | the OTA's tail source keeps half its fingers | spec:vn_1meg | caught |
 | guard_ring_deleted | the OTA's generator leaves out the guard ring | `make layout-check` printing `guard ring: FAIL` | caught |
 
-The circuit faults are built with `make views pex`, or `make views` for the OTA's. The servo bias figures of the second row come from a run of the op point with the patched widths at tt and 1.08 V, outside signoff, made while the patch was written.
+The circuit faults are built with `make views pex`, or `make views` for the OTA's. The servo bias figures of the second row are the quiescent currents of `source_out` and `sink_out` in the `servo_bias_x10` study of `make studies` on the committed design point of this release. It applies the patch to a copy of the design point and runs an operating point of the preamplifier's schematic at tt, 27 °C and 1.08 V with and without it.

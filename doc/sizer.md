@@ -45,7 +45,7 @@ A candidate is held to these targets at every corner and supply.
 
 The noise rows use the noise model with the servo arrangement of finding 15. The servo current is 2·I_bias + I_gate, so the floor is 4q·(I_bias + I_gate) + 4kT·G_p. I_bias is the choices' 110 pA, the servo's quiescent current at tt as drawn, and I_gate is 0.7 pA/µm² of the input device's W·L at 85 °C and the tables' gate current elsewhere. The in device's own channel noise works against its Cgs as well as against ΣC, so its share of v_n² is weighted by ((ΣC + Cgs)/ΣC)² in the capacitive term. Without that weight the model read in_1k_1meg 13 % to 17 % below ngspice, the case of finding 4. The offset is Pelgrom's, with the kit's coefficients read from its mismatch library (3.9 mV·µm for the NMOS VT, 2.2 mV·µm for the PMOS and 0.5 % and 0.33 % for the current factors), for the pair and the load mirror referred to the input. Its systematic part is the first stage's output error over its gain.
 
-The saturation margin at the output's extremes is 0 mV and not 20 mV, because a cascoded sink at out = 0.27 V cannot hold two weak-inversion saturation voltages and two margins at 85 °C. An ngspice hand design of the same topology, made while the sizer was written and not committed, found the output cascode 29 mV (ss_hot) and 33 mV (ff_hot) below PSP's own saturation voltage there, while its gain still read 84 dB. At 20 mV instead of 30 mV at rest, the first stage still closes at ss_hot and 1.08 V, where about 40 mV is left for the input device and its cascode together.
+The saturation margin at the output's extremes is 0 mV and not 20 mV, because a cascoded sink at out = 0.27 V cannot hold two weak-inversion saturation voltages and two margins at 85 °C. At the hot corners the output cascode may then sit a little below PSP's own saturation voltage at those extremes. In weak inversion a cascode just short of saturation still gives gain, though less, so the sizer leaves those points to ota_gain, which reads the gain with `out` at both extremes. At 20 mV instead of 30 mV at rest, the first stage still closes at ss_hot and 1.08 V, where about 40 mV is left for the input device and its cascode together.
 
 If no candidate meets every row, the sizer writes nothing and names the row that stopped most candidates with the best value that any reached, for example `row vn_1meg stopped 104 of 272 candidates, best 3.69 nV/rtHz at ss_hot 1.08 V` for a variant at 2 nV/√Hz. `miyo-gauge size --limits FILE --choices FILE` sizes any limits file of the locked form. `tests/cases/` holds a looser variant (vn_1meg ≤ 8 nV/√Hz, which the tests require to come out with less current, 324 µA against 422 µA in the pytest run of this release) and that 2 nV/√Hz one.
 
