@@ -22,6 +22,7 @@ CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 RES_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 OUT_SWING = 0.27
 BW_SWEEP = (1e4, 1e8)
+RPPD_HEAD = 0.86e-6
 NOISE_FREQUENCY = 1e6
 SOLVER_PASSES = 40
 SOLVER_TOLERANCE = 1e-5
@@ -478,7 +479,9 @@ def loop_response(first_gain, second_gain, gm_in, gm_second, first_resistance, c
     numerator = gm_in * (gm_second - admittance)
     denominator = (g1 + s * c_first + admittance) * (g2 + s * c_load + admittance) + admittance * (gm_second - admittance)
     response = numerator / denominator * (1 + 1 / (1 + s / mirror_pole)) / 2 / (1 + s / cascode_pole)
-    response *= gain / abs(response[0])
+
+    # scale to the gain at DC, not at the sweep's first point, which lies near the dominant pole
+    response *= gain / abs(gm_in * gm_second / (g1 * g2))
     loop = beta * response
     magnitude = np.abs(loop)
     below = np.nonzero(magnitude < 1)[0]
@@ -530,20 +533,33 @@ def evaluate(devices, tables, corner, vdd, spec, choices, bias_current, levels=(
     vn = math.sqrt(white + flicker / NOISE_FREQUENCY + later)
 
     # loop figures: the open-loop unity gain and the phase margin at the largest and least feedback factors
+    feedback = choice(choices, "feedback", "capacitor") * c_scale
+    sum_c = spec.source + feedback + pair["cgg"] + choice(choices, "feedback", "wiring_to_ground") + choice(choices, "feedback", "servo_input")
+
+    # The tail follows in, so the loop sees only the unfollowed part of the pair's Cgs at in.
+    follow = gm_in / (2 * (gm_in + pair["gmb"]) + values["tail_source"]["gds"])
+    loop_sum_c = sum_c - follow * pair["cgs"]
+    loop_beta = feedback / loop_sum_c
+
+    # The pair's gds takes a share of its signal current at the cascode's source.
+    cascode = values["input_cascode_b"]
+    gm_loop = gm_in * (cascode["gm"] + cascode["gmb"]) / (cascode["gm"] + cascode["gmb"] + pair["gds"])
+
+    # out carries C_F in series with the rest of the sum, and R_P's end capacitance at fb
     c_first = stage["cgg"] + values["load_cascode_b"]["cgg"] * 0.1
-    c_load = spec.load
+    c_load = spec.load + feedback * (1 - loop_beta) + rppd_capacitance(preamp_devices(choices)[PROPORTIONAL[0]])
     r_null = devices["nulling_resistor"]["length"] / devices["nulling_resistor"]["width"] * SHEET_RPPD * RES_SCALE[corner["res"]]
-    args = (first, second, gm_in, stage["gm"], first_resistance, c_first, c_load, c_miller, r_null)
+    stages = (first, second, gm_loop, stage["gm"], first / gm_loop, c_first)
     mirror_pole = load["gm"] / (2 * load["cgg"] + values["load_cascode"]["cgg"] * 0.1 + values["input_cascode"]["cgg"] * 0.1)
 
     # the load cascode's source node, loaded by its own gate-source capacitance
     upper = values["load_cascode_b"]
     cascode_pole = (upper["gm"] + upper["gmb"]) / upper["cgg"]
     poles = {"mirror_pole": mirror_pole, "cascode_pole": cascode_pole}
-    gbw, _, _ = loop_response(*args, beta=1.0, **poles)
-    feedback = choice(choices, "feedback", "capacitor") * c_scale
-    sum_c = spec.source + feedback + pair["cgg"] + choice(choices, "feedback", "wiring_to_ground") + choice(choices, "feedback", "servo_input")
-    crossover, phase_margin, bandwidth = loop_response(*args, beta=feedback / sum_c, **poles)
+
+    # the OTA's own gain bench drives the load alone
+    gbw, _, _ = loop_response(*stages, spec.load, c_miller, r_null, beta=1.0, **poles)
+    crossover, phase_margin, bandwidth = loop_response(*stages, c_load, c_miller, r_null, beta=loop_beta, **poles)
     supply = (bias_current + values["casp_diode"]["id"] + values["pbias_diode"]["id"] + values["casn_source"]["id"]
               + values["cass_source"]["id"]
               + 2 * pair["id"] + stage["id"])
@@ -552,7 +568,7 @@ def evaluate(devices, tables, corner, vdd, spec, choices, bias_current, levels=(
         "vsg_second": stage["vgs"], "vn_1meg": vn, "vn_white": math.sqrt(white), "flicker": flicker,
         "first_gain": first, "second_gain": second, "gbw": gbw, "crossover": crossover, "phase_margin": phase_margin,
         "bandwidth": bandwidth,
-        "sum_c": sum_c, "beta": feedback / sum_c, "cin": pair["cgg"], "gate_current": pair["ig"], "supply": supply,
+        "sum_c": sum_c, "beta": feedback / sum_c, "loop_beta": loop_beta, "cin": pair["cgg"], "gate_current": pair["ig"], "supply": supply,
         "cgs_in": pair["cgs"], "white_in": pair["sid"] / gm_in**2, "flicker_in": pair["sfl"] / gm_in**2,
         "volts": volts, "systematic": (volts["first"] - volts["mirror"]) / first,
         "pair": pair, "load": load,
@@ -1230,14 +1246,27 @@ def chosen_device(name, entry):
     raise SizingError(f"servo.devices.{name}.model: {model!r} is not a device the servo can use")
 
 
+def rppd_length(device):
+    """The effective length and width of an rppd bar or serpentine, as the kit's model takes them."""
+    width, length, bends = device["width"], device["length"], device.get("bends", 0)
+    effective_width = width + 6e-9
+    return (bends + 1) * length + (2 / 1.85 * effective_width + 0.18e-6) * bends, effective_width
+
+
 def rppd_resistance(device, corner=None):
     """An rppd bar or serpentine after the kit's model: sheet resistance times effective length over width."""
     sheet = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}[corner["res"] if corner else "typ"]
-    width, length, bends = device["width"], device["length"], device.get("bends", 0)
-    effective_width = width + 6e-9
-    effective_length = (bends + 1) * length + (2 / 1.85 * effective_width + 0.18e-6) * bends
+    effective_length, effective_width = rppd_length(device)
     warming = 1 + 170e-6 * ((corner["temp"] if corner else 27) - 27)
     return sheet * effective_length / effective_width * warming
+
+
+def rppd_capacitance(device):
+    """The capacitance to substrate that the kit's rppd model hangs on each end: 90 aF/um2 over half the
+    area with the head and 25 aF/um of the perimeter. It holds at every corner."""
+    effective_length, _ = rppd_length(device)
+    length = effective_length + RPPD_HEAD
+    return 90e-6 * 0.5 * length * device["width"] + 25e-12 * (length + device["width"])
 
 
 # the servo's proportional conductance
