@@ -4,8 +4,9 @@ import math
 from dataclasses import dataclass
 
 TOLERANCE = 0.20
+DEGREES = 3.0
 
-# each compared figure, and whether its dB values are compared as linear gains
+# each compared figure, and how it is compared: linear ratios, dB values as linear gains, or degrees apart
 COMPARED = {
     "input_gm": "linear",
     "gbw_mhz": "linear",
@@ -13,7 +14,11 @@ COMPARED = {
     "gain_db": "db",
     "vn_1meg_nv": "linear",
     "in_1k_1meg_pa": "linear",
+    "in_1k_100k_pa": "linear",
+    "in_10k_fa": "linear",
     "ugf_mhz": "linear",
+    "bw_mhz": "linear",
+    "pm_deg": "degrees",
     "gp_ns": "linear",
 }
 
@@ -30,6 +35,17 @@ class Row:
     simulated: float
     error: float
 
+    @property
+    def kind(self):
+        return COMPARED[self.figure]
+
+    def excess(self, tolerance=TOLERANCE, degrees=DEGREES):
+        """The error as a share of its own bound, so that degrees and ratios can be ranked together."""
+        return abs(self.error) / (degrees if self.kind == "degrees" else tolerance)
+
+    def text(self):
+        return f"{self.error:+.2f} deg" if self.kind == "degrees" else f"{self.error:+.1%}"
+
 
 def _number(value, what):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -38,7 +54,10 @@ def _number(value, what):
 
 
 def relative_error(predicted, simulated, kind):
-    """The prediction's relative error, with dB figures compared as linear gains."""
+    """The prediction's error: relative for linear and dB figures, with dB figures compared as linear gains,
+    and in degrees for angles."""
+    if kind == "degrees":
+        return predicted - simulated
     if kind == "db":
         return 10 ** ((predicted - simulated) / 20) - 1
     if simulated <= 0 or predicted <= 0:
@@ -62,19 +81,21 @@ def compare(figures):
     return rows
 
 
-def worst(rows):
-    """The row furthest from ngspice, the first of equals."""
+def worst(rows, tolerance=TOLERANCE, degrees=DEGREES):
+    """The row furthest past its bound, the first of equals."""
     if not rows:
         raise AgreementError("no rows to pick from")
-    return max(rows, key=lambda row: abs(row.error))
+    return max(rows, key=lambda row: row.excess(tolerance, degrees))
 
 
-def check(figures, tolerance=TOLERANCE):
-    rows = compare(figures)
-    furthest = worst(rows)
-    if abs(furthest.error) > tolerance:
+def check(figures, tolerance=TOLERANCE, degrees=DEGREES, only=None):
+    """Every compared figure, or only those named, held to its bound; the rows."""
+    rows = [row for row in compare(figures) if only is None or row.figure in only]
+    furthest = worst(rows, tolerance, degrees)
+    if furthest.excess(tolerance, degrees) > 1:
+        bound = f"{degrees:g} deg" if furthest.kind == "degrees" else f"{tolerance:.0%}"
         raise AgreementError(f"{furthest.figure} at {furthest.where}: predicted {furthest.predicted:g}, "
-                             f"simulated {furthest.simulated:g}, {furthest.error:+.1%} against {tolerance:.0%}")
+                             f"simulated {furthest.simulated:g}, {furthest.text()} against {bound}")
     return rows
 
 
@@ -82,5 +103,5 @@ def table(rows):
     """The rows as a Markdown table."""
     lines = ["| corner | figure | predicted | ngspice | error |", "|---|---|---|---|---|"]
     for row in rows:
-        lines.append(f"| {row.where} | {row.figure} | {row.predicted:.4g} | {row.simulated:.4g} | {row.error:+.1%} |")
+        lines.append(f"| {row.where} | {row.figure} | {row.predicted:.4g} | {row.simulated:.4g} | {row.text()} |")
     return "\n".join(lines)

@@ -142,7 +142,8 @@ def _pulse(args):
         raise design.DesignError("pulse_budget: missing")
     limit = limits.bound("preamp", "pulse", "max") / 100
     budget = noise.pulse_budget(args.duration, args.tau, args.gain, args.beta, args.wiring, args.feedback,
-                                choices["pulse_budget"], limit)
+                                choices["pulse_budget"], limit,
+                                noise.READ_DELAY if args.read is None else args.read)
     for name, error in budget["errors"].items():
         print(f"pulse: {name:6} {error:7.3%} (share {choices['pulse_budget'][name]:.3%})")
     print(f"pulse: total  {budget['total']:7.3%} (the specification's limit {limit:.1%}): {'met' if budget['met'] else 'not met'}")
@@ -179,8 +180,9 @@ def main(argv=None):
     merging.set_defaults(run=_pex)
     commands.add_parser("reference", help="recompute the reference design's noise, as a comparison only").set_defaults(run=_reference)
     pulse = commands.add_parser("pulse", help="the pulse row's error budget for a servo and OTA")
-    pulse.add_argument("--tau", type=float, default=420e-6, help="servo time constant C_F/G_p in s")
+    pulse.add_argument("--tau", type=float, default=600e-6, help="servo time constant C_F/G_p in s")
     pulse.add_argument("--duration", type=float, default=10e-6, help="pulse length in s")
+    pulse.add_argument("--read", type=float, default=None, help="delay from the pulse's end to the read in s (default: the bench's)")
     pulse.add_argument("--gain", type=float, default=80.0, help="OTA DC gain in dB")
     pulse.add_argument("--beta", type=float, default=0.083, help="feedback factor C_F/sum_C")
     pulse.add_argument("--wiring", type=float, default=0.75e-15, help="wiring capacitance beside C_F, from in to fb and out, in F")

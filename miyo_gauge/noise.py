@@ -251,11 +251,17 @@ def bandwidth_numeric(spectrum, step, snr, lowest_frequency=0.0, highest_frequen
 
 ROUNDING = 1e-9
 
-def pulse_droop(duration, time_constant):
-    """Share lost by a current pulse of the given length through a servo of time constant C_F/G_p."""
+# the pulse bench reads the step this long after the pulse ends
+READ_DELAY = 2e-6
+
+
+def pulse_droop(duration, time_constant, read_delay):
+    """Share lost by a current pulse of the given length through a servo of time constant C_F/G_p, at the
+    read time after the pulse's end, 1 - (tau/T)(1 - exp(-T/tau)) exp(-t_read/tau)."""
     duration = _positive("duration", duration)
     tau = _positive("time_constant", time_constant)
-    return 1 - (tau / duration) * (1 - math.exp(-duration / tau))
+    delay = _not_negative("read_delay", read_delay)
+    return 1 - (tau / duration) * (1 - math.exp(-duration / tau)) * math.exp(-delay / tau)
 
 
 def gain_error(dc_gain_db, beta):
@@ -269,10 +275,12 @@ def wiring_error(wiring_capacitance, feedback_capacitance):
     return _not_negative("wiring_capacitance", wiring_capacitance) / _positive("feedback_capacitance", feedback_capacitance)
 
 
-def pulse_budget(duration, time_constant, dc_gain_db, beta, wiring_capacitance, feedback_capacitance, shares, limit):
-    """Each error of the pulse row against its share, and their sum against the row's limit (fractions)."""
+def pulse_budget(duration, time_constant, dc_gain_db, beta, wiring_capacitance, feedback_capacitance, shares, limit,
+                 read_delay=READ_DELAY):
+    """Each error of the pulse row against its share at the bench's read time, and their sum against the row's
+    limit (fractions)."""
     errors = {
-        "droop": pulse_droop(duration, time_constant),
+        "droop": pulse_droop(duration, time_constant, read_delay),
         "gain": gain_error(dc_gain_db, beta),
         "wiring": wiring_error(wiring_capacitance, feedback_capacitance),
     }

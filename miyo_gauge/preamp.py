@@ -579,7 +579,7 @@ def evaluate(devices, tables, corner, vdd, spec, choices, bias_current, levels=(
 # budgets of the preamplifier around the OTA
 
 def budgets(spec, choices, sum_c, beta_min, gain_floor_db):
-    """ΣC, the pulse shares, the servo's G_p and integral corner, and the servo bias."""
+    """ΣC, the pulse shares, the servo's G_p and the servo bias."""
     feedback = choice(choices, "feedback", "capacitor")
     lowest = feedback * min(CAP_SCALE[corner["cap"]] for corner in spec.corners)
     available = spec.pulse * (1 - choice(choices, "margins", "corner"))
@@ -590,11 +590,11 @@ def budgets(spec, choices, sum_c, beta_min, gain_floor_db):
         raise SizingError(f"pulse: the wiring and gain shares ({wiring:.3%} and {gain:.3%}) leave no droop share "
                           f"within {available:.3%}")
 
-    # the slowest servo time constant that keeps the droop within its share
+    # the fastest servo time constant that keeps the droop at the bench's read time within its share
     low, high = 1e-6, 1.0
     for _ in range(200):
         middle = math.sqrt(low * high)
-        if noise.pulse_droop(spec.pulse_time, middle) > droop:
+        if noise.pulse_droop(spec.pulse_time, middle, noise.READ_DELAY) > droop:
             low = middle
         else:
             high = middle
@@ -604,8 +604,7 @@ def budgets(spec, choices, sum_c, beta_min, gain_floor_db):
         "feedback_capacitor": feedback, "feedback_capacitor_lowest": lowest, "sum_capacitance": sum_c,
         "beta_min": beta_min, "shares": {"droop": droop, "gain": gain, "wiring": wiring},
         "gain_target_db": max(gain_floor_db, 20 * math.log10((1 / gain - 1) / beta_min)),
-        "servo_time_constant": tau, "servo_conductance": conductance,
-        "integral_corner": conductance / (4 * feedback),
+        "servo_time_constant": tau, "servo_conductance": conductance, "read_delay": noise.READ_DELAY,
         "servo_bias": choice(choices, "feedback", "servo_bias"),
     }
 
@@ -617,17 +616,19 @@ def gate_leakage(corner, result, area, choices):
     return result["gate_current"]
 
 
-def clamp_noise(result, corner, area, budget, choices):
-    """The clamp's input current noise. The in device's own channel noise works against its Cgs as well as
-    against ΣC, so its share of v_n is scaled up by ((ΣC + Cgs)/ΣC)^2 - 1 on top of the common term."""
-    gate = gate_leakage(corner, result, area, choices)
+def clamp_noise(result, corner, area, budget, choices, gate=None, conductance=None):
+    """The clamp's input current noise, with the budgeted gate current and G_p unless others are given. The in
+    device's own channel noise works against its Cgs as well as against ΣC, so its share of v_n is scaled up by
+    ((ΣC + Cgs)/ΣC)^2 - 1 on top of the common term."""
+    gate = gate_leakage(corner, result, area, choices) if gate is None else gate
+    conductance = budget["servo_conductance"] if conductance is None else conductance
     extra = ((result["sum_c"] + result["cgs_in"]) / result["sum_c"]) ** 2 - 1
     white = math.sqrt(result["vn_white"] ** 2 + extra * result["white_in"])
     flicker = result["flicker"] + extra * result["flicker_in"]
     model = noise.ClampNoise(
         sum_capacitance=result["sum_c"], voltage_noise=white, flicker=flicker,
         servo_current=2 * budget["servo_bias"] + gate, gate_current=gate,
-        feedback_resistance=1 / budget["servo_conductance"], temperature=corner["temp"] + 273.15)
+        feedback_resistance=1 / conductance, temperature=corner["temp"] + 273.15)
     return {"in_1k_1meg": model.rms(1e3, 1e6), "in_1k_100k": model.rms(1e3, 1e5), "in_10k": model.density(1e4),
             "gate_current": gate}
 
@@ -728,8 +729,10 @@ def assess(job):
             failure = f"saturation: {device} at out {level}, {where}, {worst * 1e3:+.0f} mV past its margin"
             break
         if corner["name"] == "ss_cold" and vdd == min(spec.supplies):
-            if not judge.note("load_vsg", result["vsg_load"], where):
-                failure = f"load_vsg: {result['vsg_load']:.3f} V at {where}"
+            vsg = {"load": result["vsg_load"], "second stage": result["vsg_second"]}
+            stage, value = max(vsg.items(), key=lambda item: item[1])
+            if not judge.note("load_vsg", value, where):
+                failure = f"load_vsg: {value:.3f} V on the {stage} at {where}"
                 break
         if not judge.note("vn_1meg", result["vn_1meg"], where):
             failure = f"vn_1meg: {result['vn_1meg'] * 1e9:.2f} nV/rtHz at {where}"
@@ -939,13 +942,17 @@ def _stopped(outcomes, message):
 
 # confirmation in ngspice
 
-def header(corner, vdd, netlist, spec=None):
+def header(corner, vdd, netlist, spec=None, seed=None):
+    """The corner's libraries, temperature and supply; with a seed, the MOS libraries with mismatch."""
     rows = []
     if spec is not None:
         rows = [f".param csrc={spec.source:g} cload={spec.load:g} ipulse={spec.pulse_current:g} tpulse={spec.pulse_time:g}"]
+    mos = f"mos_{corner['process']}" + ("" if seed is None else "_mismatch")
+    if seed is not None:
+        rows.append(f".option seed={seed}")
     return rows + [
-        f".lib cornerMOSlv.lib mos_{corner['process']}",
-        f".lib cornerMOShv.lib mos_{corner['process']}",
+        f".lib cornerMOSlv.lib {mos}",
+        f".lib cornerMOShv.lib {mos}",
         f".lib cornerCAP.lib cap_{corner['cap']}",
         f".lib cornerRES.lib res_{corner['res']}",
         f".temp {corner['temp']}",
@@ -986,8 +993,8 @@ def operating_deck(devices, bias_current):
 
 
 def admittance_deck(bias_current):
-    """The closed loop's input admittance Y = G_p (1 + w_i/s) + s C_F at 30 Hz and 300 Hz. Its real part at
-    300 Hz is G_p, and its imaginary parts at both frequencies give C_F and G_p w_i."""
+    """The closed loop's input admittance Y = G_p (1 + w_i/s) + s C_F at 30 Hz and 300 Hz. Its real part at 300 Hz
+    is G_p, and Im(Y)/w = C_F - G_p w_i/w^2 at the two frequencies gives C_F and G_p w_i apart."""
     low, high = SERVO_FREQUENCY / 10, SERVO_FREQUENCY
     return [
         "vsupply vdd 0 {vdd}", "vground vss 0 0", f"ibias vdd ibias {bias_current * 1e6:g}u",
@@ -996,10 +1003,11 @@ def admittance_deck(bias_current):
         ".control", "set num_threads=1", f"ac dec 1 {low:g} {high:g}",
         "let admittance = -1 / v(out)", "let omega = 2 * pi * real(frequency)",
         "let gp_ns = real(admittance[1]) * 1e9",
-        "let product = (imag(admittance[1]) * omega[1] - imag(admittance[0]) * omega[0])"
-        " / (omega[1] / omega[0] - omega[0] / omega[1])",
+        "let slow = imag(admittance[0]) / omega[0]", "let fast = imag(admittance[1]) / omega[1]",
+        "let product = (fast - slow) / (1 / omega[0]^2 - 1 / omega[1]^2)",
+        "let cf_pf = (fast * omega[1]^2 - slow * omega[0]^2) / (omega[1]^2 - omega[0]^2) * 1e12",
         "let wi_rad = product / real(admittance[1])",
-        "print gp_ns wi_rad", ".endc", ".end",
+        "print gp_ns cf_pf wi_rad", ".endc", ".end",
     ]
 
 
@@ -1022,14 +1030,25 @@ def _simulate(job):
 
 
 CONFIRMED = {"otagain": ("gain_db", "gain_mid_db", "gain_low_db", "gain_high_db", "gbw_mhz"),
-             "otanoise": ("vn_1meg_nv",), "op": ("input_gm", "supply_current"), "admittance": ("gp_ns", "wi_rad"),
+             "otanoise": ("vn_1meg_nv",), "op": ("input_gm", "supply_current"), "admittance": ("gp_ns", "cf_pf", "wi_rad"),
              "range": ("range_out_mv", "range_in_mv"),
              "noise": ("in_1k_1meg_pa", "in_1k_100k_pa", "in_10k_fa"), "loop": ("pm_deg", "ugf_mhz", "bw_mhz")}
 
 
+SERVO_SAMPLES = 40
+
+
+def _runs(jobs_list, jobs):
+    if jobs == 1:
+        return [_simulate(job) for job in jobs_list]
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(_simulate, jobs_list))
+
+
 def confirm(devices, bias_current, spec, corners, build, jobs=1, report=print, preamp=None, leakage=0.0):
-    """Run the OTA's gain and noise benches, an operating point and, with the preamplifier, its noise and
-    loop benches at each named corner and supply."""
+    """Run the OTA's gain and noise benches, an operating point and, with the preamplifier, its noise, loop and
+    range benches at each named corner and supply. With the preamplifier, also read the servo's admittance at
+    every corner and supply, and at tt on fixed-seed mismatch samples."""
     from . import writers
 
     point = design_point(devices, bias_current, "candidate under confirmation", preamp)
@@ -1038,33 +1057,80 @@ def confirm(devices, bias_current, spec, corners, build, jobs=1, report=print, p
     benches = ["otagain", "otanoise", "op"]
     if preamp is not None:
         decks.update({path.stem.split("_")[-1]: path.read_text().splitlines() for path in drawn["preamp benches"]})
-        benches += ["noise", "loop", "admittance", "range"]
+        benches += ["noise", "loop", "range"]
     jobs_list, keys = [], []
     for corner, vdd in corners:
         tag = f"{corner['name']}_{vdd:g}"
         for bench in benches:
             if bench == "op":
                 body = operating_deck(devices, bias_current)
-            elif bench == "admittance":
-                body = admittance_deck(bias_current)
             elif bench == "range":
                 body = range_deck(bias_current, leakage)
             else:
                 body = decks[bench][1:]
-            netlist = drawn["preamp netlist"] if bench in ("noise", "loop", "admittance", "range") else drawn["netlist"]
+            netlist = drawn["preamp netlist"] if bench in ("noise", "loop", "range") else drawn["netlist"]
             lines = [f"* {bench} of the sizer's candidate at {tag}"] + header(corner, vdd, netlist, spec) + body
             jobs_list.append((bench, lines, str(Path(build) / "runs" / f"{tag}_{bench}")))
-            keys.append((corner["name"], vdd))
+            keys.append(("point", corner["name"], vdd))
+
+    # the servo's admittance at every corner and supply, then on mismatch samples at tt
+    if preamp is not None:
+        for corner in spec.corners:
+            for vdd in spec.supplies:
+                tag = f"{corner['name']}_{vdd:g}"
+                lines = ([f"* servo admittance of the sizer's candidate at {tag}"]
+                         + header(corner, vdd, drawn["preamp netlist"], spec) + admittance_deck(bias_current))
+                jobs_list.append(("admittance", lines, str(Path(build) / "runs" / f"{tag}_admittance")))
+                keys.append(("servo", corner["name"], vdd))
+        typical = next(corner for corner in spec.corners if corner["name"] == "tt")
+        for seed in range(1, SERVO_SAMPLES + 1):
+            lines = ([f"* servo admittance of the sizer's candidate, mismatch sample {seed}"]
+                     + header(typical, min(spec.supplies), drawn["preamp netlist"], spec, seed)
+                     + admittance_deck(bias_current))
+            jobs_list.append(("admittance", lines, str(Path(build) / "runs" / f"sample{seed}_admittance")))
+            keys.append(("sample", seed, min(spec.supplies)))
     report(f"size: confirming in ngspice, {len(jobs_list)} runs")
-    if jobs == 1:
-        logs = [_simulate(job) for job in jobs_list]
-    else:
-        with ProcessPoolExecutor(max_workers=jobs) as pool:
-            logs = list(pool.map(_simulate, jobs_list))
-    simulated = {}
-    for (bench, log), key, job in zip(logs, keys, jobs_list):
-        simulated.setdefault(key, {}).update(printed(log, CONFIRMED[bench], job[2]))
-    return simulated, len(jobs_list)
+    simulated, servo, samples = {}, {}, {}
+    for (bench, log), key, job in zip(_runs(jobs_list, jobs), keys, jobs_list):
+        values = printed(log, CONFIRMED[bench], job[2])
+        {"point": simulated, "servo": servo, "sample": samples}[key[0]].setdefault(key[1:], {}).update(values)
+    for key, values in simulated.items():
+        if key in servo:
+            values.update(servo[key])
+    return simulated, {"corners": servo, "samples": [samples[key] for key in sorted(samples)]}, len(jobs_list)
+
+
+def servo_spread(samples):
+    """The relative standard deviation of G_p over the mismatch samples."""
+    values = [sample["gp_ns"] for sample in samples]
+    if len(values) < 2 or not all(math.isfinite(value) and value > 0 for value in values):
+        raise SizingError(f"servo samples: need two or more positive G_p values, got {values!r}")
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1)) / mean
+
+
+def integral_bound(conductance, feedback, spread):
+    """The servo's integral corner that keeps the double pole damped, G_p (1 - 3 sigma)/(4 C_F)."""
+    return conductance * (1 - 3 * spread) / (4 * feedback)
+
+
+def judge_integral_corner(readings, spread):
+    """Each corner's read w_i against its bound from the read G_p and C_F; the worst corner's name, its ratio
+    and every corner's figures."""
+    if not readings:
+        raise SizingError("servo: no admittance readings to judge")
+    table = {}
+    for where, values in readings.items():
+        for key in ("gp_ns", "cf_pf", "wi_rad"):
+            value = values.get(key)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+                raise SizingError(f"servo at {where}: {key} of {value!r} is not a number")
+        if values["gp_ns"] <= 0 or values["cf_pf"] <= 0 or values["wi_rad"] <= 0:
+            raise SizingError(f"servo at {where}: G_p, C_F and w_i must be positive, got {values!r}")
+        bound = integral_bound(values["gp_ns"] * 1e-9, values["cf_pf"] * 1e-12, spread)
+        table[where] = dict(values, bound_rad=bound, ratio=values["wi_rad"] / bound if bound > 0 else math.inf)
+    worst = max(table, key=lambda where: (table[where]["ratio"], where))
+    return worst, table
 
 
 # the design point
@@ -1097,14 +1163,18 @@ def _rounded(body):
     return significant(body)
 
 
-def predicted_figures(result, noise_rows):
+def predicted_figures(result, model_rows, budget_rows):
+    """The figures as the kit's model would give them, and beside them the noise rows with the budgeted gate
+    current, on which the search decides."""
     return {"input_gm": result["gm_in"], "gbw_mhz": result["gbw"] / 1e6, "gain_mid_db": result["gain_db"]["rest"],
             "gain_low_db": result["gain_db"]["low"], "gain_high_db": result["gain_db"]["high"],
             "gain_db": min(result["gain_db"].values()), "vn_1meg_nv": result["vn_1meg"] * 1e9,
             "supply_current": result["supply"], "pm_deg": result["phase_margin"],
             "ugf_mhz": result["crossover"] / 1e6, "bw_mhz": result["bandwidth"] / 1e6,
-            "in_1k_1meg_pa": noise_rows["in_1k_1meg"] * 1e12, "in_1k_100k_pa": noise_rows["in_1k_100k"] * 1e12,
-            "in_10k_fa": noise_rows["in_10k"] * 1e15}
+            "in_1k_1meg_pa": model_rows["in_1k_1meg"] * 1e12, "in_1k_100k_pa": model_rows["in_1k_100k"] * 1e12,
+            "in_10k_fa": model_rows["in_10k"] * 1e15,
+            "in_1k_1meg_budget_pa": budget_rows["in_1k_1meg"] * 1e12,
+            "in_1k_100k_budget_pa": budget_rows["in_1k_100k"] * 1e12, "in_10k_budget_fa": budget_rows["in_10k"] * 1e15}
 
 
 def gain_floor(config="signoff/preamp.toml"):
@@ -1120,7 +1190,7 @@ def gain_floor(config="signoff/preamp.toml"):
 
 
 def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", tables="build/gmid",
-         out="build/design/preamp.json", config="signoff/preamp.toml", jobs=1, confirm_runs=True, report=print):
+         out="build/design/preamp.json", config="signoff/preamp.toml", jobs=1, report=print):
     """Size the OTA from the specification and write the design point; return it with the run counts."""
     started = time.monotonic()
     spec = Specification.read(limits)
@@ -1133,27 +1203,46 @@ def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", 
     preamp = size_servo(preamp_devices(choices), spec, choices,
                         figures["budget"]["servo_conductance"] * (1 - choice(choices, "margins", "corner")))
 
-    # confirm at tt and at the worst predicted corners of noise and gain
+    # confirm at tt and at the worst predicted corners of noise, gain and phase margin
     lowest = min(spec.supplies)
     named = {(corner["name"], vdd): (corner, vdd) for corner in spec.corners for vdd in spec.supplies}
-    worst = {row: figures["worst"][row][1] for row in ("vn_1meg", "ota_gain", "in_1k_1meg")}
+    worst = {row: figures["worst"][row][1] for row in ("vn_1meg", "ota_gain", "in_1k_1meg", "phase_margin")}
     points = [("tt", lowest)]
     for where in worst.values():
         name, vdd = where.split()[0], float(where.split()[1])
         if (name, vdd) not in points:
             points.append((name, vdd))
+    simulated, servo, runs = confirm(devices, bias, spec, [named[key] for key in points], Path(out).parent / "confirm",
+                                     jobs, report, preamp,
+                                     figures["budget"]["leakage_85c"] * choice(choices, "feedback", "servo_range"))
+    area = figures["area"]
     table = {}
-    runs = 0
-    if confirm_runs:
-        simulated, runs = confirm(devices, bias, spec, [named[key] for key in points], Path(out).parent / "confirm",
-                                  jobs, report, preamp, figures["budget"]["leakage_85c"] * choice(choices, "feedback", "servo_range"))
     for key in points:
         where = f"{key[0]} {key[1]:g} V"
-        entry = {"predicted": predicted_figures(figures["corners"][where]["result"], figures["corners"][where]["noise"])}
-        entry["predicted"]["gp_ns"] = servo_conductance(preamp, named[key][0]) * 1e9
-        if confirm_runs:
-            entry["simulated"] = simulated[key]
+        corner = named[key][0]
+        result = figures["corners"][where]["result"]
+        conductance = servo_conductance(preamp, corner)
+        model = clamp_noise(result, corner, area, figures["budget"], choices, gate=result["gate_current"],
+                            conductance=conductance)
+        entry = {"predicted": predicted_figures(result, model, figures["corners"][where]["noise"])}
+        entry["predicted"]["gp_ns"] = conductance * 1e9
+        entry["simulated"] = simulated[key]
         table[where] = entry
+
+    # the integral corner's budget at the corner where it is least, with G_p at its -3 sigma
+    spread = servo_spread(servo["samples"])
+    capacitor = choice(choices, "feedback", "capacitor")
+    hand = {corner["name"]: integral_bound(servo_conductance(preamp, corner), capacitor * CAP_SCALE[corner["cap"]], spread)
+            for corner in spec.corners}
+    least = min(hand, key=lambda name: (hand[name], name))
+    readings = {f"{name} {vdd:g} V": values for (name, vdd), values in servo["corners"].items()}
+    furthest, judged = judge_integral_corner(readings, spread)
+    report(f"size: servo G_p spread {spread:.1%} over {len(servo['samples'])} samples; w_i budget "
+           f"{hand[least]:.0f} rad/s at {least}; read w_i {judged[furthest]['wi_rad']:.0f} rad/s against "
+           f"{judged[furthest]['bound_rad']:.0f} rad/s at {furthest}")
+    if judged[furthest]["ratio"] > 1:
+        raise SizingError(f"servo: w_i of {judged[furthest]['wi_rad']:.0f} rad/s at {furthest} is past its bound "
+                          f"G_p (1 - 3 sigma)/(4 C_F) = {judged[furthest]['bound_rad']:.0f} rad/s")
 
     budget = figures["budget"]
     point = design_point(devices, bias, "written by the preamplifier sizer (miyo-gauge size) from specs/preamp.toml "
@@ -1171,14 +1260,19 @@ def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", 
         "simulated": "ngspice on the candidate's schematic netlists: the OTA's otagain and otanoise benches and an "
                      "operating point, and the preamplifier's noise and loop benches, its input admittance at 30 Hz and "
                      "300 Hz, and its operating point with three times the leakage drawn out of in, "
-                     f"at {', '.join(table)}" if confirm_runs else "not run",
+                     f"at {', '.join(table)}; the servo's admittance at every corner and supply and on "
+                     f"{len(servo['samples'])} fixed-seed mismatch samples at tt and {lowest:g} V",
     }
+    budget = dict(budget, conductance_spread=spread, integral_corner=hand[least], integral_corner_at=least)
     point["budgets"] = budget
     point["cells"]["preamp"]["servo"] = {
         "mirror_ratio": mirror_ratio(preamp),
         "proportional_resistance": sum(rppd_resistance(preamp[name]) for name in PROPORTIONAL),
+        "tap_resistance": rppd_resistance(preamp[TAP]),
         "conductance_ns": {corner["name"]: servo_conductance(preamp, corner) * 1e9 for corner in spec.corners},
         "target_ns": budget["servo_conductance"] * (1 - choice(choices, "margins", "corner")) * 1e9,
+        "admittance": judged,
+        "samples_gp_ns": [sample["gp_ns"] for sample in servo["samples"]],
     }
     point["frontier"] = [{
         "pair_area_um2": outcome["candidate"].pair_area * 1e12, "pair_current_ua": outcome["candidate"].pair_current * 1e6,
@@ -1272,6 +1366,7 @@ def rppd_capacitance(device):
 # the servo's proportional conductance
 
 PROPORTIONAL = ("upper", "lower")
+SCALED, TAP = PROPORTIONAL
 MIRROR = ("source_diode", "source_out")
 SERVO_FREQUENCY = 300.0
 
@@ -1291,12 +1386,16 @@ def servo_conductance(devices, corner=None):
 
 
 def size_servo(devices, spec, choices, target):
-    """Scale both pieces of R_P alike so that the highest hand G_p over the corners meets the target."""
+    """Scale the upper piece of R_P so that the highest hand G_p over the corners meets the target. The tap
+    piece stays as chosen, because the integral corner follows its resistance and not R_P's."""
     for _ in range(8):
         highest = max(servo_conductance(devices, corner) for corner in spec.corners)
-        scale = highest / target
-        for name in PROPORTIONAL:
-            devices[name] = dict(devices[name], length=_snap(devices[name]["length"] * scale))
+        tap = rppd_resistance(devices[TAP])
+        upper = rppd_resistance(devices[SCALED])
+        wanted = (upper + tap) * highest / target - tap
+        if wanted <= 0:
+            raise SizingError(f"servo: the tap {TAP} alone exceeds the R_P that G_p of {target * 1e9:.3f} nS allows")
+        devices[SCALED] = dict(devices[SCALED], length=_snap(devices[SCALED]["length"] * wanted / upper))
     highest = max(servo_conductance(devices, corner) for corner in spec.corners)
     if highest > target * (1 + 1e-3):
         raise SizingError(f"servo: G_p of {highest * 1e9:.3f} nS stays above its target of {target * 1e9:.3f} nS")

@@ -9,6 +9,7 @@ from pathlib import Path
 import jinja2
 
 from . import design, spice
+from .noise import READ_DELAY
 from dataclasses import dataclass
 
 from .cells import KIT, OTA_DEVICES, OTA_DUMMY, OTA_PORTS, PREAMP_DEVICES, PREAMP_PORTS
@@ -311,7 +312,7 @@ def bench_context(point, cell, source):
     if "bias_current" not in body:
         raise DesignError(f"cells.{cell}.bias_current: missing")
     context = {"header": header(source), "cell": cell, "bias": micro(body["bias_current"]),
-               "ports": " ".join(PLANS[cell].ports)}
+               "ports": " ".join(PLANS[cell].ports), "read_delay": micro(READ_DELAY)}
     feedback = body["devices"].get("feedback_cap")
     if feedback:
         context.update(feedback_width=micro(feedback["unit_width"]), feedback_length=micro(feedback["unit_length"]))

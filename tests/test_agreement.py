@@ -10,7 +10,8 @@ from miyo_gauge.agreement import AgreementError
 from conftest import DESIGN
 
 SIMULATED = {"input_gm": 2.0e-3, "gbw_mhz": 40.0, "gain_mid_db": 90.0, "gain_db": 84.0, "vn_1meg_nv": 5.0,
-             "in_1k_1meg_pa": 50.0, "ugf_mhz": 6.0, "gp_ns": 0.23}
+             "in_1k_1meg_pa": 50.0, "in_1k_100k_pa": 4.0, "in_10k_fa": 9.5, "ugf_mhz": 6.0, "bw_mhz": 11.0,
+             "pm_deg": 62.0, "gp_ns": 0.23}
 
 
 def figures(**predicted):
@@ -18,7 +19,8 @@ def figures(**predicted):
     return {"tt 1.08 V": body}
 
 
-LINEAR = ["input_gm", "gbw_mhz", "vn_1meg_nv", "in_1k_1meg_pa", "ugf_mhz", "gp_ns"]
+LINEAR = ["input_gm", "gbw_mhz", "vn_1meg_nv", "in_1k_1meg_pa", "in_1k_100k_pa", "in_10k_fa", "ugf_mhz", "bw_mhz",
+          "gp_ns"]
 
 
 @pytest.mark.parametrize("figure", LINEAR)
@@ -45,6 +47,16 @@ def test_gain_is_compared_as_a_linear_ratio(figure, shift, fails):
         agreement.check(case)
 
 
+@pytest.mark.parametrize("shift, fails", [(3.01, True), (-3.01, True), (2.99, False), (-2.99, False)])
+def test_phase_margin_is_held_within_three_degrees(shift, fails):
+    case = figures(pm_deg=SIMULATED["pm_deg"] + shift)
+    if fails:
+        with pytest.raises(AgreementError, match=r"pm_deg .*deg against 3 deg"):
+            agreement.check(case)
+    else:
+        agreement.check(case)
+
+
 def test_worse_of_two_corners_in_both_orders():
     near = {"predicted": dict(SIMULATED, vn_1meg_nv=5.5), "simulated": dict(SIMULATED)}
     far = {"predicted": dict(SIMULATED, vn_1meg_nv=6.5), "simulated": dict(SIMULATED)}
@@ -53,6 +65,16 @@ def test_worse_of_two_corners_in_both_orders():
         assert (picked.where, picked.figure) == ("ss_hot 1.08 V", "vn_1meg_nv")
         with pytest.raises(AgreementError, match="ss_hot"):
             agreement.check(order)
+
+
+def test_degrees_and_ratios_are_ranked_by_their_own_bounds_in_both_orders():
+    # 2.5 degrees is 83 % of its bound and 19 % is 95 % of its own
+    angle = {"predicted": dict(SIMULATED, pm_deg=SIMULATED["pm_deg"] + 2.5), "simulated": dict(SIMULATED)}
+    ratio = {"predicted": dict(SIMULATED, bw_mhz=SIMULATED["bw_mhz"] * 1.19), "simulated": dict(SIMULATED)}
+    for order in ({"tt 1.08 V": angle, "ff_cold 1.2 V": ratio}, {"ff_cold 1.2 V": ratio, "tt 1.08 V": angle}):
+        picked = agreement.worst(agreement.compare(order))
+        assert (picked.where, picked.figure) == ("ff_cold 1.2 V", "bw_mhz")
+        agreement.check(order)
 
 
 @pytest.mark.parametrize("value", [None, "5.0", float("nan"), float("inf"), True])
@@ -77,9 +99,10 @@ def test_negative_linear_figure_fails():
         agreement.check(figures(input_gm=-2.0e-3))
 
 
-def test_committed_design_point_agrees_with_ngspice():
+@pytest.mark.parametrize("figure", sorted(agreement.COMPARED))
+def test_committed_design_point_agrees_with_ngspice(figure):
     point = json.loads(DESIGN.read_text())
     body = point["cells"]["preamp_ota"]["figures"]
     assert "tt 1.08 V" in body and len(body) >= 2
-    rows = agreement.check(body)
+    rows = agreement.check(body, only={figure})
     print(agreement.table(rows))

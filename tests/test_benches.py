@@ -13,7 +13,7 @@ from conftest import DESIGN, printed, ROOT
 STAND_IN = ROOT / "tests" / "cases" / "preamp_standin.spice"
 LATCHING = ROOT / "tests" / "cases" / "preamp_latching.spice"
 PORTS = "vdd vss in vcm ibias out fb"
-CONTEXT = {"header": writers.header("a test"), "cell": "preamp", "ports": PORTS, "bias": "10u",
+CONTEXT = {"header": writers.header("a test"), "cell": "preamp", "ports": PORTS, "bias": "10u", "read_delay": "2u",
            "feedback_width": "10u", "feedback_length": "10u"}
 FIGURES = {
     "op": ("idd_ma", "vout_v", "vin_v"),

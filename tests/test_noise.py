@@ -205,8 +205,20 @@ def test_picking_from_nothing_or_nan_fails():
 # pulse error
 
 def test_droop_by_hand():
-    assert noise.pulse_droop(10e-6, 250e-6) == pytest.approx(0.0197, abs=5e-5)
-    assert noise.pulse_droop(10e-6, 420e-6) == pytest.approx(0.01181, abs=1e-5)
+    # at the pulse's end, the figures of the design review's pulse finding
+    assert noise.pulse_droop(10e-6, 250e-6, 0.0) == pytest.approx(0.0197, abs=5e-5)
+    assert noise.pulse_droop(10e-6, 420e-6, 0.0) == pytest.approx(0.01181, abs=1e-5)
+
+    # 2 us later, on the lowest C_F of the last release's design point (tau = 515 us):
+    # 51.5 (1 - exp(-1/51.5)) = 0.990355 and exp(-2/515) = 0.996124
+    assert noise.pulse_droop(10e-6, 515e-6, 2e-6) == pytest.approx(1 - 0.990355 * 0.996124, abs=2e-6)
+    assert noise.pulse_droop(10e-6, 515e-6, 2e-6) == pytest.approx(0.0135, abs=5e-5)
+
+
+def test_droop_grows_with_the_read_delay():
+    # to first order the droop is (T/2 + t_read)/tau
+    assert noise.pulse_droop(10e-6, 600e-6, 2e-6) == pytest.approx(7e-6 / 600e-6, rel=0.01)
+    assert noise.pulse_droop(10e-6, 600e-6, 2e-6) > noise.pulse_droop(10e-6, 600e-6, 0.0)
 
 
 def test_gain_error_by_hand():
@@ -215,14 +227,16 @@ def test_gain_error_by_hand():
 
 def test_garbled_droop_input_fails():
     with pytest.raises(NoiseError, match="time_constant: must be positive"):
-        noise.pulse_droop(10e-6, 0.0)
+        noise.pulse_droop(10e-6, 0.0, 2e-6)
+    with pytest.raises(NoiseError, match="read_delay: must not be negative"):
+        noise.pulse_droop(10e-6, 600e-6, -1e-6)
 
 
 SHARES = {"droop": 0.012, "gain": 0.0012, "wiring": 0.005}
 
 
 def _budget(**change):
-    point = dict(duration=10e-6, time_constant=420e-6, dc_gain_db=80.4, beta=0.08,
+    point = dict(duration=10e-6, time_constant=590e-6, dc_gain_db=80.4, beta=0.08,
                  wiring_capacitance=0.75e-15, feedback_capacitance=0.15e-12)
     point.update(change)
     return noise.pulse_budget(shares=SHARES, limit=0.02, **point)
@@ -234,7 +248,8 @@ def test_budget_point_meets_every_share():
 
 
 @pytest.mark.parametrize("change, share", [
-    (dict(time_constant=400e-6), "droop"),
+    (dict(time_constant=575e-6), "droop"),
+    (dict(read_delay=2.15e-6), "droop"),
     (dict(dc_gain_db=80.2), "gain"),
     (dict(wiring_capacitance=0.76e-15), "wiring"),
 ])

@@ -131,11 +131,26 @@ def test_budgets_by_hand(spec, choices):
     assert shares["wiring"] == pytest.approx(0.75e-15 / 0.135e-12)
     assert shares["gain"] == pytest.approx(1 / (1 + 10 ** (80.4 / 20) * 0.054))
 
-    # a 10 us ramp droops by t/(2 tau) to first order, so tau is near 10 us / (2 droop)
-    assert budget["servo_time_constant"] == pytest.approx(10e-6 / (2 * shares["droop"]), rel=0.01)
-    assert noise.pulse_droop(10e-6, budget["servo_time_constant"]) == pytest.approx(shares["droop"], rel=1e-6)
+    # read 2 us after a 10 us ramp, the droop is (t/2 + 2 us)/tau to first order
+    assert budget["servo_time_constant"] == pytest.approx((5e-6 + 2e-6) / shares["droop"], rel=0.01)
+    assert noise.pulse_droop(10e-6, budget["servo_time_constant"], 2e-6) == pytest.approx(shares["droop"], rel=1e-6)
     assert budget["servo_conductance"] == pytest.approx(0.135e-12 / budget["servo_time_constant"])
-    assert budget["integral_corner"] == pytest.approx(budget["servo_conductance"] / (4 * 0.15e-12))
+
+
+def test_committed_pulse_budget_at_the_read_time_by_hand(committed):
+    budget = committed["budgets"]
+    servo = committed["cells"]["preamp"]["servo"]
+
+    # the fastest servo of the corners on the lowest C_F, read 2 us after the 10 us pulse
+    tau = budget["feedback_capacitor_lowest"] / (max(servo["conductance_ns"].values()) * 1e-9)
+    droop = 1 - (tau / 10e-6) * (1 - math.exp(-10e-6 / tau)) * math.exp(-2e-6 / tau)
+    wiring = 0.75e-15 / budget["feedback_capacitor_lowest"]
+    gain = 1 / (1 + 10 ** (80.4 / 20) * budget["beta_min"])
+    total = droop + wiring + gain
+    print(f"pulse budget at the read time: droop {droop:.3%} (tau {tau * 1e6:.0f} us), wiring {wiring:.3%}, "
+          f"gain {gain:.3%}, {total:.3%} against 1.8 %")
+    assert budget["read_delay"] == pytest.approx(2e-6)
+    assert total <= 0.02 * (1 - 0.10)
 
 
 def test_gm_id_look_up_inverts_the_current():
@@ -279,13 +294,71 @@ def confirmed(committed):
 
 
 def test_servo_integral_corner_keeps_the_double_pole_damped(committed):
-    scale = {"tt": 1.0, "ss_hot": 1.1, "ss_cold": 1.1, "ff_hot": 0.9, "ff_cold": 0.9, "sf": 1.0, "fs": 1.0}
-    for where, entry in confirmed(committed):
-        simulated = entry["simulated"]
-        feedback = committed["budgets"]["feedback_capacitor"] * scale[where.split()[0]]
-        bound = simulated["gp_ns"] * 1e-9 / (4 * feedback)
-        print(f"{where}: w_i {simulated['wi_rad']:.0f} rad/s against G_p/(4 C_F) = {bound:.0f} rad/s")
-        assert 0 < simulated["wi_rad"] <= bound
+    servo = committed["cells"]["preamp"]["servo"]
+    spread = committed["budgets"]["conductance_spread"]
+    readings = servo["admittance"]
+    assert len(readings) == 14
+    for where, values in readings.items():
+        bound = values["gp_ns"] * 1e-9 * (1 - 3 * spread) / (4 * values["cf_pf"] * 1e-12)
+        print(f"{where}: w_i {values['wi_rad']:.0f} rad/s against G_p (1 - 3 sigma)/(4 C_F) = {bound:.0f} rad/s")
+        assert values["bound_rad"] == pytest.approx(bound, rel=1e-3)
+        assert 0 < values["wi_rad"] <= bound
+    assert committed["budgets"]["integral_corner"] <= min(values["bound_rad"] for values in readings.values()) * 1.05
+
+
+def test_servo_spread_of_the_committed_samples(committed):
+    samples = committed["cells"]["preamp"]["servo"]["samples_gp_ns"]
+    mean = sum(samples) / len(samples)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in samples) / (len(samples) - 1)) / mean
+    print(f"servo G_p over {len(samples)} samples: mean {mean:.3f} nS, sigma {sigma:.1%}")
+    assert len(samples) == 40
+    assert committed["budgets"]["conductance_spread"] == pytest.approx(sigma, rel=1e-2)
+
+
+def test_servo_spread_by_hand_and_garbled():
+    assert preamp.servo_spread([{"gp_ns": 0.9}, {"gp_ns": 1.1}]) == pytest.approx(math.sqrt(0.02))
+    for samples in ([], [{"gp_ns": 0.2}], [{"gp_ns": 0.2}, {"gp_ns": float("nan")}], [{"gp_ns": 0.2}, {"gp_ns": -0.1}]):
+        with pytest.raises(SizingError, match="servo samples"):
+            preamp.servo_spread(samples)
+
+
+def reading(wi, gp=0.2, cf=0.15):
+    return {"gp_ns": gp, "cf_pf": cf, "wi_rad": wi}
+
+
+def test_integral_bound_by_hand():
+    # 0.2 nS (1 - 0.3)/(4 x 0.15 pF) = 233.3 rad/s
+    assert preamp.integral_bound(0.2e-9, 0.15e-12, 0.1) == pytest.approx(233.33, rel=1e-4)
+
+
+def test_integral_corner_just_past_its_bound_in_both_orders():
+    inside = reading(233.3)
+    past = reading(233.4)
+    for order in ({"tt 1.08 V": inside, "ss_hot 1.08 V": past}, {"ss_hot 1.08 V": past, "tt 1.08 V": inside}):
+        worst, table = preamp.judge_integral_corner(order, 0.1)
+        assert worst == "ss_hot 1.08 V" and table[worst]["ratio"] > 1
+        assert table["tt 1.08 V"]["ratio"] <= 1
+
+
+@pytest.mark.parametrize("values, message", [
+    (reading(float("nan")), "wi_rad"),
+    ({"gp_ns": 0.2, "cf_pf": 0.15}, "wi_rad"),
+    (reading(-10.0), "must be positive"),
+    (reading(100.0, cf="0.15"), "cf_pf"),
+])
+def test_garbled_integral_reading_fails(values, message):
+    with pytest.raises(SizingError, match=message):
+        preamp.judge_integral_corner({"tt 1.08 V": values}, 0.1)
+    with pytest.raises(SizingError, match="no admittance readings"):
+        preamp.judge_integral_corner({}, 0.1)
+
+
+def test_servo_sizing_keeps_the_tap(spec, choices):
+    devices = preamp.size_servo(preamp.preamp_devices(choices), spec, choices, 0.15e-9)
+    chosen = preamp.preamp_devices(choices)
+    highest = max(preamp.servo_conductance(devices, corner) for corner in spec.corners)
+    assert devices["lower"] == chosen["lower"]
+    assert highest == pytest.approx(0.15e-9, rel=1e-3)
 
 
 def test_servo_carries_three_times_the_leakage(committed):

@@ -22,8 +22,8 @@ xreference reference 0 cap_cmim w={{ feedback_width }} l={{ feedback_length }}
 
 * pass the timing and charge to the control section
 .csparam pulse_end={10u + tpulse}
-.csparam read_time={10u + tpulse + 2u}
-.csparam stop_time={10u + tpulse + 3u}
+.csparam read_time={10u + tpulse + {{ read_delay }}}
+.csparam stop_time={10u + tpulse + {{ read_delay }} + 1u}
 .csparam charge={ipulse*tpulse}
 
 .control
