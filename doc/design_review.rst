@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was checked by reading and by hand calculation before any design work began. Findings 1 to 12 came from that design review, and finding 13 came later, from ngspice trials made while the first design point of the OTA was sized. Finding 14 is a case from a second reading of the plan and the specification, which one ngspice run of the OTA then confirmed. Findings 15 to 20 came from a second review of the changed plan, a trial of it and a reading after that, and the sizer and the preamplifier cell of this release answer them. Finding 21 is a fault of the device tables themselves, found by direct runs of the devices outside the project after the tables had been built. Each fix named here is in the architecture unless the row says otherwise.
+The architecture was checked by reading and by hand calculation before any design work began. Findings 1 to 12 came from that design review, and finding 13 came later, from ngspice trials made while the first design point of the OTA was sized. Finding 14 is a case from a second reading of the plan and the specification, which one ngspice run of the OTA then confirmed. Findings 15 to 20 came from a second review of the changed plan, a trial of it and a reading after that, and the sizer and the preamplifier cell of this release answer them. Finding 21 is a fault of the device tables themselves, found by direct runs of the devices outside the project after the tables had been built. Findings 22 to 26 came from a third review of the built preamplifier, which read the sizer's measurements against what they name and simulated the cell again with decks of its own, and this release answers them. Each fix named here is in the architecture unless the row says otherwise.
 
 A row is covered either by a test or run that exists now or by the row of the open-items list (``signoff/pending``) that tracks the part still to be built.
 
@@ -19,14 +19,14 @@ A row is covered either by a test or run that exists now or by the row of the op
      - The pulse budget adds up to more than 2 %
      - With C_F/G_p = 250 µs the servo droops the step of a 10 µs pulse by 1 − (τ/t)(1 − e^(−t/τ)) = 1.97 %, and 70 dB of OTA gain at a noise gain of 12 costs another 0.38 %. At ff with bcs passives τ falls to about 207 µs (2.38 % of droop by the same formula), and every 1.5 fF between ``in`` and ``fb`` costs a further 1 %, so the step reads more than 2 % low before any layout coupling is added.
      - serious
-     - The 2 % is shared out as droop ≤ 1.2 % (C_F/G_p ≥ 420 µs at the lowest R·C corner), OTA gain ≥ 80 dB (≤ 0.12 %) and wiring capacitance from ``in`` to ``fb`` ≤ 0.75 fF (≤ 0.5 %). The step is read 2 µs after the pulse ends. The shares are ``pulse_budget`` in ``specs/preamp.toml``, and ``miyo-gauge pulse`` adds them up against the specification's limit. Note that 80 dB at β = 0.08 gives 0.125 %, so the gain share of 0.12 % needs 80.4 dB there. Finding 13 shows that the gain share is not met yet.
-     - The pulse row after extraction at every corner and supply (worst 1.61 % at ff_cold, 1.2 V in the sign-off run of this release), the sizer's budget, which moves the shares within 1.8 % and sets C_F/G_p ≥ 464 µs (``test_budgets_by_hand``), and ``test_droop_by_hand``, ``test_budget_point_meets_every_share`` and ``test_each_share_just_past`` in ``tests/test_noise.py``. The wiring limit is held by ``make pex``, which fails when the extracted capacitance from ``in`` to ``fb`` beside C_F is over 0.75 fF (``test_pex_command_holds_the_wiring_limit`` in ``tests/test_pex.py``). It reads 0.301 fF in the sign-off extraction of this release.
+     - The 2 % is shared out as droop ≤ 1.2 % (C_F/G_p ≥ 420 µs at the lowest R·C corner, counted to the pulse's end), OTA gain ≥ 80 dB (≤ 0.12 %) and wiring capacitance from ``in`` to ``fb`` ≤ 0.75 fF (≤ 0.5 %). The step is read 2 µs after the pulse ends, and finding 24 moves the droop budget to that read time, which needs C_F/G_p ≥ 579 µs for the same 1.2 %. Finding 23 counts the wiring from ``in`` to ``out`` beside C_F too. The shares are ``pulse_budget`` in ``specs/preamp.toml``, and ``miyo-gauge pulse`` adds them up against the specification's limit. Note that 80 dB at β = 0.08 gives 0.125 %, so the gain share of 0.12 % needs 80.4 dB there. Finding 13 shows that the gain share is not met yet.
+     - The pulse row after extraction at every corner and supply (worst 1.26 % at ff_hot, 1.08 V in the sign-off run of this release), the sizer's budget, which moves the shares within 1.8 % and sets C_F/G_p ≥ 650 µs at the read time (``test_budgets_by_hand`` and ``test_committed_pulse_budget_at_the_read_time_by_hand``), and ``test_droop_by_hand``, ``test_budget_point_meets_every_share`` and ``test_each_share_just_past`` in ``tests/test_noise.py``. The wiring limit is held by ``make pex`` on the sum from ``in`` to ``fb`` and to ``out`` (finding 23). It reads 0.427 fF in the sign-off extraction of this release.
    * - 2
      - A proportional servo moves the output's rest point and clips the pulse
      - 60 pA of gate leakage through a 3.1 GΩ proportional servo lifts ``out`` about 0.19 V above its 0.54 V rest point at 1.08 V. A 4 nA, 10 µs pulse in the same direction adds about a quarter of a volt and takes ``out`` close to 1 V, where the output PMOS is in triode. A pulse bench that runs +4 nA and then −4 nA back to back never sees this side.
      - serious
-     - The servo has a proportional path and an integral path, so ``out`` rests at ``vcm`` for any leakage. The integral corner stays under G_p/(4·C_F). Each pulse direction is a separate run from rest, and the crossings run the pulse bench too.
-     - The pulse row after extraction in both directions at every corner, and ``vout_v`` of the op bench (within 7.8 mV of vcm at every corner in the sign-off run of this release). The crossings are tracked by ``gauge:study:crossings``.
+     - The servo has a proportional path and an integral path, so ``out`` rests at ``vcm`` for any leakage. The integral corner stays under G_p·(1 − 3σ)/(4·C_F) at every corner, with ω_i read as finding 22 corrects it. Each pulse direction is a separate run from rest, and the crossings run the pulse bench too.
+     - The pulse row after extraction in both directions at every corner, ``vout_v`` of the op bench (within 15.4 mV of vcm at every corner in the sign-off run of this release, at most at ff_hot and 1.08 V), and the integral corner of finding 22, whose read ω_i reaches at most 75 % of its bound. The crossings are tracked by ``gauge:study:crossings``.
    * - 3
      - Re-sizing erases the planted design-point faults, and the rebuilt check compares files with themselves
      - comp_cap_third cuts the Miller capacitor in the committed design point, but a build that sizes again writes the full value back, so spec:pm passes and the fault escapes. In CI the same build rewrote the committed views before the rebuilt check compared them, so each view was compared with itself.
@@ -141,3 +141,33 @@ A row is covered either by a test or run that exists now or by the row of the op
      - serious
      - The sweep lifts each source away from the grounded body by VSB, above it for the NMOS and below the n-well for the PMOS. The direct run now holds the source at ground and sets the body explicitly, so it shares no convention with the sweep. The resampling takes the falling branch back from the highest VGS, because the reverse-biased PMOS columns at −20 °C showed a spurious gm/ID peak at VGS = 0. The manifest names the body sense and the branch, so every older table is swept again.
      - ``test_body_effect_sense_in_every_table`` (VGS and VT rise with VSB at five points in all 30 tables), ``test_swapped_body_sign_fails_the_sense_check`` (a copy of the sweep deck with the sign swapped must fail that check, for both devices), ``test_direct_point_body_effect_raises_threshold``, the just-past cases of ``check_body_effect`` and ``test_resample_skips_a_leakage_peak_at_zero_gate`` in ``tests/test_gmid.py``. The agreement test now includes the two points above, where the tables read 0.4285 V and 0.5176 V against the direct 0.4285 V and 0.5176 V.
+   * - 22
+     - The servo's integral-corner figure cancels the integrator's term
+     - The sizer read ω_i as Im(Y1)·ω1 − Im(Y0)·ω0 of the input admittance. For Y = G_p·(1 + ω_i/s) + s·C_F that is C_F·(ω1² − ω0²), so the figure was ω0·ω1·C_F/G_p whatever the integrator did. The stand-in servo with its integrator at 5 Hz, 50 Hz and 500 Hz read 269, 269 and 254 rad/s against 31, 314 and 3142 rad/s, and the committed design point read 283 rad/s at ss_hot and 1.08 V where the same deck gives 166 rad/s. The budget took G_p,max/(4·C_F) at the typical C_F (485 rad/s), while the bound is least at low G_p and high C_F.
+     - serious
+     - Im(Y)/ω = C_F − G_p·ω_i/ω² at 30 Hz and 300 Hz gives C_F and G_p·ω_i apart. ngspice reads the admittance at every corner and supply and on 40 fixed-seed mismatch samples at tt, and every corner's ω_i must stay under G_p·(1 − 3σ)/(4·C_F) from its own reading. The budget is the least of that bound over the corners by hand (140 rad/s at ss_hot with σ(G_p) = 12.8 %). The old servo read 255 rad/s at ss_cold and 1.2 V against a bound that the read-time droop of finding 24 brings to about 140 rad/s, so the integrator's tap of R_P was cut from 20 to 8 segments (62 kΩ), which sets ω_i, and the sizer now scales only the upper piece of R_P for G_p.
+     - ``test_integral_corner_is_read_within_five_percent`` at 5 Hz and 50 Hz, ``test_integrator_just_past_the_bound_fails`` (55 Hz against 52.5 Hz) and ``test_integrator_inside_the_bound_passes`` in ``tests/test_servo.py``, the bound's just-past, both-order and garbled cases and ``test_servo_integral_corner_keeps_the_double_pole_damped`` (14 corner readings of the committed design point, at most 75 % of the bound at ss_cold and 1.2 V) in ``tests/test_preamp.py``.
+   * - 23
+     - The wiring check beside C_F counts ``in`` to ``fb`` only
+     - ``fb`` and ``out`` are joined outside the cell, so both couplings from ``in`` lie beside C_F. The extraction had 0.301 fF to ``fb`` and 0.127 fF to ``out``, and an extraction with 0.7 fF and 0.5 fF passed the 0.75 fF check.
+     - serious
+     - ``make pex`` holds the sum of both to 0.75 fF and prints both parts. A netlist with no capacitor from ``in`` to either net fails.
+     - ``tests/test_pex.py``: the ``in``-to-``out`` part alone at 0.7501 fF fails and at 0.75 fF passes, 0.7 fF with 0.5 fF fails, and a missing port, a garbled capacitor and a missing file fail. ``make pex`` read 0.427 fF (0.301 fF and 0.126 fF) in the sign-off run of this release.
+   * - 24
+     - The pulse budget counts the droop up to the pulse's end, while the bench reads 2 µs later
+     - At the sizer's G_p on C_F = 0.135 pF (τ = 515 µs) the droop at the read time is 1.35 %, against 0.96 % in the budget, so the shares add up to 2.08 % where the sizer believed 1.8 %.
+     - serious
+     - The droop is budgeted at the read time, 1 − (τ/T)·(1 − e^(−T/τ))·e^(−t_read/τ), with the read delay shared by the sizer and the pulse bench's template. The re-sized servo has C_F/G_p = 650 µs and R_P = 1.66 MΩ.
+     - ``test_droop_by_hand`` (1.348 % at 515 µs) and the read-delay just-past case in ``tests/test_noise.py``, and ``test_committed_pulse_budget_at_the_read_time_by_hand`` in ``tests/test_preamp.py``, which adds droop, wiring and gain by hand at the committed design point against 1.8 %. The pulse row's worst is 1.26 % in the sign-off run of this release.
+   * - 25
+     - The agreement check leaves out the predicted figures that disagree
+     - in_1k_100k read 31 % and in_10k 60 % above ngspice at ss_hot, because the gate current was taken at the 0.7 pA/µm² budget, and the phase margin read 63.0° at ff_cold and 1.2 V where the sign-off run measured 57.9°, under the sizer's own 60° target. None of these was compared.
+     - serious
+     - The noise rows are predicted with the tables' gate current and the corner's hand G_p for the agreement, and the budgeted ones are kept beside them for the decision. The loop model takes the β that the loop sees (the tail follows part of the pair's Cgs), the load of C_F and R_P at ``out``, and scales to the DC gain. pm is held within 3° and every other figure within 20 %. With the mended model the sizer chose a 5 pF Miller capacitor, the first that keeps 60° at ff_cold and 1.2 V.
+     - ``test_committed_design_point_agrees_with_ngspice`` for each of the twelve figures, and the 3° and both-order cases in ``tests/test_agreement.py``, and ``tests/test_loop_model.py``. The committed point agrees at tt, ss_hot and ff_cold within 1.3° and 12.8 %. No figure is listed as a miss.
+   * - 26
+     - The offset bench can take a non-converged operating point as a sample's offset
+     - In one of 40 samples of a lower-current sizing at ss_cold and 1.08 V, gmin and source stepping failed and the transient fallback settled at −412 mV, which the row read as that sample's offset. With nodesets at ``vcm`` the same sample gives −0.09 mV.
+     - minor
+     - The offset bench starts its operating point from the clamped state, with nodesets on ``in``, ``out`` and ``fb`` at ``vcm``. The startup bench covers power-up from below and above ``vcm`` on nominal devices, but not under mismatch, so whether such a sample can latch at power-up is still open.
+     - The nodeset cases of ``tests/test_benches.py``, among them a latching stand-in whose plain operating point lands at −540 mV and whose offset bench lands clamped at −0.27 mV, and the offset row at ss_cold and ss_hot (3σ within ±1.2 mV in the sign-off run of this release).
