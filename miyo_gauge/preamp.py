@@ -684,6 +684,11 @@ class Judge:
         return met
 
 
+def largest_vsg(result):
+    """The larger |VGS| of the load and the second stage, with its stage named."""
+    return max((("load", result["vsg_load"]), ("second stage", result["vsg_second"])), key=lambda item: item[1])
+
+
 def _ordered(spec):
     ranks = {name: index for index, name in enumerate(ORDER)}
     points = [(corner, vdd) for corner in spec.corners for vdd in sorted(spec.supplies)]
@@ -729,8 +734,7 @@ def assess(job):
             failure = f"saturation: {device} at out {level}, {where}, {worst * 1e3:+.0f} mV past its margin"
             break
         if corner["name"] == "ss_cold" and vdd == min(spec.supplies):
-            vsg = {"load": result["vsg_load"], "second stage": result["vsg_second"]}
-            stage, value = max(vsg.items(), key=lambda item: item[1])
+            stage, value = largest_vsg(result)
             if not judge.note("load_vsg", value, where):
                 failure = f"load_vsg: {value:.3f} V on the {stage} at {where}"
                 break

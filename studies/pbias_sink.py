@@ -2,7 +2,7 @@
 
 from miyo_gauge import spice, writers
 
-from .common import BUILD, DESIGN, StudyError, announce, bias, figures, header, instance, load, probe, report
+from .common import BUILD, DESIGN, StudyError, announce, figures, header, instance, load, powered, probe, report
 
 STUDY = "pbias_sink"
 RIPPLE_HZ = 10e3
@@ -28,14 +28,7 @@ def deck(netlist, point):
     return "\n".join([
         f"* pbias of the OTA against a 1 V ripple on vdd ({STUDY} study of make studies)",
         *header(netlist),
-        "vsupply vdd 0 dc {vdd} ac 1",
-        "vground vss 0 0",
-        f"ibias vdd ibias {bias(point)}",
-        "vcommon vcm 0 dc {vdd/2} ac 0",
-        "csrc in 0 {csrc}",
-        "cload out 0 {cload}",
-        "vfb out fb 0",
-        "xdut vdd vss in vcm ibias out fb preamp",
+        *powered(point, "dc {vdd} ac 1", "dc {vdd/2} ac 0"),
         ".control",
         "set num_threads=1",
         "op",

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from miyo_gauge import spice, writers
 
-from .common import BUILD, DESIGN, ROOT, StudyError, announce, bias, figures, header, load, probe, report
+from .common import BUILD, DESIGN, ROOT, StudyError, announce, figures, header, load, powered, probe, report
 
 STUDY = "servo_bias_x10"
 PATCH = ROOT / "tests" / "faults" / "servo_bias_x10.patch"
@@ -48,14 +48,7 @@ def deck(netlist, point, title):
     return "\n".join([
         f"* servo output devices at rest, {title} ({STUDY} study of make studies)",
         *header(netlist),
-        "vsupply vdd 0 {vdd}",
-        "vground vss 0 0",
-        f"ibias vdd ibias {bias(point)}",
-        "vcommon vcm 0 {vdd/2}",
-        "csrc in 0 {csrc}",
-        "cload out 0 {cload}",
-        "vfb out fb 0",
-        "xdut vdd vss in vcm ibias out fb preamp",
+        *powered(point),
         ".control",
         "set num_threads=1",
         "op",

@@ -292,7 +292,7 @@ def test_startup_void_when_in_drifts_out_again(ota, tmp_path):
 @pytest.mark.parametrize("name, old, new, figure", [
     ("loop", LOOP_SWEEP, "ac dec 50 10k 1meg", "bw_mhz"),
     ("loop", "ac dec 50 10k 10g", "ac dec 50 10k 1meg", "pm_deg"),
-    ("pulse", ".csparam stop_time={10u + tpulse + 3u}", ".csparam stop_time={10u + tpulse + 1u}", "err_pct"),
+    ("pulse", ".csparam stop_time={10u + tpulse + 2u + 1u}", ".csparam stop_time={10u + tpulse + 1u}", "err_pct"),
 ])
 def test_failed_measure_voids_the_run(ota, tmp_path, name, old, new, figure):
     text = render(name)

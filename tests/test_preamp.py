@@ -382,3 +382,8 @@ def test_servo_floor_by_hand():
     print(f"servo floor: {rows['in_10k'] * 1e15:.2f} fA/rtHz, by hand {math.sqrt(by_hand) * 1e15:.2f} fA/rtHz")
     assert rows["gate_current"] == pytest.approx(210e-12)
     assert rows["in_10k"] == pytest.approx(math.sqrt(by_hand), rel=1e-6)
+
+
+def test_largest_vsg_of_the_load_and_the_second_stage_in_both_orders():
+    assert preamp.largest_vsg({"vsg_load": 0.62, "vsg_second": 0.66}) == ("second stage", 0.66)
+    assert preamp.largest_vsg({"vsg_load": 0.66, "vsg_second": 0.62}) == ("load", 0.66)

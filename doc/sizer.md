@@ -132,4 +132,4 @@ The pair areas of 100 µm² to 200 µm² gave no whole OTA within the search. Th
 
 ## Run time
 
-`make bench-size JOBS=2` sizes once into `build/design-bench/` and prints the counts and the time. Its run on this machine printed `size: 432 candidates, 2873 corner points, 14 ngspice runs in 65.3 s on 2 workers`, against a target of 2 minutes, and the design point it wrote equals the committed one, which was sized on 4 workers.
+`make bench-size JOBS=2` sizes once into `build/design-bench/` and prints the counts and the time. Its run on this machine printed `size: 432 candidates, 2844 corner points, 72 ngspice runs in 102.2 s on 2 workers`, against a target of 2 minutes, and the design point it wrote equals the committed one, which was sized on 8 workers. 54 of the 72 ngspice runs are the servo's admittance at every corner and supply and on its 40 mismatch samples.
