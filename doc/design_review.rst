@@ -171,3 +171,9 @@ A row is covered either by a test or run that exists now or by the row of the op
      - minor
      - The offset bench starts its operating point from the clamped state, with nodesets on ``in``, ``out`` and ``fb`` at ``vcm``. The startup bench covers power-up from below and above ``vcm`` on nominal devices, but not under mismatch, so whether such a sample can latch at power-up is still open.
      - The nodeset cases of ``tests/test_benches.py``, among them a latching stand-in whose plain operating point lands at −540 mV and whose offset bench lands clamped at −0.27 mV, and the offset row at ss_cold and ss_hot (3σ within ±1.2 mV in the sign-off run of this release).
+   * - 27
+     - A bias device wired into triode passes every gate
+     - A random draw of six faults, run through the whole gate with a fixed seed, tied the gate of the servo's level-shift tail (``shift_tail``) to ``chain_p`` instead of ``pbias``. The tail then sat in triode at every corner checked, with 4.6 mV to 7.5 mV across it, its current rose from 4.1 µA to 9.8 µA and followed the supply, and the run ended SIGNOFF PASS with every test green. The sizer checked regions on its own model only, and no bench read them on the simulated netlist. The sizer's rule VDS − 2/(gm/ID) and the model's own VDsat also differed.
+     - serious
+     - The design point marks every device that must stay saturated (``saturated`` of each cell: every MOS device of the OTA but the dummies and of the servo and its bias). The regions bench, a command that signoff runs at every corner and supply on the extracted cell, finds each marked device by its terminals' nets, model, gate and body, because extracted devices are renumbered, follows a series stack through its unnamed inner nodes, and prints the least VDS − 2·ID/gm, with VDS across a whole stack and 2·ID/gm of its top unit. The own binding row ``sat_margin`` holds it at 0 mV or more. The sizer uses the same 2·ID/gm, holds 20 mV at rest, and its least predicted margin over the OTA's marked devices is held within 12 mV of the bench's in the agreement. The draw's edit is the planted fault ``shift_tail_gate``.
+     - The fault ``shift_tail_gate`` against spec:sat_margin and the row ``sat_margin`` after extraction at every corner and supply in the sign-off run of this release, ``tests/test_regions.py`` (a margin just past 0 mV, a stack and a stack within 30 mV of its rail, unequal margins in both orders, a missing device or net, an unparsed operating point, garbled marks, and the committed design point at tt), and the sat_margin_mv rows of ``tests/test_agreement.py``.

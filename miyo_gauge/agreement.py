@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 TOLERANCE = 0.20
 DEGREES = 3.0
+MILLIVOLTS = 12.0
 
 # each compared figure, and how it is compared: linear ratios, dB values as linear gains, or degrees apart
 COMPARED = {
@@ -20,6 +21,7 @@ COMPARED = {
     "bw_mhz": "linear",
     "pm_deg": "degrees",
     "gp_ns": "linear",
+    "sat_margin_mv": "millivolts",
 }
 
 
@@ -39,12 +41,16 @@ class Row:
     def kind(self):
         return COMPARED[self.figure]
 
+    def bound(self, tolerance=TOLERANCE, degrees=DEGREES):
+        return {"degrees": degrees, "millivolts": MILLIVOLTS}.get(self.kind, tolerance)
+
     def excess(self, tolerance=TOLERANCE, degrees=DEGREES):
-        """The error as a share of its own bound, so that degrees and ratios can be ranked together."""
-        return abs(self.error) / (degrees if self.kind == "degrees" else tolerance)
+        """The error as a share of its own bound, so that degrees, millivolts and ratios rank together."""
+        return abs(self.error) / self.bound(tolerance, degrees)
 
     def text(self):
-        return f"{self.error:+.2f} deg" if self.kind == "degrees" else f"{self.error:+.1%}"
+        units = {"degrees": " deg", "millivolts": " mV"}
+        return f"{self.error:+.2f}{units[self.kind]}" if self.kind in units else f"{self.error:+.1%}"
 
 
 def _number(value, what):
@@ -56,7 +62,7 @@ def _number(value, what):
 def relative_error(predicted, simulated, kind):
     """The prediction's error: relative for linear and dB figures, with dB figures compared as linear gains,
     and in degrees for angles."""
-    if kind == "degrees":
+    if kind in ("degrees", "millivolts"):
         return predicted - simulated
     if kind == "db":
         return 10 ** ((predicted - simulated) / 20) - 1
@@ -93,7 +99,7 @@ def check(figures, tolerance=TOLERANCE, degrees=DEGREES, only=None):
     rows = [row for row in compare(figures) if only is None or row.figure in only]
     furthest = worst(rows, tolerance, degrees)
     if furthest.excess(tolerance, degrees) > 1:
-        bound = f"{degrees:g} deg" if furthest.kind == "degrees" else f"{tolerance:.0%}"
+        bound = {"degrees": f"{degrees:g} deg", "millivolts": f"{MILLIVOLTS:g} mV"}.get(furthest.kind, f"{tolerance:.0%}")
         raise AgreementError(f"{furthest.figure} at {furthest.where}: predicted {furthest.predicted:g}, "
                              f"simulated {furthest.simulated:g}, {furthest.text()} against {bound}")
     return rows

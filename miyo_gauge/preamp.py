@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import design, gmid, noise, spice
+from . import design, gmid, noise, regions, spice
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -1049,14 +1049,17 @@ def _runs(jobs_list, jobs):
         return list(pool.map(_simulate, jobs_list))
 
 
-def confirm(devices, bias_current, spec, corners, build, jobs=1, report=print, preamp=None, leakage=0.0):
+def confirm(devices, bias_current, spec, corners, build, jobs=1, report=print, preamp=None, leakage=0.0,
+            saturated=()):
     """Run the OTA's gain and noise benches, an operating point and, with the preamplifier, its noise, loop and
     range benches at each named corner and supply. With the preamplifier, also read the servo's admittance at
     every corner and supply, and at tt on fixed-seed mismatch samples."""
     from . import writers
 
-    point = design_point(devices, bias_current, "candidate under confirmation", preamp)
+    point = design_point(devices, bias_current, "candidate under confirmation", preamp, saturated)
     drawn = writers.write_views(point, Path(build) / "views", source="the sizer's candidate")
+    if preamp is not None:
+        located = regions.prepare(point, drawn["preamp netlist"], only={CELL})
     decks = {path.stem.split("_")[-1]: path.read_text().splitlines() for path in drawn["benches"]}
     benches = ["otagain", "otanoise", "op"]
     if preamp is not None:
@@ -1075,6 +1078,13 @@ def confirm(devices, bias_current, spec, corners, build, jobs=1, report=print, p
             netlist = drawn["preamp netlist"] if bench in ("noise", "loop", "range") else drawn["netlist"]
             lines = [f"* {bench} of the sizer's candidate at {tag}"] + header(corner, vdd, netlist, spec) + body
             jobs_list.append((bench, lines, str(Path(build) / "runs" / f"{tag}_{bench}")))
+            keys.append(("point", corner["name"], vdd))
+
+        # the OTA's marked devices in the preamplifier, as the regions bench reads them
+        if preamp is not None:
+            text, probes = regions.deck(header(corner, vdd, drawn["preamp netlist"], spec)[:-1], drawn["preamp netlist"],
+                                        located, writers.micro(bias_current))
+            jobs_list.append(("regions", text.splitlines(), str(Path(build) / "runs" / f"{tag}_regions")))
             keys.append(("point", corner["name"], vdd))
 
     # the servo's admittance at every corner and supply, then on mismatch samples at tt
@@ -1096,7 +1106,11 @@ def confirm(devices, bias_current, spec, corners, build, jobs=1, report=print, p
     report(f"size: confirming in ngspice, {len(jobs_list)} runs")
     simulated, servo, samples = {}, {}, {}
     for (bench, log), key, job in zip(_runs(jobs_list, jobs), keys, jobs_list):
-        values = printed(log, CONFIRMED[bench], job[2])
+        if bench == "regions":
+            found = regions.margins(located, log, probes)
+            values = {"sat_margin_mv": regions.least(found)[1] * 1e3}
+        else:
+            values = printed(log, CONFIRMED[bench], job[2])
         {"point": simulated, "servo": servo, "sample": samples}[key[0]].setdefault(key[1:], {}).update(values)
     for key, values in simulated.items():
         if key in servo:
@@ -1139,13 +1153,38 @@ def judge_integral_corner(readings, spread):
 
 # the design point
 
-def design_point(devices, bias_current, origin, preamp=None):
+def design_point(devices, bias_current, origin, preamp=None, saturated=()):
+    """The cells with their devices and the devices that must stay saturated."""
     ordered = {name: devices[name] for name in DEVICE_ORDER}
-    point = {"origin": origin, "kit": spice.KIT, "cells": {CELL: {"bias_current": bias_current, "devices": ordered}}}
+    point = {"origin": origin, "kit": spice.KIT,
+             "cells": {CELL: {"bias_current": bias_current, "devices": ordered, "saturated": list(SATURATED)}}}
     if preamp is not None:
-        point["cells"]["preamp"] = {"bias_current": bias_current, "devices": preamp}
+        point["cells"]["preamp"] = {"bias_current": bias_current, "devices": preamp, "saturated": list(saturated)}
     return point
 
+
+def least_margin(result, choices):
+    """The least VDS - 2 ID/gm over the marked OTA devices with out at vcm, as the regions bench reads it."""
+    needed = choice(choices, "ota", "saturation_margin")
+    return min(value + needed for (name, level), value in result["margins"].items()
+               if level == "rest" and name.removesuffix("_b") in SATURATED)
+
+
+def servo_saturated(choices, preamp):
+    """The servo devices that the choices mark as saturated, each a MOS device of the cell."""
+    names = choices.get("servo", {}).get("saturated")
+    if not isinstance(names, list) or not names:
+        raise SizingError("servo.saturated: expected a list of servo devices")
+    for name in names:
+        if name not in preamp or design.MODELS.get(preamp[name]["model"]) != "mos":
+            raise SizingError(f"servo.saturated: {name} is no MOS device of the servo")
+    return names
+
+
+# every OTA device but the dummies works in saturation
+SATURATED = ("input_pair", "input_cascode", "load_cascode", "load_mirror", "tail_source", "second_stage",
+             "output_cascode", "output_sink", "bias_reference", "casp_sink", "casp_diode", "pbias_sink", "pbias_diode",
+             "casn_source", "casn_diode", "cass_source", "cass_diode")
 
 DEVICE_ORDER = ("input_pair", "input_dummy", "input_cascode", "load_cascode", "load_mirror", "tail_source",
                 "second_stage", "output_cascode", "output_sink", "miller_cap", "nulling_resistor", "bias_reference",
@@ -1216,9 +1255,11 @@ def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", 
         name, vdd = where.split()[0], float(where.split()[1])
         if (name, vdd) not in points:
             points.append((name, vdd))
+    saturated = servo_saturated(choices, preamp)
     simulated, servo, runs = confirm(devices, bias, spec, [named[key] for key in points], Path(out).parent / "confirm",
                                      jobs, report, preamp,
-                                     figures["budget"]["leakage_85c"] * choice(choices, "feedback", "servo_range"))
+                                     figures["budget"]["leakage_85c"] * choice(choices, "feedback", "servo_range"),
+                                     saturated)
     area = figures["area"]
     table = {}
     for key in points:
@@ -1230,6 +1271,7 @@ def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", 
                             conductance=conductance)
         entry = {"predicted": predicted_figures(result, model, figures["corners"][where]["noise"])}
         entry["predicted"]["gp_ns"] = conductance * 1e9
+        entry["predicted"]["sat_margin_mv"] = least_margin(result, choices) * 1e3
         entry["simulated"] = simulated[key]
         table[where] = entry
 
@@ -1250,7 +1292,7 @@ def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", 
 
     budget = figures["budget"]
     point = design_point(devices, bias, "written by the preamplifier sizer (miyo-gauge size) from specs/preamp.toml "
-                                        "and the locked limits, and committed with make design", preamp)
+                                        "and the locked limits, and committed with make design", preamp, saturated)
     body = point["cells"][CELL]
     body["candidate"] = asdict(chosen["candidate"])
     body["worst"] = {row: {"value": value, "at": where} for row, (value, where) in figures["worst"].items()}

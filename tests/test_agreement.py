@@ -11,7 +11,7 @@ from conftest import DESIGN
 
 SIMULATED = {"input_gm": 2.0e-3, "gbw_mhz": 40.0, "gain_mid_db": 90.0, "gain_db": 84.0, "vn_1meg_nv": 5.0,
              "in_1k_1meg_pa": 50.0, "in_1k_100k_pa": 4.0, "in_10k_fa": 9.5, "ugf_mhz": 6.0, "bw_mhz": 11.0,
-             "pm_deg": 62.0, "gp_ns": 0.23}
+             "pm_deg": 62.0, "gp_ns": 0.23, "sat_margin_mv": 40.0}
 
 
 def figures(**predicted):
@@ -47,11 +47,12 @@ def test_gain_is_compared_as_a_linear_ratio(figure, shift, fails):
         agreement.check(case)
 
 
-@pytest.mark.parametrize("shift, fails", [(3.01, True), (-3.01, True), (2.99, False), (-2.99, False)])
-def test_phase_margin_is_held_within_three_degrees(shift, fails):
-    case = figures(pm_deg=SIMULATED["pm_deg"] + shift)
+@pytest.mark.parametrize("figure, bound, unit", [("pm_deg", 3.0, "deg"), ("sat_margin_mv", 12.0, "mV")])
+@pytest.mark.parametrize("past, fails", [(1.0033, True), (-1.0033, True), (0.9967, False), (-0.9967, False)])
+def test_absolute_figure_just_past_and_just_inside_its_bound(figure, bound, unit, past, fails):
+    case = figures(**{figure: SIMULATED[figure] + past * bound})
     if fails:
-        with pytest.raises(AgreementError, match=r"pm_deg .*deg against 3 deg"):
+        with pytest.raises(AgreementError, match=rf"{figure} .* against {bound:g} {unit}"):
             agreement.check(case)
     else:
         agreement.check(case)

@@ -41,7 +41,7 @@ The steps can also be run one at a time with the `miyo-gauge` command in `.venv`
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool that the project needs but does not contain. It must be on the machine's PATH, and `signoff help` prints its manual. It builds nothing itself. `signoff/preamp.toml` tells it what to judge: the cell `preamp_ota` with its layout and netlist, the cell `preamp` with its layout, netlist and merged extraction, the benches of both cells, the committed design point and views, and the planted faults `tail_half`, `comp_cap_third`, `servo_bias_x10` and `guard_ring_deleted`. The otagain bench feeds the project's own binding row `ota_gain` (the least open-loop gain at 10 Hz with `out` at vcm and vcm ± 0.27 V, at least 80.4 dB), and the otaoffset bench feeds the stretch row `ota_offset_sigma`, which prints the OTA's offset spread from 40 mismatch samples at tt and gates nothing. From these it runs DRC, LVS, extraction, every row of the specification at every corner, the planted faults and the rebuilt check. The limits are the specification's and stay in the locked files `signoff/preamp.limits.toml`, `signoff/tempsense.limits.toml` and `signoff/corners.toml`, which the project does not edit.
+The project is judged by `signoff`, a tool that the project needs but does not contain. It must be on the machine's PATH, and `signoff help` prints its manual. It builds nothing itself. `signoff/preamp.toml` tells it what to judge: the cell `preamp_ota` with its layout and netlist, the cell `preamp` with its layout, netlist and merged extraction, the benches of both cells, the committed design point and views, and the planted faults `tail_half`, `comp_cap_third`, `servo_bias_x10`, `shift_tail_gate` and `guard_ring_deleted`. The otagain bench feeds the project's own binding row `ota_gain` (the least open-loop gain at 10 Hz with `out` at vcm and vcm ± 0.27 V, at least 80.4 dB), and the otaoffset bench feeds the stretch row `ota_offset_sigma`, which prints the OTA's offset spread from 40 mismatch samples at tt and gates nothing. The regions bench (`miyo_gauge/regions.py`, a command that signoff runs at each corner) feeds the own binding row `sat_margin`, the least VDS − 2·ID/gm over the devices that the design point marks as saturated, at least 0 mV after extraction. From these it runs DRC, LVS, extraction, every row of the specification at every corner, the planted faults and the rebuilt check. The limits are the specification's and stay in the locked files `signoff/preamp.limits.toml`, `signoff/tempsense.limits.toml` and `signoff/corners.toml`, which the project does not edit.
 
 The last line of a run is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure of the run is listed in `signoff/pending`, and the run exits 0. `SIGNOFF FAIL` (exit 1) means that something failed that the list does not hold, and `SIGNOFF ERROR` (exit 2) means a configuration that cannot be read. CI prints the open-items list on every run, and no release is cut while it holds a row. Start a whole run in the background, because it takes minutes. Its report and every tool's log are left in `build/signoff/preamp/`.
 
@@ -94,7 +94,7 @@ The small views are committed so that you can read them without building: the sc
 
 ## What is built and what is planned
 
-Built so far are the design point loader with its checks, the device tables (`make tables`), the noise and stability model, the OTA's sizer and its agreement check, the schematic, symbol and bench writers, the OTA's schematic, symbol, netlist and testbenches, the OTA's layout, the preamplifier's schematic, symbol, testbenches and layout with its DC servo and bias, the own layout check, the faults tail_half, comp_cap_third, servo_bias_x10 and guard_ring_deleted, and the sign-off configuration of both cells. The open-items list holds no row for either cell's DRC, LVS, extraction or binding rows, nor for the committed views, the design point or the four faults, so a run must pass them. The last sign-off run of this release ended SIGNOFF PASS for `preamp`.
+Built so far are the design point loader with its checks, the device tables (`make tables`), the noise and stability model, the OTA's sizer and its agreement check, the schematic, symbol and bench writers, the OTA's schematic, symbol, netlist and testbenches, the OTA's layout, the preamplifier's schematic, symbol, testbenches and layout with its DC servo and bias, the own layout check, the regions bench, the faults tail_half, comp_cap_third, servo_bias_x10, shift_tail_gate and guard_ring_deleted, and the sign-off configuration of both cells. The open-items list holds no row for either cell's DRC, LVS, extraction or binding rows, nor for the committed views, the design point or the five faults, so a run must pass them. The last sign-off run of this release ended SIGNOFF PASS for `preamp`.
 
 Everything else is planned, and each part has its `gauge` row in `signoff/pending`:
 

@@ -98,6 +98,7 @@ The table gives each row's least, typical and greatest value over the seven corn
 | offset, 3σ about the mean (mV) | −1.19 | | 1.20 | within ±5 | met |
 | pulse (%) | 0.84 | 1.01 | 1.26 | ≤ 2 | met |
 | startup (ms) | 5.93 | 6.48 | 8.33 | ≤ 20 | met |
+| sat_margin (mV), own row | 12.5 | 45.6 | 55.0 | ≥ 0 | met |
 | pm_6p (deg), stretch | 82.3 | 83.4 | 84.5 | ≥ 50 | met |
 | floor_10k (fA/√Hz), stretch | 7.54 | 9.69 | 13.7 | ≤ 15 | met |
 | psrr (dB), stretch | 36.2 | 38.0 | 39.3 | ≥ 40 | missed |
@@ -139,6 +140,14 @@ Each bench is a plain ngspice deck under `benches/`, drawn by the writers from t
 
 So psrr, startup, recovery and the loop's phase margin are checked against ranges only. The servo's admittance read of the sizer is held to the stand-in's known integrator corner at 5 Hz and 50 Hz within 5 % in `tests/test_servo.py`. A loop bench with a stand-in servo corner at 624 Hz finds that corner within 5 % when its sweep starts at 1 Hz, and still prints the same loop bandwidth within 2 %.
 
+## Operating regions
+
+The design point marks in each cell the devices that must stay saturated (`saturated`): every MOS device of the OTA but the pair's dummies, and every MOS device of the servo and its bias, which are all sources, mirrors, cascodes or amplifiers. The regions bench (`miyo_gauge/regions.py`) reads them at every corner and supply on the extracted cell and prints `sat_margin_mv`, the least VDS − 2·ID/gm over them. 2·ID/gm is the saturation voltage that the sizer takes from the tables as 2/(gm/ID), so the bench and the sizer share one definition. The own binding row `sat_margin` holds the figure at 0 mV or more.
+
+signoff renumbers the extracted devices, so `@m` probes of the schematic's names do not reach them, while the nets keep their names. The bench is therefore a command that signoff runs in place of a deck. It flattens the netlist that signoff hands it, naming an inner net of the OTA as Magic does (`xota_tail`), finds each marked device by its model, gate, body and the nets of its drain and source from the cell's connectivity, and then probes the devices it found (`ids`, `gm` and `vds`). Parallel fingers and units of one device are summed. A series stack of unit devices counts as one device, with VDS across the whole stack and 2·ID/gm of its top unit, and it is followed from its top through inner nodes that have no names after extraction. A marked device that the bench cannot find, or a probe that the run does not print, fails the bench.
+
+In the sign-off run of this release the least margin is 12.5 mV, at the servo integrator's tail (`integrator_tail`) at ss_cold and 1.08 V. Every other corner and supply keeps 31 mV or more, with the OTA's load mirror, load cascode, input cascode or output sink least, or the servo's `stack_n_top` at ff_hot and 1.08 V. The planted fault `shift_tail_gate`, the servo's level-shift tail gated from `chain_p` instead of `pbias`, puts that tail into triode and fails the row. In the fault's run of the same sign-off run the tail's margin reads −362 mV to −555 mV over the corners, where the clean cell's lies between 56 mV and 274 mV after extraction in the same run.
+
 ## The offset bench's operating point
 
 The offset bench starts its operating point with nodesets on `in`, `out` and `fb` at vcm, the clamped state. Without them, one of 40 mismatch samples of a lower-current sizing at ss_cold and 1.08 V failed gmin and source stepping, and ngspice's transient fallback settled with `in` at −412 mV, which the row read as that sample's offset. A latching stand-in in `tests/cases/` shows the same: its plain operating point lands at −540 mV, the bench's at −0.27 mV, the hand value.
@@ -152,6 +161,7 @@ The startup bench ramps the supply, the bias and vcm from zero with `in` startin
 | comp_cap_third | the OTA's Miller capacitor keeps its four units at a side of 16.64 µm instead of 28.87 µm, a third of its value | spec:pm | caught |
 | servo_bias_x10 | the class-AB stack's reference currents 4.7 times wider, which gives about ten times the servo bias because the class-AB loop is translinear (1.12 nA and 1.08 nA at tt and 1.08 V against 129 pA and 92 pA) | spec:in_1k_100k | caught |
 | tail_half | the OTA's tail source keeps half its fingers | spec:vn_1meg | caught |
+| shift_tail_gate | the servo's level-shift tail gated from `chain_p` instead of `pbias`, in the cell's connectivity | spec:sat_margin | caught |
 | guard_ring_deleted | the OTA's generator leaves out the guard ring | `make layout-check` printing `guard ring: FAIL` | caught |
 
 The circuit faults are built with `make views pex`, or `make views` for the OTA's. The servo bias figures of the second row are the quiescent currents of `source_out` and `sink_out` in the `servo_bias_x10` study of `make studies` on the committed design point of this release. It applies the patch to a copy of the design point and runs an operating point of the preamplifier's schematic at tt, 27 °C and 1.08 V with and without it.

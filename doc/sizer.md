@@ -41,12 +41,12 @@ A candidate is held to these targets at every corner and supply.
 | in_1k_1meg, in_1k_100k | ≤ 54 pA and ≤ 5.4 pA rms | the rows less 10 % |
 | phase margin at each corner's β | ≥ 60° | the loop's noise gain, not unity gain |
 | VSG of the load and of the second stage at ss_cold, 1.08 V | ≤ 0.65 V | the first stage's output must rest at 0.4 V or more, and the larger of the two is judged |
-| saturation, out at vcm | VDS ≥ 2/(gm/ID) + 20 mV | every device |
+| saturation, out at vcm | VDS ≥ 2/(gm/ID) + 20 mV | every device, so that the `sat_margin` row's 0 mV holds within the agreement's 12 mV |
 | saturation, out at vcm ± 0.27 V | VDS ≥ 2/(gm/ID) | every device, where ota_gain judges the gain |
 
 The noise rows use the noise model with the servo arrangement of finding 15. The servo current is 2·I_bias + I_gate, so the floor is 4q·(I_bias + I_gate) + 4kT·G_p. I_bias is the choices' 110 pA, the servo's quiescent current at tt as drawn, and I_gate is 0.7 pA/µm² of the input device's W·L at 85 °C and the tables' gate current elsewhere. The search decides on that budgeted gate current and the budget's G_p. For the agreement with ngspice the same rows are predicted again with the tables' gate current and the hand G_p of the corner, as the kit's model gives them, and the design point keeps both, the budgeted ones under the names ending in `_budget`. The in device's own channel noise works against its Cgs as well as against ΣC, so its share of v_n² is weighted by ((ΣC + Cgs)/ΣC)² in the capacitive term. Without that weight the model read in_1k_1meg 13 % to 17 % below ngspice, the case of finding 4. The offset is Pelgrom's, with the kit's coefficients read from its mismatch library (3.9 mV·µm for the NMOS VT, 2.2 mV·µm for the PMOS and 0.5 % and 0.33 % for the current factors), for the pair and the load mirror referred to the input. Its systematic part is the first stage's output error over its gain.
 
-The saturation margin at the output's extremes is 0 mV and not 20 mV, because a cascoded sink at out = 0.27 V cannot hold two weak-inversion saturation voltages and two margins at 85 °C. At the hot corners the output cascode may then sit a little below PSP's own saturation voltage at those extremes. In weak inversion a cascode just short of saturation still gives gain, though less, so the sizer leaves those points to ota_gain, which reads the gain with `out` at both extremes. At 20 mV instead of 30 mV at rest, the first stage still closes at ss_hot and 1.08 V, where about 40 mV is left for the input device and its cascode together.
+The sizer's saturation voltage is 2/(gm/ID) from the tables, the same 2·ID/gm that the regions bench reads from ngspice on the extracted cell (see the preamplifier's guide), so the sizer and the `sat_margin` row share one definition. The device tables store no VDsat of the model. The saturation margin at the output's extremes is 0 mV and not 20 mV, because a cascoded sink at out = 0.27 V cannot hold two weak-inversion saturation voltages and two margins at 85 °C. At the hot corners the output cascode may then sit a little below PSP's own saturation voltage at those extremes. In weak inversion a cascode just short of saturation still gives gain, though less, so the sizer leaves those points to ota_gain, which reads the gain with `out` at both extremes. At 20 mV instead of 30 mV at rest, the first stage still closes at ss_hot and 1.08 V, where about 40 mV is left for the input device and its cascode together.
 
 If no candidate meets every row, the sizer writes nothing and names the row that stopped most candidates with the best value that any reached, for example `row vn_1meg stopped 104 of 272 candidates, best 3.69 nV/rtHz at ss_hot 1.08 V` for a variant at 2 nV/√Hz. `miyo-gauge size --limits FILE --choices FILE` sizes any limits file of the locked form. `tests/cases/` holds a looser variant (vn_1meg ≤ 8 nV/√Hz, which the tests require to come out with less current, 324 µA against 422 µA in the pytest run of this release) and that 2 nV/√Hz one.
 
@@ -73,7 +73,7 @@ The 5 pF Miller capacitor is the first grid value that keeps 60° at ff_cold and
 
 ## Predicted against ngspice
 
-The sizer's predictions are held against its own ngspice confirmation (`miyo_gauge.agreement`, `tests/test_agreement.py`): the phase margin within 3°, every other figure within 20 %, with gains compared as linear ratios. The table is that check on the committed design point: predictions from the device tables in `build/gmid` and the rppd model, and ngspice on the candidate's schematic netlists in the run of `miyo-gauge size` that wrote it. The noise rows are the model's, with the tables' gate current.
+The sizer's predictions are held against its own ngspice confirmation (`miyo_gauge.agreement`, `tests/test_agreement.py`): the phase margin within 3°, the least saturation margin over the OTA's marked devices within 12 mV, every other figure within 20 %, with gains compared as linear ratios. The confirmation reads that margin with the regions bench's own probes on the candidate's preamplifier schematic at each confirmation corner. The table is that check on the committed design point: predictions from the device tables in `build/gmid` and the rppd model, and ngspice on the candidate's schematic netlists in the run of `miyo-gauge size` that wrote it. The noise rows are the model's, with the tables' gate current.
 
 | corner | figure | predicted | ngspice | error |
 |---|---|---|---|---|
@@ -89,6 +89,7 @@ The sizer's predictions are held against its own ngspice confirmation (`miyo_gau
 | tt 1.08 V | bw_mhz | 9.016 | 9.952 | -9.4% |
 | tt 1.08 V | pm_deg | 68.62 | 67.4 | +1.22 deg |
 | tt 1.08 V | gp_ns | 0.167 | 0.1666 | +0.2% |
+| tt 1.08 V | sat_margin_mv | 39.56 | 45.57 | -6.01 mV |
 | ss_hot 1.08 V | input_gm | 0.00232 | 0.002303 | +0.7% |
 | ss_hot 1.08 V | gbw_mhz | 30.77 | 35.3 | -12.8% |
 | ss_hot 1.08 V | gain_mid_db | 87.77 | 87.79 | -0.2% |
@@ -101,6 +102,7 @@ The sizer's predictions are held against its own ngspice confirmation (`miyo_gau
 | ss_hot 1.08 V | bw_mhz | 7.244 | 7.851 | -7.7% |
 | ss_hot 1.08 V | pm_deg | 70.98 | 69.88 | +1.10 deg |
 | ss_hot 1.08 V | gp_ns | 0.1503 | 0.1508 | -0.3% |
+| ss_hot 1.08 V | sat_margin_mv | 39.76 | 32.13 | +7.63 mV |
 | ff_cold 1.2 V | input_gm | 0.003411 | 0.003391 | +0.6% |
 | ff_cold 1.2 V | gbw_mhz | 43.87 | 49.46 | -11.3% |
 | ff_cold 1.2 V | gain_mid_db | 97.5 | 97.31 | +2.2% |
@@ -113,6 +115,7 @@ The sizer's predictions are held against its own ngspice confirmation (`miyo_gau
 | ff_cold 1.2 V | bw_mhz | 11.61 | 12.85 | -9.6% |
 | ff_cold 1.2 V | pm_deg | 65.34 | 64.07 | +1.27 deg |
 | ff_cold 1.2 V | gp_ns | 0.187 | 0.1871 | -0.1% |
+| ff_cold 1.2 V | sat_margin_mv | 45.61 | 49.06 | -3.45 mV |
 
 The loop model takes the feedback factor that the loop sees. The pair's tail follows `in` by gm/(2·(gm + gmb) + gds_tail), about 0.43, so that share of the in device's Cgs carries no signal, and the loop's β is C_F over ΣC less that share (0.074 at tt against 0.063 for the whole ΣC, which still sets the noise and the gain share). The OTA's output carries C_F in series with the rest of ΣC and the end capacitance of R_P at `fb` that the kit's rppd model adds, and the pair's gds takes about 4 % of its signal current at the cascode's source. The response is scaled to the DC gain. It also includes the pole-zero doublet of the load mirror and the pole of the PMOS load cascode's source node. The model still reads the phase margin 1.1° to 1.3° high. The loop bench shows an extra lag that grows above about 10 MHz, most likely from the overlap and junction capacitance at the node `first`, which the tables do not hold. The search takes R_P's end capacitance from the upper piece as chosen, before the servo is sized, so the choices give that piece the length of the last sizing (64 µm a segment).
 
@@ -132,4 +135,4 @@ The pair areas of 100 µm² to 200 µm² gave no whole OTA within the search. Th
 
 ## Run time
 
-`make bench-size JOBS=2` sizes once into `build/design-bench/` and prints the counts and the time. Its run on this machine printed `size: 432 candidates, 2844 corner points, 72 ngspice runs in 102.2 s on 2 workers`, against a target of 2 minutes, and the design point it wrote equals the committed one, which was sized on 8 workers. 54 of the 72 ngspice runs are the servo's admittance at every corner and supply and on its 40 mismatch samples.
+`make bench-size JOBS=2` sizes once into `build/design-bench/` and prints the counts and the time. Its run on this machine printed `size: 432 candidates, 2844 corner points, 75 ngspice runs in 126.4 s on 2 workers`, a little over the target of 2 minutes, and the design point it wrote equals the committed one, which was sized on 6 workers. 54 of the 75 ngspice runs are the servo's admittance at every corner and supply and on its 40 mismatch samples, and 3 are the regions bench's probes at the confirmation corners.
