@@ -14,7 +14,7 @@ VIEWS := xschem/preamp_ota.sch xschem/preamp_ota.sym benches/preamp_ota_otanoise
 	$(foreach bench,op loop noise pulse psrr offset startup,benches/preamp_$(bench).sp)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install tables bench-tables size bench-size design views commit-views layout-check pex check test signoff clean studies
+.PHONY: all install tables bench-tables size bench-size design views commit-views layout-check pex check test signoff clean studies variants
 
 all: tables size views
 
@@ -54,12 +54,17 @@ views: install
 layout-check: install
 	$(MIYO) layout-check
 
+# size each variant specification of tests/cases, outside CI, into build/variants
+variants: tables
+	$(PYTHON) -m studies.variants
+
 # rerun the studies behind the guides' figures, each drawing the committed design point for itself
 studies: install
 	@mkdir -p $(HOME)/.xschem
 	$(PYTHON) -m studies.pbias_sink
 	$(PYTHON) -m studies.psrr_schematic
 	$(PYTHON) -m studies.servo_bias_x10
+	$(PYTHON) -m studies.startup_model
 
 commit-views: views
 	@for view in $(VIEWS); do cp build/$$view $$view; echo "committed copy refreshed: $$view"; done

@@ -20,13 +20,13 @@ A row is covered either by a test or run that exists now or by the row of the op
      - With C_F/G_p = 250 µs the servo droops the step of a 10 µs pulse by 1 − (τ/t)(1 − e^(−t/τ)) = 1.97 %, and 70 dB of OTA gain at a noise gain of 12 costs another 0.38 %. At ff with bcs passives τ falls to about 207 µs (2.38 % of droop by the same formula), and every 1.5 fF between ``in`` and ``fb`` costs a further 1 %, so the step reads more than 2 % low before any layout coupling is added.
      - serious
      - The 2 % is shared out as droop ≤ 1.2 % (C_F/G_p ≥ 420 µs at the lowest R·C corner, counted to the pulse's end), OTA gain ≥ 80 dB (≤ 0.12 %) and wiring capacitance from ``in`` to ``fb`` ≤ 0.75 fF (≤ 0.5 %). The step is read 2 µs after the pulse ends, and finding 24 moves the droop budget to that read time, which needs C_F/G_p ≥ 579 µs for the same 1.2 %. Finding 23 counts the wiring from ``in`` to ``out`` beside C_F too. The shares are ``pulse_budget`` in ``specs/preamp.toml``, and ``miyo-gauge pulse`` adds them up against the specification's limit. Note that 80 dB at β = 0.08 gives 0.125 %, so the gain share of 0.12 % needs 80.4 dB there. Finding 13 shows that the gain share is not met yet.
-     - The pulse row after extraction at every corner and supply (worst 1.26 % at ff_hot, 1.08 V in the sign-off run of this release), the sizer's budget, which moves the shares within 1.8 % and sets C_F/G_p ≥ 650 µs at the read time (``test_budgets_by_hand`` and ``test_committed_pulse_budget_at_the_read_time_by_hand``), and ``test_droop_by_hand``, ``test_budget_point_meets_every_share`` and ``test_each_share_just_past`` in ``tests/test_noise.py``. The wiring limit is held by ``make pex`` on the sum from ``in`` to ``fb`` and to ``out`` (finding 23). It reads 0.427 fF in the sign-off extraction of this release.
+     - The pulse row after extraction at every corner and supply (worst 1.24 % at ff_hot, 1.08 V in the sign-off run of this release), the sizer's budget, which moves the shares within 1.8 % and sets C_F/G_p ≥ 650 µs at the read time (``test_budgets_by_hand`` and ``test_committed_pulse_budget_at_the_read_time_by_hand``), and ``test_droop_by_hand``, ``test_budget_point_meets_every_share`` and ``test_each_share_just_past`` in ``tests/test_noise.py``. The wiring limit is held by ``make pex`` on the sum from ``in`` to ``fb`` and to ``out`` (finding 23). It reads 0.400 fF in the sign-off extraction of this release.
    * - 2
      - A proportional servo moves the output's rest point and clips the pulse
      - 60 pA of gate leakage through a 3.1 GΩ proportional servo lifts ``out`` about 0.19 V above its 0.54 V rest point at 1.08 V. A 4 nA, 10 µs pulse in the same direction adds about a quarter of a volt and takes ``out`` close to 1 V, where the output PMOS is in triode. A pulse bench that runs +4 nA and then −4 nA back to back never sees this side.
      - serious
      - The servo has a proportional path and an integral path, so ``out`` rests at ``vcm`` for any leakage. The integral corner stays under G_p·(1 − 3σ)/(4·C_F) at every corner, with ω_i read as finding 22 corrects it. Each pulse direction is a separate run from rest, and the crossings run the pulse bench too.
-     - The pulse row after extraction in both directions at every corner, ``vout_v`` of the op bench (within 15.4 mV of vcm at every corner in the sign-off run of this release, at most at ff_hot and 1.08 V), and the integral corner of finding 22, whose read ω_i reaches at most 75 % of its bound. The crossings are tracked by ``gauge:study:crossings``.
+     - The pulse row after extraction in both directions at every corner, ``vout_v`` of the op bench (within 14.7 mV of vcm at every corner in the sign-off run of this release, at most at ff_hot and 1.08 V), and the integral corner of finding 22, whose read ω_i reaches at most 75 % of its bound. The crossings are tracked by ``gauge:study:crossings``.
    * - 3
      - Re-sizing erases the planted design-point faults, and the rebuilt check compares files with themselves
      - comp_cap_third cuts the Miller capacitor in the committed design point, but a build that sizes again writes the full value back, so spec:pm passes and the fault escapes. In CI the same build rewrote the committed views before the rebuilt check compared them, so each view was compared with itself.
@@ -98,7 +98,7 @@ A row is covered either by a test or run that exists now or by the row of the op
      - After start-up the servo brings ``out`` to ``vcm``, but ``in`` rests at ``vcm`` plus the OTA's offset for good. The startup row wants ``in`` within 1 mV of ``vcm``, while the offset budget allows 3σ = 3.5 mV (σ = 1.17 mV), so about 39 % of parts pass the ±5 mV offset row and never settle, and the yield row, which counts every binding row, stops near 61 %. The first-cut OTA shows the case on its own: In the sign-off run of this release, the stretch row ``ota_offset_sigma`` took 40 mismatch samples at tt and 1.08 V and gave σ = 0.70 mV about a mean of −0.05 mV, with 7 samples more than 1 mV from ``vcm``. The startup bench runs without mismatch and the yield run is outside CI, so no CI row would show it.
      - serious
      - The sizer predicts the whole offset at tt (random part from the kit's Pelgrom coefficients, systematic part from the first stage's output error) and prefers a pair that reaches σ ≤ 0.30 mV where no binding row loses its margin. The chosen 300 µm² pair is predicted at 0.328 mV, so the 0.30 mV target of finding 18 is missed and waits for the planned offset trim.
-     - The stretch row ``ota_offset_sigma``, which gave σ = 0.349 mV from 40 samples at tt and 1.08 V in the sign-off run of this release, the offset figures and the frontier table of the sizer's guide, and ``gauge:study:yield``. The startup row itself is met after extraction.
+     - The stretch row ``ota_offset_sigma``, which gave σ = 0.274 mV from 40 samples at tt and 1.08 V in the sign-off run of this release, the offset figures and the frontier table of the sizer's guide, and ``gauge:study:yield``. The startup row itself is met after extraction.
    * - 15
      - A class-A servo whose standing current carries the leakage of a larger pair fails in_1k_100k or its range rule
      - At 85 °C a 200 µm² pair leaks 140 pA at 0.7 pA/µm². Carrying three times that on the standing current needs 420 pA of bias, above the 300 pA window, and in_1k_100k reads 6.13 pA rms against 6 pA.
@@ -152,28 +152,34 @@ A row is covered either by a test or run that exists now or by the row of the op
      - ``fb`` and ``out`` are joined outside the cell, so both couplings from ``in`` lie beside C_F. The extraction had 0.301 fF to ``fb`` and 0.127 fF to ``out``, and an extraction with 0.7 fF and 0.5 fF passed the 0.75 fF check.
      - serious
      - ``make pex`` holds the sum of both to 0.75 fF and prints both parts. A netlist with no capacitor from ``in`` to either net fails.
-     - ``tests/test_pex.py``: the ``in``-to-``out`` part alone at 0.7501 fF fails and at 0.75 fF passes, 0.7 fF with 0.5 fF fails, and a missing port, a garbled capacitor and a missing file fail. ``make pex`` read 0.427 fF (0.301 fF and 0.126 fF) in the sign-off run of this release.
+     - ``tests/test_pex.py``: the ``in``-to-``out`` part alone at 0.7501 fF fails and at 0.75 fF passes, 0.7 fF with 0.5 fF fails, and a missing port, a garbled capacitor and a missing file fail. ``make pex`` read 0.400 fF (0.301 fF and 0.098 fF) in the sign-off run of this release.
    * - 24
      - The pulse budget counts the droop up to the pulse's end, while the bench reads 2 µs later
      - At the sizer's G_p on C_F = 0.135 pF (τ = 515 µs) the droop at the read time is 1.35 %, against 0.96 % in the budget, so the shares add up to 2.08 % where the sizer believed 1.8 %.
      - serious
      - The droop is budgeted at the read time, 1 − (τ/T)·(1 − e^(−T/τ))·e^(−t_read/τ), with the read delay shared by the sizer and the pulse bench's template. The re-sized servo has C_F/G_p = 650 µs and R_P = 1.66 MΩ.
-     - ``test_droop_by_hand`` (1.348 % at 515 µs) and the read-delay just-past case in ``tests/test_noise.py``, and ``test_committed_pulse_budget_at_the_read_time_by_hand`` in ``tests/test_preamp.py``, which adds droop, wiring and gain by hand at the committed design point against 1.8 %. The pulse row's worst is 1.26 % in the sign-off run of this release.
+     - ``test_droop_by_hand`` (1.348 % at 515 µs) and the read-delay just-past case in ``tests/test_noise.py``, and ``test_committed_pulse_budget_at_the_read_time_by_hand`` in ``tests/test_preamp.py``, which adds droop, wiring and gain by hand at the committed design point against 1.8 %. The pulse row's worst is 1.24 % in the sign-off run of this release.
    * - 25
      - The agreement check leaves out the predicted figures that disagree
      - in_1k_100k read 31 % and in_10k 60 % above ngspice at ss_hot, because the gate current was taken at the 0.7 pA/µm² budget, and the phase margin read 63.0° at ff_cold and 1.2 V where the sign-off run measured 57.9°, under the sizer's own 60° target. None of these was compared.
      - serious
-     - The noise rows are predicted with the tables' gate current and the corner's hand G_p for the agreement, and the budgeted ones are kept beside them for the decision. The loop model takes the β that the loop sees (the tail follows part of the pair's Cgs), the load of C_F and R_P at ``out``, and scales to the DC gain. pm is held within 3° and every other figure within 20 %. With the mended model the sizer chose a 5 pF Miller capacitor, the first that keeps 60° at ff_cold and 1.2 V.
-     - ``test_committed_design_point_agrees_with_ngspice`` for each of the twelve figures, and the 3° and both-order cases in ``tests/test_agreement.py``, and ``tests/test_loop_model.py``. The committed point agrees at tt, ss_hot and ff_cold within 1.3° and 12.8 %. No figure is listed as a miss.
+     - The noise rows are predicted with the tables' gate current and the corner's hand G_p for the agreement, and the budgeted ones are kept beside them for the decision. The loop model takes the β that the loop sees (the tail follows part of the pair's Cgs), the load of C_F and R_P at ``out``, and scales to the DC gain. pm is held within 3° and every other figure within 20 %. With the mended model the sizer needs a 5 pF Miller capacitor to keep 60° at every corner.
+     - ``test_committed_design_point_agrees_with_ngspice`` for each of the twelve figures, and the 3° and both-order cases in ``tests/test_agreement.py``, and ``tests/test_loop_model.py``. The committed point agrees at tt, ss_hot and ff_hot within 2.7° on the phase margin, 11.3 mV on the saturation margin and 15.9 % on every other figure. No figure is listed as a miss.
    * - 26
      - The offset bench can take a non-converged operating point as a sample's offset
      - In one of 40 samples of a lower-current sizing at ss_cold and 1.08 V, gmin and source stepping failed and the transient fallback settled at −412 mV, which the row read as that sample's offset. With nodesets at ``vcm`` the same sample gives −0.09 mV.
      - minor
      - The offset bench starts its operating point from the clamped state, with nodesets on ``in``, ``out`` and ``fb`` at ``vcm``. The startup bench covers power-up from below and above ``vcm`` on nominal devices, but not under mismatch, so whether such a sample can latch at power-up is still open.
-     - The nodeset cases of ``tests/test_benches.py``, among them a latching stand-in whose plain operating point lands at −540 mV and whose offset bench lands clamped at −0.27 mV, and the offset row at ss_cold and ss_hot (3σ within ±1.2 mV in the sign-off run of this release).
+     - The nodeset cases of ``tests/test_benches.py``, among them a latching stand-in whose plain operating point lands at −540 mV and whose offset bench lands clamped at −0.27 mV, and the offset row at ss_cold and ss_hot (3σ within ±0.9 mV in the sign-off run of this release).
    * - 27
      - A bias device wired into triode passes every gate
      - A random draw of six faults, run through the whole gate with a fixed seed, tied the gate of the servo's level-shift tail (``shift_tail``) to ``chain_p`` instead of ``pbias``. The tail then sat in triode at every corner checked, with 4.6 mV to 7.5 mV across it, its current rose from 4.1 µA to 9.8 µA and followed the supply, and the run ended SIGNOFF PASS with every test green. The sizer checked regions on its own model only, and no bench read them on the simulated netlist. The sizer's rule VDS − 2/(gm/ID) and the model's own VDsat also differed.
      - serious
      - The design point marks every device that must stay saturated (``saturated`` of each cell: every MOS device of the OTA but the dummies and of the servo and its bias). The regions bench, a command that signoff runs at every corner and supply on the extracted cell, finds each marked device by its terminals' nets, model, gate and body, because extracted devices are renumbered, follows a series stack through its unnamed inner nodes, and prints the least VDS − 2·ID/gm, with VDS across a whole stack and 2·ID/gm of its top unit. The own binding row ``sat_margin`` holds it at 0 mV or more. The sizer uses the same 2·ID/gm, holds 20 mV at rest, and its least predicted margin over the OTA's marked devices is held within 12 mV of the bench's in the agreement. The draw's edit is the planted fault ``shift_tail_gate``.
      - The fault ``shift_tail_gate`` against spec:sat_margin and the row ``sat_margin`` after extraction at every corner and supply in the sign-off run of this release, ``tests/test_regions.py`` (a margin just past 0 mV, a stack and a stack within 30 mV of its rail, unequal margins in both orders, a missing device or net, an unparsed operating point, garbled marks, and the committed design point at tt), and the sat_margin_mv rows of ``tests/test_agreement.py``.
+   * - 28
+     - The sizer stops at its own grid before any row, and names the wrong row when it refuses
+     - With a noise row tightened by about a quarter the search ended at its grid's top current of 180 µA an input device, while the supply-current row had four times the room, and idd was never judged. The phase margin was aimed at the sizer's own 60°, so a specification asking for 60° got no margin. With a larger source the refusal named the saturation row, because it named the row that stopped most candidates, while in_1k_1meg blocked the candidate nearest to meeting every row. A low-power variant stopped at the grid's lowest current, and `size --choices` was refused.
+     - serious
+     - The ranges of the pair's current and area, the second stage's current and the Miller capacitor come from the rows idd, vn_1meg, offset, in_1k_100k and bw and the tables, with the choices holding the steps and preferences that narrow them (the pair's area window, its lengths and the Miller capacitor's 5 pF). Each current is walked upward from its least. idd, bw, startup and recovery are judged, startup and recovery from the servo as read at every corner and supply, and every target is the limit moved inward by a margin of ``[margins]``, 10° for the phase margin. A refusal judges the candidates that came furthest on every row and names the row that blocks the best of them with its value, target and limit, and the next row in line, with the per-row counts in the report. A chosen value or a refusal on a bound that no row sets is said so.
+     - ``test_bounds_by_hand``, ``test_bounds_that_cross_fail``, ``test_ascending_closes_groups_and_stops_past_the_reach``, the refusal, Judge, slew-time and bound-report cases and ``test_size_reads_the_choices_on_either_side_of_the_command`` in ``tests/test_preamp.py``, the start-up model against the startup bench at two values of G_p in ``tests/test_studies.py``, and the variants of ``make variants`` in the sizer's guide.

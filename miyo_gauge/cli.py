@@ -169,6 +169,9 @@ def main(argv=None):
     tables.set_defaults(run=_gmid)
     sizing = commands.add_parser("size", help="size the OTA from the specification into build/design")
     sizing.add_argument("--limits", default="signoff/preamp.limits.toml", help="limits file of the locked form")
+
+    # the choices may follow the command too, where the main parser's value then gives way
+    sizing.add_argument("--choices", default=argparse.SUPPRESS, help="design choices of the preamplifier")
     sizing.add_argument("--tables", default="build/gmid", help="folder of the device tables")
     sizing.add_argument("--out", default="build/design/preamp.json", help="design point to write")
     sizing.add_argument("--config", default="signoff/preamp.toml", help="sign-off configuration with the row ota_gain")

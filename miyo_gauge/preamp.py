@@ -72,6 +72,10 @@ class Specification:
     offset: float
     idd: float
     pulse: float
+    pm: float
+    bw: float
+    startup: float
+    recovery: float
     supplies: tuple
     source: float
     load: float
@@ -85,7 +89,7 @@ class Specification:
         rows = {row.get("name"): row for row in body.get("spec", []) if isinstance(row, dict)}
         if not rows:
             raise SizingError(f"{path}: no [[spec]] rows")
-        for name in ("vn_1meg", "in_1k_1meg", "in_1k_100k", "offset", "idd", "pulse"):
+        for name in ("vn_1meg", "in_1k_1meg", "in_1k_100k", "offset", "idd", "pulse", "pm", "bw", "startup", "recovery"):
             if name not in rows:
                 raise SizingError(f"{path}: no row {name!r}")
         include = body.get("include")
@@ -113,6 +117,10 @@ class Specification:
             offset=_limit(rows, "offset", "max", path) * 1e-3,
             idd=_limit(rows, "idd", "max", path) * 1e-3,
             pulse=_limit(rows, "pulse", "max", path) / 100,
+            pm=_limit(rows, "pm", "min", path),
+            bw=_limit(rows, "bw", "min", path) * 1e6,
+            startup=_limit(rows, "startup", "max", path) * 1e-3,
+            recovery=_limit(rows, "recovery", "max", path) * 1e-3,
             supplies=tuple(float(value) for value in supplies),
             source=_spice_value(noise_at["csrc"], "csrc", path),
             load=_spice_value(noise_at["cload"], "cload", path),
@@ -656,31 +664,50 @@ FIRST_STAGE = ("input_pair", "input_cascode", "input_cascode_b", "load_mirror", 
 ORDER = ("ss_hot", "ss_cold", "ff_hot", "tt", "ff_cold", "sf", "fs")
 
 
+# each judged row: its limit from the specification, the margin that moves it inward, and its sense
+LESS, MORE = "at most", "at least"
+
+
 class Judge:
-    """The targets of every row with its margin, and the value at which a candidate first missed one."""
+    """The targets of every row, each the specification's limit moved inward by its margin, and every miss."""
 
     def __init__(self, spec, choices, gain_floor_db):
-        corner_margin = choice(choices, "margins", "corner")
+        corner = choice(choices, "margins", "corner")
         sampled = choice(choices, "margins", "sampled")
+        degrees = choice(choices, "margins", "phase_margin")
         self.spec, self.choices, self.gain_floor_db = spec, choices, gain_floor_db
-        self.targets = {
-            "vn_1meg": spec.vn_1meg * (1 - corner_margin),
-            "in_1k_1meg": spec.in_1k_1meg * (1 - corner_margin),
-            "in_1k_100k": spec.in_1k_100k * (1 - corner_margin),
-            "offset": spec.offset * (1 - sampled),
-            "ota_gain": gain_floor_db + 20 * math.log10(1 + corner_margin),
-            "phase_margin": choice(choices, "ota", "phase_margin"),
-            "saturation": 0.0,
-            "load_vsg": choice(choices, "ota", "load_vsg_max"),
+        self.rows = {
+            "vn_1meg": (spec.vn_1meg, spec.vn_1meg * (1 - corner), LESS),
+            "in_1k_1meg": (spec.in_1k_1meg, spec.in_1k_1meg * (1 - corner), LESS),
+            "in_1k_100k": (spec.in_1k_100k, spec.in_1k_100k * (1 - corner), LESS),
+            "offset": (spec.offset, spec.offset * (1 - sampled), LESS),
+            "idd": (spec.idd, spec.idd * (1 - corner), LESS),
+            "startup": (spec.startup, spec.startup * (1 - corner), LESS),
+            "recovery": (spec.recovery, spec.recovery * (1 - corner), LESS),
+            "bw": (spec.bw, spec.bw * (1 + corner), MORE),
+            "ota_gain": (gain_floor_db, gain_floor_db + 20 * math.log10(1 + corner), MORE),
+            "phase_margin": (spec.pm, spec.pm + degrees, MORE),
+            "saturation": (0.0, 0.0, MORE),
+            "load_vsg": (choice(choices, "ota", "load_vsg_max"), choice(choices, "ota", "load_vsg_max"), LESS),
         }
+        self.targets = {row: target for row, (_, target, _) in self.rows.items()}
         self.failed = None
+        self.misses = {}
 
-    def note(self, row, value, where, greater_is_better=False):
-        """Say whether a value meets its row's target, and keep the first value that misses."""
-        target = self.targets[row]
-        met = value >= target if greater_is_better else value <= target
-        if not met and self.failed is None:
-            self.failed = (row, value, where)
+    def shortfall(self, row, value):
+        """How far a value lies past its row's target, as a share of the target (saturation per 50 mV)."""
+        _, target, sense = self.rows[row]
+        scale = 0.05 if row == "saturation" else abs(target)
+        return ((target - value) if sense == MORE else (value - target)) / scale
+
+    def note(self, row, value, where):
+        """Say whether a value meets its row's target, and keep the first miss and each row's worst."""
+        met = self.shortfall(row, value) <= 0
+        if not met:
+            if self.failed is None:
+                self.failed = (row, value, where)
+            if row not in self.misses or self.shortfall(row, value) > self.shortfall(row, self.misses[row][0]):
+                self.misses[row] = (value, where)
         return met
 
 
@@ -705,19 +732,20 @@ def _tables(folder):
 
 
 def assess(job):
-    """Evaluate one candidate at every corner and supply, stopping at the first row it misses."""
-    candidate, spec, choices, folder, full, gain_floor_db = job
+    """Evaluate one candidate at every corner and supply. It stops at the first row that it misses, unless it is
+    thorough, when it judges every row at every corner so that a refusal can name what blocks it."""
+    candidate, spec, choices, folder, full, gain_floor_db, thorough = job
     centring = full is None
     tables = _tables(folder)
     judge = Judge(spec, choices, gain_floor_db)
     bias = choice(choices, "ota", "bias_current")
+    servo_supply = choice(choices, "feedback", "servo_supply")
     devices = draw(candidate, tables, bias, choice(choices, "ota", "pair_units"))
     gm_second = candidate.second_current * candidate.load_gm_id
     devices["nulling_resistor"] = nulling_resistor((1 + (spec.load + 0.3e-12) / candidate.miller_cap) / gm_second)
     levels = (0.0, -OUT_SWING, OUT_SWING) if full else (0.0,)
     mismatch = kit_mismatch()
     results = []
-    failure = None
     least_margin = math.inf
     for corner, vdd in _ordered(spec):
         result = evaluate(devices, tables, corner, vdd, spec, choices, bias, levels)
@@ -730,46 +758,30 @@ def assess(job):
         least_margin = min(least_margin, worst if result["converged"] else -math.inf)
         if centring:
             continue
-        if not result["converged"] or not judge.note("saturation", worst, f"{device} at out {level}, {where}", True):
-            failure = f"saturation: {device} at out {level}, {where}, {worst * 1e3:+.0f} mV past its margin"
-            break
+        judge.note("saturation", worst if result["converged"] else -math.inf, f"{device} at out {level}, {where}")
         if corner["name"] == "ss_cold" and vdd == min(spec.supplies):
             stage, value = largest_vsg(result)
-            if not judge.note("load_vsg", value, where):
-                failure = f"load_vsg: {value:.3f} V on the {stage} at {where}"
-                break
-        if not judge.note("vn_1meg", result["vn_1meg"], where):
-            failure = f"vn_1meg: {result['vn_1meg'] * 1e9:.2f} nV/rtHz at {where}"
-            break
+            judge.note("load_vsg", value, f"the {stage} at {where}")
+        judge.note("vn_1meg", result["vn_1meg"], where)
+        judge.note("idd", result["supply"] + servo_supply, where)
         if corner["name"] in ("ss_cold", "ss_hot") and vdd == min(spec.supplies):
-            spread = 3 * offset_sigma(devices, result, mismatch)
-            if not judge.note("offset", spread, where):
-                failure = f"offset: 3 sigma of {spread * 1e3:.2f} mV at {where}"
-                break
+            judge.note("offset", 3 * offset_sigma(devices, result, mismatch), where)
         if full:
-            gain = min(result["gain_db"].values())
-            if not judge.note("ota_gain", gain, where, True):
-                failure = f"ota_gain: {gain:.1f} dB at {where}"
-                break
-            if full == "compensated" and (result["phase_margin"] is None
-                                          or not judge.note("phase_margin", result["phase_margin"], where, True)):
-                failure = f"phase_margin: {result['phase_margin']} deg at {where}"
-                break
-    if centring:
-        failure = "centring only"
-    if failure is None:
+            judge.note("ota_gain", min(result["gain_db"].values()), where)
+        if full in ("second", "compensated"):
+            judge.note("phase_margin", -math.inf if result["phase_margin"] is None else result["phase_margin"], where)
+        if full == "compensated":
+            judge.note("bw", 0.0 if result["bandwidth"] is None else result["bandwidth"], where)
+        if judge.failed and not thorough:
+            break
+    figures = None
+    if not centring and (thorough or not judge.failed):
         figures = summarise(devices, results, spec, choices, gain_floor_db, mismatch)
         for row in ("in_1k_1meg", "in_1k_100k"):
-            value, where = figures["worst"][row]
-            if not judge.note(row, value, where):
-                failure = f"{row}: {value * 1e12:.2f} pA rms at {where}"
-                break
-    else:
-        figures = None
-    blocked = None
-    if failure and not centring:
-        blocked = judge.failed
-    return {"candidate": candidate, "devices": devices, "failure": failure, "figures": figures, "blocked": blocked,
+            judge.note(row, *figures["worst"][row])
+    failure = "centring only" if centring else judge.failed
+    return {"candidate": candidate, "devices": devices, "failure": failure, "figures": figures,
+            "blocked": None if centring else judge.failed, "misses": judge.misses, "full": full,
             "evaluated": len(results), "least_margin": least_margin}
 
 
@@ -816,34 +828,110 @@ def summarise(devices, results, spec, choices, gain_floor_db, mismatch):
             "area": area}
 
 
-def grid(choices):
+def _positive_step(search, key):
+    value = search.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise SizingError(f"search.{key}: expected a positive number, got {value!r}")
+    return float(value)
+
+
+@dataclass(frozen=True)
+class Bound:
+    """One end of a search range and what sets it: a row, the tables or a designer's choice."""
+
+    value: float
+    source: str
+
+    def set_by_row(self):
+        return self.source.startswith("row ")
+
+
+def geometric(low, high, ratio):
+    """Values from low by the ratio, the last one at or above high."""
+    values = [low]
+    while values[-1] < high * (1 - 1e-9) and len(values) < 200:
+        values.append(values[-1] * ratio)
+    return values
+
+
+def bounds(spec, choices, tables, mismatch):
+    """The ranges of the pair's current and area and of the second stage's current, each end set by a row or
+    the tables and narrowed by the choices' preferences."""
+    corner_margin = choice(choices, "margins", "corner")
+    bias = choice(choices, "ota", "bias_current")
+    hot = max(spec.corners, key=lambda corner: (corner["temp"], corner["process"] == "ss"))
+    table = tables(NMOS, hot["process"], hot["temp"])
+
+    # vn_1meg: the pair alone at the tables' highest gm/ID needs gm of 2 sid/gm/vn^2
+    lengths = [length for length in choice(choices, "search", "pair_length")
+               if length >= choice(choices, "ota", "input_length_min") and length in gmid.LENGTHS]
+    if not lengths:
+        raise SizingError("search.pair_length: no length of the device tables at or above ota.input_length_min")
+    least = math.inf
+    for length in lengths:
+        gm_id = float(_branch(table, length, SIZING_VDS, 0.1, "gm")[0].max())
+        per_gm = quantity(table, "sid", length, gm_id, SIZING_VDS, 0.1) / quantity(table, "gm", length, gm_id, SIZING_VDS, 0.1)
+        least = min(least, 2 * per_gm / (spec.vn_1meg * (1 - corner_margin)) ** 2 / gm_id)
+    current_low = Bound(least, "row vn_1meg at the tables' highest gm/ID")
+
+    # idd: both input devices, the second stage at its least, the bias branches and the servo
+    supply = spec.idd * (1 - corner_margin) - choice(choices, "feedback", "servo_supply")
+    second_low = Bound(bias, "the bias current, the least branch that a mirror of it draws")
+    current_high = Bound((supply - 5 * bias - second_low.value) / 2, "row idd")
+    second_high = Bound(supply - 5 * bias - 2 * current_low.value, "row idd")
+
+    # offset and in_1k_100k: the pair's Pelgrom spread and its gate leakage at 85 C
+    offset = spec.offset * (1 - choice(choices, "margins", "sampled"))
+    area_low = Bound(2 * (3 * mismatch[NMOS]["vt"] / offset) ** 2, "row offset")
+    floor = (spec.in_1k_100k * (1 - corner_margin)) ** 2 / (4 * noise.Q * (1e5 - 1e3))
+    area_high = Bound((floor - choice(choices, "feedback", "servo_bias")) / choice(choices, "feedback", "leakage_density"),
+                      "row in_1k_100k through the gate leakage")
+    window = (choice(choices, "ota", "input_gate_area_min"), choice(choices, "ota", "input_gate_area_max"))
+    if window[0] > area_low.value:
+        area_low = Bound(window[0], "the choices' ota.input_gate_area_min")
+    if window[1] < area_high.value:
+        area_high = Bound(window[1], "the choices' ota.input_gate_area_max")
+    for low, high, what in ((current_low, current_high, "pair current"), (area_low, area_high, "pair area"),
+                            (second_low, second_high, "second-stage current")):
+        if low.value >= high.value:
+            raise SizingError(f"no {what} is left: {low.value:.3g} from {low.source} against {high.value:.3g} "
+                              f"from {high.source}")
+    return {"pair_current": (current_low, current_high), "pair_area": (area_low, area_high),
+            "second_current": (second_low, second_high), "pair_length": lengths}
+
+
+def grid(choices, ranges):
     """The centring pass's bias settings on the nominal pair, and the value lists of the later passes."""
     search = choices.get("search")
     if not isinstance(search, dict):
         raise SizingError("search: missing from the design choices")
-    keys = ("nominal_pair", "load_gm_id", "casn_gm_id", "casp_gm_id", "cascode_gm_id", "load_cascode_gm_id",
-            "pair_length", "pair_area", "pair_current", "second_current", "cass_gm_id", "mirror_gm_id",
-            "sink_cascode_gm_id", "miller_cap")
-    for key in keys:
+    for key in ("nominal_pair", "load_gm_id", "casn_gm_id", "casp_gm_id", "cascode_gm_id", "load_cascode_gm_id",
+                "cass_gm_id", "mirror_gm_id", "sink_cascode_gm_id"):
         values = search.get(key)
         if not isinstance(values, list) or not values:
             raise SizingError(f"search.{key}: expected a list of values")
+    area_step = _positive_step(search, "pair_area_step")
+    current_ratio = _positive_step(search, "current_ratio")
+    if current_ratio <= 1:
+        raise SizingError(f"search.current_ratio: must exceed 1, got {current_ratio!r}")
     length, area, current = search["nominal_pair"]
     nominal = Candidate(length, area, current, search["load_gm_id"][0], search["casn_gm_id"][0],
-                        search["second_current"][0], search["cass_gm_id"][0], search["miller_cap"][0])
+                        ranges["second_current"][0].value, search["cass_gm_id"][0], _positive_step(search, "miller_cap_step"))
     centring = [replace(nominal, load_gm_id=load, casn_gm_id=casn, casp_gm_id=casp, cascode_gm_id=cascode,
                         load_cascode_gm_id=upper)
                 for load in search["load_gm_id"] for casn in search["casn_gm_id"]
                 for casp in search["casp_gm_id"] for cascode in search["cascode_gm_id"]
                 for upper in search["load_cascode_gm_id"]]
-    window = choice(choices, "ota", "input_gate_area_min"), choice(choices, "ota", "input_gate_area_max")
-    pairs = [(length, area, current) for length in search["pair_length"] for area in search["pair_area"]
-             for current in search["pair_current"]
-             if length >= choice(choices, "ota", "input_length_min") and window[0] <= area <= window[1]]
-    seconds = [dict(second_current=current, cass_gm_id=cass, mirror_gm_id=mirror, sink_cascode_gm_id=cascode)
-               for current in search["second_current"] for cass in search["cass_gm_id"]
-               for mirror in search["mirror_gm_id"] for cascode in search["sink_cascode_gm_id"]]
-    return centring, pairs, seconds, list(search["miller_cap"])
+    low, high = (bound.value for bound in ranges["pair_area"])
+    areas = [area_step * index for index in range(math.ceil(low / area_step - 1e-9), math.floor(high / area_step + 1e-9) + 1)]
+    if not areas:
+        raise SizingError(f"search.pair_area_step: no multiple of {area_step:g} m2 lies between {low:.3g} and {high:.3g} m2")
+    currents = geometric(*(bound.value for bound in ranges["pair_current"]), current_ratio)
+    seconds = geometric(*(bound.value for bound in ranges["second_current"]), current_ratio)
+    settings = [dict(cass_gm_id=cass, mirror_gm_id=mirror, sink_cascode_gm_id=cascode)
+                for cass in search["cass_gm_id"] for mirror in search["mirror_gm_id"]
+                for cascode in search["sink_cascode_gm_id"]]
+    return centring, areas, currents, seconds, settings
 
 
 def _run(jobs, tasks):
@@ -857,65 +945,145 @@ def _supply(outcome):
     return outcome["figures"]["worst"]["supply"][0]
 
 
-def search(spec, choices, folder, gain_floor_db, jobs=1, report=print):
-    """The three passes of the search; the chosen outcome, the frontier and the counts."""
-    centring, pairs, seconds, caps = grid(choices)
-    tasks = lambda candidates, full: [(candidate, spec, choices, folder, full, gain_floor_db) for candidate in candidates]
+def cost(candidate):
+    """The currents that a candidate draws in both input devices and the second stage."""
+    return 2 * candidate.pair_current + candidate.second_current
+
+
+def ascending(series, evaluate, report, what, group=lambda key: key, reach=math.inf):
+    """Walk each series of candidates from its cheapest, in rounds over every series still open, and keep the
+    candidates that first meet every row. A series closes once a series of its group has met, so each group
+    keeps what met in the round of its cheapest step, and once its next step costs more than the reach times
+    the cheapest candidate met so far. The outcomes of every round come back too."""
+    position = {key: 0 for key in series}
+    kept, seen, closed = {}, [], set()
+    for round_number in range(max((len(values) for values in series.values()), default=0)):
+        ceiling = reach * min((cost(outcome["candidate"]) for outcome in kept.values()), default=math.inf)
+        open_keys = [key for key in series if group(key) not in closed and position[key] < len(series[key])
+                     and cost(series[key][position[key]]) <= ceiling]
+        if not open_keys:
+            break
+        outcomes = evaluate([series[key][position[key]] for key in open_keys])
+        seen += outcomes
+        for key, outcome in zip(open_keys, outcomes):
+            position[key] += 1
+            if outcome["failure"] is None:
+                kept[key] = outcome
+        closed |= {group(key) for key in kept}
+        left = len({group(key) for key in series if group(key) not in closed and position[key] < len(series[key])
+                    and cost(series[key][position[key]]) <= ceiling})
+        report(f"size: {what}, round {round_number + 1}: {len(open_keys)} candidates judged, {len(closed)} met, "
+               f"{left} left")
+    return kept, seen
+
+
+def search(spec, choices, folder, gain_floor_db, jobs=1, report=print, offset_limit=math.inf):
+    """The passes of the search; the chosen outcome, the frontier and the counts."""
+    tables = _tables(folder)
+    ranges = bounds(spec, choices, tables, kit_mismatch())
+    for key, unit, scale in (("pair_current", "uA", 1e6), ("pair_area", "um2", 1e12), ("second_current", "uA", 1e6)):
+        low, high = ranges[key]
+        report(f"size: {key.replace('_', ' ')} from {low.value * scale:.4g} {unit} ({low.source}) "
+               f"to {high.value * scale:.4g} {unit} ({high.source})")
+    centring, areas, currents, seconds, settings = grid(choices, ranges)
+    counts = {"candidates": 0, "corner_points": 0}
+    judge = Judge(spec, choices, gain_floor_db)
+
+    def run(candidates, full, thorough=False):
+        outcomes = _run(jobs, [(candidate, spec, choices, folder, full, gain_floor_db, thorough) for candidate in candidates])
+        counts["candidates"] += len(candidates)
+        counts["corner_points"] += sum(outcome["evaluated"] for outcome in outcomes)
+        return outcomes
 
     # centre the bias: the settings whose worst first-stage margin is largest on the nominal pair
     report(f"size: centring pass, {len(centring)} bias settings of the first stage on the nominal pair")
-    centred = _run(jobs, tasks(centring, None))
-    keep = choice(choices, "search", "centred_settings")
-    settings = sorted(centred, key=lambda outcome: -_margin_of(outcome))[:keep]
+    centred = run(centring, None)
+    kept_settings = sorted(centred, key=lambda outcome: -_margin_of(outcome))[:choice(choices, "search", "centred_settings")]
     report("size: kept " + ", ".join(f"{outcome['candidate'].label()} ({_margin_of(outcome) * 1e3:+.0f} mV)"
-                                      for outcome in settings))
+                                      for outcome in kept_settings))
 
-    # size the pair on each kept bias setting
-    first = [replace(outcome["candidate"], pair_length=length, pair_area=area, pair_current=current)
-             for outcome in settings for length, area, current in pairs]
-    report(f"size: pair pass, {len(first)} first stages at every corner and supply")
-    outcomes = _run(jobs, tasks(first, False))
-    feasible = [outcome for outcome in outcomes if outcome["failure"] is None]
-    if not feasible:
-        raise SizingError(_stopped(centred + outcomes, "no first stage meets every row"))
-
-    # the cheapest first stage of each pair area, then its second stage at the middle Miller cap
-    by_area = {}
-    for outcome in sorted(feasible, key=_supply):
-        by_area.setdefault(outcome["candidate"].pair_area, outcome)
-    middle = caps[len(caps) // 2]
-    finalists = [replace(outcome["candidate"], miller_cap=middle, **second)
-                 for outcome in by_area.values() for second in seconds]
-    report(f"size: second-stage pass, {len(finalists)} whole OTAs on the cheapest first stage of {len(by_area)} pair areas")
-    finals = _run(jobs, tasks(finalists, True))
-    met = [outcome for outcome in finals if outcome["failure"] is None]
+    # each pair length and area on each kept setting, from the least current up
+    pairs = {(index, length, area): [replace(outcome["candidate"], pair_length=length, pair_area=area, pair_current=current)
+                                     for current in currents]
+             for index, outcome in enumerate(kept_settings) for length in ranges["pair_length"] for area in areas}
+    report(f"size: pair pass, {len(pairs)} series of up to {len(currents)} currents")
+    reach = _positive_step(choices["search"], "supply_reach")
+    met, seen = ascending(pairs, lambda batch: run(batch, False), report, "pair pass", lambda key: key[2], reach)
     if not met:
-        raise SizingError(_stopped(finals, "no whole OTA meets every row"))
+        raise SizingError(refusal(seen, "no first stage meets every row", run, judge, report))
 
-    # each area's cheapest whole OTA, then the least Miller cap that keeps the phase margin
+    # the cheapest first stage of each pair area, then its second stage from the least current up, each judged
+    # on its phase margin at the largest Miller cap that the bw row and the choices allow, and on the bw row only
+    # in the compensation pass, where the Miller cap walks up from its least
+    by_area = {}
+    for outcome in sorted(met.values(), key=_supply):
+        by_area.setdefault(outcome["candidate"].pair_area, outcome)
+    cap = _positive_step(choices["search"], "miller_cap_step")
+    largest = {area: miller_steps(outcome, spec, choices, cap) for area, outcome in by_area.items()}
+    capped = sorted({bound.source for bound in largest.values() if not bound.set_by_row()})
+    note = "".join(f"; the Miller cap sat on the end of its range that {source} sets, which no row sets" for source in capped)
+    stages = {(area, index): [replace(outcome["candidate"], miller_cap=cap * largest[area].value, second_current=current,
+                                      **setting)
+                              for current in seconds]
+              for area, outcome in by_area.items() for index, setting in enumerate(settings)}
+    report(f"size: second-stage pass, {len(stages)} series of up to {len(seconds)} currents on {len(by_area)} pair areas")
+    whole, seen = ascending(stages, lambda batch: run(batch, "second"), report, "second-stage pass",
+                            lambda key: key[0], reach)
+    if not whole:
+        raise SizingError(refusal(seen, "no whole OTA meets every row", run, judge, report) + note)
+
+    # each area's cheapest whole OTA, then the least Miller cap that keeps the phase margin and the bandwidth
     frontier = {}
-    for outcome in sorted(met, key=lambda item: round(_supply(item), 7)):
+    for outcome in sorted(whole.values(), key=lambda item: round(_supply(item), 7)):
         frontier.setdefault(outcome["candidate"].pair_area, outcome)
-    compensated = _run(jobs, tasks([replace(outcome["candidate"], miller_cap=cap)
-                                    for outcome in frontier.values() for cap in caps], "compensated"))
-    for area in list(frontier):
-        kept = [outcome for outcome in compensated if outcome["candidate"].pair_area == area and outcome["failure"] is None]
-        if kept:
-            frontier[area] = kept[0]
-        else:
-            del frontier[area]
+    compensations = {area: [replace(outcome["candidate"], miller_cap=cap * steps)
+                            for steps in range(1, round(outcome["candidate"].miller_cap / cap) + 1)]
+                     for area, outcome in frontier.items()}
+    report(f"size: compensation pass, {len(compensations)} pair areas, Miller caps in steps of {cap * 1e12:g} pF up to "
+           f"the bw row's bound")
+    frontier, seen = ascending(compensations, lambda batch: run(batch, "compensated"), report, "compensation pass")
     if not frontier:
-        raise SizingError(_stopped(compensated, "no Miller cap gives the phase margin"))
+        raise SizingError(refusal(seen, "no Miller cap meets every row", run, judge, report) + note)
+    # the offset target where a pair reaches it, else the own row's limit for the offset at tt
     target = choice(choices, "ota", "offset_sigma_target")
-    pool = [outcome for outcome in frontier.values() if outcome["figures"]["offset_whole"] <= target] or list(frontier.values())
+    pool = ([outcome for outcome in frontier.values() if outcome["figures"]["offset_whole"] <= target]
+            or [outcome for outcome in frontier.values() if outcome["figures"]["offset_whole"] <= offset_limit]
+            or list(frontier.values()))
     least = min(_supply(outcome) for outcome in pool)
     close = [outcome for outcome in pool if _supply(outcome) <= least * (1 + choice(choices, "search", "current_tie"))]
     chosen = min(close, key=lambda item: (item["figures"]["worst"]["in_1k_1meg"][0], _supply(item)))
-    finals += compensated
-    finalists += [outcome["candidate"] for outcome in compensated]
-    counts = {"candidates": len(centring) + len(first) + len(finalists),
-              "corner_points": sum(outcome["evaluated"] for outcome in centred + outcomes + finals)}
+    for line in on_bounds(chosen["candidate"], ranges, areas, currents, seconds, largest[chosen["candidate"].pair_area], cap):
+        report(line)
     return chosen, sorted(frontier.values(), key=lambda item: item["candidate"].pair_area), counts
+
+
+def miller_steps(outcome, spec, choices, cap):
+    """How many Miller steps the bw row allows: the loop crossover beta gm/(2 pi Cc) at its least over the corners
+    must stay above the bw row's target."""
+    target = spec.bw * (1 + choice(choices, "margins", "corner"))
+    results = [entry["result"] for entry in outcome["figures"]["corners"].values()]
+    least = min(result["loop_beta"] * result["gm_in"] for result in results)
+    steps = Bound(max(1, math.floor(least / (2 * math.pi * target) / cap)), "row bw")
+    preference = choices["search"].get("miller_cap_max")
+    if preference and math.floor(preference / cap + 1e-9) < steps.value:
+        steps = Bound(max(1, math.floor(preference / cap + 1e-9)), "the choices' search.miller_cap_max")
+    return steps
+
+
+def on_bounds(candidate, ranges, areas, currents, seconds, miller=None, cap=None):
+    """Lines for each chosen value that sits on an end of its range that no row set."""
+    lines = []
+    if miller is not None and not miller.set_by_row() and math.isclose(candidate.miller_cap, miller.value * cap, rel_tol=1e-9):
+        lines.append(f"size: the chosen Miller cap sits on the end of its range that {miller.source} sets, which no row sets")
+    for what, value, values, (low, high) in (("pair area", candidate.pair_area, areas, ranges["pair_area"]),
+                                             ("pair current", candidate.pair_current, currents, ranges["pair_current"]),
+                                             ("second-stage current", candidate.second_current, seconds,
+                                              ranges["second_current"])):
+        for bound, end in ((low, values[0]), (high, values[-1])):
+            if math.isclose(value, end, rel_tol=1e-9) and not bound.set_by_row():
+                lines.append(f"size: the chosen {what} sits on the end of its range that {bound.source} sets, "
+                             "which no row sets")
+    return lines
 
 
 def _margin_of(outcome):
@@ -923,25 +1091,54 @@ def _margin_of(outcome):
     return outcome["least_margin"]
 
 
-GREATER = ("ota_gain", "phase_margin", "saturation")
 UNITS = {"vn_1meg": (1e9, "nV/rtHz"), "load_vsg": (1, "V"), "in_1k_1meg": (1e12, "pA rms"), "in_1k_100k": (1e12, "pA rms"),
-         "offset": (1e3, "mV"), "ota_gain": (1, "dB"), "phase_margin": (1, "deg"), "saturation": (1e3, "mV")}
+         "offset": (1e3, "mV"), "ota_gain": (1, "dB"), "phase_margin": (1, "deg"), "saturation": (1e3, "mV"),
+         "idd": (1e3, "mA"), "bw": (1e-6, "MHz"), "startup": (1e3, "ms"), "recovery": (1e3, "ms")}
+REFUSAL_CANDIDATES = 8
 
 
-def _stopped(outcomes, message):
-    """The row that stopped most candidates, with the best value that a candidate reached on it."""
-    blocked = [outcome["blocked"] for outcome in outcomes if outcome["blocked"]]
-    if not blocked:
+def _value(row, value):
+    scale, unit = UNITS[row]
+    return f"{value * scale:.4g} {unit}"
+
+
+def refusal(outcomes, message, run, judge, report=print):
+    """Name the row that blocks the best candidate, the one nearest to meeting every row, with its target, limit
+    and best value at its corner and supply, and the next row in line. The candidates that came furthest are
+    judged again on every row to find it, and the count of candidates that each row stopped is reported."""
+    judged = [outcome for outcome in outcomes if outcome["blocked"]]
+    if not judged:
         return f"{message}: no candidate was judged"
     counts = {}
-    for row, _, _ in blocked:
-        counts[row] = counts.get(row, 0) + 1
-    row = max(counts, key=lambda key: (counts[key], key))
-    values = [(value, where) for name, value, where in blocked if name == row]
-    value, where = (max if row in GREATER else min)(values, key=lambda item: item[0])
-    scale, unit = UNITS[row]
-    return (f"{message}: row {row} stopped {counts[row]} of {len(outcomes)} candidates, "
-            f"best {value * scale:.3g} {unit} at {where}")
+    for outcome in judged:
+        counts[outcome["blocked"][0]] = counts.get(outcome["blocked"][0], 0) + 1
+    for row, count in sorted(counts.items(), key=lambda item: (-item[1], item[0])):
+        report(f"size: row {row} stopped {count} of {len(outcomes)} candidates first")
+    furthest = sorted(judged, key=lambda outcome: (-outcome["evaluated"], judge.shortfall(*outcome["blocked"][:2])))
+    again = []
+    for full in dict.fromkeys(outcome["full"] for outcome in furthest[:REFUSAL_CANDIDATES]):
+        picked = [outcome["candidate"] for outcome in furthest[:REFUSAL_CANDIDATES] if outcome["full"] == full]
+        again += run(picked, full, True)
+    return name_block(again, judge, message)
+
+
+def name_block(outcomes, judge, message):
+    """The refusal's words for the candidate whose worst row lies nearest its target."""
+    def profile(outcome):
+        return sorted(((judge.shortfall(row, value), row, value, where) for row, (value, where) in outcome["misses"].items()),
+                      reverse=True)
+
+    ranked = [(profile(outcome), outcome) for outcome in outcomes if outcome["misses"]]
+    if not ranked:
+        return f"{message}: every candidate judged again met every row"
+    rows, best = min(ranked, key=lambda item: (item[0][0][0], item[1]["candidate"].label()))
+    text = []
+    for _, row, value, where in rows[:2]:
+        limit, target, sense = judge.rows[row]
+        text.append(f"{row} at {_value(row, value)} at {where}, target {sense} {_value(row, target)}, "
+                    f"limit {_value(row, limit)}")
+    words = f"{message}: row {text[0]} blocks the best candidate ({best['candidate'].label()})"
+    return words + (f"; next in line {text[1]}" if len(text) > 1 else "")
 
 
 # confirmation in ngspice
@@ -996,6 +1193,11 @@ def operating_deck(devices, bias_current):
     ]
 
 
+# start the operating point from the clamped state, as the offset bench does, because gmin stepping can fail
+# from ngspice's own start on a low-current sizing
+CLAMPED = ".nodeset v(in)={vdd/2} v(out)={vdd/2} v(fb)={vdd/2}"
+
+
 def admittance_deck(bias_current):
     """The closed loop's input admittance Y = G_p (1 + w_i/s) + s C_F at 30 Hz and 300 Hz. Its real part at 300 Hz
     is G_p, and Im(Y)/w = C_F - G_p w_i/w^2 at the two frequencies gives C_F and G_p w_i apart."""
@@ -1003,7 +1205,7 @@ def admittance_deck(bias_current):
     return [
         "vsupply vdd 0 {vdd}", "vground vss 0 0", f"ibias vdd ibias {bias_current * 1e6:g}u",
         "vcommon vcm 0 {vdd/2}", "iinput 0 in dc 0 ac 1", "csrc in 0 {csrc}", "cload out 0 {cload}",
-        "vfb out fb 0", "xdut vdd vss in vcm ibias out fb preamp",
+        "vfb out fb 0", "xdut vdd vss in vcm ibias out fb preamp", CLAMPED,
         ".control", "set num_threads=1", f"ac dec 1 {low:g} {high:g}",
         "let admittance = -1 / v(out)", "let omega = 2 * pi * real(frequency)",
         "let gp_ns = real(admittance[1]) * 1e9",
@@ -1020,7 +1222,7 @@ def range_deck(bias_current, leakage):
     return [
         "vsupply vdd 0 {vdd}", "vground vss 0 0", f"ibias vdd ibias {bias_current * 1e6:g}u",
         "vcommon vcm 0 {vdd/2}", f"ileak in 0 dc {leakage:.4g}", "csrc in 0 {csrc}", "cload out 0 {cload}",
-        "vfb out fb 0", "xdut vdd vss in vcm ibias out fb preamp",
+        "vfb out fb 0", "xdut vdd vss in vcm ibias out fb preamp", CLAMPED,
         ".control", "set num_threads=1", "op",
         "let range_out_mv = (v(out) - v(vcm)) * 1e3", "let range_in_mv = (v(in) - v(vcm)) * 1e3",
         "print range_out_mv range_in_mv", ".endc", ".end",
@@ -1132,6 +1334,37 @@ def integral_bound(conductance, feedback, spread):
     return conductance * (1 - 3 * spread) / (4 * feedback)
 
 
+# the recovery row's overload, and how close to a rail the OTA drives out when in is away from vcm
+OVERLOAD_CHARGE = 4e-9 * 100e-6
+OUT_HEADROOM = 0.05
+
+
+def slew_time(charge, conductance, drive, integral):
+    """The time for the servo to move a charge with fb held at drive from vcm: its current G_p drive (1 + w_i t)
+    integrates to the charge, G_p drive (t + w_i t^2/2) = Q."""
+    if charge < 0 or conductance <= 0 or drive <= 0 or integral < 0:
+        raise SizingError(f"servo: cannot slew {charge!r} C with G_p {conductance!r} S, drive {drive!r} V and "
+                          f"w_i {integral!r} rad/s")
+    ratio = charge / (conductance * drive)
+    if integral == 0:
+        return ratio
+    return (math.sqrt(1 + 2 * integral * ratio) - 1) / integral
+
+
+def servo_times(values, sum_capacitance, vdd):
+    """Start-up and recovery of the read servo, the worse direction of each, in s. At start-up in starts at a
+    rail and the whole sum of capacitances moves to vcm, while out sits at the other rail. Of an overload's
+    charge, C_F takes the part that swings out to a rail before the servo must clear the rest."""
+    conductance, integral, feedback = values["gp_ns"] * 1e-9, values["wi_rad"], values["cf_pf"] * 1e-12
+    vcm = vdd / 2
+    drives = {"below": vdd - vcm - OUT_HEADROOM, "above": vcm - OUT_HEADROOM}
+    swings = {"below": vcm, "above": vdd - vcm}
+    return {"startup": max(slew_time(sum_capacitance * swings[side], conductance, drives[side], integral)
+                           for side in drives),
+            "recovery": max(slew_time(max(OVERLOAD_CHARGE - feedback * drive, 0.0), conductance, drive, integral)
+                            for drive in drives.values())}
+
+
 def judge_integral_corner(readings, spread):
     """Each corner's read w_i against its bound from the read G_p and C_F; the worst corner's name, its ratio
     and every corner's figures."""
@@ -1220,16 +1453,21 @@ def predicted_figures(result, model_rows, budget_rows):
             "in_1k_100k_budget_pa": budget_rows["in_1k_100k"] * 1e12, "in_10k_budget_fa": budget_rows["in_10k"] * 1e15}
 
 
-def gain_floor(config="signoff/preamp.toml"):
-    """The least gain of the own row ota_gain, which the sizer's gain target may raise and never lower."""
+def own_row(config, name, key):
+    """A bound of one of the sign-off configuration's own rows."""
     body = load_toml(config, "sign-off configuration")
     for row in body.get("spec", []):
-        if row.get("name") == "ota_gain":
-            value = row.get("min")
+        if row.get("name") == name:
+            value = row.get(key)
             if isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value):
                 return float(value)
-            raise SizingError(f"{config}: row 'ota_gain' has no usable min ({value!r})")
-    raise SizingError(f"{config}: no row 'ota_gain'")
+            raise SizingError(f"{config}: row {name!r} has no usable {key} ({value!r})")
+    raise SizingError(f"{config}: no row {name!r}")
+
+
+def gain_floor(config="signoff/preamp.toml"):
+    """The least gain of the own row ota_gain, which the sizer's gain target may raise and never lower."""
+    return own_row(config, "ota_gain", "min")
 
 
 def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", tables="build/gmid",
@@ -1239,7 +1477,8 @@ def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", 
     spec = Specification.read(limits)
     choices = load_toml(choices_path, "design choices")
     floor = gain_floor(config)
-    chosen, frontier, counts = search(spec, choices, tables, floor, jobs, report)
+    chosen, frontier, counts = search(spec, choices, tables, floor, jobs, report,
+                                      own_row(config, "ota_offset_sigma", "max") * 1e-3)
     figures = chosen["figures"]
     devices = chosen["devices"]
     bias = choice(choices, "ota", "bias_current")
@@ -1289,6 +1528,22 @@ def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", 
     if judged[furthest]["ratio"] > 1:
         raise SizingError(f"servo: w_i of {judged[furthest]['wi_rad']:.0f} rad/s at {furthest} is past its bound "
                           f"G_p (1 - 3 sigma)/(4 C_F) = {judged[furthest]['bound_rad']:.0f} rad/s")
+
+    # start-up and overload recovery from the read servo at every corner and supply
+    judge = Judge(spec, choices, floor)
+    for where, values in judged.items():
+        times = servo_times(values, figures["corners"][where]["result"]["sum_c"], float(where.split()[1]))
+        values.update({f"{row}_ms": value * 1e3 for row, value in times.items()})
+        for row, value in times.items():
+            judge.note(row, value, where)
+    if judge.failed:
+        row, value, where = judge.failed
+        limit, target, sense = judge.rows[row]
+        raise SizingError(f"{row}: the servo takes {value * 1e3:.2f} ms at {where}, target {sense} "
+                          f"{target * 1e3:.2f} ms, limit {limit * 1e3:.2f} ms")
+    slowest = {row: max(judged.items(), key=lambda item: item[1][f"{row}_ms"]) for row in ("startup", "recovery")}
+    report("size: " + ", ".join(f"{row} predicted at most {values[f'{row}_ms']:.2f} ms at {where}"
+                                for row, (where, values) in slowest.items()))
 
     budget = figures["budget"]
     point = design_point(devices, bias, "written by the preamplifier sizer (miyo-gauge size) from specs/preamp.toml "

@@ -13,6 +13,23 @@ KIT = "ihp-sg13g2"
 # lines that void a run, whatever ngspice's exit code says
 ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|\berror\s*:|\bfailed\b|simulation interrupted|aborted", re.IGNORECASE)
 
+# a failed gmin step is only a warning when ngspice's source stepping then finds the operating point
+STEPPING_FAILED = re.compile(r"^\s*warning: (dynamic |true )?gmin stepping failed\s*$", re.IGNORECASE)
+STEPPING_DONE = re.compile(r"^\s*note: source stepping completed\s*$", re.IGNORECASE)
+
+
+def errors(log):
+    """The lines of a log that void its run."""
+    lines = log.splitlines()
+    found = []
+    for index, line in enumerate(lines):
+        if not ERROR_LINE.search(line):
+            continue
+        if STEPPING_FAILED.match(line) and any(STEPPING_DONE.match(later) for later in lines[index + 1:index + 6]):
+            continue
+        found.append(line)
+    return found
+
 
 class SpiceError(RuntimeError):
     """An ngspice run that failed, with its run folder named."""
@@ -67,9 +84,9 @@ def run(deck, folder, name="run"):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode} in {folder}")
-    errors = [line for line in log.splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        raise SpiceError(f"ngspice reported an error in {folder}: {errors[0].strip()}")
+    voiding = errors(log)
+    if voiding:
+        raise SpiceError(f"ngspice reported an error in {folder}: {voiding[0].strip()}")
     return log
 
 

@@ -306,3 +306,17 @@ def test_column_refuses_an_unswept_length_and_range(typical):
         typical.column("id", 1e-6, 1.3, 0.0)
     with pytest.raises(TableError, match="unknown quantity"):
         typical.column("ft", 1e-6, 0.6, 0.0)
+
+
+STEPPED = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n")
+
+
+def test_gmin_stepping_that_source_stepping_rescues_is_no_error():
+    assert spice.errors(STEPPED + "Note: Starting source stepping\nNote: Source stepping completed\n") == []
+
+
+@pytest.mark.parametrize("tail", ["Note: Starting source stepping\nWarning: source stepping failed\n", "",
+                                  "Note: Source stepping completed\nError: no convergence in transient\n"])
+def test_gmin_stepping_without_a_rescue_or_a_later_error_voids_the_run(tail):
+    assert spice.errors(STEPPED + tail)

@@ -66,7 +66,7 @@ def drawn(ota_gds):
     return design.load(DESIGN), ota_gds
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the sized OTA is 22,410 um2, over this test's 20,000 um2")
+@pytest.mark.xfail(strict=True, reason="listed miss: the sized OTA is 20,604 um2, over this test's 20,000 um2")
 def test_draw_writes_the_cell(drawn):
     point, path = drawn
     assert path.name == "preamp_ota.gds" and path.is_file()

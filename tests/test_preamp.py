@@ -2,6 +2,7 @@
 
 import json
 import math
+from dataclasses import replace
 import shutil
 import subprocess
 
@@ -95,33 +96,138 @@ class TestJudge:
         assert judge.targets["offset"] == pytest.approx(3.5e-3)
         assert judge.targets["ota_gain"] == pytest.approx(80.4 + 20 * math.log10(1.1))
 
-    @pytest.mark.parametrize("row, inside, outside, greater", [
-        ("vn_1meg", 5.399e-9, 5.401e-9, False),
-        ("in_1k_100k", 5.399e-12, 5.401e-12, False),
-        ("ota_gain", 81.23, 81.22, True),
-        ("saturation", 0.0, -1e-6, True),
-        ("load_vsg", 0.65, 0.6501, False),
+    @pytest.mark.parametrize("row, inside, outside", [
+        ("vn_1meg", 5.399e-9, 5.401e-9),
+        ("in_1k_100k", 5.399e-12, 5.401e-12),
+        ("ota_gain", 81.23, 81.22),
+        ("saturation", 0.0, -1e-6),
+        ("load_vsg", 0.65, 0.6501),
+        ("phase_margin", 60.0, 59.99),
+        ("idd", 1.799e-3, 1.801e-3),
+        ("bw", 1.101e6, 1.099e6),
+        ("startup", 17.99e-3, 18.01e-3),
+        ("recovery", 4.49e-3, 4.51e-3),
     ])
-    def test_just_inside_and_just_past(self, judge, row, inside, outside, greater):
-        assert judge.note(row, inside, "here", greater)
+    def test_just_inside_and_just_past(self, judge, row, inside, outside):
+        assert judge.note(row, inside, "here")
         assert judge.failed is None
-        assert not judge.note(row, outside, "there", greater)
+        assert not judge.note(row, outside, "there")
         assert judge.failed == (row, outside, "there")
 
+    def test_phase_margin_target_is_the_limit_moved_inward(self, judge):
+        assert judge.targets["phase_margin"] == pytest.approx(50.0 + 10.0)
 
-def blocked(row, value, where="tt 1.08 V"):
-    return {"blocked": (row, value, where)}
+    def test_worst_miss_of_a_row_in_both_orders(self, spec, choices):
+        for values in ((5.5e-9, 5.9e-9), (5.9e-9, 5.5e-9)):
+            judge = preamp.Judge(spec, choices, 80.4)
+            for value in values:
+                judge.note("vn_1meg", value, f"at {value}")
+            assert judge.misses["vn_1meg"] == (5.9e-9, "at 5.9e-09")
 
 
-def test_stopped_names_the_commonest_row_and_its_best_value_in_both_orders():
-    outcomes = [blocked("vn_1meg", 2.6e-9, "ss_hot 1.08 V"), blocked("vn_1meg", 2.4e-9, "tt 1.2 V"),
-                blocked("ota_gain", 70.0)]
-    for order in (outcomes, outcomes[::-1]):
-        message = preamp._stopped(order, "no OTA")
-        assert "row vn_1meg stopped 2 of 3" in message and "best 2.4 nV/rtHz at tt 1.2 V" in message
-    gains = [blocked("ota_gain", 79.0), blocked("ota_gain", 80.1)]
-    for order in (gains, gains[::-1]):
-        assert "best 80.1 dB" in preamp._stopped(order, "no OTA")
+def missed(label, **misses):
+    return {"candidate": type("Shown", (), {"label": lambda self: label})(), "misses": misses}
+
+
+def test_refusal_names_the_best_candidates_blocking_row_and_the_next_in_both_orders(spec, choices):
+    judge = preamp.Judge(spec, choices, 80.4)
+
+    # vn 2 % past its 5.4 nV target is nearer than 10 % past; the second row of the best is next in line
+    near = missed("near", vn_1meg=(5.508e-9, "ss_hot 1.08 V"), phase_margin=(59.0, "ff_cold 1.2 V"))
+    far = missed("far", vn_1meg=(5.94e-9, "tt 1.08 V"))
+    for order in ([near, far], [far, near]):
+        words = preamp.name_block(order, judge, "no OTA")
+        print(words)
+        assert words.startswith("no OTA: row vn_1meg at 5.508 nV/rtHz at ss_hot 1.08 V, target at most 5.4 nV/rtHz, "
+                                "limit 6 nV/rtHz blocks the best candidate (near)")
+        assert "next in line phase_margin at 59 deg at ff_cold 1.2 V, target at least 60 deg, limit 50 deg" in words
+
+
+def test_refusal_of_nothing_judged():
+    assert preamp.refusal([{"blocked": None}], "no OTA", None, None, print) == "no OTA: no candidate was judged"
+
+
+def test_bounds_by_hand(spec, choices):
+    ranges = preamp.bounds(spec, choices, preamp.Tables(TABLES), preamp.kit_mismatch())
+
+    # 3 sigma of the pair within 3.5 mV needs 2 (3 x 3.9 mV um / 3.5 mV)^2 = 22 um2, which the choices raise to 50
+    low, high = ranges["pair_area"]
+    assert (low.value, low.source) == (pytest.approx(50e-12), "the choices' ota.input_gate_area_min")
+
+    # 4q (110 pA + 0.7 pA/um2 A) over 99 kHz within 5.4 pA rms allows 500 um2, which the choices cut to 400
+    floor = (5.4e-12) ** 2 / (4 * 1.602177e-19 * 99e3)
+    assert (floor - 110e-12) / 0.7 == pytest.approx(500e-12, rel=0.01)
+    assert (high.value, high.source) == (pytest.approx(400e-12), "the choices' ota.input_gate_area_max")
+
+    # idd of 1.8 mA less 20 uA of servo, five 10 uA bias branches and a 10 uA second stage, shared by two devices
+    low, high = ranges["pair_current"]
+    assert high.value == pytest.approx((1.8e-3 - 20e-6 - 50e-6 - 10e-6) / 2) and high.source == "row idd"
+    assert 20e-6 < low.value < 60e-6 and low.set_by_row()
+
+
+def test_bounds_that_cross_fail(spec, choices):
+    narrow = dict(choices, ota=dict(choices["ota"], input_gate_area_min=4.5e-10))
+    with pytest.raises(SizingError, match="no pair area is left"):
+        preamp.bounds(spec, narrow, preamp.Tables(TABLES), preamp.kit_mismatch())
+
+
+def test_geometric_steps_reach_the_top():
+    assert preamp.geometric(10.0, 20.0, 1.5) == pytest.approx([10.0, 15.0, 22.5])
+    assert preamp.geometric(10.0, 10.0, 1.5) == [10.0]
+
+
+def fake(cost):
+    return preamp.Candidate(1e-6, 1e-10, cost / 2, 12.0, 11.0, 0.0, 10.0, 1e-12)
+
+
+def test_ascending_closes_groups_and_stops_past_the_reach(spec):
+    # group a meets at its second step (cost 20), b never; b stops past 1.5 times 20
+    series = {("a", 1): [fake(10), fake(20), fake(40)], ("a", 2): [fake(10), fake(30)],
+              ("b", 1): [fake(10), fake(20), fake(29), fake(31), fake(60)]}
+    for keys in (list(series), list(series)[::-1]):
+        ordered = {key: series[key] for key in keys}
+        judged = []
+
+        def evaluate(batch):
+            judged.extend(batch)
+            return [{"candidate": candidate, "failure": None if (candidate is ordered.get(("a", 1), [None] * 2)[1]) else "x"}
+                    for candidate in batch]
+
+        kept, seen = preamp.ascending(ordered, evaluate, print, "test", lambda key: key[0], 1.5)
+        assert list(kept) == [("a", 1)]
+        assert sum(1 for candidate in judged if preamp.cost(candidate) > 30) == 0
+        assert len(seen) == len(judged) == 7
+
+
+def test_slew_time_by_hand():
+    # 1 pC at 0.2 nS x 0.5 V takes 10 ms without the integral path
+    assert preamp.slew_time(1e-12, 0.2e-9, 0.5, 0.0) == pytest.approx(10e-3)
+
+    # with w_i = 100 rad/s: t + 50 t^2 = 10 ms, so t = (sqrt(3) - 1)/100
+    assert preamp.slew_time(1e-12, 0.2e-9, 0.5, 100.0) == pytest.approx((math.sqrt(3) - 1) / 100)
+    with pytest.raises(SizingError, match="cannot slew"):
+        preamp.slew_time(1e-12, 0.0, 0.5, 100.0)
+
+
+def test_recovery_charge_leaves_out_c_f_swing():
+    values = {"gp_ns": 0.2, "wi_rad": 0.0, "cf_pf": 0.15}
+    times = preamp.servo_times(values, 2.4e-12, 1.08)
+
+    # 0.4 pC less 0.15 pF x 0.49 V, at 0.2 nS x 0.49 V; and 2.4 pF x 0.54 V at start-up
+    assert times["recovery"] == pytest.approx((0.4e-12 - 0.15e-12 * 0.49) / (0.2e-9 * 0.49))
+    assert times["startup"] == pytest.approx(2.4e-12 * 0.54 / (0.2e-9 * 0.49))
+
+
+def test_chosen_value_on_a_choice_bound_is_reported():
+    ranges = {"pair_area": (preamp.Bound(50e-12, "the choices' ota.input_gate_area_min"), preamp.Bound(400e-12, "row in_1k_100k")),
+              "pair_current": (preamp.Bound(30e-6, "row vn_1meg"), preamp.Bound(800e-6, "row idd")),
+              "second_current": (preamp.Bound(10e-6, "the bias current"), preamp.Bound(1e-3, "row idd"))}
+    on_low = preamp.Candidate(1e-6, 50e-12, 40e-6, 12.0, 11.0, 20e-6, 10.0, 1e-12)
+    lines = preamp.on_bounds(on_low, ranges, [50e-12, 400e-12], [30e-6, 40e-6], [10e-6, 20e-6])
+    assert lines == ["size: the chosen pair area sits on the end of its range that the choices' ota.input_gate_area_min "
+                     "sets, which no row sets"]
+    on_row = replace(on_low, pair_area=400e-12)
+    assert preamp.on_bounds(on_row, ranges, [50e-12, 400e-12], [30e-6, 40e-6], [10e-6, 20e-6]) == []
 
 
 def test_budgets_by_hand(spec, choices):
@@ -194,7 +300,7 @@ def test_looser_noise_needs_less_current(variant_search, committed):
 
 
 def test_unreachable_noise_fails_with_the_row_and_its_best_value(variant_search):
-    with pytest.raises(SizingError, match=r"row vn_1meg stopped .* best [0-9.]+ nV/rtHz at") as raised:
+    with pytest.raises(SizingError, match=r"row vn_1meg at [0-9.]+ nV/rtHz at .* target at most 1.8 nV/rtHz, limit 2 nV/rtHz blocks the best candidate") as raised:
         variant_search(ROOT / "tests" / "cases" / "preamp_tight.limits.toml")
     print(f"sizer: {raised.value}")
 
@@ -387,3 +493,34 @@ def test_servo_floor_by_hand():
 def test_largest_vsg_of_the_load_and_the_second_stage_in_both_orders():
     assert preamp.largest_vsg({"vsg_load": 0.62, "vsg_second": 0.66}) == ("second stage", 0.66)
     assert preamp.largest_vsg({"vsg_load": 0.66, "vsg_second": 0.62}) == ("load", 0.66)
+
+
+@pytest.mark.parametrize("order", ["before", "after"])
+def test_size_reads_the_choices_on_either_side_of_the_command(monkeypatch, order):
+    from miyo_gauge import cli
+
+    seen = {}
+
+    def record(limits, choices, tables, out, config, jobs):
+        seen.update(limits=limits, choices=choices, out=out)
+        return {}, out
+
+    monkeypatch.setattr(preamp, "size", record)
+    words = ["size", "--limits", "nokit.limits.toml", "--out", "nokit.json"]
+    argv = ["--choices", "nokit.toml"] + words if order == "before" else words + ["--choices", "nokit.toml"]
+    assert cli.main(argv) == 0
+    assert seen == {"limits": "nokit.limits.toml", "choices": "nokit.toml", "out": "nokit.json"}
+
+
+def test_chosen_miller_cap_on_the_choices_bound_is_reported():
+    ranges = {"pair_area": (preamp.Bound(50e-12, "row offset"), preamp.Bound(400e-12, "row in_1k_100k")),
+              "pair_current": (preamp.Bound(30e-6, "row vn_1meg"), preamp.Bound(800e-6, "row idd")),
+              "second_current": (preamp.Bound(10e-6, "the bias current"), preamp.Bound(1e-3, "row idd"))}
+    candidate = preamp.Candidate(1e-6, 100e-12, 40e-6, 12.0, 11.0, 20e-6, 10.0, 5e-12)
+    steps = [preamp.Bound(5, "the choices' search.miller_cap_max"), preamp.Bound(5, "row bw"),
+             preamp.Bound(6, "the choices' search.miller_cap_max")]
+    lines = [preamp.on_bounds(candidate, ranges, [50e-12, 400e-12], [30e-6, 40e-6], [10e-6, 20e-6], bound, 1e-12)
+             for bound in steps]
+    assert lines[0] == ["size: the chosen Miller cap sits on the end of its range that the choices' "
+                        "search.miller_cap_max sets, which no row sets"]
+    assert lines[1] == [] and lines[2] == []

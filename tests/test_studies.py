@@ -12,7 +12,7 @@ from conftest import DESIGN, ROOT
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from studies import common, pbias_sink, psrr_schematic, servo_bias_x10  # noqa: E402
+from studies import common, pbias_sink, psrr_schematic, servo_bias_x10, startup_model  # noqa: E402
 
 NETLIST = """* a small drawn netlist
 .subckt preamp vdd vss in vcm ibias out fb
@@ -154,3 +154,24 @@ def test_patch_that_does_not_apply_stops_the_study(tmp_path):
         servo_bias_x10.patched(once, servo_bias_x10.PATCH, tmp_path / "twice")
     with pytest.raises(common.StudyError, match="no fault patch"):
         servo_bias_x10.patched(DESIGN, tmp_path / "missing.patch", tmp_path / "none")
+
+
+@pytest.fixture(scope="module")
+def startup_runs():
+    # the startup bench and the servo's admittance at two values of G_p, both at tt and 1.08 V
+    return {scale: startup_model.run(scale) for scale in startup_model.SCALES}
+
+
+@pytest.mark.parametrize("row, bench", [("startup", "settle_ms"), ("recovery", "recover_ms")])
+def test_servo_model_bounds_the_bench_from_above_within_a_factor_of_two(startup_runs, row, bench):
+    for scale, (_, servo, measured, predicted) in startup_runs.items():
+        ratio = predicted[row] * 1e3 / measured[bench]
+        print(f"{row} at G_p {servo['gp_ns']:.3f} nS: predicted {predicted[row] * 1e3:.2f} ms, bench "
+              f"{measured[bench]:.2f} ms, ratio {ratio:.2f}")
+        assert 1.0 <= ratio <= 2.0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the start-up model reads 1.44 to 1.75 times the startup bench")
+def test_servo_model_reads_the_startup_bench_within_twenty_percent(startup_runs):
+    for _, (_, _, measured, predicted) in startup_runs.items():
+        assert predicted["startup"] * 1e3 == pytest.approx(measured["settle_ms"], rel=0.2)

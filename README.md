@@ -19,7 +19,7 @@ make check
 
 `make check` runs `make`, then pytest, `make layout-check` and `make pex`, then `signoff run signoff/preamp.toml`. CI runs `.ci/run` with an empty HOME. That script installs `make` and `patch` from Debian, stops if a tool or the kit is missing, calls exactly `make check`, and prints the open-items list.
 
-The steps can also be run one at a time with the `miyo-gauge` command in `.venv` (`gmid`, `views`, `schematic` or `layout`). Two more commands are calculators of the noise and stability model (`miyo_gauge.noise`). `miyo-gauge reference` recomputes the reference design of Noise Optimization for High-Bandwidth Ion Channel Recordings, section 3.7, beside its measured 24 pA rms, as a comparison that gates nothing. `miyo-gauge pulse` adds up the errors of the pulse row (servo droop, OTA gain and wiring from `in` to `fb`) against their shares in `specs/preamp.toml` and against the specification's limit, which it reads from the locked `signoff/preamp.limits.toml`. The options `--design`, `--choices` and `--build` point it at another design point, another choices file or another output folder.
+The steps can also be run one at a time with the `miyo-gauge` command in `.venv` (`gmid`, `views`, `schematic` or `layout`). Two more commands are calculators of the noise and stability model (`miyo_gauge.noise`). `miyo-gauge reference` recomputes the reference design of Noise Optimization for High-Bandwidth Ion Channel Recordings, section 3.7, beside its measured 24 pA rms, as a comparison that gates nothing. `miyo-gauge pulse` adds up the errors of the pulse row (servo droop, OTA gain and wiring from `in` to `fb`) against their shares in `specs/preamp.toml` and against the specification's limit, which it reads from the locked `signoff/preamp.limits.toml`. The options `--design`, `--choices` and `--build` point it at another design point, another choices file or another output folder. `miyo-gauge size --limits FILE --choices FILE --out FILE` sizes a variant of the specification, with the options on either side of `size`.
 
 ### Other targets
 
@@ -34,7 +34,8 @@ The steps can also be run one at a time with the `miyo-gauge` command in `.venv`
 | `make commit-views` | draws, then copies the drawn schematic, symbol and benches over their committed copies in `xschem/` and `benches/` |
 | `make test` | runs pytest alone |
 | `make layout-check` | checks the drawn GDS: the pair's common centroid and dummies, its closed guard ring and the shielded `in` route |
-| `make studies` | draws the committed design point into `build/studies/` and reruns the studies that the guides' figures name (the OTA's pbias sink against its diode, the schematic's psrr over the corners, and the servo bias under the planted fault `servo_bias_x10`), printing each figure with its run. It is not part of `make check` |
+| `make variants` | sizes today's specification and the variant specifications of `tests/cases/` into `build/variants/`, and writes their outcomes to `build/variants/variants.json`. It is not part of `make check` |
+| `make studies` | draws the committed design point into `build/studies/` and reruns the studies that the guides' figures name (the OTA's pbias sink against its diode, the schematic's psrr over the corners, the servo bias under the planted fault `servo_bias_x10`, and the sizer's start-up and recovery model against the startup bench at two values of G_p), printing each figure with its run. It is not part of `make check` |
 | `make pex` | takes signoff's Magic extraction of the preamplifier and merges its parallel MOS fingers into `build/pex/preamp.spice`, the netlist that signoff simulates, and fails when the extracted wiring beside C_F, from `in` to `fb` and from `in` to `out`, adds up to more than the pulse budget's 0.75 fF |
 | `make signoff BLOCK=preamp` | runs `signoff run signoff/preamp.toml` on what `build/` holds now, without drawing first |
 | `make clean` | removes `build/` |

@@ -31,32 +31,32 @@ The two integrators of the loop, C_F and the servo's, form a double pole that st
 |---|---|---|---|---|---|
 | tt, 1.08 V | 0.167 nS | 0.1504 pF | 98 rad/s | 171 rad/s | 57% |
 | tt, 1.2 V | 0.168 nS | 0.1504 pF | 104 rad/s | 172 rad/s | 61% |
-| ss_cold, 1.08 V | 0.150 nS | 0.1652 pF | 97 rad/s | 140 rad/s | 69% |
-| ss_cold, 1.2 V | 0.152 nS | 0.1651 pF | 106 rad/s | 142 rad/s | 75% |
+| ss_cold, 1.08 V | 0.151 nS | 0.1652 pF | 97 rad/s | 140 rad/s | 69% |
+| ss_cold, 1.2 V | 0.152 nS | 0.1652 pF | 106 rad/s | 142 rad/s | 75% |
 | ss_hot, 1.08 V | 0.151 nS | 0.1653 pF | 69 rad/s | 141 rad/s | 49% |
-| ss_hot, 1.2 V | 0.152 nS | 0.1653 pF | 73 rad/s | 142 rad/s | 52% |
-| ff_cold, 1.08 V | 0.185 nS | 0.1356 pF | 127 rad/s | 211 rad/s | 60% |
-| ff_cold, 1.2 V | 0.187 nS | 0.1356 pF | 135 rad/s | 213 rad/s | 64% |
-| ff_hot, 1.08 V | 0.184 nS | 0.1358 pF | 87 rad/s | 209 rad/s | 42% |
+| ss_hot, 1.2 V | 0.152 nS | 0.1653 pF | 73 rad/s | 141 rad/s | 52% |
+| ff_cold, 1.08 V | 0.186 nS | 0.1356 pF | 127 rad/s | 211 rad/s | 60% |
+| ff_cold, 1.2 V | 0.188 nS | 0.1356 pF | 135 rad/s | 213 rad/s | 64% |
+| ff_hot, 1.08 V | 0.185 nS | 0.1358 pF | 87 rad/s | 209 rad/s | 42% |
 | ff_hot, 1.2 V | 0.185 nS | 0.1358 pF | 92 rad/s | 210 rad/s | 44% |
-| sf, 1.08 V | 0.167 nS | 0.1504 pF | 93 rad/s | 171 rad/s | 54% |
-| sf, 1.2 V | 0.168 nS | 0.1504 pF | 99 rad/s | 172 rad/s | 57% |
+| sf, 1.08 V | 0.167 nS | 0.1505 pF | 93 rad/s | 171 rad/s | 54% |
+| sf, 1.2 V | 0.169 nS | 0.1505 pF | 99 rad/s | 172 rad/s | 57% |
 | fs, 1.08 V | 0.166 nS | 0.1504 pF | 103 rad/s | 170 rad/s | 61% |
-| fs, 1.2 V | 0.167 nS | 0.1504 pF | 110 rad/s | 172 rad/s | 64% |
+| fs, 1.2 V | 0.168 nS | 0.1504 pF | 110 rad/s | 171 rad/s | 64% |
 
-The same confirmation draws three times the budgeted leakage (630 pA) out of `in` and reads the operating point, at its confirmation corners. The sourcing side carries it with `out` still within 43 mV of `vcm`.
+The same confirmation draws three times the budgeted leakage (630 pA) out of `in` and reads the operating point, at its confirmation corners. The sourcing side carries it with `out` still within 50 mV of `vcm`.
 
 | corner | out − vcm with 630 pA out of in | in − vcm |
 |---|---|---|
-| tt, 1.08 V | +15.5 mV | +0.03 mV |
-| ss_hot, 1.08 V | +42.5 mV | +0.05 mV |
-| ff_cold, 1.2 V | +6.1 mV | +0.03 mV |
+| tt, 1.08 V | +15.5 mV | +0.04 mV |
+| ss_hot, 1.08 V | +42.4 mV | +0.06 mV |
+| ff_hot, 1.2 V | +49.6 mV | +0.08 mV |
 
 ## Layout
 
 `miyo_gauge/layout/preamp.py` draws the cell with klayout.db. The OTA's own layout is placed as an instance. The servo and its bias fill a block of rows to its left, around one routing channel, with every hv device in its thick-oxide well and the hv devices whose body is a net other than vdd or vss in wells of their own, which stand side by side above the source array. Each 3600-finger mirror diode is folded into 46 rows of parallel devices with fingers of 0.3 µm at L = 2 µm, and the capacitors `hold` and `compensation` lie over the source diode's array. C_F sits beside the OTA's `inn`, with its top plate on `in`.
 
-C_F is drawn without the PCell's TopMetal1 lid. One TopMetal1 tongue of the least width (1.64 µm) crosses the 0.6 µm Metal5 margin of the bottom plate from below and holds a column of three Vmim. Note that Magic counts the fringe from the edges of a full lid to that margin as wiring from `in` to `fb`, and with the lid that part read 0.780 fF in signoff's extraction of an earlier release. `fb` is joined to `out` outside the cell, so the wiring beside C_F is the capacitance from `in` to `fb` and from `in` to `out` together. In the extraction of this release's sign-off run it is 0.427 fF, 0.301 fF to `fb` and 0.126 fF to `out`, against the 0.75 fF that the pulse budget gives it. `make pex` prints both parts and their sum and fails when the sum is over the budget. As a hand check from the coefficients of the kit's Magic extraction rules, the tongue's crossing of the margin gives 0.042 fF of overlap (1.64 µm × 0.6 µm at 42.7 aF/µm²), at most 0.079 fF of fringe from its two edges (65.9 aF/µm) and at most 0.060 fF from the margin's edge below it (36.4 aF/µm), 0.18 fF in all.
+C_F is drawn without the PCell's TopMetal1 lid. One TopMetal1 tongue of the least width (1.64 µm) crosses the 0.6 µm Metal5 margin of the bottom plate from below and holds a column of three Vmim. Note that Magic counts the fringe from the edges of a full lid to that margin as wiring from `in` to `fb`, and with the lid that part read 0.780 fF in signoff's extraction of an earlier release. `fb` is joined to `out` outside the cell, so the wiring beside C_F is the capacitance from `in` to `fb` and from `in` to `out` together. In the extraction of this release's sign-off run it is 0.400 fF, 0.301 fF to `fb` and 0.098 fF to `out`, against the 0.75 fF that the pulse budget gives it. `make pex` prints both parts and their sum and fails when the sum is over the budget. As a hand check from the coefficients of the kit's Magic extraction rules, the tongue's crossing of the margin gives 0.042 fF of overlap (1.64 µm × 0.6 µm at 42.7 aF/µm²), at most 0.079 fF of fringe from its two edges (65.9 aF/µm) and at most 0.060 fF from the margin's edge below it (36.4 aF/µm), 0.18 fF in all.
 
 The `in` net runs on Metal2 inside the subcell `in_route`, between a Metal1 shield below and a Metal3 shield above, both on `vcm` and tied together by via stacks 1.1 µm from the route. Other nets' Metal2 stays at least 1 µm from the route. Five short Metal2 links of `in` lie outside `in_route`: one from each output device's drain track to the route, the rise to C_F's via stack, and the crossing of the OTA's guard ring to its `inn` track. The shields reach over them too, and inside the ring the crossing lies over a vss plate of Metal1 joined to the ring. Where a shield must keep its space from other metal, a gap of 0.25 µm is left: next to each output drain's Metal1, on Metal3 below C_F's stack, and on Metal1 before the guard ring. These gaps come to 0.395 µm² (7.1 µm² in the last release), as the listed case of `tests/test_layout_check.py` measures them on the drawn cell and prints them under `pytest -s`.
 
@@ -66,19 +66,19 @@ The areas below are bounding boxes measured with klayout.db on `build/gds/preamp
 
 | part | width × height | area |
 |---|---|---|
-| whole cell | 351.2 µm × 341.0 µm | 119,776 µm² |
-| OTA (`preamp_ota`) | 136.3 µm × 164.4 µm | 22,410 µm² |
+| whole cell | 350.8 µm × 340.9 µm | 119,567 µm² |
+| OTA (`preamp_ota`) | 135.8 µm × 151.7 µm | 20,604 µm² |
 | of which the Miller capacitor, four units | 30.1 µm × 120.3 µm | 3,617 µm² |
-| servo and bias (`servo`) | 195.0 µm × 341.0 µm | 66,497 µm² |
+| servo and bias (`servo`) | 195.0 µm × 340.9 µm | 66,468 µm² |
 | of which the sink diode array | 195.0 µm × 90.8 µm | 17,710 µm² |
 | of which the source diode array, with `hold` and `compensation` over it | 195.0 µm × 100.0 µm | 19,504 µm² |
 | of which `upper` (R_P) | 112.3 µm × 68.0 µm | 7,639 µm² |
 | of which `lower` (the tap) | 9.7 µm × 31.7 µm | 307 µm² |
 | of which `hold` | 47.2 µm × 47.2 µm | 2,228 µm² |
-| shielded route (`in_route`) | 40.2 µm × 36.6 µm | 1,472 µm² |
+| shielded route (`in_route`) | 40.0 µm × 36.6 µm | 1,463 µm² |
 | C_F | 11.2 µm × 11.2 µm | 124 µm² |
 
-The cell is 3.0 times the stretch row's 40,000 µm². The OTA and the two diode arrays alone take about 59,600 µm², so the row cannot be met with mirrors of this ratio and finger. The cell grew from the last release's 112,028 µm² because the upper piece of R_P is 64 µm a segment instead of 41 µm, for the lower G_p that the read-time droop budget asks, and because the Miller capacitor has a fourth unit.
+The cell is 3.0 times the stretch row's 40,000 µm². The OTA and the two diode arrays alone take about 57,800 µm², so the row cannot be met with mirrors of this ratio and finger. The cell grew from the last release's 112,028 µm² because the upper piece of R_P is 64 µm a segment instead of 41 µm, for the lower G_p that the read-time droop budget asks, and because the Miller capacitor has a fourth unit, while the OTA's smaller second stage gave some of it back.
 
 The space above and below the OTA (137 µm wide, about 154 µm high in all) stays empty, because the OTA's ibias trunk sets its height beside the servo's channel.
 
@@ -90,22 +90,22 @@ The table gives each row's least, typical and greatest value over the seven corn
 
 | row | Min | Typ | Max | limit | status |
 |---|---|---|---|---|---|
-| in_1k_1meg (pA rms) | 40.0 | 45.6 | 53.4 | ≤ 60 | met |
-| in_1k_100k (pA rms) | 3.10 | 3.78 | 5.04 | ≤ 6 | met |
-| pm (deg) | 64.0 | 67.3 | 70.7 | ≥ 50 | met |
-| bw (MHz) | 7.74 | 9.81 | 12.7 | ≥ 1 | met |
-| idd (mA) | 0.315 | 0.363 | 0.431 | ≤ 2 | met |
-| offset, 3σ about the mean (mV) | −1.19 | | 1.20 | within ±5 | met |
-| pulse (%) | 0.84 | 1.01 | 1.26 | ≤ 2 | met |
-| startup (ms) | 5.93 | 6.48 | 8.33 | ≤ 20 | met |
-| sat_margin (mV), own row | 12.5 | 45.6 | 55.0 | ≥ 0 | met |
-| pm_6p (deg), stretch | 82.3 | 83.4 | 84.5 | ≥ 50 | met |
-| floor_10k (fA/√Hz), stretch | 7.54 | 9.69 | 13.7 | ≤ 15 | met |
-| psrr (dB), stretch | 36.2 | 38.0 | 39.3 | ≥ 40 | missed |
-| recovery (ms), stretch | 2.21 | 3.00 | 3.45 | ≤ 5 | met |
-| area (µm²), stretch | | 119,776 | | ≤ 40,000 | missed |
+| in_1k_1meg (pA rms) | 39.9 | 45.4 | 53.1 | ≤ 60 | met |
+| in_1k_100k (pA rms) | 3.09 | 3.76 | 4.97 | ≤ 6 | met |
+| pm (deg) | 57.9 | 63.6 | 69.3 | ≥ 50 | met |
+| bw (MHz) | 7.81 | 9.80 | 12.3 | ≥ 1 | met |
+| idd (mA) | 0.272 | 0.314 | 0.374 | ≤ 2 | met |
+| offset, 3σ about the mean (mV) | −0.88 | | 0.86 | within ±5 | met |
+| pulse (%) | 0.83 | 1.00 | 1.24 | ≤ 2 | met |
+| startup (ms) | 5.88 | 6.40 | 7.92 | ≤ 20 | met |
+| sat_margin (mV), own row | 12.5 | 45.5 | 54.9 | ≥ 0 | met |
+| pm_6p (deg), stretch | 80.1 | 82.2 | 84.4 | ≥ 50 | met |
+| floor_10k (fA/√Hz), stretch | 7.51 | 9.64 | 13.5 | ≤ 15 | met |
+| psrr (dB), stretch | 36.1 | 38.0 | 39.4 | ≥ 40 | missed |
+| recovery (ms), stretch | 2.21 | 3.00 | 3.44 | ≤ 5 | met |
+| area (µm²), stretch | | 119,567 | | ≤ 40,000 | missed |
 
-The worst in_1k_1meg and in_1k_100k are at ff_hot, where the servo's quiescent current and the input device's gate current are highest. The worst phase margin is at ff_cold and 1.2 V. The pulse row's worst is 1.26 % at ff_hot and 1.08 V against 2 %, down from 1.61 % in the last release, because the servo is now sized for its droop at the read time. The 0.427 fF beside C_F takes about 0.32 % of it on the lowest C_F of the committed design point (0.135 pF at the bcs cap corner), inside its 0.56 % share. startup and recovery are slower than in the last release (worst 8.33 ms and 3.45 ms against 5.82 ms and 2.40 ms), because G_p and ω_i are lower. The psrr stretch row misses by up to 3.8 dB. The schematic misses it too, with 34.96 dB to 38.20 dB over the corners and supplies (worst at ss_hot and 1.08 V) in the `psrr_schematic` study of `make studies` on the committed design point of this release. The OTA's bias passes the supply on. In the `pbias_sink` study of `make studies` on the committed design point of this release, an operating point of the schematic at tt, 27 °C and 1.08 V, the OTA's pbias sink has an output conductance of 8.66 µS against the 168 µS of the pbias diode, so pbias follows a ripple on vdd at 0.951 V/V at 10 kHz. casn ripples with it, and so do the input pair's drains, whose gate-drain capacitance carries the ripple into `in`. A cascode on the pbias sink, its gate on `cass`, is planned for a later release, and this release does not change the OTA. `vout_v` of the op bench stays within 15.4 mV of vcm at every corner (at most at ff_hot and 1.08 V), where the integral path carries the gate leakage of `in`.
+The worst in_1k_1meg and in_1k_100k are at ff_hot, where the servo's quiescent current and the input device's gate current are highest. The worst phase margin is at ff_hot and 1.2 V. The pulse row's worst is 1.24 % at ff_hot and 1.08 V against 2 %, down from 1.61 % in the last release, because the servo is now sized for its droop at the read time. The 0.400 fF beside C_F takes about 0.30 % of it on the lowest C_F of the committed design point (0.135 pF at the bcs cap corner), inside its 0.56 % share. startup and recovery are slower than in the last release (worst 7.92 ms and 3.44 ms against 5.82 ms and 2.40 ms), because G_p and ω_i are lower. The psrr stretch row misses by up to 3.9 dB. The schematic misses it too, with 34.96 dB to 38.20 dB over the corners and supplies (worst at ss_hot and 1.08 V) in the `psrr_schematic` study of `make studies` on the committed design point of this release. The OTA's bias passes the supply on. In the `pbias_sink` study of `make studies` on the committed design point of this release, an operating point of the schematic at tt, 27 °C and 1.08 V, the OTA's pbias sink has an output conductance of 8.66 µS against the 168 µS of the pbias diode, so pbias follows a ripple on vdd at 0.951 V/V at 10 kHz. casn ripples with it, and so do the input pair's drains, whose gate-drain capacitance carries the ripple into `in`. A cascode on the pbias sink, its gate on `cass`, is planned for a later release, and this release does not change the OTA. `vout_v` of the op bench stays within 14.7 mV of vcm at every corner (at most at ff_hot and 1.08 V), where the integral path carries the gate leakage of `in`.
 
 ## Testbenches
 
@@ -146,7 +146,7 @@ The design point marks in each cell the devices that must stay saturated (`satur
 
 signoff renumbers the extracted devices, so `@m` probes of the schematic's names do not reach them, while the nets keep their names. The bench is therefore a command that signoff runs in place of a deck. It flattens the netlist that signoff hands it, naming an inner net of the OTA as Magic does (`xota_tail`), finds each marked device by its model, gate, body and the nets of its drain and source from the cell's connectivity, and then probes the devices it found (`ids`, `gm` and `vds`). Parallel fingers and units of one device are summed. A series stack of unit devices counts as one device, with VDS across the whole stack and 2·ID/gm of its top unit, and it is followed from its top through inner nodes that have no names after extraction. A marked device that the bench cannot find, or a probe that the run does not print, fails the bench.
 
-In the sign-off run of this release the least margin is 12.5 mV, at the servo integrator's tail (`integrator_tail`) at ss_cold and 1.08 V. Every other corner and supply keeps 31 mV or more, with the OTA's load mirror, load cascode, input cascode or output sink least, or the servo's `stack_n_top` at ff_hot and 1.08 V. The planted fault `shift_tail_gate`, the servo's level-shift tail gated from `chain_p` instead of `pbias`, puts that tail into triode and fails the row. In the fault's run of the same sign-off run the tail's margin reads −362 mV to −555 mV over the corners, where the clean cell's lies between 56 mV and 274 mV after extraction in the same run.
+In the sign-off run of this release the least margin is 12.5 mV, at the servo integrator's tail (`integrator_tail`) at ss_cold and 1.08 V. Every other corner and supply keeps 27 mV or more, with the OTA's load mirror, load cascode or input cascode least. The planted fault `shift_tail_gate`, the servo's level-shift tail gated from `chain_p` instead of `pbias`, puts that tail into triode and fails the row. In the fault's run of the same sign-off run the tail's margin reads −362 mV to −555 mV over the corners, where the clean cell's lies between 56 mV and 275 mV after extraction in the same run.
 
 ## The offset bench's operating point
 

@@ -26,7 +26,7 @@ Each NMOS cascode's diode has its cascode's length at a lower current density. A
 The sizer works as a designer does by hand, from the device tables. For each candidate it draws every group at its gm/ID at tt and 27 °C, then solves the node voltages of the whole OTA at each of the seven corners and both supplies by substitution from `ibias` through every branch. Each device's gm/ID, VGS, gm, gds, gmb, capacitances, noise and gate current come from the tables at its own VDS and VSB. It does this with `out` at vcm and at vcm ± 0.27 V.
 
 1. **Budgets.** ΣC is the 1 pF source, C_F, the input device's Cgg and the wiring and servo capacitances of the choices. The pulse row's limit less its 10 % margin (1.8 %) is shared out: the wiring share is 0.75 fF beside C_F (from `in` to `fb` and to `out`) on the lowest C_F (0.56 %), the gain share is the error that the own row's 80.4 dB leaves at the least β (0.17 %), and the droop takes the rest (1.07 %). The pulse bench reads the step 2 µs after the pulse ends, so the droop is budgeted at that read time, 1 − (τ/T)·(1 − e^(−T/τ))·e^(−t_read/τ), and not at the pulse's end. The droop share sets the least C_F/G_p, and with it the highest G_p.
-2. **Search.** A centring pass tries 128 bias settings (the gm/ID of the load, load cascode, input cascode, `casn_diode` and `casp_diode`) on a nominal pair and keeps the two whose worst first-stage saturation margin over corners is largest. The pair pass then tries each pair length, W·L and current on those settings. The second-stage pass sizes the second stage, the sink and `cass` on the cheapest first stage of each pair area. Last, the compensation pass picks the least Miller capacitor that keeps the phase margin. A candidate is dropped at the first row that it misses, in the order ss_hot, ss_cold, ff_hot, tt, ff_cold, sf and fs. Of the whole OTAs that meet every row, the sizer keeps the one with the least supply current, and among those within 5 % of it the one with the least in_1k_1meg.
+2. **Search.** The ranges come from the rows and the tables (see Bounds below). A centring pass tries 128 bias settings (the gm/ID of the load, load cascode, input cascode, `casn_diode` and `casp_diode`) on a nominal pair and keeps the two whose worst first-stage saturation margin over corners is largest. The pair pass walks the pair's current upward in steps of 1.2 times from its lower bound, for each kept setting, pair length and pair area, and keeps for each area the candidates of the first current at which one of them meets every row. The second-stage pass does the same for the second stage's current on the cheapest first stage of each pair area, with each setting of the sink and `cass`, judged with the largest Miller capacitor that the bw row and the choices allow. The compensation pass then walks the Miller capacitor up in 1 pF steps to the least that keeps every row. A series also stops once its currents pass 1.5 times those of the cheapest candidate met so far, because it can no longer win. A candidate is dropped at the first row that it misses, in the order ss_hot, ss_cold, ff_hot, tt, ff_cold, sf and fs. Of the whole OTAs that meet every row, the sizer keeps those that reach the offset target of 0.30 mV, or else those within the own row ota_offset_sigma (0.39 mV), then the least supply current, and among those within 5 % of it the one with the least in_1k_1meg. The progress lines name each pass's round, how many candidates it judged, and how many pair areas have met or are left.
 3. **The preamplifier.** The cell `preamp` takes C_F as a square cap_cmim of the chosen capacitance, and the servo's devices from the choices' `[servo.devices]` table. The sizer scales the upper rppd piece of the servo's R_P until the highest hand value of G_p = 1/(N·R_P) over the corners meets the droop budget's G_p less 10 %, where N is the servo's output mirror ratio (3600, from equal fingers) and R_P follows the kit's rppd model at each corner's sheet resistance and temperature. The lower piece is the tap that the integrator senses, and it stays as chosen, because the integral corner follows the tap's resistance and not R_P's (ω_i ≈ g_int·g_shift·R_tap/C_hold).
 4. **Confirmation.** The chosen candidate's schematics are drawn and netlisted, and ngspice runs the OTA's otagain and otanoise benches and an operating point, and the preamplifier's noise and loop benches and its operating point with three times the leakage drawn out of `in`, at tt and 1.08 V and at the worst predicted corner of noise, gain and phase margin. Both sets of figures are written into the design point.
 5. **Integral corner.** ngspice reads the preamplifier's input admittance Y = G_p·(1 + ω_i/s) + s·C_F at 30 Hz and 300 Hz at every corner and supply, and at tt and 1.08 V on 40 fixed-seed mismatch samples of the MOS devices. The real part at 300 Hz is G_p. Im(Y)/ω = C_F − G_p·ω_i/ω² at the two frequencies gives C_F and G_p·ω_i apart, so the C_F term cancels in ω_i. The samples give σ(G_p). The budget is the least of G_p·(1 − 3σ)/(4·C_F) over the corners, from the hand G_p and the cap corner's C_F, and every corner's read ω_i must stay under the same bound taken from its read G_p and C_F, so that the double pole of the two integrators stays damped under mismatch. The sizer writes nothing when a corner is past it.
@@ -37,9 +37,12 @@ A candidate is held to these targets at every corner and supply.
 |---|---|---|
 | vn_1meg | ≤ 5.4 nV/√Hz | the row's 6 nV/√Hz less 10 % |
 | ota_gain, least of the three output levels | ≥ 81.2 dB | the own row's 80.4 dB plus 10 % of the error it allows |
-| offset, 3σ at ss_cold and ss_hot | ≤ 3.5 mV | the row's 5 mV less 30 % |
+| offset, 3σ at ss_cold and ss_hot | ≤ 3.5 mV | the row's 5 mV less 30 % (`margins.sampled`) |
 | in_1k_1meg, in_1k_100k | ≤ 54 pA and ≤ 5.4 pA rms | the rows less 10 % |
-| phase margin at each corner's β | ≥ 60° | the loop's noise gain, not unity gain |
+| phase margin at each corner's β | ≥ 60° | the pm row's 50° plus the 10° of `margins.phase_margin`, at the loop's noise gain and not unity gain |
+| bw | ≥ 1.1 MHz | the row's 1 MHz plus 10 % |
+| idd, the OTA and the servo's budget of 20 µA | ≤ 1.8 mA | the row's 2 mA less 10 % |
+| startup and recovery, every corner and supply, from the servo as read in the confirmation | ≤ 18 ms and ≤ 4.5 ms | the rows' 20 ms and 5 ms less 10 % |
 | VSG of the load and of the second stage at ss_cold, 1.08 V | ≤ 0.65 V | the first stage's output must rest at 0.4 V or more, and the larger of the two is judged |
 | saturation, out at vcm | VDS ≥ 2/(gm/ID) + 20 mV | every device, so that the `sat_margin` row's 0 mV holds within the agreement's 12 mV |
 | saturation, out at vcm ± 0.27 V | VDS ≥ 2/(gm/ID) | every device, where ota_gain judges the gain |
@@ -48,28 +51,86 @@ The noise rows use the noise model with the servo arrangement of finding 15. The
 
 The sizer's saturation voltage is 2/(gm/ID) from the tables, the same 2·ID/gm that the regions bench reads from ngspice on the extracted cell (see the preamplifier's guide), so the sizer and the `sat_margin` row share one definition. The device tables store no VDsat of the model. The saturation margin at the output's extremes is 0 mV and not 20 mV, because a cascoded sink at out = 0.27 V cannot hold two weak-inversion saturation voltages and two margins at 85 °C. At the hot corners the output cascode may then sit a little below PSP's own saturation voltage at those extremes. In weak inversion a cascode just short of saturation still gives gain, though less, so the sizer leaves those points to ota_gain, which reads the gain with `out` at both extremes. At 20 mV instead of 30 mV at rest, the first stage still closes at ss_hot and 1.08 V, where about 40 mV is left for the input device and its cascode together.
 
-If no candidate meets every row, the sizer writes nothing and names the row that stopped most candidates with the best value that any reached, for example `row vn_1meg stopped 104 of 272 candidates, best 3.69 nV/rtHz at ss_hot 1.08 V` for a variant at 2 nV/√Hz. `miyo-gauge size --limits FILE --choices FILE` sizes any limits file of the locked form. `tests/cases/` holds a looser variant (vn_1meg ≤ 8 nV/√Hz, which the tests require to come out with less current, 324 µA against 422 µA in the pytest run of this release) and that 2 nV/√Hz one.
+Every target is the specification's limit moved inward by a margin of `[margins]` in `specs/preamp.toml`: 10 % on every row at its worst corner, 30 % on rows judged from mismatch samples, and 10° on the phase margin. The own row ota_gain takes its 80.4 dB from the sign-off configuration. The VSG rule and the saturation margins are the designer's and are not rows.
+
+## Start-up and recovery
+
+The sizer predicts the startup and recovery rows from the servo that its confirmation reads at every corner and supply (G_p, ω_i and C_F of the admittance). With `in` away from vcm the OTA drives `out` to a rail, and the servo's current G_p·V·(1 + ω_i·t), with V the distance of `out` from vcm, must move a charge Q, so G_p·V·(t + ω_i·t²/2) = Q. At start-up Q is ΣC times the distance of `in` from vcm, from below and from above. For recovery it is the overload's 0.4 pC less the part that C_F takes as `out` swings to the rail. The worse direction of each is judged against the row less 10 %.
+
+The model is an upper bound and not an estimate. The `startup_model` study of `make studies` on the committed design point of this release runs the startup bench at tt and 1.08 V on the servo as sized and with the upper piece of R_P 2.5 times longer.
+
+| G_p, ω_i | startup, bench | startup, model | recovery, bench | recovery, model |
+|---|---|---|---|---|
+| 0.167 nS, 98 rad/s | 7.20 ms | 10.37 ms (1.44 times) | 2.95 ms | 3.42 ms (1.16 times) |
+| 0.069 nS, 98 rad/s | 11.05 ms | 19.34 ms (1.75 times) | 5.91 ms | 7.13 ms (1.21 times) |
+
+The bench is faster than the model, because the input device's Cgs carries little of the charge while the pair is off, and the large-signal servo is faster than its small-signal G_p in one direction: `in` rising from below takes 7.20 ms and `in` falling from above 0.97 ms on the servo as sized. `tests/test_studies.py` holds the model above the bench and within a factor of 2 at both points. Its strict case within 20 % of the bench is a listed miss.
+
+## Bounds
+
+The ranges of the search come from the rows and the device tables. The choices in `specs/preamp.toml` give only the steps (`pair_area_step`, `current_ratio`, `miller_cap_step`) and a designer's preference where it narrows a range. The sizer prints each range with what sets its ends.
+
+| range | lower end | upper end |
+|---|---|---|
+| pair current, each input device | vn_1meg: the thermal noise of the pair alone, 2·S_id/gm² at the tables' highest gm/ID at the hottest slow corner, must fit the target | idd: the row's target less the servo's 20 µA, five bias branches and the least second stage, for two devices |
+| pair area W·L | offset: 3σ of the pair alone, 3·√2·3.9 mV·µm/√(W·L), within 3.5 mV (22 µm²), raised by the choices' 50 µm² | in_1k_100k: the shot noise of 110 pA of servo bias and 0.7 pA/µm² of gate leakage at 85 °C within the target over 1 kHz to 100 kHz (500 µm²), cut by the choices' 400 µm² |
+| second-stage current | the bias current, the least branch that a mirror of it draws | idd, less the pair at its least |
+| Miller capacitor | one step | bw: the least loop crossover β·gm/(2π·Cc) over the corners at the row's target, cut by the choices' 5 pF for the OTA's area |
+| pair length | | the choices' 0.5 µm and 1 µm, at or above the least input length, among the tables' lengths |
+
+When the chosen candidate sits on an end of a range that no row sets, the sizer says so in a line of its report.
+
+## Refusals
+
+If no candidate is left after a pass, the sizer writes nothing. It reports how many candidates each row stopped first, judges the eight candidates that came furthest again on every row at every corner, and names the row that blocks the best of them, the one whose worst row lies nearest its target. The message gives that row's value, corner and supply, its target and its limit, and the next row in line. The variants below show its words. `miyo-gauge size --limits FILE --choices FILE --out FILE` sizes any limits file of the locked form, with the options on either side of `size`.
+
+## Variants
+
+`make variants` sizes today's specification and five variants in `tests/cases/` outside CI, and writes their outcomes to `build/variants/variants.json`. The table is the run of `make variants` on this release's code and choices, with the design choices of `specs/preamp.toml`, or those without the Miller capacitor's 5 pF bound (`tests/cases/preamp_open_miller.toml`) where the variant's name ends in `_open`. The ngspice column gives the worst of the sizer's own confirmation at tt, 1.08 V and its worst predicted corners.
+
+| variant | change from the specification | outcome | pair W·L and current | second stage and Cc | OTA supply | ngspice, worst at the confirmation corners |
+|---|---|---|---|---|---|---|
+| today | none | sized | 300 µm², 111 µA | 25 µA, 5 pF | 365 µA | vn 5.50 nV/√Hz, in_1k_1meg 54.9 pA, pm 58.2°, bw 8.0 MHz, every row met |
+| quieter | vn_1meg ≤ 4.5 nV/√Hz, in_1k_1meg ≤ 45 pA | refused on idd, 1.941 mA at ff_hot 1.2 V | | | | |
+| quieter_open | as quieter, no 5 pF bound on the Miller cap | sized | 200 µm², 197 µA | 154 µA, 8 pF | 703 µA | vn 4.12 nV/√Hz, in_1k_1meg 41.5 pA, pm 63.9°, bw 9.9 MHz, every row met |
+| loose | vn_1meg ≤ 8 nV/√Hz | sized | 250 µm², 90 µA | 14 µA, 5 pF | 304 µA | vn 6.10 nV/√Hz, in_1k_1meg 52.4 pA, pm 57.2°, bw 6.6 MHz, every row met |
+| lowpower | vn_1meg ≤ 8 nV/√Hz, idd ≤ 0.3 mA | refused on in_1k_1meg, 54.97 pA rms at ss_hot 1.08 V | | | | |
+| source2p | csrc 2 pF | sized | 150 µm², 111 µA | 12 µA, 5 pF | 353 µA | vn 5.21 nV/√Hz, in_1k_1meg 56.8 pA, pm 57.6°, bw 5.9 MHz, every row met |
+| source3p | csrc 3 pF | refused on phase_margin, 55.32 deg at ff_cold 1.2 V | | | | |
+| source3p_open | as source3p, no 5 pF bound on the Miller cap | refused on startup, 18.53 ms predicted at ss_cold 1.08 V | | | | |
+| tight | vn_1meg ≤ 2 nV/√Hz | refused on vn_1meg, 2.532 nV/rtHz at ss_hot 1.08 V | | | | |
+
+The sizings behave as a designer would ask. The looser noise row sizes with less current than today's (304 µA against 365 µA), and the tighter one with more (703 µA) once the Miller capacitor may grow to 8 pF. Every sized variant meets its noise and loop rows in ngspice. Three refusals fall where a designer would look first: tight on vn_1meg, lowpower on in_1k_1meg at 1.8 % over its target, and source3p_open on the start-up model. Two refusals name a row that the choices' 5 pF bound forces (idd for quieter, the phase margin for source3p), and say that the Miller capacitor sat on that bound. Those two and source3p_open are listed misses, because the start-up model is pessimistic and the sizer tries no second candidate after a confirmation that misses. The refusals read:
+
+- quieter: `no whole OTA meets every row: row idd at 1.941 mA at ff_hot 1.2 V, target at most 1.8 mA, limit 2 mA blocks the best candidate (pair 200 um2 L 0.5 um 197 uA, gm/ID of load 12, load cascode 20, cascode 24, casn 11, casp 7, cass 14, second 1374 uA, Cc 5 pF); next in line phase_margin at 55.46 deg at ff_cold 1.2 V, target at least 60 deg, limit 50 deg; the Miller cap sat on the end of its range that the choices' search.miller_cap_max sets, which no row sets`
+- lowpower: `no first stage meets every row: row in_1k_1meg at 54.97 pA rms at ss_hot 1.08 V, target at most 54 pA rms, limit 60 pA rms blocks the best candidate (pair 200 um2 L 1 um 62 uA, gm/ID of load 12, load cascode 20, cascode 24, casn 11, casp 7, cass 10, second 10 uA, Cc 1 pF)`
+- source3p: `no whole OTA meets every row: row phase_margin at 55.32 deg at ff_cold 1.2 V, target at least 60 deg, limit 50 deg blocks the best candidate (pair 250 um2 L 0.5 um 477 uA, gm/ID of load 12, load cascode 20, cascode 24, casn 11, casp 7, cass 14, second 662 uA, Cc 5 pF); next in line idd at 1.886 mA at ff_hot 1.2 V, target at most 1.8 mA, limit 2 mA; the Miller cap sat on the end of its range that the choices' search.miller_cap_max sets, which no row sets`
+- source3p_open: `startup: the servo takes 18.53 ms at ss_cold 1.08 V, target at most 18.00 ms, limit 20.00 ms`
+- tight: `no first stage meets every row: row vn_1meg at 2.532 nV/rtHz at ss_hot 1.08 V, target at most 1.8 nV/rtHz, limit 2 nV/rtHz blocks the best candidate (pair 400 um2 L 0.5 um 693 uA, gm/ID of load 12, load cascode 20, cascode 18, casn 11, casp 7, cass 10, second 10 uA, Cc 1 pF); next in line saturation at -6.511 mV at input_pair at out rest, fs 1.08 V, target at least 0 mV, limit 0 mV`
+
 
 ## The design point of this release
 
-The committed `design/preamp.json` is the sizer's output of this release. The pair is 300 µm² a side (L = 1 µm) at 120 µA, the second stage runs at 60 µA and the Miller capacitor is 5 pF, four units of 28.87 µm. The worst predicted figures over every corner and supply are the following.
+The committed `design/preamp.json` is the sizer's output of this release. The pair is 300 µm² a side (L = 1 µm) at 111 µA, the second stage runs at 25 µA and the Miller capacitor is 5 pF, four units of 28.87 µm. The last release's sizer, on its fixed grid of 60 µA to 120 µA, ran the second stage at 60 µA and the pair at 120 µA. The worst predicted figures over every corner and supply are the following.
 
 | figure | worst | where |
 |---|---|---|
-| supply current of the OTA | 422 µA | ff_hot, 1.2 V |
-| vn_1meg | 5.26 nV/√Hz | ss_hot, 1.08 V |
-| ota_gain (least of out at vcm and vcm ± 0.27 V) | 83.3 dB | ss_hot, 1.08 V |
-| GBW | 30.8 MHz | ss_hot, 1.08 V |
-| phase margin at the loop's β | 65.3° | ff_cold, 1.2 V |
-| loop crossover | 4.8 MHz | ss_hot, 1.08 V |
-| bw | 7.2 MHz | ss_hot, 1.08 V |
-| in_1k_1meg, budgeted gate current | 52.7 pA rms | ss_hot, 1.08 V |
-| in_1k_100k, budgeted gate current | 5.17 pA rms | ss_hot, 1.08 V |
+| supply current of the OTA | 365 µA | ff_hot, 1.2 V |
+| vn_1meg | 5.38 nV/√Hz | ss_hot, 1.08 V |
+| ota_gain (least of out at vcm and vcm ± 0.27 V) | 83.6 dB | ss_hot, 1.08 V |
+| GBW | 27.9 MHz | ss_hot, 1.08 V |
+| phase margin at the loop's β | 60.9° | ff_hot, 1.2 V |
+| loop crossover | 4.4 MHz | ss_hot, 1.08 V |
+| bw | 6.8 MHz | ss_hot, 1.08 V |
+| in_1k_1meg, budgeted gate current | 53.0 pA rms | ss_hot, 1.08 V |
+| in_1k_100k, budgeted gate current | 5.16 pA rms | ss_hot, 1.08 V |
 | gate current of the in device, budgeted | 210 pA | ss_hot, 1.08 V |
+| startup, from the read servo | 12.1 ms | ss_hot, 1.08 V |
+| recovery, from the read servo | 3.81 ms | ss_hot, 1.08 V |
 
-The budgets are ΣC = 2.46 pF, β = 0.055 at least, C_F/G_p = 650 µs at the read time (G_p at most 0.208 nS), and ω_i at most 140 rad/s, at ss_hot with σ(G_p) = 12.8 %. The in device leaks 210 pA at 85 °C (0.7 pA/µm² of its 300 µm²), so the servo's sourcing side must reach at least 630 pA, three times that. The servo's R_P is 1.66 MΩ at typ, of which the tap is 62 kΩ, and its hand G_p runs from 0.150 nS (ss_hot) to 0.187 nS (ff_cold) against the 0.187 nS target. The read ω_i reaches at most 75 % of its bound, at ss_cold and 1.2 V (106 rad/s against 142 rad/s). The corner table is in the preamplifier's guide.
+The search printed its ranges as 31 µA to 860 µA for the pair's current, 50 µm² to 400 µm² for its area (both ends the choices' window) and 10 µA to 1,668 µA for the second stage's current, and it reported that the chosen Miller capacitor sits on the choices' 5 pF, which no row sets. The budgets are ΣC = 2.43 pF, β = 0.056 at least, C_F/G_p = 648 µs at the read time (G_p at most 0.208 nS), and ω_i at most 140 rad/s, at ss_hot with σ(G_p) = 12.8 %. The in device leaks 210 pA at 85 °C (0.7 pA/µm² of its 300 µm²), so the servo's sourcing side must reach at least 630 pA, three times that. The servo's R_P is 1.66 MΩ at typ, of which the tap is 62 kΩ, and its hand G_p runs from 0.151 nS (ss_hot) to 0.187 nS (ff_cold) against the 0.187 nS target. The read ω_i reaches at most 75 % of its bound, at ss_cold and 1.2 V (106 rad/s against 142 rad/s). The corner table is in the preamplifier's guide.
 
-The 5 pF Miller capacitor is the first grid value that keeps 60° at ff_cold and 1.2 V once the loop model holds the phase margin within 3° of ngspice. At 4 pF the model reads 59.4° there.
+The Miller capacitor stops at the choices' 5 pF because a larger one costs the OTA's area, while the bw row alone would allow about 20 pF. Without that preference the search would take a smaller second stage with a larger Miller capacitor. At 5 pF the least second stage that holds 60° at every corner is the 25 µA of this design point.
 
 ## Predicted against ngspice
 
@@ -77,47 +138,47 @@ The sizer's predictions are held against its own ngspice confirmation (`miyo_gau
 
 | corner | figure | predicted | ngspice | error |
 |---|---|---|---|---|
-| tt 1.08 V | input_gm | 0.002762 | 0.002743 | +0.7% |
-| tt 1.08 V | gbw_mhz | 36.5 | 41.42 | -11.9% |
-| tt 1.08 V | gain_mid_db | 92.16 | 92.6 | -4.9% |
-| tt 1.08 V | gain_db | 88.06 | 88.12 | -0.7% |
-| tt 1.08 V | vn_1meg_nv | 4.352 | 4.435 | -1.9% |
-| tt 1.08 V | in_1k_1meg_pa | 43.79 | 47.18 | -7.2% |
-| tt 1.08 V | in_1k_100k_pa | 3.754 | 3.872 | -3.0% |
-| tt 1.08 V | in_10k_fa | 10.18 | 9.758 | +4.3% |
-| tt 1.08 V | ugf_mhz | 5.742 | 5.688 | +0.9% |
-| tt 1.08 V | bw_mhz | 9.016 | 9.952 | -9.4% |
-| tt 1.08 V | pm_deg | 68.62 | 67.4 | +1.22 deg |
-| tt 1.08 V | gp_ns | 0.167 | 0.1666 | +0.2% |
-| tt 1.08 V | sat_margin_mv | 39.56 | 45.57 | -6.01 mV |
-| ss_hot 1.08 V | input_gm | 0.00232 | 0.002303 | +0.7% |
-| ss_hot 1.08 V | gbw_mhz | 30.77 | 35.3 | -12.8% |
-| ss_hot 1.08 V | gain_mid_db | 87.77 | 87.79 | -0.2% |
-| ss_hot 1.08 V | gain_db | 83.34 | 82.96 | +4.5% |
-| ss_hot 1.08 V | vn_1meg_nv | 5.262 | 5.375 | -2.1% |
-| ss_hot 1.08 V | in_1k_1meg_pa | 51.53 | 54.84 | -6.0% |
-| ss_hot 1.08 V | in_1k_100k_pa | 3.77 | 3.952 | -4.6% |
-| ss_hot 1.08 V | in_10k_fa | 9.556 | 9.274 | +3.0% |
-| ss_hot 1.08 V | ugf_mhz | 4.805 | 4.76 | +0.9% |
-| ss_hot 1.08 V | bw_mhz | 7.244 | 7.851 | -7.7% |
-| ss_hot 1.08 V | pm_deg | 70.98 | 69.88 | +1.10 deg |
-| ss_hot 1.08 V | gp_ns | 0.1503 | 0.1508 | -0.3% |
-| ss_hot 1.08 V | sat_margin_mv | 39.76 | 32.13 | +7.63 mV |
-| ff_cold 1.2 V | input_gm | 0.003411 | 0.003391 | +0.6% |
-| ff_cold 1.2 V | gbw_mhz | 43.87 | 49.46 | -11.3% |
-| ff_cold 1.2 V | gain_mid_db | 97.5 | 97.31 | +2.2% |
-| ff_cold 1.2 V | gain_db | 94.11 | 93.73 | +4.5% |
-| ff_cold 1.2 V | vn_1meg_nv | 3.556 | 3.617 | -1.7% |
-| ff_cold 1.2 V | in_1k_1meg_pa | 38.08 | 42.02 | -9.4% |
-| ff_cold 1.2 V | in_1k_100k_pa | 4.075 | 4.336 | -6.0% |
-| ff_cold 1.2 V | in_10k_fa | 11.75 | 11.92 | -1.4% |
-| ff_cold 1.2 V | ugf_mhz | 7.009 | 6.936 | +1.1% |
-| ff_cold 1.2 V | bw_mhz | 11.61 | 12.85 | -9.6% |
-| ff_cold 1.2 V | pm_deg | 65.34 | 64.07 | +1.27 deg |
-| ff_cold 1.2 V | gp_ns | 0.187 | 0.1871 | -0.1% |
-| ff_cold 1.2 V | sat_margin_mv | 45.61 | 49.06 | -3.45 mV |
+| tt 1.08 V | input_gm | 0.002599 | 0.002581 | +0.7% |
+| tt 1.08 V | gbw_mhz | 33.04 | 37.46 | -11.8% |
+| tt 1.08 V | gain_mid_db | 92.33 | 92.74 | -4.6% |
+| tt 1.08 V | gain_db | 88.28 | 88.31 | -0.3% |
+| tt 1.08 V | vn_1meg_nv | 4.453 | 4.542 | -2.0% |
+| tt 1.08 V | in_1k_1meg_pa | 43.99 | 46.96 | -6.3% |
+| tt 1.08 V | in_1k_100k_pa | 3.726 | 3.843 | -3.0% |
+| tt 1.08 V | in_10k_fa | 10.1 | 9.702 | +4.1% |
+| tt 1.08 V | ugf_mhz | 5.248 | 5.308 | -1.1% |
+| tt 1.08 V | bw_mhz | 8.414 | 10 | -15.9% |
+| tt 1.08 V | pm_deg | 66.31 | 63.89 | +2.42 deg |
+| tt 1.08 V | gp_ns | 0.1673 | 0.167 | +0.2% |
+| tt 1.08 V | sat_margin_mv | 39.93 | 45.49 | -5.56 mV |
+| ss_hot 1.08 V | input_gm | 0.002185 | 0.002168 | +0.8% |
+| ss_hot 1.08 V | gbw_mhz | 27.92 | 31.93 | -12.6% |
+| ss_hot 1.08 V | gain_mid_db | 87.95 | 87.92 | +0.3% |
+| ss_hot 1.08 V | gain_db | 83.6 | 83.17 | +5.1% |
+| ss_hot 1.08 V | vn_1meg_nv | 5.384 | 5.505 | -2.2% |
+| ss_hot 1.08 V | in_1k_1meg_pa | 51.81 | 54.66 | -5.2% |
+| ss_hot 1.08 V | in_1k_100k_pa | 3.753 | 3.927 | -4.4% |
+| ss_hot 1.08 V | in_10k_fa | 9.512 | 9.244 | +2.9% |
+| ss_hot 1.08 V | ugf_mhz | 4.378 | 4.425 | -1.1% |
+| ss_hot 1.08 V | bw_mhz | 6.761 | 7.956 | -15.0% |
+| ss_hot 1.08 V | pm_deg | 69 | 67 | +2.00 deg |
+| ss_hot 1.08 V | gp_ns | 0.1506 | 0.1511 | -0.3% |
+| ss_hot 1.08 V | sat_margin_mv | 40.18 | 28.9 | +11.28 mV |
+| ff_hot 1.2 V | input_gm | 0.002567 | 0.002552 | +0.6% |
+| ff_hot 1.2 V | gbw_mhz | 29.24 | 33.96 | -13.9% |
+| ff_hot 1.2 V | gain_mid_db | 91.32 | 90.64 | +8.1% |
+| ff_hot 1.2 V | gain_db | 88.12 | 87.45 | +8.0% |
+| ff_hot 1.2 V | vn_1meg_nv | 4.947 | 5.061 | -2.3% |
+| ff_hot 1.2 V | in_1k_1meg_pa | 49.89 | 54.89 | -9.1% |
+| ff_hot 1.2 V | in_1k_100k_pa | 4.586 | 5.065 | -9.5% |
+| ff_hot 1.2 V | in_10k_fa | 12.87 | 13.62 | -5.5% |
+| ff_hot 1.2 V | ugf_mhz | 5.009 | 4.979 | +0.6% |
+| ff_hot 1.2 V | bw_mhz | 8.61 | 9.5 | -9.4% |
+| ff_hot 1.2 V | pm_deg | 60.94 | 58.2 | +2.74 deg |
+| ff_hot 1.2 V | gp_ns | 0.1841 | 0.1854 | -0.7% |
+| ff_hot 1.2 V | sat_margin_mv | 22.24 | 27.54 | -5.30 mV |
 
-The loop model takes the feedback factor that the loop sees. The pair's tail follows `in` by gm/(2·(gm + gmb) + gds_tail), about 0.43, so that share of the in device's Cgs carries no signal, and the loop's β is C_F over ΣC less that share (0.074 at tt against 0.063 for the whole ΣC, which still sets the noise and the gain share). The OTA's output carries C_F in series with the rest of ΣC and the end capacitance of R_P at `fb` that the kit's rppd model adds, and the pair's gds takes about 4 % of its signal current at the cascode's source. The response is scaled to the DC gain. It also includes the pole-zero doublet of the load mirror and the pole of the PMOS load cascode's source node. The model still reads the phase margin 1.1° to 1.3° high. The loop bench shows an extra lag that grows above about 10 MHz, most likely from the overlap and junction capacitance at the node `first`, which the tables do not hold. The search takes R_P's end capacitance from the upper piece as chosen, before the servo is sized, so the choices give that piece the length of the last sizing (64 µm a segment).
+The loop model takes the feedback factor that the loop sees. The pair's tail follows `in` by gm/(2·(gm + gmb) + gds_tail), about 0.43, so that share of the in device's Cgs carries no signal, and the loop's β is C_F over ΣC less that share (0.074 at tt against 0.063 for the whole ΣC, which still sets the noise and the gain share). The OTA's output carries C_F in series with the rest of ΣC and the end capacitance of R_P at `fb` that the kit's rppd model adds, and the pair's gds takes about 4 % of its signal current at the cascode's source. The response is scaled to the DC gain. It also includes the pole-zero doublet of the load mirror and the pole of the PMOS load cascode's source node. The model still reads the phase margin 2.0° to 2.7° high with this release's 25 µA second stage (1.1° to 1.3° with the last release's 60 µA). The loop bench shows an extra lag that grows above about 10 MHz, most likely from the overlap and junction capacitance at the node `first`, which the tables do not hold. The search takes R_P's end capacitance from the upper piece as chosen, before the servo is sized, so the choices give that piece the length of the last sizing (64 µm a segment).
 
 Two figures are also held by hand (`tests/test_preamp.py`). The loop crossover by hand, β·gm/(2π·Cc), is compared with the sizer's at tt within 30 %. G_p by hand, 1/(3600·R_P) from the rppd model, is 0.167 nS against ngspice's 0.167 nS at tt.
 
@@ -127,11 +188,12 @@ The frontier is each pair area's cheapest whole OTA that meets every row, from t
 
 | W·L a side | current a side | OTA supply | offset σ | whole offset | in_1k_1meg | in_1k_100k | vn_1meg |
 |---|---|---|---|---|---|---|---|
-| 250 µm² | 140 µA | 467 µA | 0.356 mV | 0.358 mV | 51.6 pA | 4.98 pA | 5.29 nV/√Hz |
-| 300 µm² | 120 µA | 422 µA | 0.326 mV | 0.328 mV | 52.7 pA | 5.17 pA | 5.26 nV/√Hz |
-| 350 µm² | 120 µA | 424 µA | 0.303 mV | 0.305 mV | 53.5 pA | 5.37 pA | 5.08 nV/√Hz |
+| 150 µm² | 111 µA | 430 µA | 0.455 mV | 0.458 mV | 35.1 pA | 4.15 pA | 5.04 nV/√Hz |
+| 250 µm² | 133 µA | 427 µA | 0.356 mV | 0.358 mV | 51.8 pA | 4.97 pA | 5.36 nV/√Hz |
+| 300 µm² | 111 µA | 365 µA | 0.327 mV | 0.330 mV | 53.0 pA | 5.16 pA | 5.38 nV/√Hz |
+| 350 µm² | 111 µA | 366 µA | 0.303 mV | 0.306 mV | 53.8 pA | 5.36 pA | 5.21 nV/√Hz |
 
-The pair areas of 100 µm² to 200 µm² gave no whole OTA within the search. The 300 µm² and 350 µm² pairs cost the same current within 5 %, and the sizer keeps the one with less in_1k_1meg. None reaches the 0.30 mV target of finding 18, so the miss stays listed under `gauge:study:yield` for the planned offset trim. A larger pair would cost in_1k_100k (its gate current at 85 °C) and ΣC. The stretch row `ota_offset_sigma` of the sign-off run of this release simulated σ = 0.349 mV from 40 mismatch samples at tt and 1.08 V, where the sizer predicts 0.328 mV for the whole offset.
+The other areas of the range gave no whole OTA within the search's reach. The 150 µm² pair at L = 0.5 µm has the least in_1k_1meg, because its Cgs adds least to ΣC, but its whole offset of 0.458 mV is past the own row ota_offset_sigma's 0.39 mV, so the sizer passes it over. The 300 µm² and 350 µm² pairs cost the same current within 5 %, and the sizer keeps the one with less in_1k_1meg. None reaches the 0.30 mV target of finding 18, so the miss stays listed under `gauge:study:yield` for the planned offset trim. A larger pair would cost in_1k_100k (its gate current at 85 °C) and ΣC. The stretch row `ota_offset_sigma` of the sign-off run of this release simulated σ = 0.274 mV from 40 mismatch samples at tt and 1.08 V, where the sizer predicts 0.330 mV for the whole offset. Pelgrom's estimate from the kit's coefficients reads 20 % above these samples.
 
 ## Run time
 
