@@ -197,4 +197,4 @@ The other areas of the range gave no whole OTA within the search's reach. The 15
 
 ## Run time
 
-`make bench-size JOBS=2` sizes once into `build/design-bench/` and prints the counts and the time. Its run on this machine printed `size: 432 candidates, 2844 corner points, 75 ngspice runs in 126.4 s on 2 workers`, a little over the target of 2 minutes, and the design point it wrote equals the committed one, which was sized on 6 workers. 54 of the 75 ngspice runs are the servo's admittance at every corner and supply and on its 40 mismatch samples, and 3 are the regions bench's probes at the confirmation corners.
+`make bench-size JOBS=2` sizes once into `build/design-bench/` and prints the counts and the time. Its run on this machine printed `size: 876 candidates, 3278 corner points, 75 ngspice runs in 165.2 s on 2 workers`, over the target of 2 minutes, and the design point it wrote equals the committed one, which was sized on 8 workers. The search from the rows judges twice the candidates of the last release's fixed grid, because it walks each current up from the least that a row allows. 54 of the 75 ngspice runs are the servo's admittance at every corner and supply and on its 40 mismatch samples, and 3 are the regions bench's probes at the confirmation corners.
