@@ -1202,11 +1202,10 @@ def admittance_deck(bias_current):
     """The closed loop's input admittance Y = G_p (1 + w_i/s) + s C_F at 30 Hz and 300 Hz. Its real part at 300 Hz
     is G_p, and Im(Y)/w = C_F - G_p w_i/w^2 at the two frequencies gives C_F and G_p w_i apart."""
     low, high = SERVO_FREQUENCY / 10, SERVO_FREQUENCY
-    return [
-        "vsupply vdd 0 {vdd}", "vground vss 0 0", f"ibias vdd ibias {bias_current * 1e6:g}u",
-        "vcommon vcm 0 {vdd/2}", "iinput 0 in dc 0 ac 1", "csrc in 0 {csrc}", "cload out 0 {cload}",
-        "vfb out fb 0", "xdut vdd vss in vcm ibias out fb preamp", CLAMPED,
-        ".control", "set num_threads=1", f"ac dec 1 {low:g} {high:g}",
+    from .writers import micro, powered_preamp
+
+    return powered_preamp(micro(bias_current)) + [
+        "iinput 0 in dc 0 ac 1", CLAMPED, ".control", "set num_threads=1", f"ac dec 1 {low:g} {high:g}",
         "let admittance = -1 / v(out)", "let omega = 2 * pi * real(frequency)",
         "let gp_ns = real(admittance[1]) * 1e9",
         "let slow = imag(admittance[0]) / omega[0]", "let fast = imag(admittance[1]) / omega[1]",
@@ -1219,11 +1218,10 @@ def admittance_deck(bias_current):
 
 def range_deck(bias_current, leakage):
     """The operating point with the budgeted leakage drawn out of in, which the servo's sourcing side must carry."""
-    return [
-        "vsupply vdd 0 {vdd}", "vground vss 0 0", f"ibias vdd ibias {bias_current * 1e6:g}u",
-        "vcommon vcm 0 {vdd/2}", f"ileak in 0 dc {leakage:.4g}", "csrc in 0 {csrc}", "cload out 0 {cload}",
-        "vfb out fb 0", "xdut vdd vss in vcm ibias out fb preamp", CLAMPED,
-        ".control", "set num_threads=1", "op",
+    from .writers import micro, powered_preamp
+
+    return powered_preamp(micro(bias_current)) + [
+        f"ileak in 0 dc {leakage:.4g}", CLAMPED, ".control", "set num_threads=1", "op",
         "let range_out_mv = (v(out) - v(vcm)) * 1e3", "let range_in_mv = (v(in) - v(vcm)) * 1e3",
         "print range_out_mv range_in_mv", ".endc", ".end",
     ]

@@ -192,12 +192,12 @@ def least(margins):
 # the run
 
 def deck(header, netlist, located, bias):
+    from .writers import powered_preamp
+
     probes = sorted({device.probe(quantity) for levels in located.values() for level in levels for device in level
                      for quantity in QUANTITIES})
     lines = ["* operating regions of the marked devices", *header, f".include {Path(netlist).resolve()}",
-             "vsupply vdd 0 {vdd}", "vground vss 0 0", f"ibias vdd ibias {bias}", "vcommon vcm 0 {vdd/2}",
-             "csrc in 0 {csrc}", "cload out 0 {cload}", "vfb out fb 0", "xdut vdd vss in vcm ibias out fb preamp",
-             ".control", "set num_threads=1", "op"]
+             *powered_preamp(bias), ".control", "set num_threads=1", "op"]
     lines += [f"print {probe}" for probe in probes]
     return "\n".join(lines + [".endc", ".end"]) + "\n", probes
 

@@ -307,6 +307,12 @@ def symbol_context(source, plan=None):
             "height": HALF_HEIGHT, "pins": pins}
 
 
+def powered_preamp(bias, supply="{vdd}", common="{vdd/2}"):
+    """The preamplifier powered and loaded as its benches do, with out joined to fb, for the decks written in code."""
+    return [f"vsupply vdd 0 {supply}", "vground vss 0 0", f"ibias vdd ibias {bias}", f"vcommon vcm 0 {common}",
+            "csrc in 0 {csrc}", "cload out 0 {cload}", "vfb out fb 0", "xdut vdd vss in vcm ibias out fb preamp"]
+
+
 def bench_context(point, cell, source):
     body = point["cells"][cell]
     if "bias_current" not in body:

@@ -109,8 +109,7 @@ def bias(point):
 
 def powered(point, supply="{vdd}", common="{vdd/2}"):
     """The preamplifier powered and loaded as the op bench does, out joined to fb."""
-    return [f"vsupply vdd 0 {supply}", "vground vss 0 0", f"ibias vdd ibias {bias(point)}", f"vcommon vcm 0 {common}",
-            "csrc in 0 {csrc}", "cload out 0 {cload}", "vfb out fb 0", "xdut vdd vss in vcm ibias out fb preamp"]
+    return writers.powered_preamp(bias(point), supply, common)
 
 
 def load(path):

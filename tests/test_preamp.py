@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 from dataclasses import replace
 import shutil
 import subprocess
@@ -524,3 +525,15 @@ def test_chosen_miller_cap_on_the_choices_bound_is_reported():
     assert lines[0] == ["size: the chosen Miller cap sits on the end of its range that the choices' "
                         "search.miller_cap_max sets, which no row sets"]
     assert lines[1] == [] and lines[2] == []
+
+
+def test_overload_charge_is_the_startup_bench_s():
+    from miyo_gauge import writers
+
+    # the bench's pulse: each of its overloads, its 10 ns edges and its flat top
+    text = writers.TEMPLATES.get_template("startup.sp.j2").render(header="a test", cell="preamp", ports="x", bias="10u")
+    currents = {float(value[:-1]) * 1e-9 for value in re.findall(r"alterparam overload=(-?[0-9.]+n)", text)}
+    rise, fall, top = (float(value) for value in re.search(r"pulse\(0 \{overload\} \S+ ([0-9.]+)n ([0-9.]+)n ([0-9.]+)u 1\)", text).groups())
+    charges = {abs(current) * (top * 1e-6 + (rise + fall) / 2 * 1e-9) for current in currents}
+    print(f"overload charges of the startup bench: {sorted(charges)} C")
+    assert len(charges) == 1 and charges.pop() == pytest.approx(preamp.OVERLOAD_CHARGE, rel=1e-6)
