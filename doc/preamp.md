@@ -105,7 +105,7 @@ The table gives each row's least, typical and greatest value over the seven corn
 | recovery (ms), stretch | 2.21 | 3.00 | 3.44 | ≤ 5 | met |
 | area (µm²), stretch | | 119,567 | | ≤ 40,000 | missed |
 
-The worst in_1k_1meg and in_1k_100k are at ff_hot, where the servo's quiescent current and the input device's gate current are highest. The worst phase margin is at ff_hot and 1.2 V. The pulse row's worst is 1.24 % at ff_hot and 1.08 V against 2 %, down from 1.61 % in the last release, because the servo is now sized for its droop at the read time. The 0.400 fF beside C_F takes about 0.30 % of it on the lowest C_F of the committed design point (0.135 pF at the bcs cap corner), inside its 0.56 % share. startup and recovery are slower than in the last release (worst 7.92 ms and 3.44 ms against 5.82 ms and 2.40 ms), because G_p and ω_i are lower. The psrr stretch row misses by up to 3.9 dB. The schematic misses it too, with 34.96 dB to 38.20 dB over the corners and supplies (worst at ss_hot and 1.08 V) in the `psrr_schematic` study of `make studies` on the committed design point of this release. The OTA's bias passes the supply on. In the `pbias_sink` study of `make studies` on the committed design point of this release, an operating point of the schematic at tt, 27 °C and 1.08 V, the OTA's pbias sink has an output conductance of 8.66 µS against the 168 µS of the pbias diode, so pbias follows a ripple on vdd at 0.951 V/V at 10 kHz. casn ripples with it, and so do the input pair's drains, whose gate-drain capacitance carries the ripple into `in`. A cascode on the pbias sink, its gate on `cass`, is planned for a later release, and this release does not change the OTA. `vout_v` of the op bench stays within 14.7 mV of vcm at every corner (at most at ff_hot and 1.08 V), where the integral path carries the gate leakage of `in`.
+The worst in_1k_100k is at ff_hot, where the servo's quiescent current and the input device's gate current are highest, and the worst in_1k_1meg at ss_hot, where the OTA's voltage noise is highest. The worst phase margin is at ff_hot and 1.2 V. The pulse row's worst is 1.24 % at ff_hot and 1.08 V against 2 %, down from 1.61 % in the last release, because the servo is now sized for its droop at the read time. The 0.400 fF beside C_F takes about 0.30 % of it on the lowest C_F of the committed design point (0.135 pF at the bcs cap corner), inside its 0.56 % share. startup and recovery are slower than in the last release (worst 7.92 ms and 3.44 ms against 5.82 ms and 2.40 ms), because G_p and ω_i are lower. The psrr stretch row misses by up to 3.9 dB. The schematic misses it too, with 34.84 dB to 38.21 dB over the corners and supplies (worst at ss_hot and 1.08 V) in the `psrr_schematic` study of `make studies` on the committed design point of this release. The OTA's bias passes the supply on. In the `pbias_sink` study of `make studies` on the committed design point of this release, an operating point of the schematic at tt, 27 °C and 1.08 V, the OTA's pbias sink has an output conductance of 8.66 µS against the 168 µS of the pbias diode, so pbias follows a ripple on vdd at 0.951 V/V at 10 kHz. casn ripples with it, and so do the input pair's drains, whose gate-drain capacitance carries the ripple into `in`. A cascode on the pbias sink, its gate on `cass`, is planned for a later release, and this release does not change the OTA. `vout_v` of the op bench stays within 14.7 mV of vcm at every corner (at most at ff_hot and 1.08 V), where the integral path carries the gate leakage of `in`.
 
 ## Testbenches
 
@@ -159,7 +159,7 @@ The startup bench ramps the supply, the bias and vcm from zero with `in` startin
 | fault | edit | caught by | sign-off run of this release |
 |---|---|---|---|
 | comp_cap_third | the OTA's Miller capacitor keeps its four units at a side of 16.64 µm instead of 28.87 µm, a third of its value | spec:pm | caught |
-| servo_bias_x10 | the class-AB stack's reference currents 4.7 times wider, which gives about ten times the servo bias because the class-AB loop is translinear (1.12 nA and 1.08 nA at tt and 1.08 V against 129 pA and 92 pA) | spec:in_1k_100k | caught |
+| servo_bias_x10 | the class-AB stack's reference currents 4.7 times wider, which gives about ten times the servo bias because the class-AB loop is translinear (1.11 nA and 1.08 nA at tt and 1.08 V against 128 pA and 93 pA) | spec:in_1k_100k | caught |
 | tail_half | the OTA's tail source keeps half its fingers | spec:vn_1meg | caught |
 | shift_tail_gate | the servo's level-shift tail gated from `chain_p` instead of `pbias`, in the cell's connectivity | spec:sat_margin | caught |
 | guard_ring_deleted | the OTA's generator leaves out the guard ring | `make layout-check` printing `guard ring: FAIL` | caught |
