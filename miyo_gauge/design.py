@@ -102,6 +102,8 @@ def validate_device(name, device):
         # fingers under 0.3 um must sit on the 10 nm grid or the PCell drops contacts
         if finger < 3e-7 and abs(finger / 1e-8 - round(finger / 1e-8)) > 1e-6:
             raise DesignError(f"{prefix}.total_width: a finger of {finger:g} m is not a multiple of 10 nm")
+        if "series" in device:
+            _count(device["series"], f"{prefix}.series")
     return device
 
 
@@ -148,6 +150,18 @@ def finger_width(device):
 
 def unit_width(device):
     return device["total_width"] / device["units"]
+
+
+def series(device):
+    """Units in series from drain to source, each of the device's own width and length."""
+    return device.get("series", 1)
+
+
+def stack_nets(group, terminals, count):
+    """The drain and source nets of each unit of a series stack, from the drain down."""
+    inner = [f"{group}_n{step}" for step in range(1, count)]
+    nets = [terminals["d"], *inner, terminals["s"]]
+    return [(nets[step], nets[step + 1]) for step in range(count)]
 
 
 def load_choices(path):

@@ -1627,8 +1627,11 @@ def chosen_device(name, entry):
     kind = design.MODELS.get(model)
     try:
         if kind == "mos":
-            return {"model": model, "total_width": entry["width"], "length": entry["length"], "units": 1,
-                    "fingers_per_unit": entry.get("fingers", 1)}
+            device = {"model": model, "total_width": entry["width"], "length": entry["length"], "units": 1,
+                      "fingers_per_unit": entry.get("fingers", 1)}
+            if entry.get("series", 1) != 1:
+                device["series"] = entry["series"]
+            return device
         if kind == "res":
             return {"model": model, "width": entry["width"], "length": entry["length"], "units": 1,
                     "bends": entry.get("bends", 0)}
@@ -1675,7 +1678,7 @@ def mirror_ratio(devices):
     diode, output = (devices[name] for name in MIRROR)
     if diode["length"] != output["length"] or abs(design.finger_width(diode) / design.finger_width(output) - 1) > 1e-6:
         raise SizingError(f"servo mirror: {MIRROR[0]} and {MIRROR[1]} must share length and finger width")
-    return diode["total_width"] / output["total_width"]
+    return diode["total_width"] / output["total_width"] * design.series(output) / design.series(diode)
 
 
 def servo_conductance(devices, corner=None):

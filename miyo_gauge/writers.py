@@ -191,16 +191,24 @@ def cell_devices(point, cell):
         if set(pins) != set(terminals) - {"body"}:
             raise DesignError(f"{key}.model: {device['model']} does not fit the terminals {', '.join(terminals)}")
         units = device["units"]
+        count = design.series(device) if kind == "mos" else 1
+        if count > 1 and (units > 1 or suffix):
+            raise DesignError(f"{key}.series: a series stack must be a single unit without a suffix")
         for unit in range(1, units + 1):
             index = str(unit) if units > 1 else ""
-            instances.append({
-                "group": group,
-                "name": f"{PREFIXES[kind]}{group}_{suffix}{index}" if suffix else f"{PREFIXES[kind]}{group}{index}",
-                "kind": kind,
-                "model": device["model"],
-                "terminals": terminals,
-                "sizes": unit_sizes(kind, device),
-            })
+            name = f"{PREFIXES[kind]}{group}_{suffix}{index}" if suffix else f"{PREFIXES[kind]}{group}{index}"
+
+            # a stack repeats the unit from the drain down, each joined to the next by an inner net
+            steps = design.stack_nets(group, terminals, count) if count > 1 else [(None, None)]
+            for step, (drain, source) in enumerate(steps, 1):
+                instances.append({
+                    "group": group,
+                    "name": f"{name}_s{step}" if count > 1 else name,
+                    "kind": kind,
+                    "model": device["model"],
+                    "terminals": dict(terminals, d=drain, s=source) if count > 1 else terminals,
+                    "sizes": unit_sizes(kind, device),
+                })
     return instances
 
 
