@@ -11,7 +11,7 @@ BLOCK ?= preamp
 # committed copies of the small views, each beside the one just drawn
 VIEWS := xschem/preamp_ota.sch xschem/preamp_ota.sym benches/preamp_ota_otanoise.sp benches/preamp_ota_otaoffset.sp \
 	benches/preamp_ota_otagain.sp xschem/preamp.sch xschem/preamp.sym \
-	$(foreach bench,op loop noise pulse psrr offset startup,benches/preamp_$(bench).sp)
+	$(foreach bench,op loop noise pulse psrr offset startup servo,benches/preamp_$(bench).sp)
 JOBS ?= $(shell nproc)
 
 .PHONY: all install tables bench-tables size bench-size design views commit-views layout-check pex check test signoff clean studies variants

@@ -7,6 +7,9 @@ TOLERANCE = 0.20
 DEGREES = 3.0
 MILLIVOLTS = 12.0
 
+# a bound by hand may read up to twice the simulated figure, and no further below it than the tolerance
+BOUND_OVER = 1.0
+
 # each compared figure, and how it is compared: linear ratios, dB values as linear gains, or degrees apart
 COMPARED = {
     "input_gm": "linear",
@@ -24,6 +27,9 @@ COMPARED = {
     "sat_margin_mv": "millivolts",
 }
 
+# figures read on mismatch samples at tt alone
+TYPICAL = {"gp_spread_pct": "bound"}
+
 
 class AgreementError(ValueError):
     """A prediction that is missing, garbled or further from ngspice than the tolerance."""
@@ -39,9 +45,11 @@ class Row:
 
     @property
     def kind(self):
-        return COMPARED[self.figure]
+        return COMPARED.get(self.figure) or TYPICAL[self.figure]
 
     def bound(self, tolerance=TOLERANCE, degrees=DEGREES):
+        if self.kind == "bound" and self.error > 0:
+            return BOUND_OVER
         return {"degrees": degrees, "millivolts": MILLIVOLTS}.get(self.kind, tolerance)
 
     def excess(self, tolerance=TOLERANCE, degrees=DEGREES):
@@ -80,7 +88,8 @@ def compare(figures):
         for side in ("predicted", "simulated"):
             if not isinstance(entry, dict) or not isinstance(entry.get(side), dict):
                 raise AgreementError(f"{where}: no {side} figures")
-        for figure, kind in COMPARED.items():
+        compared = dict(COMPARED, **(TYPICAL if where.startswith("tt ") else {}))
+        for figure, kind in compared.items():
             predicted = _number(entry["predicted"].get(figure), f"{where} predicted {figure}")
             simulated = _number(entry["simulated"].get(figure), f"{where} simulated {figure}")
             rows.append(Row(where, figure, predicted, simulated, relative_error(predicted, simulated, kind)))
@@ -99,7 +108,8 @@ def check(figures, tolerance=TOLERANCE, degrees=DEGREES, only=None):
     rows = [row for row in compare(figures) if only is None or row.figure in only]
     furthest = worst(rows, tolerance, degrees)
     if furthest.excess(tolerance, degrees) > 1:
-        bound = {"degrees": f"{degrees:g} deg", "millivolts": f"{MILLIVOLTS:g} mV"}.get(furthest.kind, f"{tolerance:.0%}")
+        bound = {"degrees": f"{degrees:g} deg", "millivolts": f"{MILLIVOLTS:g} mV"}.get(
+            furthest.kind, f"{furthest.bound(tolerance, degrees):.0%}")
         raise AgreementError(f"{furthest.figure} at {furthest.where}: predicted {furthest.predicted:g}, "
                              f"simulated {furthest.simulated:g}, {furthest.text()} against {bound}")
     return rows

@@ -139,21 +139,25 @@ def choice(choices, section, key):
 
 
 def kit_mismatch():
-    """Pelgrom coefficients of the lv devices from the kit's mismatch library, in V*m and m."""
-    path = spice.model_folder() / "sg13g2_moslv_mismatch.lib"
-    if not path.is_file():
-        raise SizingError(f"{path}: the kit's mismatch library is missing")
-    values = {}
-    for line in path.read_text().splitlines():
-        fields = line.replace("=", " ").split()
-        if len(fields) >= 3 and fields[0] == ".param":
-            values[fields[1]] = float(fields[2])
-    try:
-        return {device: {"vt": values[f"sg13g2_{device[5:]}_delvto_mm"] * 1e-6,
-                         "beta": values[f"sg13g2_{device[5:]}_factuo_mm"] * 1e-6}
-                for device in (NMOS, PMOS)}
-    except KeyError as error:
-        raise SizingError(f"{path}: no {error.args[0]}") from None
+    """Pelgrom coefficients of the lv and hv devices from the kit's mismatch libraries, in V*m and m."""
+    coefficients = {}
+    for library, devices in (("sg13g2_moslv_mismatch.lib", (NMOS, PMOS)),
+                             ("sg13g2_moshv_mismatch.lib", ("sg13_hv_nmos", "sg13_hv_pmos"))):
+        path = spice.model_folder() / library
+        if not path.is_file():
+            raise SizingError(f"{path}: the kit's mismatch library is missing")
+        values = {}
+        for line in path.read_text().splitlines():
+            fields = line.replace("=", " ").split()
+            if len(fields) >= 3 and fields[0] == ".param":
+                values[fields[1]] = float(fields[2])
+        try:
+            coefficients.update({device: {"vt": values[f"sg13g2_{device[5:]}_delvto_mm"] * 1e-6,
+                                          "beta": values[f"sg13g2_{device[5:]}_factuo_mm"] * 1e-6}
+                                 for device in devices})
+        except KeyError as error:
+            raise SizingError(f"{path}: no {error.args[0]}") from None
+    return coefficients
 
 
 # operating points from the device tables
@@ -1199,21 +1203,12 @@ CLAMPED = ".nodeset v(in)={vdd/2} v(out)={vdd/2} v(fb)={vdd/2}"
 
 
 def admittance_deck(bias_current):
-    """The closed loop's input admittance Y = G_p (1 + w_i/s) + s C_F at 30 Hz and 300 Hz. Its real part at 300 Hz
-    is G_p, and Im(Y)/w = C_F - G_p w_i/w^2 at the two frequencies gives C_F and G_p w_i apart."""
-    low, high = SERVO_FREQUENCY / 10, SERVO_FREQUENCY
-    from .writers import micro, powered_preamp
+    """The servo bench's lines after its title: the closed loop's input admittance at 30 Hz and 300 Hz."""
+    from .writers import PLANS, TEMPLATES, micro
 
-    return powered_preamp(micro(bias_current)) + [
-        "iinput 0 in dc 0 ac 1", CLAMPED, ".control", "set num_threads=1", f"ac dec 1 {low:g} {high:g}",
-        "let admittance = -1 / v(out)", "let omega = 2 * pi * real(frequency)",
-        "let gp_ns = real(admittance[1]) * 1e9",
-        "let slow = imag(admittance[0]) / omega[0]", "let fast = imag(admittance[1]) / omega[1]",
-        "let product = (fast - slow) / (1 / omega[0]^2 - 1 / omega[1]^2)",
-        "let cf_pf = (fast * omega[1]^2 - slow * omega[0]^2) / (omega[1]^2 - omega[0]^2) * 1e12",
-        "let wi_rad = product / real(admittance[1])",
-        "print gp_ns cf_pf wi_rad", ".endc", ".end",
-    ]
+    text = TEMPLATES.get_template("servo.sp.j2").render(cell="preamp", header="the sizer's deck",
+                                                         bias=micro(bias_current), ports=" ".join(PLANS["preamp"].ports))
+    return text.splitlines()[1:]
 
 
 def range_deck(bias_current, leakage):
@@ -1482,6 +1477,8 @@ def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", 
     bias = choice(choices, "ota", "bias_current")
     preamp = size_servo(preamp_devices(choices), spec, choices,
                         figures["budget"]["servo_conductance"] * (1 - choice(choices, "margins", "corner")))
+    preamp, mirror = size_mirror(preamp, devices, spec, choices, bias, figures["budget"], Path(out).parent / "mirror",
+                                 jobs, report)
 
     # confirm at tt and at the worst predicted corners of noise, gain and phase margin
     lowest = min(spec.supplies)
@@ -1543,6 +1540,22 @@ def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", 
     report("size: " + ", ".join(f"{row} predicted at most {values[f'{row}_ms']:.2f} ms at {where}"
                                 for row, (where, values) in slowest.items()))
 
+    # hold every sample's G_p to the window that the pulse, start-up and recovery rows leave at tt
+    typical = f"tt {lowest:g} V"
+    window = conductance_window(figures["budget"], judged[typical], figures["corners"][typical]["result"]["sum_c"],
+                                lowest, {row: judge.targets[row] for row in ("startup", "recovery")})
+    samples_ns = [sample["gp_ns"] for sample in servo["samples"]]
+    table[typical]["predicted"]["gp_spread_pct"] = mirror["spread_predicted"] * 100
+    table[typical]["simulated"]["gp_spread_pct"] = spread * 100
+    report(f"size: G_p of {len(samples_ns)} samples from {min(samples_ns):.4f} nS to {max(samples_ns):.4f} nS, sigma "
+           f"{spread:.1%} against {mirror['spread_predicted']:.1%} by hand, window {window[0] * 1e9:.4f} nS to "
+           f"{window[1] * 1e9:.4f} nS")
+    outside = judge_window(servo["samples"], window)
+    if outside:
+        index, _, value = outside
+        raise SizingError(f"pulse, startup: G_p of mismatch sample {index} is {value:.4f} nS, outside the window "
+                          f"{window[0] * 1e9:.4f} nS to {window[1] * 1e9:.4f} nS that the rows leave at tt")
+
     budget = figures["budget"]
     point = design_point(devices, bias, "written by the preamplifier sizer (miyo-gauge size) from specs/preamp.toml "
                                         "and the locked limits, and committed with make design", preamp, saturated)
@@ -1566,12 +1579,15 @@ def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", 
     point["budgets"] = budget
     point["cells"]["preamp"]["servo"] = {
         "mirror_ratio": mirror_ratio(preamp),
+        "mirror": mirror,
         "proportional_resistance": sum(rppd_resistance(preamp[name]) for name in PROPORTIONAL),
         "tap_resistance": rppd_resistance(preamp[TAP]),
         "conductance_ns": {corner["name"]: servo_conductance(preamp, corner) * 1e9 for corner in spec.corners},
         "target_ns": budget["servo_conductance"] * (1 - choice(choices, "margins", "corner")) * 1e9,
         "admittance": judged,
         "samples_gp_ns": [sample["gp_ns"] for sample in servo["samples"]],
+        "spread": spread,
+        "window_ns": [window[0] * 1e9, window[1] * 1e9],
     }
     point["frontier"] = [{
         "pair_area_um2": outcome["candidate"].pair_area * 1e12, "pair_current_ua": outcome["candidate"].pair_current * 1e6,
@@ -1618,6 +1634,9 @@ def preamp_devices(choices):
                "feedback_cap": {"model": "cap_cmim", "unit_width": side, "unit_length": side, "units": 1}}
     for name, entry in servo.items():
         devices[name] = chosen_device(name, entry)
+
+    # the mirrors start as plain 1:N mirrors, which set the ratio until size_mirror picks their series count
+    devices.update(mirror_devices(choices, 1))
     return devices
 
 
@@ -1702,3 +1721,275 @@ def size_servo(devices, spec, choices, target):
     if highest > target * (1 + 1e-3):
         raise SizingError(f"servo: G_p of {highest * 1e9:.3f} nS stays above its target of {target * 1e9:.3f} nS")
     return devices
+
+
+# the servo's series-parallel mirrors
+
+# each side: diode, output stack, model, and the lv pair that copies the sum node's current into the diode
+MIRROR_SIDES = {"source": ("source_diode", "source_out", "sg13_hv_pmos", ("sum_n", "copy_n")),
+                "sink": ("sink_diode", "sink_out", "sg13_hv_nmos", ("sum_p", "copy_p"))}
+THERMAL_VOLTAGE = 8.617e-5 * 300.15
+LINEARITY_STEP = 0.025
+
+
+def mirror_choice(choices):
+    """The mirror's ratio, unit, sweep and linearity budget from the design choices."""
+    mirror = choices.get("servo", {}).get("mirror")
+    if not isinstance(mirror, dict):
+        raise SizingError("servo.mirror: missing from the design choices")
+    try:
+        values = {key: mirror[key] for key in ("ratio", "unit_width", "unit_length", "sweep", "linearity",
+                                               "slope_factor")}
+    except KeyError as error:
+        raise SizingError(f"servo.mirror.{error.args[0]}: missing") from None
+    if not isinstance(values["ratio"], int) or values["ratio"] < 1:
+        raise SizingError(f"servo.mirror.ratio: {values['ratio']!r} is not a whole ratio")
+    for key in ("unit_width", "unit_length", "sweep", "linearity", "slope_factor"):
+        if not isinstance(values[key], (int, float)) or not values[key] > 0:
+            raise SizingError(f"servo.mirror.{key}: {values[key]!r} must be a positive number")
+    return values
+
+
+def series_counts(ratio):
+    """Every count of series output units that divides the ratio, up to its square root. Past that the diode
+    is the smaller side, so the area and the spread grow again."""
+    return [count for count in range(1, math.isqrt(ratio) + 1) if ratio % count == 0]
+
+
+def mirror_devices(choices, series):
+    """Both mirrors at one series count: a diode of ratio/series parallel units and an output of series units."""
+    mirror = mirror_choice(choices)
+    if mirror["ratio"] % series:
+        raise SizingError(f"servo mirror: {series} series units do not divide the ratio of {mirror['ratio']}")
+    fingers = mirror["ratio"] // series
+    devices = {}
+    for diode, output, model, _ in MIRROR_SIDES.values():
+        devices[diode] = {"model": model, "total_width": _snap(mirror["unit_width"] * fingers),
+                          "length": mirror["unit_length"], "units": 1, "fingers_per_unit": fingers}
+        devices[output] = {"model": model, "total_width": mirror["unit_width"], "length": mirror["unit_length"],
+                           "units": 1, "fingers_per_unit": 1}
+        if series > 1:
+            devices[output]["series"] = series
+    return devices
+
+
+def threshold_spread(device, mismatch):
+    """sigma(VT) of one device or series stack from the kit's coefficient, over its whole gate area."""
+    area = device["total_width"] * device["length"] * design.series(device)
+    return mismatch[device["model"]]["vt"] / math.sqrt(area)
+
+
+def mirror_spread(devices, mismatch, slope_factor):
+    """sigma(G_p)/G_p by hand. Each side's ratio errs by gm/ID sigma(VT) of its copy against the sum device and
+    of its output against its diode, taken in weak inversion where gm/ID is greatest. The two sides share the
+    signal equally, so G_p averages their ratios."""
+    gm_id = 1 / (slope_factor * THERMAL_VOLTAGE)
+    sides = []
+    for diode, output, _, pair in MIRROR_SIDES.values():
+        sides.append(sum((gm_id * threshold_spread(devices[name], mismatch)) ** 2 for name in (diode, output, *pair)))
+    return 0.5 * math.sqrt(sum(sides))
+
+
+def linearity(voltages, currents):
+    """The largest deviation of the current from its least-squares line over the sweep, against the line's
+    current at the sweep's end; and the line's slope."""
+    if len(voltages) != len(currents) or len(voltages) < 3:
+        raise SizingError(f"linearity: need three or more points, got {len(voltages)} and {len(currents)}")
+    values = np.asarray(voltages, dtype=float), np.asarray(currents, dtype=float)
+    if not all(np.all(np.isfinite(array)) for array in values):
+        raise SizingError("linearity: a swept value is not a number")
+    slope, offset = np.polyfit(*values, 1)
+    span = np.max(np.abs(values[0]))
+    if not abs(slope) * span > 0:
+        raise SizingError("linearity: the current does not follow the sweep")
+    return float(np.max(np.abs(values[1] - slope * values[0] - offset)) / (abs(slope) * span)), float(slope)
+
+
+def rest_deck(bias_current):
+    """The closed loop at rest, for the integrator's hold level."""
+    from .writers import micro, powered_preamp
+
+    return powered_preamp(micro(bias_current)) + [CLAMPED, ".control", "set num_threads=1", "op",
+                                                  "let hold_v = v(xdut.hold)", "print hold_v", ".endc", ".end"]
+
+
+def linearity_deck(bias_current, hold, sweep, vdd):
+    """The proportional path alone: in held at vcm, fb swept by the sweep each side of it, and the integrator's
+    output held at its rest level by a source on the cell's inner node."""
+    from .writers import micro
+
+    vcm = vdd / 2
+    return [
+        "vsupply vdd 0 {vdd}", "vground vss 0 0", f"ibias vdd ibias {micro(bias_current)}", "vcommon vcm 0 {vdd/2}",
+        "vin in vcm 0", "vfb fb 0 {vdd/2}", "cload out 0 {cload}", f"vhold xdut.hold 0 {hold:.6g}",
+        "xdut vdd vss in vcm ibias out fb preamp",
+        ".control", "set num_threads=1", f"dc vfb {vcm - sweep:.6g} {vcm + sweep:.6g} {LINEARITY_STEP:g}",
+        "let drive = v(fb) - v(vcm)", "let output = i(vin)", "print drive output", ".endc", ".end",
+    ]
+
+
+def swept(log, folder):
+    """The drive and output columns that the linearity deck printed."""
+    voltages, currents = [], []
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0].isdigit():
+            try:
+                voltages.append(float(fields[2]))
+                currents.append(float(fields[3]))
+            except ValueError:
+                raise SizingError(f"{folder}: garbled line {line.strip()!r}") from None
+    if not voltages:
+        raise SizingError(f"{folder}: the run printed no sweep")
+    return voltages, currents
+
+
+def _attempt(job):
+    """One run whose failure is a finding and not an error: the log, or the reason it gave none."""
+    name, lines, folder = job
+    try:
+        return spice.run("\n".join(lines) + "\n", folder, name=name), None
+    except spice.SpiceError as error:
+        return None, str(error)
+
+
+def mirror_linearity(point, spec, folder, bias_current, sweep, jobs=1):
+    """The proportional path's linearity at every corner at the lowest supply, or why a corner gave none."""
+    from . import writers
+
+    drawn = writers.write_views(point, Path(folder) / "views", source="the sizer's mirror candidate")
+    netlist = drawn["preamp netlist"]
+    vdd = min(spec.supplies)
+    heads = {corner["name"]: header(corner, vdd, netlist, spec) for corner in spec.corners}
+
+    # find the integrator's rest level, then sweep with it held
+    rests = [("rest", [f"* servo at rest, {name} {vdd:g} V"] + head + rest_deck(bias_current),
+              str(Path(folder) / f"{name}_rest")) for name, head in heads.items()]
+    outcomes, sweeps = {}, []
+    for (_, _, where), name, (log, failure) in zip(rests, heads, _pool(rests, jobs)):
+        if failure:
+            outcomes[name] = {"failure": failure}
+            continue
+        hold = printed(log, ("hold_v",), where)["hold_v"]
+        sweeps.append(("linearity", [f"* servo linearity, {name} {vdd:g} V"] + heads[name]
+                       + linearity_deck(bias_current, hold, sweep, vdd), str(Path(folder) / f"{name}_linearity")))
+    for (_, _, where), (log, failure) in zip(sweeps, _pool(sweeps, jobs)):
+        name = Path(where).name.removesuffix("_linearity")
+        if failure:
+            outcomes[name] = {"failure": failure}
+            continue
+        deviation, slope = linearity(*swept(log, where))
+        outcomes[name] = {"linearity": deviation, "gp_ns": abs(slope) * 1e9}
+    return outcomes
+
+
+def _pool(jobs_list, jobs):
+    if jobs == 1 or len(jobs_list) < 2:
+        return [_attempt(job) for job in jobs_list]
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(_attempt, jobs_list))
+
+
+def worst_linearity(outcomes):
+    """The corner whose sweep strays furthest from its line, the first name of equals."""
+    worst = None
+    for name, values in sorted(outcomes.items()):
+        if "linearity" in values and (worst is None or values["linearity"] > worst[0]):
+            worst = (values["linearity"], name)
+    if worst is None:
+        raise SizingError("servo mirror: no corner gave a sweep")
+    return worst
+
+
+def mirror_miss(spread, allowed, outcomes, target):
+    """Why a mirror candidate misses, or None: its predicted spread, a corner without a sweep, or its worst
+    corner's linearity past the target."""
+    if spread > allowed:
+        return f"spread {spread:.1%} predicted, past {allowed:.1%}"
+    if not outcomes:
+        return "no corner swept"
+    failed = sorted(name for name, values in outcomes.items() if "linearity" not in values)
+    if failed:
+        return f"no sweep at {', '.join(failed)}"
+    value, where = worst_linearity(outcomes)
+    if value > target:
+        return f"linearity {value:.2%} at {where}, past its target {target:.2%}"
+    return None
+
+
+def size_mirror(devices, ota, spec, choices, bias_current, budget, folder, jobs=1, report=print):
+    """Choose the series count of both output mirrors. Fewer diode units and more series units shrink the
+    mirrors and their spread up to the ratio's square root, and cost linearity, so the counts are tried from
+    the smallest area down: the first whose predicted spread fits the window's upper side and whose linearity
+    holds at every corner is kept. Each candidate that misses is named with its reason."""
+    mirror = mirror_choice(choices)
+    mismatch = kit_mismatch()
+    typical = next(corner for corner in spec.corners if corner["name"] == "tt")
+    sampled = choice(choices, "margins", "sampled")
+    target = mirror["linearity"] * (1 - choice(choices, "margins", "corner"))
+    counts = sorted(series_counts(mirror["ratio"]), key=lambda count: (mirror["ratio"] // count + count, count))
+    tried = []
+    for count in counts:
+        candidate = dict(devices, **mirror_devices(choices, count))
+        spread = mirror_spread(candidate, mismatch, mirror["slope_factor"])
+        allowed = (budget["servo_conductance"] / servo_conductance(candidate, typical) - 1) / (3 * (1 + sampled))
+        entry = {"series": count, "fingers": mirror["ratio"] // count, "spread": spread, "spread_max": allowed}
+        tried.append(entry)
+        outcomes = {}
+        if spread <= allowed:
+            point = design_point(ota, bias_current, "mirror candidate", candidate)
+            outcomes = mirror_linearity(point, spec, Path(folder) / f"series{count}", bias_current, mirror["sweep"],
+                                        jobs)
+            entry["linearity"] = {name: values.get("linearity") for name, values in outcomes.items()}
+        miss = mirror_miss(spread, allowed, outcomes, target)
+        if miss:
+            entry["miss"] = miss
+            report(f"size: mirror of {count} series units: {miss}")
+            continue
+        value, where = worst_linearity(outcomes)
+        report(f"size: mirror of {mirror['ratio'] // count} diode units and {count} series units, spread "
+               f"{spread:.1%} predicted against {allowed:.1%}, linearity {value:.2%} at {where} against "
+               f"{target:.2%}")
+        return candidate, {"series": count, "fingers": mirror["ratio"] // count, "spread_predicted": spread,
+                           "spread_max": allowed, "linearity_target": target, "tried": tried}
+    raise SizingError(f"servo mirror: no series count of the ratio {mirror['ratio']} meets the spread and the "
+                      f"linearity; {'; '.join(str(each['series']) + ': ' + each['miss'] for each in tried)}")
+
+
+def conductance_window(budget, reading, sum_capacitance, vdd, targets):
+    """The G_p that a part may have at tt: at most the droop share's G_p, which the pulse row needs, and at
+    least the G_p that keeps the double pole damped at the read w_i and C_F and meets the start-up and
+    recovery targets by the servo's model."""
+    high = budget["servo_conductance"]
+    damping = 4 * reading["cf_pf"] * 1e-12 * reading["wi_rad"]
+
+    def meets(conductance):
+        times = servo_times(dict(reading, gp_ns=conductance * 1e9), sum_capacitance, vdd)
+        return all(times[row] <= target for row, target in targets.items())
+
+    if not meets(high):
+        raise SizingError(f"servo: start-up or recovery misses its target even at the droop share's G_p of "
+                          f"{high * 1e9:.3f} nS")
+    low, top = damping, high
+    if not meets(low):
+        for _ in range(60):
+            middle = (low + top) / 2
+            low, top = (low, middle) if meets(middle) else (middle, top)
+        low = top
+    return low, high
+
+
+def judge_window(samples, window):
+    """The sample with G_p furthest outside the window, or None when every sample lies inside it."""
+    low, high = window
+    if not samples:
+        raise SizingError("servo: no samples to hold to the window")
+    worst = None
+    for index, sample in enumerate(samples, 1):
+        value = sample.get("gp_ns")
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise SizingError(f"servo sample {index}: G_p of {value!r} is not a number")
+        past = max(low * 1e9 - value, value - high * 1e9)
+        if past > 0 and (worst is None or past > worst[1]):
+            worst = (index, past, value)
+    return worst

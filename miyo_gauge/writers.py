@@ -89,7 +89,7 @@ class WriterError(RuntimeError):
 
 # benches of the OTA cell, each from its own template
 BENCHES = ("otanoise", "otaoffset", "otagain")
-PREAMP_BENCHES = ("op", "loop", "noise", "pulse", "psrr", "offset", "startup")
+PREAMP_BENCHES = ("op", "loop", "noise", "pulse", "psrr", "offset", "startup", "servo")
 
 
 @dataclass(frozen=True)

@@ -11,7 +11,7 @@ from conftest import DESIGN
 
 SIMULATED = {"input_gm": 2.0e-3, "gbw_mhz": 40.0, "gain_mid_db": 90.0, "gain_db": 84.0, "vn_1meg_nv": 5.0,
              "in_1k_1meg_pa": 50.0, "in_1k_100k_pa": 4.0, "in_10k_fa": 9.5, "ugf_mhz": 6.0, "bw_mhz": 11.0,
-             "pm_deg": 62.0, "gp_ns": 0.23, "sat_margin_mv": 40.0}
+             "pm_deg": 62.0, "gp_ns": 0.23, "sat_margin_mv": 40.0, "gp_spread_pct": 3.0}
 
 
 def figures(**predicted):
@@ -95,12 +95,32 @@ def test_missing_side_or_table_fails():
         agreement.check({})
 
 
+@pytest.mark.parametrize("factor, fails", [(2.001, True), (1.999, False), (0.799, True), (0.801, False)])
+def test_spread_bound_may_read_twice_the_samples_and_no_further_below_than_the_tolerance(factor, fails):
+    case = figures(gp_spread_pct=SIMULATED["gp_spread_pct"] * factor)
+    if fails:
+        with pytest.raises(AgreementError, match="gp_spread_pct"):
+            agreement.check(case)
+    else:
+        agreement.check(case)
+
+
+def test_spread_is_required_at_tt_alone():
+    case = figures()
+    del case["tt 1.08 V"]["simulated"]["gp_spread_pct"]
+    with pytest.raises(AgreementError, match="gp_spread_pct"):
+        agreement.check(case)
+    other = {"ss_hot 1.08 V": {"predicted": dict(SIMULATED), "simulated": dict(SIMULATED)}}
+    del other["ss_hot 1.08 V"]["simulated"]["gp_spread_pct"]
+    agreement.check(other)
+
+
 def test_negative_linear_figure_fails():
     with pytest.raises(AgreementError, match="positive"):
         agreement.check(figures(input_gm=-2.0e-3))
 
 
-@pytest.mark.parametrize("figure", sorted(agreement.COMPARED))
+@pytest.mark.parametrize("figure", sorted({**agreement.COMPARED, **agreement.TYPICAL}))
 def test_committed_design_point_agrees_with_ngspice(figure):
     point = json.loads(DESIGN.read_text())
     body = point["cells"]["preamp_ota"]["figures"]
