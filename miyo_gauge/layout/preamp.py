@@ -6,9 +6,9 @@ from .. import design
 from ..cells import PREAMP_DEVICES, PREAMP_PORTS
 from . import generator
 from .generator import Part, cell_devices, pack
-from .placement import cap_bank, shapes, tongue_cap
-from .primitives import LAYERS, Canvas, LayoutError, microns, nm, pcell, snap
-from .routing import DROP, KEEP, RAIL, Channel, Router, rail
+from .placement import Mos, cap_bank, shapes, tongue_cap
+from .primitives import GRID, LAYERS, Canvas, LayoutError, microns, nm, pcell, snap
+from .routing import DROP, KEEP, RAIL, TRUNK, Channel, Router, rail
 
 CELL = "preamp"
 ROUTE = "in_route"
@@ -33,7 +33,6 @@ FINGER = 300
 DIODE_LENGTH = 2000
 
 # spacings of the floorplan (nm)
-ROW_WIDTH = 190000
 EDGE = 1000
 SPINE = 800
 RAIL_GAP = 800
@@ -72,6 +71,9 @@ TERMINAL_SPACE = 250
 PLATE_MARGIN = 100
 PIN_SIZE = 200
 
+# Metal1's least area (M1.d) with a margin (nm2)
+INNER_AREA = 100000
+
 
 def devices_of(point):
     """The preamplifier's devices from a design point, validated."""
@@ -86,6 +88,11 @@ def devices_of(point):
         if devices[group]["units"] != 1:
             raise design.DesignError(f"cells.{CELL}.devices.{group}.units: the floorplan draws one unit, "
                                      f"got {devices[group]['units']}")
+    for group in OUTPUTS:
+        device = devices[group]
+        if device["fingers_per_unit"] != 1:
+            raise design.DesignError(f"cells.{CELL}.devices.{group}.fingers_per_unit: a stack unit is drawn as one "
+                                     f"finger, not {device['fingers_per_unit']}")
     for group in DIODES:
         device = devices[group]
         if nm(design.finger_width(device) * 1e6) != FINGER:
@@ -131,6 +138,48 @@ def pins(cell):
             if under:
                 found[shape.text.string] = (layer, under[0], point)
     return found
+
+
+class StackMos(Mos):
+    """A series stack drawn as one PCell of a finger per unit, with only its end strips wired.
+
+    The strips between the gates stay apart in Metal1, so each finger is a device of its own and
+    each inner strip is the node between two units.
+    """
+
+    def strips_of(self, terminal):
+        return [self.strips[0]] if terminal == "s" else [self.strips[-1]]
+
+
+class Stack(Part):
+    """A series stack in one slot of a row, its drain track over the unit at the drain end."""
+
+    def __init__(self, layout, name, unit, terminals, kind, count):
+        model, width, length, _ = unit
+        self.name, self.unit, self.kind, self.terminals = name, unit, kind, terminals
+        self.rail = "vss" if kind == "nmos" else "vdd"
+        if terminals["s"] != self.rail:
+            raise LayoutError(f"{name}: a stack is drawn with its source on {self.rail}, not {terminals['s']}")
+        self.mos = StackMos(layout, name, model, width * count, length, count, 1 if kind == "nmos" else -1)
+        active = self.mos.active
+
+        # carry the inner strips on away from the gate, which on a short finger are under Metal1's least area
+        for strip in self.mos.strips[1:-1]:
+            height = snap(max(strip.height(), -(-INNER_AREA // strip.width())) + 2 * GRID)
+            if self.mos.gate_side > 0:
+                box = db.Box(strip.left, strip.top - height, strip.right, strip.top)
+            else:
+                box = db.Box(strip.left, strip.bottom, strip.right, strip.bottom + height)
+            self.mos.canvas.rect("Metal1", box)
+        self.nets = [terminals["g"], terminals["d"]]
+        self.width = max(active.width(), 2 * (DROP + 2 * KEEP))
+        left = snap(active.center().x - self.width // 2)
+        self.mos.lay_tracks(["d"], left, left + self.width)
+        self.mos.widen_gate(left, left + self.width)
+        self.offset = active.left - left
+
+    def folded(self, layout, pieces):
+        raise LayoutError(f"{self.name}: a stack of {self.width} nm does not fit in a row")
 
 
 class DiodeArray:
@@ -256,13 +305,29 @@ class Servo:
         self.cell = layout.create_cell("servo")
         self.canvas = Canvas(layout, self.cell)
         self.terminals = terminals_of()
-        self.left, self.right = -EDGE - SPINE, ROW_WIDTH + EDGE + SPINE
+
+        # the rows are as long as the resistors side by side, each with its gap
+        self.resistor_cells = [(group, self.resistor(group)) for group in RESISTORS]
+        widths = [cell.bbox().width() for _, cell in self.resistor_cells]
+        self.row_width = snap(sum(widths) + RESISTOR_GAP * len(widths))
+        self.left, self.right = -EDGE - SPINE, self.row_width + EDGE + SPINE
+
+    def resistor(self, group):
+        device = self.devices[group]
+        drawn = pcell(self.layout, "rppd", w=microns(nm(device["width"] * 1e6)),
+                      l=microns(nm(device["length"] * 1e6)), b=str(device.get("bends", 0)))
+        cell = self.layout.create_cell(group)
+        Canvas(self.layout, cell).place(drawn)
+        return cell
 
     def part(self, group, kind, rail_net=None):
         device = self.devices[group]
         unit = generator.sizes(device)
+        count = design.series(device)
+        if count > 1:
+            return [Stack(self.layout, group, unit, self.terminals[group], kind, count)]
         part = Part(self.layout, group, unit, self.terminals[group], kind, rail_net)
-        pieces = -(-part.width // ROW_WIDTH)
+        pieces = -(-part.width // self.row_width)
         return part.folded(self.layout, pieces) if pieces > 1 else [part]
 
     def groups(self):
@@ -277,7 +342,7 @@ class Servo:
 
     def rows(self, parts):
         lengths = [part.width for part in parts]
-        return [[parts[k] for k in row] for row in pack(lengths, ROW_WIDTH)]
+        return [[parts[k] for k in row] for row in pack(lengths, self.row_width)]
 
     def build(self):
         lv_nmos, lv_pmos = self.groups()
@@ -307,7 +372,7 @@ class Servo:
 
             # push an output device to the row's right end, so that the in route leaves the rows at once
             if part.name in OUTPUTS:
-                x = max(x, EDGE + ROW_WIDTH - SPINE - part.width)
+                x = max(x, EDGE + self.row_width - SPINE - part.width)
             part.rail_box = rail_box
             part.place(self.canvas, x, rail_box.top if kind == "nmos" else rail_box.bottom)
             x += part.width + DEVICE_GAP
@@ -390,8 +455,8 @@ class Servo:
                 raise LayoutError(f"the islands reach {well.right} nm, past the rows' {self.right} nm")
             x = well.right + WELL_SPACE + WELL_ENCLOSURE + 400
 
-        # the capacitors stand over the source array, which has no metal above Metal2
-        self.capacitor_strip(self.source.core.bottom + PLATE_SPACE + STACK)
+        # the capacitors stand over the resistors, which have no metal above Metal3
+        self.capacitor_strip(RAIL + RESISTOR_GAP, lowest)
 
     def resistor_strip(self, bottom):
         """The resistors side by side along x, their lower ends at one height."""
@@ -399,13 +464,8 @@ class Servo:
         x = EDGE
         self.resistors = []
         top = bottom
-        for group in RESISTORS:
-            device = self.devices[group]
-            drawn = pcell(self.layout, "rppd", w=microns(nm(device["width"] * 1e6)),
-                          l=microns(nm(device["length"] * 1e6)), b=str(device.get("bends", 0)))
-            ends = shapes(drawn, LAYERS["Metal1"])
-            cell = self.layout.create_cell(group)
-            Canvas(self.layout, cell).place(drawn)
+        for group, cell in self.resistor_cells:
+            ends = shapes(cell, LAYERS["Metal1"])
             box = cell.bbox()
             dx, dy = x - box.left, bottom - box.bottom
             canvas.place(cell, dx, dy)
@@ -415,10 +475,11 @@ class Servo:
             x += box.width() + RESISTOR_GAP
             top = max(top, box.top + dy)
         self.resistor_top = top
-        if x > self.right:
+        if x > self.right - SPINE:
             raise LayoutError(f"the resistors need {x} nm, more than the rows' {self.right} nm")
 
-    def capacitor_strip(self, bottom):
+    def capacitor_strip(self, bottom, ceiling):
+        """The capacitors side by side from bottom, each with room for its top plate's pad above it."""
         canvas = self.canvas
         x = EDGE
         self.capacitors = []
@@ -430,7 +491,9 @@ class Servo:
             canvas.place(cell, dx, dy)
             self.capacitors.append((group, plate.moved(dx, dy), top_plate.moved(dx, dy)))
             x += plate.width() + CAP_GAP + STACK
-        self.top = bottom + max(plate.height() for _, plate, _ in self.capacitors)
+        top = max(plate.top for _, plate, _ in self.capacitors) + PLATE_SPACE + STACK
+        if top > ceiling or x - CAP_GAP - STACK > self.right - SPINE:
+            raise LayoutError(f"the capacitors reach ({x} nm, {top} nm), past the resistors' strip")
 
     def outputs(self):
         """The in route's stretch from each output device's drain track to the servo's right edge."""
@@ -457,14 +520,14 @@ class Servo:
         for group, plate, lid in self.capacitors:
             top_net, bottom_net = self.terminals[group]["plus"], self.terminals[group]["minus"]
             x = snap(lid.left + STACK)
-            pad = db.Box(x - PAD // 2, plate.bottom - PLATE_SPACE - STACK, x + PAD // 2, plate.bottom - PLATE_SPACE)
-            canvas.rect("TopMetal1", db.Box(pad.left, pad.bottom, pad.right, lid.bottom + STACK))
+            pad = db.Box(x - PAD // 2, plate.top + PLATE_SPACE, x + PAD // 2, plate.top + PLATE_SPACE + STACK)
+            canvas.rect("TopMetal1", db.Box(pad.left, lid.top - STACK, pad.right, pad.top))
             canvas.via("TopVia1", pad)
             router.taken["Metal5"].append((pad, top_net))
             band = channel.trunk(top_net)
-            router.riser(top_net, pad.left, pad.right, band.bottom, pad.top, x, (channel,))
+            router.riser(top_net, pad.left, pad.right, pad.bottom, band.top, x, (channel,))
             band = channel.trunk(bottom_net)
-            router.riser(bottom_net, plate.right - 4 * STACK, plate.right, band.bottom, plate.bottom + STACK,
+            router.riser(bottom_net, plate.right - 4 * STACK, plate.right, plate.top - STACK, band.top,
                          plate.right - STACK, (channel,))
             router.taken["Metal5"].append((plate, bottom_net))
 
@@ -534,7 +597,7 @@ class Preamp:
         canvas.place(self.ota)
         ota_box = self.ota.bbox()
 
-        # the servo left of a column that holds C_F and the in route, its ibias trunk level with the OTA's
+        # the servo left of a column that holds C_F and the in route
         servo = Servo(self.layout, self.devices)
         servo.build()
         self.servo = servo
@@ -543,9 +606,8 @@ class Preamp:
         cap, _, plate, tongue = tongue_cap(self.layout, "feedback_cap", width, length)
         column = COLUMN_GAP + SHIELD_WIDTH + CAP_CLEARANCE + plate.width() + CAP_CLEARANCE
         _, ibias_box, _ = self.ota_pins["ibias"]
-        band = servo.channel.trunk("ibias")
         dx = snap(ota_box.left - column - servo.right)
-        dy = snap(ibias_box.bottom - band.bottom)
+        dy = self.height_shift(servo, ota_box, ibias_box)
         shift = db.Trans(dx, dy)
         canvas.place(servo.cell, dx, dy)
         servo_right = servo.right + dx
@@ -559,6 +621,18 @@ class Preamp:
             end = {"ibias": ibias_box.left + DROP, "vcm": ota_box.left - column + COLUMN_GAP + SHIELD_WIDTH,
                    "fb": ota_box.left - column + COLUMN_GAP + SHIELD_WIDTH + CAP_CLEARANCE + 2 * DROP}[net]
             trunks[net] = canvas.rect("Metal4", db.Box(start, band.bottom, end, band.top))
+
+        # jog ibias onto the OTA's own trunk beside the OTA, where the column holds nothing else
+        band = servo.channel.trunk("ibias").moved(0, dy)
+        if band.bottom != ibias_box.bottom:
+            x = snap(ota_box.left - CAP_CLEARANCE // 2)
+            trunks["ibias"] = canvas.rect("Metal4", db.Box(trunks["ibias"].left, band.bottom, x + DROP // 2, band.top))
+            canvas.rect("Metal4", db.Box(x - DROP // 2, ibias_box.bottom, ibias_box.left + DROP, ibias_box.top))
+            canvas.rect("Metal5", db.Box(x - DROP // 2, min(band.bottom, ibias_box.bottom), x + DROP // 2,
+                                         max(band.top, ibias_box.top)))
+            for y in (band.bottom, ibias_box.bottom):
+                canvas.via("Via4", db.Box(x - DROP // 2, y, x + DROP // 2, y + TRUNK))
+        self.ibias_band = band
 
         # the in route: the outputs' stretches, a riser in the column, and the run to the OTA's edge
         _, inn, _ = self.ota_pins["inn"]
@@ -591,6 +665,8 @@ class Preamp:
         stack_x = cap_x + plate.width() // 2
         stack_bottom = y + half + SHIELD_MARGIN + STACK_SPACE
         stack = db.Box(stack_x - STACK // 2, stack_bottom, stack_x + STACK // 2, stack_bottom + STACK)
+        if self.ibias_band.bottom < stack.top + KEEP and self.ibias_band.top > stack.bottom - KEEP:
+            raise LayoutError(f"the ibias trunk at y = {self.ibias_band.bottom} crosses C_F's via stack")
         canvas.rect("Metal2", db.Box(stack_x - half, y - half, stack_x + half, stack.top))
 
         # tie pads for the lower shield, clear of the route on Metal2
@@ -661,6 +737,30 @@ class Preamp:
         self.power(servo, shift, shielded)
         self.label(trunks, run)
         return self.cell
+
+    def height_shift(self, servo, ota_box, ibias_box):
+        """The servo's shift along y that gives the lowest cell with both OTA rails bridged to its spines.
+
+        Of equally low cells the one with the shortest ibias jog is taken.
+        """
+        half = RAIL // 2
+        spans = {"vss": (min(box.bottom for box, _ in servo.rails), servo.vss_top),
+                 "vdd": (servo.strip.bottom, max(box.top for box in servo.vdd_rails))}
+        low, high = -10 ** 9, 10 ** 9
+        for net, (bottom, top) in spans.items():
+            y = self.ota_pins[net][2].y
+            low, high = max(low, y - top + half), min(high, y - bottom - half)
+        if low > high:
+            raise LayoutError(f"no shift of the servo bridges both OTA rails to its spines ({low} > {high} nm)")
+        box = servo.cell.bbox()
+        level = ibias_box.bottom - servo.channel.trunk("ibias").bottom
+
+        def height(dy):
+            return max(box.top + dy, ota_box.top) - min(box.bottom + dy, ota_box.bottom)
+
+        candidates = {low, high, ota_box.top - box.top, ota_box.bottom - box.bottom, level}
+        candidates = {snap(min(max(dy, low), high)) for dy in candidates}
+        return min(candidates, key=lambda dy: (height(dy), abs(dy - level)))
 
     def ring_metal(self, crossing):
         """The Metal1 of the OTA's guard ring where the crossing to inn passes over it."""
