@@ -29,6 +29,8 @@ DIODES = {"sink_diode": "nmos", "source_diode": "pmos"}
 OUTPUTS = ("source_out", "sink_out")
 CAPACITORS = ("hold", "compensation")
 RESISTORS = ("upper", "lower", "reference", "degeneration_a", "degeneration_b")
+RAISED = ("degeneration_a", "degeneration_b")
+RAISED_OVER = "reference"
 FINGER = 300
 DIODE_LENGTH = 2000
 
@@ -308,7 +310,7 @@ class Servo:
 
         # the rows are as long as the resistors side by side, each with its gap
         self.resistor_cells = [(group, self.resistor(group)) for group in RESISTORS]
-        widths = [cell.bbox().width() for _, cell in self.resistor_cells]
+        widths = [cell.bbox().width() for group, cell in self.resistor_cells if group not in RAISED]
         self.row_width = snap(sum(widths) + RESISTOR_GAP * len(widths))
         self.left, self.right = -EDGE - SPINE, self.row_width + EDGE + SPINE
 
@@ -459,24 +461,48 @@ class Servo:
         self.capacitor_strip(RAIL + RESISTOR_GAP, lowest)
 
     def resistor_strip(self, bottom):
-        """The resistors side by side along x, their lower ends at one height."""
-        canvas = self.canvas
+        """The resistors side by side along x, their lower ends at one height, and the raised ones over one of them."""
         x = EDGE
         self.resistors = []
-        top = bottom
+        self.resistor_top = bottom
+        boxes = {}
         for group, cell in self.resistor_cells:
-            ends = shapes(cell, LAYERS["Metal1"])
-            box = cell.bbox()
-            dx, dy = x - box.left, bottom - box.bottom
-            canvas.place(cell, dx, dy)
-            ends = [end.moved(dx, dy) for end in ends]
-            plus, minus = sorted(ends, key=lambda end: (end.left, end.bottom))
-            self.resistors.append((group, plus, minus))
-            x += box.width() + RESISTOR_GAP
-            top = max(top, box.top + dy)
-        self.resistor_top = top
+            if group not in RAISED:
+                boxes[group] = self.place_resistor(group, cell, x, bottom)
+                x += cell.bbox().width() + RESISTOR_GAP
         if x > self.right - SPINE:
             raise LayoutError(f"the resistors need {x} nm, more than the rows' {self.right} nm")
+
+        # slide the raised resistors along until each end's drop keeps clear of the drops from the ends below
+        below = [end.center().x for _, plus, minus in self.resistors for end in (plus, minus)]
+        raised = [(group, cell) for group, cell in self.resistor_cells if group in RAISED]
+        base = boxes[RAISED_OVER]
+        for left in range(base.left, self.right - SPINE, GRID * 10):
+            x, places = left, []
+            for _, cell in raised:
+                dx = x - cell.bbox().left
+                places.append(x)
+                ends = [end.center().x + dx for end in shapes(cell, LAYERS["Metal1"])]
+                if any(abs(end - other) < DROP + 2 * KEEP for end in ends for other in below):
+                    break
+                x += cell.bbox().width() + RESISTOR_GAP
+            else:
+                if x <= self.right - SPINE:
+                    break
+        else:
+            raise LayoutError(f"no room for {', '.join(RAISED)} over {RAISED_OVER}")
+        for (group, cell), x in zip(raised, places):
+            self.place_resistor(group, cell, x, base.top + RESISTOR_GAP)
+
+    def place_resistor(self, group, cell, x, bottom):
+        box = cell.bbox()
+        dx, dy = x - box.left, bottom - box.bottom
+        self.canvas.place(cell, dx, dy)
+        ends = [end.moved(dx, dy) for end in shapes(cell, LAYERS["Metal1"])]
+        plus, minus = sorted(ends, key=lambda end: (end.left, end.bottom))
+        self.resistors.append((group, plus, minus))
+        self.resistor_top = max(self.resistor_top, box.top + dy)
+        return box.moved(dx, dy)
 
     def capacitor_strip(self, bottom, ceiling):
         """The capacitors side by side from bottom, each with room for its top plate's pad above it."""
