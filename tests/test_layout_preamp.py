@@ -140,3 +140,123 @@ def test_a_wrong_model_names_its_key(point):
     devices(point)["source_out"]["model"] = "sg13_lv_pmos"
     with pytest.raises(design.DesignError, match=r"cells\.preamp\.devices\.source_out\.model"):
         preamp.devices_of(point)
+
+
+def placed(top, name):
+    """Boxes of every instance of a named cell, in the top cell's coordinates."""
+    found = []
+    iterator = top.begin_instances_rec()
+    while not iterator.at_end():
+        if iterator.inst_cell().name == name:
+            found.append(iterator.inst_cell().bbox().transformed(iterator.trans() * iterator.inst_trans()))
+        iterator.next()
+    return found
+
+
+def test_output_stacks_hold_their_series_units(drawn):
+    point, layout, _ = drawn
+    for group in preamp.OUTPUTS:
+        device = devices(point)[group]
+        cell = layout.cell(group)
+        channels = region(cell, "GatPoly") & region(cell, "Activ")
+        strips = sorted(region(cell, "Metal1").interacting(region(cell, "Activ")).each(), key=lambda strip: strip.bbox().left)
+        inner = db.Region(strips[1:-1])
+        widths = {polygon.bbox().height() for polygon in channels.each()}
+        lengths = {polygon.bbox().width() for polygon in channels.each()}
+        least = min(polygon.area() for polygon in inner.each())
+        print(f"{group}: {channels.count()} units, widths {widths} nm, lengths {lengths} nm, "
+              f"{len(strips)} strips, the inner ones of at least {least / 1e6:.3f} um2")
+        assert channels.count() == design.series(device) == 10 and len(strips) == 11
+        assert widths == {preamp.FINGER} and lengths == {round(device["length"] * 1e9)}
+        assert inner.interacting(region(cell, "Via1")).is_empty() and least >= 90000
+
+
+def test_a_stack_follows_the_series_count(point):
+    devices(point)["sink_out"]["series"] = 4
+    layout = preamp.generator.new_layout()
+    preamp.build(layout, point)
+    cell = layout.cell("sink_out")
+    channels = region(cell, "GatPoly") & region(cell, "Activ")
+    print(f"sink_out: {channels.count()} units")
+    assert channels.count() == 4
+
+
+@pytest.mark.parametrize("fingers, series, message", [
+    (2, 10, r"sink_out\.fingers_per_unit: a stack unit is drawn as one finger, not 2"),
+    (1, "10", r"sink_out\.series: expected a whole number"),
+    (1, 0, r"sink_out\.series: must be at least 1"),
+])
+def test_a_stack_that_cannot_be_drawn_names_its_key(point, fingers, series, message):
+    devices(point)["sink_out"].update(fingers_per_unit=fingers, series=series, total_width=fingers * 3e-7)
+    with pytest.raises(design.DesignError, match=message):
+        preamp.devices_of(point)
+
+
+def test_capacitors_stand_over_the_resistors(drawn):
+    _, _, top = drawn
+    (sink,) = placed(top, "sink_diode")
+    (upper,) = placed(top, "upper")
+    for group in preamp.CAPACITORS:
+        (box,) = placed(top, group)
+        print(f"{group}: {box}, under the sink array from y = {sink.bottom}, over upper {upper}")
+        assert box.top < sink.bottom and upper.contains(box.p1) and upper.contains(box.p2)
+
+
+def test_raised_resistors_keep_their_ends_clear_of_the_drops_below(drawn):
+    _, layout, top = drawn
+    ends = {}
+    for group in preamp.RESISTORS:
+        (box,) = placed(top, group)
+        cell = layout.cell(group)
+        ends[group] = [end.moved(box.left - cell.bbox().left, 0).center().x for end in placement.shapes(cell, LAYERS["Metal1"])]
+    below = [x for group in preamp.RESISTORS if group not in preamp.RAISED for x in ends[group]]
+    for group in preamp.RAISED:
+        (box,) = placed(top, group)
+        (base,) = placed(top, preamp.RAISED_OVER)
+        gap = min(abs(x - other) for x in ends[group] for other in below)
+        print(f"{group}: ends {ends[group]}, {gap} nm from the nearest end below")
+        assert box.bottom > base.top and gap >= preamp.DROP + 2 * preamp.KEEP
+
+
+class Stub:
+    pass
+
+
+def servo_stub(bottom, top, vss_top, strip, vdd_top, ibias):
+    servo = Stub()
+    servo.rails = [(db.Box(0, bottom, 100, bottom + 600), "ptap")]
+    servo.vss_top = vss_top
+    servo.strip = db.Box(0, strip, 100, strip + 600)
+    servo.vdd_rails = [servo.strip, db.Box(0, vdd_top - 600, 100, vdd_top)]
+    servo.cell = Stub()
+    servo.cell.bbox = lambda: db.Box(0, bottom, 100, top)
+    servo.channel = Stub()
+    servo.channel.trunk = lambda net: db.Box(0, ibias, 0, ibias + 400)
+    return servo
+
+
+def shift(servo, vss_y=300, vdd_y=150000, ota=db.Box(0, 0, 100, 150300), ibias=50000):
+    plan = preamp.Preamp.__new__(preamp.Preamp)
+    plan.ota_pins = {"vss": ("Metal1", None, db.Point(0, vss_y)), "vdd": ("Metal1", None, db.Point(0, vdd_y))}
+    return plan.height_shift(servo, ota, db.Box(0, ibias, 10, ibias + 400))
+
+
+@pytest.mark.parametrize("vss_top, held", [(300 + 300, True), (300 + 295, False)])
+def test_servo_shift_needs_both_rails_within_its_spines(vss_top, held):
+    servo = servo_stub(0, 180000, vss_top, 149700, 170000, 100000)
+    if held:
+        dy = shift(servo)
+        print(f"shift {dy} nm")
+        assert dy == 0
+    else:
+        with pytest.raises(LayoutError, match="no shift of the servo"):
+            shift(servo)
+
+
+@pytest.mark.parametrize("ibias, expected", [(90000, 20000), (60000, 0), (10000, -29700)])
+def test_servo_shift_takes_the_shortest_ibias_jog_on_either_side(ibias, expected):
+    servo = servo_stub(-20000, 180000, 100000, 100000, 180000, 60000)
+    dy = shift(servo, ibias=ibias)
+    box = servo.cell.bbox().moved(0, dy) + db.Box(0, 0, 100, 150300)
+    print(f"OTA's ibias at {ibias}: shift {dy} nm, cell {box.height()} nm high")
+    assert dy == expected and box.height() == 200000
