@@ -54,33 +54,39 @@ The same confirmation draws three times the budgeted leakage (630 pA) out of `in
 
 ## Layout
 
-`miyo_gauge/layout/preamp.py` draws the cell with klayout.db. The OTA's own layout is placed as an instance. The servo and its bias fill a block of rows to its left, around one routing channel, with every hv device in its thick-oxide well and the hv devices whose body is a net other than vdd or vss in wells of their own, which stand side by side above the source array. Each 3600-finger mirror diode is folded into 46 rows of parallel devices with fingers of 0.3 µm at L = 2 µm, and the capacitors `hold` and `compensation` lie over the source diode's array. C_F sits beside the OTA's `inn`, with its top plate on `in`.
+`miyo_gauge/layout/preamp.py` draws the cell with klayout.db. The OTA's own layout is placed as an instance, with the servo and its bias to its left and a column between them that holds C_F and the shielded `in` route. The servo is a block of rows around one routing channel, with every hv device in its thick-oxide well and the hv devices whose body is a net other than vdd or vss in wells of their own, which stand side by side above the source array. The rows are as long as the resistors side by side, with the two degeneration resistors standing over `reference`, and the capacitors `hold` and `compensation` lie over the serpentine `upper`, which has nothing above its Metal1 ends. Each 360-finger mirror diode is folded into 6 rows of 60 parallel fingers with fingers of 0.3 µm at L = 2 µm. Each output of the two mirrors is a series stack of the design point's `series` count (10), drawn as one PCell with a 0.3 µm finger for each unit. Only its end strips are wired, to the rail and to `in`, so each inner strip is the node between two units, and Magic extracts the units as separate devices. The inner strips are carried on in Metal1 away from the gate, because a strip on a 0.3 µm finger is under Metal1's least area. The servo is shifted along y for the lowest cell in which both OTA rails meet its spines, and the `ibias` trunk jogs on Metal5 beside the OTA onto the OTA's own trunk. C_F sits beside the OTA's `inn`, with its top plate on `in`.
 
-C_F is drawn without the PCell's TopMetal1 lid. One TopMetal1 tongue of the least width (1.64 µm) crosses the 0.6 µm Metal5 margin of the bottom plate from below and holds a column of three Vmim. Note that Magic counts the fringe from the edges of a full lid to that margin as wiring from `in` to `fb`, and with the lid that part read 0.780 fF in signoff's extraction of an earlier release. `fb` is joined to `out` outside the cell, so the wiring beside C_F is the capacitance from `in` to `fb` and from `in` to `out` together. In the extraction of this release's sign-off run it is 0.400 fF, 0.301 fF to `fb` and 0.098 fF to `out`, against the 0.75 fF that the pulse budget gives it. `make pex` prints both parts and their sum and fails when the sum is over the budget. As a hand check from the coefficients of the kit's Magic extraction rules, the tongue's crossing of the margin gives 0.042 fF of overlap (1.64 µm × 0.6 µm at 42.7 aF/µm²), at most 0.079 fF of fringe from its two edges (65.9 aF/µm) and at most 0.060 fF from the margin's edge below it (36.4 aF/µm), 0.18 fF in all.
+C_F is drawn without the PCell's TopMetal1 lid. One TopMetal1 tongue of the least width (1.64 µm) crosses the 0.6 µm Metal5 margin of the bottom plate from below and holds a column of three Vmim. Note that Magic counts the fringe from the edges of a full lid to that margin as wiring from `in` to `fb`, and with the lid that part read 0.780 fF in signoff's extraction of an earlier release. `fb` is joined to `out` outside the cell, so the wiring beside C_F is the capacitance from `in` to `fb` and from `in` to `out` together. In `make pex` on the layout of this release it is 0.386 fF, 0.287 fF to `fb` and 0.098 fF to `out`, against the 0.75 fF that the pulse budget gives it. `make pex` prints both parts and their sum and fails when the sum is over the budget. As a hand check from the coefficients of the kit's Magic extraction rules, the tongue's crossing of the margin gives 0.042 fF of overlap (1.64 µm × 0.6 µm at 42.7 aF/µm²), at most 0.079 fF of fringe from its two edges (65.9 aF/µm) and at most 0.060 fF from the margin's edge below it (36.4 aF/µm), 0.18 fF in all.
 
 The `in` net runs on Metal2 inside the subcell `in_route`, between a Metal1 shield below and a Metal3 shield above, both on `vcm` and tied together by via stacks 1.1 µm from the route. Other nets' Metal2 stays at least 1 µm from the route. Five short Metal2 links of `in` lie outside `in_route`: one from each output device's drain track to the route, the rise to C_F's via stack, and the crossing of the OTA's guard ring to its `inn` track. The shields reach over them too, and inside the ring the crossing lies over a vss plate of Metal1 joined to the ring. Where a shield must keep its space from other metal, a gap of 0.25 µm is left: next to each output drain's Metal1, on Metal3 below C_F's stack, and on Metal1 before the guard ring. These gaps come to 0.395 µm² (7.1 µm² in the last release), as the listed case of `tests/test_layout_check.py` measures them on the drawn cell and prints them under `pytest -s`.
 
-Magic extracts each 0.3 µm finger of the two mirror diodes as a device of its own, so its netlist of `preamp` holds 8,403 devices, and one noise run on a netlist of that size took about 12 minutes at ss_hot, in a sign-off run of the last release that was stopped for it, against 7 s on the schematic. `make pex` therefore takes signoff's Magic extraction (`signoff extract`) and merges every set of parallel MOS fingers with equal gate, body, length and finger width into one device with their widths, areas and perimeters summed (`miyo_gauge/pex.py`), which leaves 64 MOS devices beside the 13 resistors and capacitors and every one of Magic's 493 parasitic capacitors. The configuration names that copy as the cell's `extracted` netlist, which signoff holds to the schematic in LVS and to at least half of Magic's capacitance, and a direct ngspice run of the noise bench on the last release's merged netlist at tt and 1.08 V took 4 s.
+Magic extracts each 0.3 µm finger of the two mirror diodes as a device of its own, 1,795 MOS devices in all on the layout of this release. `make pex` takes signoff's Magic extraction (`signoff extract`) and merges every set of parallel MOS fingers with equal gate, body, length and finger width into one device with their widths, areas and perimeters summed (`miyo_gauge/pex.py`). That leaves 82 MOS devices beside the 13 resistors and capacitors and every one of Magic's 598 parasitic capacitors. The units of a series stack do not merge, because each has its own pair of drain and source nets. The configuration names that copy as the cell's `extracted` netlist, which signoff holds to the schematic in LVS and to at least half of Magic's capacitance.
 
-The areas below are bounding boxes measured with klayout.db on `build/gds/preamp.gds`, drawn from the committed design point of this release.
+The areas below are bounding boxes measured with klayout.db on `build/gds/preamp.gds`, drawn by `make views` from the committed design point of this release. The bands of the servo are measured across its full width.
 
 | part | width × height | area |
 |---|---|---|
-| whole cell | 350.8 µm × 340.9 µm | 119,567 µm² |
+| whole cell | 304.1 µm × 179.3 µm | 54,509 µm² |
 | OTA (`preamp_ota`) | 135.8 µm × 151.7 µm | 20,604 µm² |
 | of which the Miller capacitor, four units | 30.1 µm × 120.3 µm | 3,617 µm² |
-| servo and bias (`servo`) | 195.0 µm × 340.9 µm | 66,468 µm² |
-| of which the sink diode array | 195.0 µm × 90.8 µm | 17,710 µm² |
-| of which the source diode array, with `hold` and `compensation` over it | 195.0 µm × 100.0 µm | 19,504 µm² |
-| of which `upper` (R_P) | 112.3 µm × 68.0 µm | 7,639 µm² |
-| of which `lower` (the tap) | 9.7 µm × 31.7 µm | 307 µm² |
-| of which `hold` | 47.2 µm × 47.2 µm | 2,228 µm² |
-| shielded route (`in_route`) | 40.0 µm × 36.6 µm | 1,463 µm² |
-| C_F | 11.2 µm × 11.2 µm | 124 µm² |
+| servo and bias (`servo`) | 148.3 µm × 179.3 µm | 26,584 µm² |
+| of which the resistor band, with the capacitors over it | 148.3 µm × 72.9 µm | 10,805 µm² |
+| of which `upper` (R_P) | 112.3 µm × 67.9 µm | 7,622 µm² |
+| of which `hold`, over `upper` | 47.2 µm × 47.2 µm | 2,228 µm² |
+| of which `compensation`, over `upper` | 27.2 µm × 27.2 µm | 740 µm² |
+| of which the sink diode array | 148.3 µm × 14.0 µm | 2,079 µm² |
+| of which the rows and their channel | 148.3 µm × 63.9 µm | 9,472 µm² |
+| of which the channel | 148.3 µm × 22.4 µm | 3,322 µm² |
+| of which each output stack | 25.3 µm × 2.3 µm | 59 µm² |
+| of which the source diode array | 148.3 µm × 15.2 µm | 2,257 µm² |
+| of which the wells of the integrator and the level shift | 148.3 µm × 13.3 µm | 1,971 µm² |
+| column between the servo and the OTA | 20.0 µm × 179.3 µm | 3,590 µm² |
+| of which the shielded route (`in_route`) | 40.0 µm × 56.7 µm | 2,266 µm² |
+| of which C_F | 11.2 µm × 11.2 µm | 124 µm² |
 
-The cell is 3.0 times the stretch row's 40,000 µm². The OTA and the two diode arrays alone take about 57,800 µm², so the row cannot be met with mirrors of this ratio and finger. The cell grew from the last release's 112,028 µm² because the upper piece of R_P is 64 µm a segment instead of 41 µm, for the lower G_p that the read-time droop budget asks, and because the Miller capacitor has a fourth unit, while the OTA's smaller second stage gave some of it back.
+The route cell's box is wider than the column, because the run and its upper shield go on 18 µm into the OTA's box to its `inn` track.
 
-The space above and below the OTA (137 µm wide, about 154 µm high in all) stays empty, because the OTA's ibias trunk sets its height beside the servo's channel.
+The cell is 1.36 times the stretch row's 40,000 µm². The OTA and the servo's block alone come to 47,188 µm², so the row cannot be met without a smaller servo block or OTA. In the servo, `upper` sets both the rows' length and the resistor band's height, and the rows with their channel are the next largest part. The space above and below the OTA (135.8 µm wide, 27.6 µm high in all) stays empty, because the servo sets the cell's height.
 
 `make layout-check` reads both GDS files and confirms that the pair is common-centroid (the halves' area-weighted centroids within 5 nm, rows ABBA over BAAB), that a dummy ends each row of the pair, that a closed ptap ring encloses the pair, and that the Metal2 of `in` in `in_route` lies under `vcm` on Metal1 and Metal3 with no via and no other net's Metal2 within 1 µm. It looks at `in_route` alone, so it does not see the short links above.
 
