@@ -212,3 +212,19 @@ def test_linearity_deck_reads_the_stand_in(ota, tmp_path, skew):
     assert slope == pytest.approx(0.2e-9, rel=0.01)
     mean = sum(abs(volts) for volts in SWEEP) / len(SWEEP)
     assert deviation == pytest.approx(skew * mean / 0.25, abs=2e-4)
+
+
+# the committed design point
+
+def test_rows_lie_inside_the_committed_window():
+    import json
+    import tomllib
+
+    point = json.loads((ROOT / "design" / "preamp.json").read_text())["cells"]["preamp"]["servo"]
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "preamp.toml").read_text())["spec"]}
+    low, high = point["window_ns"]
+    print(f"window {low} nS to {high} nS, rows {rows['gp_window']['min']} to {rows['gp_window']['max']} nS; spread "
+          f"{point['spread']:.2%} against {rows['gp_spread']['max']:.1%}")
+    assert low <= rows["gp_window"]["min"] < rows["gp_window"]["max"] <= high
+    assert rows["gp_spread"]["max"] <= point["mirror"]["spread_max"]
+    assert all(rows["gp_window"]["min"] <= value <= rows["gp_window"]["max"] for value in point["samples_gp_ns"])
