@@ -183,3 +183,9 @@ A row is covered either by a test or run that exists now or by the row of the op
      - serious
      - The ranges of the pair's current and area, the second stage's current and the Miller capacitor come from the rows idd, vn_1meg, offset, in_1k_100k and bw and the tables, with the choices holding the steps and preferences that narrow them (the pair's area window, its lengths and the Miller capacitor's 5 pF). Each current is walked upward from its least. idd, bw, startup and recovery are judged, startup and recovery from the servo as read at every corner and supply, and every target is the limit moved inward by a margin of ``[margins]``, 10° for the phase margin. A refusal judges the candidates that came furthest on every row and names the row that blocks the best of them with its value, target and limit, and the next row in line, with the per-row counts in the report. A chosen value or a refusal on a bound that no row sets is said so.
      - ``test_bounds_by_hand``, ``test_bounds_that_cross_fail``, ``test_ascending_closes_groups_and_stops_past_the_reach``, the refusal, Judge, slew-time and bound-report cases and ``test_size_reads_the_choices_on_either_side_of_the_command`` in ``tests/test_preamp.py``, the start-up model against the startup bench at two values of G_p in ``tests/test_studies.py``, and the variants of ``make variants`` in the sizer's guide.
+   * - 29
+     - The servo's 1:3600 mirrors take a third of the cell and spread G_p
+     - The two mirrors, 3600 parallel fingers of 0.3 µm × 2 µm in each diode and one finger at each output, took about 37,000 µm² of the 112,028 µm² cell, and 40 fixed-seed samples at tt spread G_p from 0.187 nS to 0.387 nS (σ = 16.6 %), because each output is one 0.6 µm² device.
+     - serious
+     - Each mirror is a diode of F parallel units against an output of S series units of the same geometry, bodies on the rails, with F·S = 3600. The sizer tries the counts from the least area down and keeps the first whose hand spread of G_p fits the window's upper side, whose linearity over ±0.25 V at ``fb`` holds at every corner, and whose startup bench runs and meets its targets at every corner and supply. The regions bench judges each stack as one device. An own row holds every one of 40 samples of G_p at tt inside the window that the pulse, startup and recovery rows leave, and a second holds their σ.
+     - ``tests/test_mirror.py`` (the counts, the hand spread, the linearity on a stand-in with a known skew, each miss just past its target, the worst corner and point in both orders, garbled sweeps and samples, and the rows inside the committed window), the stack cases of ``tests/test_regions.py``, the rows ``gp_window`` and ``gp_spread`` after extraction, and the ``gp_spread_pct`` rows of ``tests/test_agreement.py``.

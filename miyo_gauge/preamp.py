@@ -1477,8 +1477,8 @@ def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", 
     bias = choice(choices, "ota", "bias_current")
     preamp = size_servo(preamp_devices(choices), spec, choices,
                         figures["budget"]["servo_conductance"] * (1 - choice(choices, "margins", "corner")))
-    preamp, mirror = size_mirror(preamp, devices, spec, choices, bias, figures["budget"], Path(out).parent / "mirror",
-                                 jobs, report)
+    preamp, mirror = size_mirror(preamp, devices, spec, choices, bias, figures["budget"], Judge(spec, choices, floor).targets,
+                                 Path(out).parent / "mirror", jobs, report)
 
     # confirm at tt and at the worst predicted corners of noise, gain and phase margin
     lowest = min(spec.supplies)
@@ -1853,12 +1853,8 @@ def _attempt(job):
         return None, str(error)
 
 
-def mirror_linearity(point, spec, folder, bias_current, sweep, jobs=1):
+def mirror_linearity(netlist, spec, folder, bias_current, sweep, jobs=1):
     """The proportional path's linearity at every corner at the lowest supply, or why a corner gave none."""
-    from . import writers
-
-    drawn = writers.write_views(point, Path(folder) / "views", source="the sizer's mirror candidate")
-    netlist = drawn["preamp netlist"]
     vdd = min(spec.supplies)
     heads = {corner["name"]: header(corner, vdd, netlist, spec) for corner in spec.corners}
 
@@ -1881,6 +1877,50 @@ def mirror_linearity(point, spec, folder, bias_current, sweep, jobs=1):
         deviation, slope = linearity(*swept(log, where))
         outcomes[name] = {"linearity": deviation, "gp_ns": abs(slope) * 1e9}
     return outcomes
+
+
+STARTUP_FIGURES = {"startup": "settle_ms", "recovery": "recover_ms"}
+
+
+def mirror_startup(netlist, deck, spec, folder, jobs=1):
+    """The startup bench at every corner and supply: each point's settle and recovery times in ms, or why its
+    run gave none. The stacks' inner nodes carry picoamperes, and a transient from a dead supply through
+    too many of them can stop on a vanishing timestep, which is the candidate's miss and not an error."""
+    body = Path(deck).read_text().splitlines()[1:]
+    points = [(corner, vdd) for corner in spec.corners for vdd in spec.supplies]
+    runs = [("startup", [f"* startup of the sizer's mirror candidate, {corner['name']} {vdd:g} V"]
+             + header(corner, vdd, netlist, spec) + body, str(Path(folder) / f"{corner['name']}_{vdd:g}_startup"))
+            for corner, vdd in points]
+    outcomes = {}
+
+    # run a worker's share at a time and stop after the first batch with a failed run
+    for first in range(0, len(runs), max(jobs, 1)):
+        batch = slice(first, first + max(jobs, 1))
+        for (corner, vdd), (_, _, where), (log, failure) in zip(points[batch], runs[batch], _pool(runs[batch], jobs)):
+            key = f"{corner['name']} {vdd:g} V"
+            try:
+                outcomes[key] = {"failure": failure} if failure else printed(log, tuple(STARTUP_FIGURES.values()),
+                                                                              where)
+            except SizingError as error:
+                outcomes[key] = {"failure": str(error)}
+        if any("failure" in values for values in outcomes.values()):
+            break
+    return outcomes
+
+
+def startup_miss(outcomes, targets):
+    """Why a candidate's startup bench misses, or None: a point without both times, or the slowest point of
+    either row past its target in ms."""
+    if not outcomes:
+        return "no startup run"
+    failed = sorted(where for where, values in outcomes.items() if "failure" in values)
+    if failed:
+        return f"no start-up figures at {', '.join(failed)}"
+    for row, figure in STARTUP_FIGURES.items():
+        where = max(sorted(outcomes), key=lambda point: outcomes[point][figure])
+        if outcomes[where][figure] > targets[row]:
+            return f"{row} {outcomes[where][figure]:.2f} ms at {where}, past its target {targets[row]:.2f} ms"
+    return None
 
 
 def _pool(jobs_list, jobs):
@@ -1917,11 +1957,14 @@ def mirror_miss(spread, allowed, outcomes, target):
     return None
 
 
-def size_mirror(devices, ota, spec, choices, bias_current, budget, folder, jobs=1, report=print):
+def size_mirror(devices, ota, spec, choices, bias_current, budget, targets, folder, jobs=1, report=print):
     """Choose the series count of both output mirrors. Fewer diode units and more series units shrink the
     mirrors and their spread up to the ratio's square root, and cost linearity, so the counts are tried from
-    the smallest area down: the first whose predicted spread fits the window's upper side and whose linearity
-    holds at every corner is kept. Each candidate that misses is named with its reason."""
+    the smallest area down. The first whose predicted spread fits the window's upper side, whose linearity
+    holds at every corner, and whose startup bench runs and meets its targets at every corner and supply is
+    kept. Each candidate that misses is named with its reason."""
+    from . import writers
+
     mirror = mirror_choice(choices)
     mismatch = kit_mismatch()
     typical = next(corner for corner in spec.corners if corner["name"] == "tt")
@@ -1938,10 +1981,16 @@ def size_mirror(devices, ota, spec, choices, bias_current, budget, folder, jobs=
         outcomes = {}
         if spread <= allowed:
             point = design_point(ota, bias_current, "mirror candidate", candidate)
-            outcomes = mirror_linearity(point, spec, Path(folder) / f"series{count}", bias_current, mirror["sweep"],
-                                        jobs)
+            drawn = writers.write_views(point, Path(folder) / f"series{count}" / "views",
+                                        source="the sizer's mirror candidate")
+            outcomes = mirror_linearity(drawn["preamp netlist"], spec, Path(folder) / f"series{count}", bias_current,
+                                        mirror["sweep"], jobs)
             entry["linearity"] = {name: values.get("linearity") for name, values in outcomes.items()}
         miss = mirror_miss(spread, allowed, outcomes, target)
+        if not miss:
+            deck = next(path for path in drawn["preamp benches"] if path.stem.endswith("_startup"))
+            started = mirror_startup(drawn["preamp netlist"], deck, spec, Path(folder) / f"series{count}", jobs)
+            miss = startup_miss(started, {row: targets[row] * 1e3 for row in STARTUP_FIGURES})
         if miss:
             entry["miss"] = miss
             report(f"size: mirror of {count} series units: {miss}")
@@ -1950,6 +1999,10 @@ def size_mirror(devices, ota, spec, choices, bias_current, budget, folder, jobs=
         report(f"size: mirror of {mirror['ratio'] // count} diode units and {count} series units, spread "
                f"{spread:.1%} predicted against {allowed:.1%}, linearity {value:.2%} at {where} against "
                f"{target:.2%}")
+        entry["startup_ms"] = max(values["settle_ms"] for values in started.values())
+        entry["recovery_ms"] = max(values["recover_ms"] for values in started.values())
+        report(f"size: the mirror's startup bench settles in {entry['startup_ms']:.2f} ms and recovers in "
+               f"{entry['recovery_ms']:.2f} ms at most over every corner and supply")
         return candidate, {"series": count, "fingers": mirror["ratio"] // count, "spread_predicted": spread,
                            "spread_max": allowed, "linearity_target": target, "tried": tried}
     raise SizingError(f"servo mirror: no series count of the ratio {mirror['ratio']} meets the spread and the "

@@ -166,7 +166,7 @@ def test_output_stacks_hold_their_series_units(drawn):
         least = min(polygon.area() for polygon in inner.each())
         print(f"{group}: {channels.count()} units, widths {widths} nm, lengths {lengths} nm, "
               f"{len(strips)} strips, the inner ones of at least {least / 1e6:.3f} um2")
-        assert channels.count() == design.series(device) == 10 and len(strips) == 11
+        assert channels.count() == design.series(device) and len(strips) == design.series(device) + 1
         assert widths == {preamp.FINGER} and lengths == {round(device["length"] * 1e9)}
         assert inner.interacting(region(cell, "Via1")).is_empty() and least >= 90000
 

@@ -228,3 +228,29 @@ def test_rows_lie_inside_the_committed_window():
     assert low <= rows["gp_window"]["min"] < rows["gp_window"]["max"] <= high
     assert rows["gp_spread"]["max"] <= point["mirror"]["spread_max"]
     assert all(rows["gp_window"]["min"] <= value <= rows["gp_window"]["max"] for value in point["samples_gp_ns"])
+
+
+# the candidate's startup bench
+
+TARGETS = {"startup": 18.0, "recovery": 4.5}
+
+
+def test_startup_just_past_either_target_misses():
+    outcomes = {"tt 1.08 V": {"settle_ms": 7.3, "recover_ms": 3.0}, "ss_cold 1.2 V": {"settle_ms": 18.01, "recover_ms": 3.3}}
+    assert "startup 18.01 ms at ss_cold 1.2 V" in preamp.startup_miss(outcomes, TARGETS)
+    outcomes["ss_cold 1.2 V"] = {"settle_ms": 17.99, "recover_ms": 4.51}
+    assert "recovery 4.51 ms" in preamp.startup_miss(outcomes, TARGETS)
+    outcomes["ss_cold 1.2 V"]["recover_ms"] = 4.49
+    assert preamp.startup_miss(outcomes, TARGETS) is None
+
+
+def test_slowest_point_in_both_orders():
+    slow, fast = {"settle_ms": 19.0, "recover_ms": 3.0}, {"settle_ms": 8.0, "recover_ms": 3.0}
+    for order in ({"tt 1.08 V": slow, "ff_hot 1.2 V": fast}, {"ff_hot 1.2 V": fast, "tt 1.08 V": slow}):
+        assert "at tt 1.08 V" in preamp.startup_miss(order, TARGETS)
+
+
+def test_failed_or_missing_startup_run_misses():
+    outcomes = {"tt 1.08 V": {"settle_ms": 7.3, "recover_ms": 3.0}, "ff_cold 1.08 V": {"failure": "timestep too small"}}
+    assert "no start-up figures at ff_cold 1.08 V" in preamp.startup_miss(outcomes, TARGETS)
+    assert preamp.startup_miss({}, TARGETS) == "no startup run"

@@ -19,7 +19,7 @@ Above the servo's corner, a few hundred hertz, the transimpedance is 1/(2πf·C_
 
 The servo senses `fb` against `vcm` and returns I = G_p·(1 + ω_i/s)·(V_fb − V_vcm) into `in`.
 
-- **Proportional path.** `fb` drives an rppd resistor R_P (two serpentines, `upper` and `lower`, about 1.66 MΩ) into the node `sum`, which a small lv amplifier holds at `vcm` through a class-AB output pair (`sum_n`, `sum_p`) with a floating class-AB control. Copies of that pair feed two series-parallel hv mirrors of ratio N = 3600 into `in`. Each diode is a set of parallel units and each output a series stack of the same unit (0.3 µm × 2 µm, bodies on the rails), so a diode of F units against a stack of S units divides by F·S. The committed design point has F = 200 and S = 18. G_p is therefore 1/(3600·R_P), and the sinking side at `sum` becomes the sourcing side at `in`, which is the sign that the loop needs.
+- **Proportional path.** `fb` drives an rppd resistor R_P (two serpentines, `upper` and `lower`, about 1.66 MΩ) into the node `sum`, which a small lv amplifier holds at `vcm` through a class-AB output pair (`sum_n`, `sum_p`) with a floating class-AB control. Copies of that pair feed two series-parallel hv mirrors of ratio N = 3600 into `in`. Each diode is a set of parallel units and each output a series stack of the same unit (0.3 µm × 2 µm, bodies on the rails), so a diode of F units against a stack of S units divides by F·S. The committed design point has F = 360 and S = 10. G_p is therefore 1/(3600·R_P), and the sinking side at `sum` becomes the sourcing side at `in`, which is the sign that the loop needs.
 - **Integral path.** An hv PMOS gm-C integrator with a tail of picoamperes senses the tap across `lower` (62 kΩ, about 1/27 of R_P) against `sum` and charges a 46 µm × 46 µm cap_cmim. Its output drives a degenerated hv PMOS pair that injects the integral current at `sum`, so the integral current passes the same mirrors. At DC the integrator carries the gate leakage of `in` and holds `out` at `vcm`. The integral corner ω_i is about g_int·g_shift·R_tap/C_hold, so it follows the tap's resistance and not R_P's.
 - **Bias.** The servo's lv branches mirror the OTA's `ibias` net at 0.1 µA and more. A chain of hv mirrors takes the integrator's tail down to picoamperes. Every device that runs at picoamperes is an hv device, because a thin-oxide NMOS leaks 0.15 nA at VGS = 0 at 27 °C and up to 5 nA at ff and 85 °C.
 
