@@ -6,8 +6,10 @@ from dataclasses import dataclass
 TOLERANCE = 0.20
 DEGREES = 3.0
 MILLIVOLTS = 12.0
+DECIBELS = 3.0
 
-# each compared figure, and how it is compared: linear ratios, dB values as linear gains, or degrees apart
+# each compared figure, and how it is compared: linear ratios, dB values as linear gains, or degrees,
+# millivolts or decibels apart
 COMPARED = {
     "input_gm": "linear",
     "gbw_mhz": "linear",
@@ -22,6 +24,7 @@ COMPARED = {
     "pm_deg": "degrees",
     "gp_ns": "linear",
     "sat_margin_mv": "millivolts",
+    "psrr_10k_db": "decibels",
 }
 
 
@@ -42,14 +45,14 @@ class Row:
         return COMPARED[self.figure]
 
     def bound(self, tolerance=TOLERANCE, degrees=DEGREES):
-        return {"degrees": degrees, "millivolts": MILLIVOLTS}.get(self.kind, tolerance)
+        return {"degrees": degrees, "millivolts": MILLIVOLTS, "decibels": DECIBELS}.get(self.kind, tolerance)
 
     def excess(self, tolerance=TOLERANCE, degrees=DEGREES):
-        """The error as a share of its own bound, so that degrees, millivolts and ratios rank together."""
+        """The error as a share of its own bound, so that degrees, millivolts, decibels and ratios rank together."""
         return abs(self.error) / self.bound(tolerance, degrees)
 
     def text(self):
-        units = {"degrees": " deg", "millivolts": " mV"}
+        units = {"degrees": " deg", "millivolts": " mV", "decibels": " dB"}
         return f"{self.error:+.2f}{units[self.kind]}" if self.kind in units else f"{self.error:+.1%}"
 
 
@@ -61,8 +64,8 @@ def _number(value, what):
 
 def relative_error(predicted, simulated, kind):
     """The prediction's error: relative for linear and dB figures, with dB figures compared as linear gains,
-    and in degrees for angles."""
-    if kind in ("degrees", "millivolts"):
+    and in degrees, millivolts or decibels for the figures compared by difference."""
+    if kind in ("degrees", "millivolts", "decibels"):
         return predicted - simulated
     if kind == "db":
         return 10 ** ((predicted - simulated) / 20) - 1
@@ -99,7 +102,8 @@ def check(figures, tolerance=TOLERANCE, degrees=DEGREES, only=None):
     rows = [row for row in compare(figures) if only is None or row.figure in only]
     furthest = worst(rows, tolerance, degrees)
     if furthest.excess(tolerance, degrees) > 1:
-        bound = {"degrees": f"{degrees:g} deg", "millivolts": f"{MILLIVOLTS:g} mV"}.get(furthest.kind, f"{tolerance:.0%}")
+        bound = {"degrees": f"{degrees:g} deg", "millivolts": f"{MILLIVOLTS:g} mV",
+                 "decibels": f"{DECIBELS:g} dB"}.get(furthest.kind, f"{tolerance:.0%}")
         raise AgreementError(f"{furthest.figure} at {furthest.where}: predicted {furthest.predicted:g}, "
                              f"simulated {furthest.simulated:g}, {furthest.text()} against {bound}")
     return rows

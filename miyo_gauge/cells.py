@@ -24,12 +24,13 @@ OTA_DEVICES = (
     ("miller_cap", "", {"plus": "first", "minus": "comp"}),
     ("nulling_resistor", "", {"plus": "comp", "minus": "out", "body": "vss"}),
 
-    # bias from ibias: the PMOS cascode gate, a PMOS source gate, and the NMOS cascode gates
-    # above the tail and vss
+    # bias from ibias: the PMOS cascode gate, a PMOS source gate behind a cascoded sink, and the NMOS
+    # cascode gates above the tail and vss
     ("bias_reference", "", {"d": "ibias", "g": "ibias", "s": "vss", "b": "vss"}),
     ("casp_sink", "", {"d": "casp", "g": "ibias", "s": "vss", "b": "vss"}),
     ("casp_diode", "", {"d": "casp", "g": "casp", "s": "vdd", "b": "vdd"}),
-    ("pbias_sink", "", {"d": "pbias", "g": "ibias", "s": "vss", "b": "vss"}),
+    ("pbias_cascode", "", {"d": "pbias", "g": "cass", "s": "pbias_low", "b": "vss"}),
+    ("pbias_sink", "", {"d": "pbias_low", "g": "ibias", "s": "vss", "b": "vss"}),
     ("pbias_diode", "", {"d": "pbias", "g": "pbias", "s": "vdd", "b": "vdd"}),
     ("casn_source", "", {"d": "casn", "g": "pbias", "s": "vdd", "b": "vdd"}),
     ("casn_diode", "", {"d": "casn", "g": "casn", "s": "tail", "b": "vss"}),

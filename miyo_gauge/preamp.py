@@ -1,7 +1,9 @@
 """Preamplifier sizer."""
 
+import functools
 import json
 import math
+import re
 import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
@@ -26,6 +28,8 @@ RPPD_HEAD = 0.86e-6
 NOISE_FREQUENCY = 1e6
 SOLVER_PASSES = 40
 SOLVER_TOLERANCE = 1e-5
+SUPPLY_STEP = 1e-2
+EPSILON_0 = 8.854e-12
 
 
 class SizingError(RuntimeError):
@@ -76,6 +80,7 @@ class Specification:
     bw: float
     startup: float
     recovery: float
+    psrr: float
     supplies: tuple
     source: float
     load: float
@@ -89,7 +94,8 @@ class Specification:
         rows = {row.get("name"): row for row in body.get("spec", []) if isinstance(row, dict)}
         if not rows:
             raise SizingError(f"{path}: no [[spec]] rows")
-        for name in ("vn_1meg", "in_1k_1meg", "in_1k_100k", "offset", "idd", "pulse", "pm", "bw", "startup", "recovery"):
+        for name in ("vn_1meg", "in_1k_1meg", "in_1k_100k", "offset", "idd", "pulse", "pm", "bw", "startup", "recovery",
+                     "psrr"):
             if name not in rows:
                 raise SizingError(f"{path}: no row {name!r}")
         include = body.get("include")
@@ -121,6 +127,7 @@ class Specification:
             bw=_limit(rows, "bw", "min", path) * 1e6,
             startup=_limit(rows, "startup", "max", path) * 1e-3,
             recovery=_limit(rows, "recovery", "max", path) * 1e-3,
+            psrr=_limit(rows, "psrr", "min", path),
             supplies=tuple(float(value) for value in supplies),
             source=_spice_value(noise_at["csrc"], "csrc", path),
             load=_spice_value(noise_at["cload"], "cload", path),
@@ -156,6 +163,35 @@ def kit_mismatch():
         raise SizingError(f"{path}: no {error.args[0]}") from None
 
 
+@functools.lru_cache(maxsize=None)
+def kit_overlap(device=NMOS):
+    """Gate-drain overlap capacitance per width of an lv device from the kit's PSP parameters, in F/m. The
+    parameters hold for the schematic (pre_layout = 1) at the typical oxide, because the tables store only the
+    intrinsic Cgd, which is a few percent of the overlap in saturation."""
+    path = spice.model_folder() / "sg13g2_moslv_parm.lib"
+    if not path.is_file():
+        raise SizingError(f"{path}: the kit's lv parameter library is missing")
+    model = f".model sg13g2_{device[5:]}_psp "
+    values, inside = {}, False
+    for line in path.read_text().splitlines():
+        if line.startswith(".model"):
+            inside = line.startswith(model)
+            continue
+        if inside:
+            for key, value in re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", line):
+                number = re.match(r"[-+]?\d[\d.]*(e[-+]?\d+)?", value.strip("'"), re.IGNORECASE)
+                if number:
+                    values[key.lower()] = float(number.group(0))
+    try:
+        permittivity, overlap, oxide = values["epsroxo"], values["lov"], values["toxovo"]
+    except KeyError as error:
+        raise SizingError(f"{path}: no {error.args[0]} in the model {model.split()[1]}") from None
+    if min(permittivity, overlap, oxide) <= 0:
+        raise SizingError(f"{path}: epsroxo, lov and toxovo of the model {model.split()[1]} must be positive, got "
+                          f"{permittivity:g}, {overlap:g} and {oxide:g}")
+    return EPSILON_0 * permittivity * overlap / oxide
+
+
 # operating points from the device tables
 
 class Tables:
@@ -173,7 +209,7 @@ class Tables:
 
 
 AXIS = np.asarray(gmid.GM_ID)
-SMALL_SIGNAL = ("gm", "gds", "gmb", "cgg", "cgs", "sid", "sfl", "ig")
+SMALL_SIGNAL = ("gm", "gds", "gmb", "cgg", "cgs", "cgd", "sid", "sfl", "ig")
 
 
 def _clamp_bias(vds, vsb):
@@ -253,13 +289,15 @@ def small_signal(table, device, point):
 
 # the OTA at one corner, supply and output level
 
-def solve(devices, tables, corner, vdd, out, bias_current):
-    """Node voltages and operating points, by substitution from ibias through every branch."""
+def solve(devices, tables, corner, vdd, out, bias_current, vcm=None, start=None):
+    """Node voltages and operating points, by substitution from ibias through every branch, with vcm at
+    mid-rail unless it is given, and from the node voltages of start where they are given."""
     nmos = tables(NMOS, corner["process"], corner["temp"])
     pmos = tables(PMOS, corner["process"], corner["temp"])
-    vcm = vdd / 2
-    volts = {"ibias": 0.45, "casp": vdd - 0.6, "pbias": vdd - 0.5, "casn": vcm + 0.25, "cass": 0.45, "tail": 0.15, "drain": 0.3,
-             "mirror": vdd - 0.5, "load": vdd - 0.2, "first": vdd - 0.5, "sink": 0.15}
+    vcm = vdd / 2 if vcm is None else vcm
+    volts = {"ibias": 0.45, "casp": vdd - 0.6, "pbias": vdd - 0.5, "pbias_low": 0.15, "casn": vcm + 0.25, "cass": 0.45,
+             "tail": 0.15, "drain": 0.3, "mirror": vdd - 0.5, "load": vdd - 0.2, "first": vdd - 0.5, "sink": 0.15}
+    volts.update(start or {})
     points = {}
     converged = False
     for _ in range(SOLVER_PASSES):
@@ -271,7 +309,10 @@ def solve(devices, tables, corner, vdd, out, bias_current):
         points["casp_sink"] = by_gate(nmos, devices["casp_sink"], volts["ibias"], volts["casp"], 0.0)
         points["casp_diode"] = by_current(pmos, devices["casp_diode"], points["casp_sink"].current, vdd - volts["casp"], 0.0)
         volts["casp"] = vdd - points["casp_diode"].vgs
-        points["pbias_sink"] = by_gate(nmos, devices["pbias_sink"], volts["ibias"], volts["pbias"], 0.0)
+        points["pbias_sink"] = by_gate(nmos, devices["pbias_sink"], volts["ibias"], volts["pbias_low"], 0.0)
+        points["pbias_cascode"] = by_current(nmos, devices["pbias_cascode"], points["pbias_sink"].current,
+                                             volts["pbias"] - volts["pbias_low"], volts["pbias_low"])
+        volts["pbias_low"] = volts["cass"] - points["pbias_cascode"].vgs
         points["pbias_diode"] = by_current(pmos, devices["pbias_diode"], points["pbias_sink"].current, vdd - volts["pbias"], 0.0)
         volts["pbias"] = vdd - points["pbias_diode"].vgs
         points["casn_source"] = by_gate(pmos, devices["casn_source"], vdd - volts["pbias"], vdd - volts["casn"], 0.0)
@@ -363,12 +404,16 @@ class Candidate:
     bias_length: float = 2e-6
     casp_gm_id: float = 5.0
     pbias_gm_id: float = 14.0
+    pbias_ratio: float = 1.0
+    pbias_cascode_length: float = 0.5e-6
+    pbias_cascode_gm_id: float = 24.0
 
     def label(self):
         return (f"pair {self.pair_area * 1e12:.0f} um2 L {self.pair_length * 1e6:g} um {self.pair_current * 1e6:.0f} uA, "
                 f"gm/ID of load {self.load_gm_id:g}, load cascode {self.load_cascode_gm_id:g}, "
                 f"cascode {self.cascode_gm_id:g}, casn {self.casn_gm_id:g}, casp {self.casp_gm_id:g}, "
-                f"cass {self.cass_gm_id:g}, second {self.second_current * 1e6:.0f} uA, Cc {self.miller_cap * 1e12:g} pF")
+                f"cass {self.cass_gm_id:g}, pbias sink {self.pbias_ratio:g}, second {self.second_current * 1e6:.0f} uA, "
+                f"Cc {self.miller_cap * 1e12:g} pF")
 
 
 GRID_STEP = 1e-8
@@ -434,7 +479,9 @@ def draw(candidate, tables, bias_current, pair_units):
         "bias_reference": reference,
         "casp_sink": ratioed(reference, 1.0),
         "casp_diode": casp_diode,
-        "pbias_sink": ratioed(reference, 1.0),
+        "pbias_cascode": mos(NMOS, width_for(nmos, candidate.pbias_cascode_gm_id, candidate.pbias_cascode_length,
+                                             bias_current * candidate.pbias_ratio, vsb=0.15), candidate.pbias_cascode_length),
+        "pbias_sink": ratioed(reference, candidate.pbias_ratio),
         "pbias_diode": pbias_diode,
         "casn_source": dict(pbias_diode),
         "casn_diode": mos(NMOS, width_for(nmos, candidate.casn_gm_id, candidate.cascode_length, bias_current, vds=0.5,
@@ -508,6 +555,24 @@ def loop_response(first_gain, second_gain, gm_in, gm_second, first_resistance, c
     return crossover, margin, bandwidth
 
 
+def supply_rejection(devices, tables, corner, vdd, bias_current, volts, pair, sum_c, feedback, overlap):
+    """psrr at 10 kHz by hand, in dB: the nodes' follow of vdd from a second solve with vdd raised and vcm
+    held, carried into in through the in device's gate-drain capacitance (overlap included) from its drain
+    and its gate-source capacitance from the tail, and out through C_F, against the gain from vcm to out."""
+    vcm = vdd / 2
+    raised, _, converged = solve(devices, tables, corner, vdd + SUPPLY_STEP, vcm, bias_current, vcm, volts)
+    follow = {node: (raised[node] - volts[node]) / SUPPLY_STEP for node in volts}
+    gate_drain = abs(pair["cgd"]) + overlap * devices["input_pair"]["total_width"]
+    charge = gate_drain * follow["drain"] + pair["cgs"] * follow["tail"]
+    supply_gain = max(abs(charge) / feedback, 1e-30)
+
+    # with in following vcm the tail follows too, so the in device's Cgs carries nothing
+    common_gain = (sum_c - pair["cgs"] + overlap * devices["input_pair"]["total_width"]) / feedback
+    return {"psrr_db": 20 * math.log10(common_gain / supply_gain), "supply_gain": supply_gain,
+            "common_gain": common_gain, "follow": {node: follow[node] for node in ("pbias", "casn", "drain", "tail")},
+            "converged": converged}
+
+
 def evaluate(devices, tables, corner, vdd, spec, choices, bias_current, levels=(0.0, -OUT_SWING, OUT_SWING)):
     """Every figure of the OTA at one corner and supply, the gain at the output's rest and extremes."""
     vcm = vdd / 2
@@ -568,6 +633,9 @@ def evaluate(devices, tables, corner, vdd, spec, choices, bias_current, levels=(
     # the OTA's own gain bench drives the load alone
     gbw, _, _ = loop_response(*stages, spec.load, c_miller, r_null, beta=1.0, **poles)
     crossover, phase_margin, bandwidth = loop_response(*stages, c_load, c_miller, r_null, beta=loop_beta, **poles)
+    rejection = supply_rejection(devices, tables, corner, vdd, bias_current, volts, pair, sum_c, feedback,
+                                 kit_overlap())
+    result["converged"] = result["converged"] and rejection["converged"]
     supply = (bias_current + values["casp_diode"]["id"] + values["pbias_diode"]["id"] + values["casn_source"]["id"]
               + values["cass_source"]["id"]
               + 2 * pair["id"] + stage["id"])
@@ -579,7 +647,7 @@ def evaluate(devices, tables, corner, vdd, spec, choices, bias_current, levels=(
         "sum_c": sum_c, "beta": feedback / sum_c, "loop_beta": loop_beta, "cin": pair["cgg"], "gate_current": pair["ig"], "supply": supply,
         "cgs_in": pair["cgs"], "white_in": pair["sid"] / gm_in**2, "flicker_in": pair["sfl"] / gm_in**2,
         "volts": volts, "systematic": (volts["first"] - volts["mirror"]) / first,
-        "pair": pair, "load": load,
+        "pair": pair, "load": load, "psrr_db": rejection["psrr_db"], "supply_follow": rejection["follow"],
     })
     return result
 
@@ -654,7 +722,7 @@ def offset_sigma(devices, result, mismatch):
 
 
 FIRST_STAGE = ("input_pair", "input_cascode", "input_cascode_b", "load_mirror", "load_cascode", "load_cascode_b",
-               "tail_source", "bias_reference", "casp_sink", "casp_diode", "pbias_sink", "pbias_diode",
+               "tail_source", "bias_reference", "casp_sink", "casp_diode", "pbias_cascode", "pbias_sink", "pbias_diode",
                "casn_source", "casn_diode")
 
 
@@ -686,6 +754,7 @@ class Judge:
             "recovery": (spec.recovery, spec.recovery * (1 - corner), LESS),
             "bw": (spec.bw, spec.bw * (1 + corner), MORE),
             "ota_gain": (gain_floor_db, gain_floor_db + 20 * math.log10(1 + corner), MORE),
+            "psrr": (spec.psrr, spec.psrr + 20 * math.log10(1 + corner), MORE),
             "phase_margin": (spec.pm, spec.pm + degrees, MORE),
             "saturation": (0.0, 0.0, MORE),
             "load_vsg": (choice(choices, "ota", "load_vsg_max"), choice(choices, "ota", "load_vsg_max"), LESS),
@@ -746,7 +815,7 @@ def assess(job):
     levels = (0.0, -OUT_SWING, OUT_SWING) if full else (0.0,)
     mismatch = kit_mismatch()
     results = []
-    least_margin = math.inf
+    least_margin = least_psrr = math.inf
     for corner, vdd in _ordered(spec):
         result = evaluate(devices, tables, corner, vdd, spec, choices, bias, levels)
         results.append((corner, vdd, result))
@@ -756,6 +825,7 @@ def assess(job):
         margins = {key: value for key, value in result["margins"].items() if full or key[0] in FIRST_STAGE}
         (device, level), worst = min(margins.items(), key=lambda item: item[1])
         least_margin = min(least_margin, worst if result["converged"] else -math.inf)
+        least_psrr = min(least_psrr, result["psrr_db"] if result["converged"] else -math.inf)
         if centring:
             continue
         judge.note("saturation", worst if result["converged"] else -math.inf, f"{device} at out {level}, {where}")
@@ -763,6 +833,7 @@ def assess(job):
             stage, value = largest_vsg(result)
             judge.note("load_vsg", value, f"the {stage} at {where}")
         judge.note("vn_1meg", result["vn_1meg"], where)
+        judge.note("psrr", result["psrr_db"], where)
         judge.note("idd", result["supply"] + servo_supply, where)
         if corner["name"] in ("ss_cold", "ss_hot") and vdd == min(spec.supplies):
             judge.note("offset", 3 * offset_sigma(devices, result, mismatch), where)
@@ -782,7 +853,7 @@ def assess(job):
     failure = "centring only" if centring else judge.failed
     return {"candidate": candidate, "devices": devices, "failure": failure, "figures": figures,
             "blocked": None if centring else judge.failed, "misses": judge.misses, "full": full,
-            "evaluated": len(results), "least_margin": least_margin}
+            "evaluated": len(results), "least_margin": least_margin, "least_psrr": least_psrr}
 
 
 def summarise(devices, results, spec, choices, gain_floor_db, mismatch):
@@ -813,6 +884,7 @@ def summarise(devices, results, spec, choices, gain_floor_db, mismatch):
         keep("supply", result["supply"], where)
         keep("gate_current", rows["gate_current"], where)
         keep("ota_gain", min(result["gain_db"].values()), where, greatest=False)
+        keep("psrr", result["psrr_db"], where, greatest=False)
         keep("gbw", result["gbw"], where, greatest=False)
         if result["phase_margin"] is not None:
             keep("phase_margin", result["phase_margin"], where, greatest=False)
@@ -906,7 +978,7 @@ def grid(choices, ranges):
     if not isinstance(search, dict):
         raise SizingError("search: missing from the design choices")
     for key in ("nominal_pair", "load_gm_id", "casn_gm_id", "casp_gm_id", "cascode_gm_id", "load_cascode_gm_id",
-                "cass_gm_id", "mirror_gm_id", "sink_cascode_gm_id"):
+                "cascode_length", "pbias_ratio", "cass_gm_id", "mirror_gm_id", "sink_cascode_gm_id"):
         values = search.get(key)
         if not isinstance(values, list) or not values:
             raise SizingError(f"search.{key}: expected a list of values")
@@ -918,10 +990,11 @@ def grid(choices, ranges):
     nominal = Candidate(length, area, current, search["load_gm_id"][0], search["casn_gm_id"][0],
                         ranges["second_current"][0].value, search["cass_gm_id"][0], _positive_step(search, "miller_cap_step"))
     centring = [replace(nominal, load_gm_id=load, casn_gm_id=casn, casp_gm_id=casp, cascode_gm_id=cascode,
-                        load_cascode_gm_id=upper)
+                        load_cascode_gm_id=upper, cascode_length=cascode_length, pbias_ratio=ratio)
                 for load in search["load_gm_id"] for casn in search["casn_gm_id"]
                 for casp in search["casp_gm_id"] for cascode in search["cascode_gm_id"]
-                for upper in search["load_cascode_gm_id"]]
+                for upper in search["load_cascode_gm_id"] for cascode_length in search["cascode_length"]
+                for ratio in search["pbias_ratio"]]
     low, high = (bound.value for bound in ranges["pair_area"])
     areas = [area_step * index for index in range(math.ceil(low / area_step - 1e-9), math.floor(high / area_step + 1e-9) + 1)]
     if not areas:
@@ -995,12 +1068,14 @@ def search(spec, choices, folder, gain_floor_db, jobs=1, report=print, offset_li
         counts["corner_points"] += sum(outcome["evaluated"] for outcome in outcomes)
         return outcomes
 
-    # centre the bias: the settings whose worst first-stage margin is largest on the nominal pair
+    # centre the bias: the settings whose worst first-stage margin is largest on the nominal pair, those that
+    # meet the psrr target first
     report(f"size: centring pass, {len(centring)} bias settings of the first stage on the nominal pair")
     centred = run(centring, None)
-    kept_settings = sorted(centred, key=lambda outcome: -_margin_of(outcome))[:choice(choices, "search", "centred_settings")]
-    report("size: kept " + ", ".join(f"{outcome['candidate'].label()} ({_margin_of(outcome) * 1e3:+.0f} mV)"
-                                      for outcome in kept_settings))
+    kept_settings = sorted(centred, key=lambda outcome: centring_rank(outcome, judge))
+    kept_settings = kept_settings[:choice(choices, "search", "centred_settings")]
+    report("size: kept " + ", ".join(f"{outcome['candidate'].label()} ({_margin_of(outcome) * 1e3:+.0f} mV, "
+                                      f"psrr {outcome['least_psrr']:.1f} dB)" for outcome in kept_settings))
 
     # each pair length and area on each kept setting, from the least current up
     pairs = {(index, length, area): [replace(outcome["candidate"], pair_length=length, pair_area=area, pair_current=current)
@@ -1091,8 +1166,14 @@ def _margin_of(outcome):
     return outcome["least_margin"]
 
 
+def centring_rank(outcome, judge):
+    """Sort key of a centring candidate: those whose least psrr meets its target first, then the largest margin,
+    then the label, so that equals keep one order."""
+    return (judge.shortfall("psrr", outcome["least_psrr"]) > 0, -_margin_of(outcome), outcome["candidate"].label())
+
+
 UNITS = {"vn_1meg": (1e9, "nV/rtHz"), "load_vsg": (1, "V"), "in_1k_1meg": (1e12, "pA rms"), "in_1k_100k": (1e12, "pA rms"),
-         "offset": (1e3, "mV"), "ota_gain": (1, "dB"), "phase_margin": (1, "deg"), "saturation": (1e3, "mV"),
+         "offset": (1e3, "mV"), "ota_gain": (1, "dB"), "psrr": (1, "dB"), "phase_margin": (1, "deg"), "saturation": (1e3, "mV"),
          "idd": (1e3, "mA"), "bw": (1e-6, "MHz"), "startup": (1e3, "ms"), "recovery": (1e3, "ms")}
 REFUSAL_CANDIDATES = 8
 
@@ -1236,7 +1317,8 @@ def _simulate(job):
 CONFIRMED = {"otagain": ("gain_db", "gain_mid_db", "gain_low_db", "gain_high_db", "gbw_mhz"),
              "otanoise": ("vn_1meg_nv",), "op": ("input_gm", "supply_current"), "admittance": ("gp_ns", "cf_pf", "wi_rad"),
              "range": ("range_out_mv", "range_in_mv"),
-             "noise": ("in_1k_1meg_pa", "in_1k_100k_pa", "in_10k_fa"), "loop": ("pm_deg", "ugf_mhz", "bw_mhz")}
+             "noise": ("in_1k_1meg_pa", "in_1k_100k_pa", "in_10k_fa"), "loop": ("pm_deg", "ugf_mhz", "bw_mhz"),
+             "psrr": ("psrr_10k_db",)}
 
 
 SERVO_SAMPLES = 40
@@ -1264,7 +1346,7 @@ def confirm(devices, bias_current, spec, corners, build, jobs=1, report=print, p
     benches = ["otagain", "otanoise", "op"]
     if preamp is not None:
         decks.update({path.stem.split("_")[-1]: path.read_text().splitlines() for path in drawn["preamp benches"]})
-        benches += ["noise", "loop", "range"]
+        benches += ["noise", "loop", "range", "psrr"]
     jobs_list, keys = [], []
     for corner, vdd in corners:
         tag = f"{corner['name']}_{vdd:g}"
@@ -1275,7 +1357,7 @@ def confirm(devices, bias_current, spec, corners, build, jobs=1, report=print, p
                 body = range_deck(bias_current, leakage)
             else:
                 body = decks[bench][1:]
-            netlist = drawn["preamp netlist"] if bench in ("noise", "loop", "range") else drawn["netlist"]
+            netlist = drawn["preamp netlist"] if bench in ("noise", "loop", "range", "psrr") else drawn["netlist"]
             lines = [f"* {bench} of the sizer's candidate at {tag}"] + header(corner, vdd, netlist, spec) + body
             jobs_list.append((bench, lines, str(Path(build) / "runs" / f"{tag}_{bench}")))
             keys.append(("point", corner["name"], vdd))
@@ -1414,13 +1496,13 @@ def servo_saturated(choices, preamp):
 
 # every OTA device but the dummies works in saturation
 SATURATED = ("input_pair", "input_cascode", "load_cascode", "load_mirror", "tail_source", "second_stage",
-             "output_cascode", "output_sink", "bias_reference", "casp_sink", "casp_diode", "pbias_sink", "pbias_diode",
-             "casn_source", "casn_diode", "cass_source", "cass_diode")
+             "output_cascode", "output_sink", "bias_reference", "casp_sink", "casp_diode", "pbias_cascode", "pbias_sink",
+             "pbias_diode", "casn_source", "casn_diode", "cass_source", "cass_diode")
 
 DEVICE_ORDER = ("input_pair", "input_dummy", "input_cascode", "load_cascode", "load_mirror", "tail_source",
                 "second_stage", "output_cascode", "output_sink", "miller_cap", "nulling_resistor", "bias_reference",
-                "casp_sink", "casp_diode", "pbias_sink", "pbias_diode", "casn_source", "casn_diode", "cass_source",
-                "cass_diode")
+                "casp_sink", "casp_diode", "pbias_cascode", "pbias_sink", "pbias_diode", "casn_source", "casn_diode",
+                "cass_source", "cass_diode")
 
 
 def significant(value, digits=4):
@@ -1443,6 +1525,7 @@ def predicted_figures(result, model_rows, budget_rows):
     return {"input_gm": result["gm_in"], "gbw_mhz": result["gbw"] / 1e6, "gain_mid_db": result["gain_db"]["rest"],
             "gain_low_db": result["gain_db"]["low"], "gain_high_db": result["gain_db"]["high"],
             "gain_db": min(result["gain_db"].values()), "vn_1meg_nv": result["vn_1meg"] * 1e9,
+            "psrr_10k_db": result["psrr_db"],
             "supply_current": result["supply"], "pm_deg": result["phase_margin"],
             "ugf_mhz": result["crossover"] / 1e6, "bw_mhz": result["bandwidth"] / 1e6,
             "in_1k_1meg_pa": model_rows["in_1k_1meg"] * 1e12, "in_1k_100k_pa": model_rows["in_1k_100k"] * 1e12,
@@ -1483,10 +1566,10 @@ def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", 
     preamp = size_servo(preamp_devices(choices), spec, choices,
                         figures["budget"]["servo_conductance"] * (1 - choice(choices, "margins", "corner")))
 
-    # confirm at tt and at the worst predicted corners of noise, gain and phase margin
+    # confirm at tt and at the worst predicted corners of noise, gain, phase margin and psrr
     lowest = min(spec.supplies)
     named = {(corner["name"], vdd): (corner, vdd) for corner in spec.corners for vdd in spec.supplies}
-    worst = {row: figures["worst"][row][1] for row in ("vn_1meg", "ota_gain", "in_1k_1meg", "phase_margin")}
+    worst = {row: figures["worst"][row][1] for row in ("vn_1meg", "ota_gain", "in_1k_1meg", "phase_margin", "psrr")}
     points = [("tt", lowest)]
     for where in worst.values():
         name, vdd = where.split()[0], float(where.split()[1])
@@ -1557,7 +1640,7 @@ def size(limits="signoff/preamp.limits.toml", choices_path="specs/preamp.toml", 
     body["runs"] = {
         "predicted": "device tables of build/gmid through the sizer's operating-point solution, every corner and supply",
         "simulated": "ngspice on the candidate's schematic netlists: the OTA's otagain and otanoise benches and an "
-                     "operating point, and the preamplifier's noise and loop benches, its input admittance at 30 Hz and "
+                     "operating point, and the preamplifier's noise, loop and psrr benches, its input admittance at 30 Hz and "
                      "300 Hz, and its operating point with three times the leakage drawn out of in, "
                      f"at {', '.join(table)}; the servo's admittance at every corner and supply and on "
                      f"{len(servo['samples'])} fixed-seed mismatch samples at tt and {lowest:g} V",

@@ -1,12 +1,15 @@
 """pbias sink against the pbias diode."""
 
-from miyo_gauge import spice, writers
+from miyo_gauge import preamp, spice, writers
 
-from .common import BUILD, DESIGN, StudyError, announce, figures, header, instance, load, powered, probe, report
+from .common import (BUILD, DESIGN, ROOT, SUPPLY, StudyError, announce, figures, header, instance, load, powered, probe,
+                     report, typical)
 
 STUDY = "pbias_sink"
 RIPPLE_HZ = 10e3
-RAW = ("sink_gds", "diode_gm", "diode_gds", "pbias_ac")
+CONDUCTANCES = ("sink_gds", "cascode_gm", "cascode_gmb", "cascode_gds", "diode_gm", "diode_gds")
+NODES = ("pbias", "casn", "drain_a", "tail")
+RAW = CONDUCTANCES + tuple(f"{node}_ac" for node in NODES)
 
 
 def follow(diode_gm, diode_gds, sink_gds):
@@ -16,13 +19,27 @@ def follow(diode_gm, diode_gds, sink_gds):
     return (diode_gm + diode_gds) / (diode_gm + diode_gds + sink_gds)
 
 
+def cascoded(cascode_gm, cascode_gmb, cascode_gds, sink_gds):
+    """The output conductance of the sink under its cascode."""
+    if min(cascode_gm, cascode_gmb, cascode_gds, sink_gds) < 0 or min(cascode_gds, sink_gds) <= 0:
+        raise StudyError(f"conductances {cascode_gm:g}, {cascode_gmb:g}, {cascode_gds:g}, {sink_gds:g} S "
+                         "cannot be right")
+    upper = {"gm": cascode_gm, "gmb": cascode_gmb, "gds": cascode_gds}
+    return 1 / preamp.cascode_resistance(upper, {"gds": sink_gds})
+
+
 def deck(netlist, point):
     # find the OTA and its bias devices by name
     ota, _ = instance(netlist, "preamp", model="preamp_ota")
     path = f"xdut.{ota}"
-    sink = probe(netlist, path, "preamp_ota", "pbias_sink", "gds")
-    diode_gm = probe(netlist, path, "preamp_ota", "pbias_diode", "gm")
-    diode_gds = probe(netlist, path, "preamp_ota", "pbias_diode", "gds")
+    probes = {
+        "sink_gds": probe(netlist, path, "preamp_ota", "pbias_sink", "gds"),
+        "cascode_gm": probe(netlist, path, "preamp_ota", "pbias_cascode", "gm"),
+        "cascode_gmb": probe(netlist, path, "preamp_ota", "pbias_cascode", "gmb"),
+        "cascode_gds": probe(netlist, path, "preamp_ota", "pbias_cascode", "gds"),
+        "diode_gm": probe(netlist, path, "preamp_ota", "pbias_diode", "gm"),
+        "diode_gds": probe(netlist, path, "preamp_ota", "pbias_diode", "gds"),
+    }
 
     # power the cell as the op bench does, with the ripple on vdd alone
     return "\n".join([
@@ -32,13 +49,11 @@ def deck(netlist, point):
         ".control",
         "set num_threads=1",
         "op",
-        f"let sink_gds = {sink}",
-        f"let diode_gm = {diode_gm}",
-        f"let diode_gds = {diode_gds}",
-        "print sink_gds diode_gm diode_gds",
+        *(f"let {name} = {text}" for name, text in probes.items()),
+        "print " + " ".join(CONDUCTANCES),
         f"ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}",
-        f"let pbias_ac = mag(v({path}.pbias))",
-        "print pbias_ac",
+        *(f"let {node}_ac = real(v({path}.{node}))" for node in NODES),
+        "print " + " ".join(f"{node}_ac" for node in NODES),
         ".endc",
         ".end",
     ]) + "\n"
@@ -46,14 +61,33 @@ def deck(netlist, point):
 
 def study(log):
     raw = figures(log, RAW)
-    return {
+    sink = cascoded(raw["cascode_gm"], raw["cascode_gmb"], raw["cascode_gds"], raw["sink_gds"])
+    values = {
         "pbias_sink_gds_us": raw["sink_gds"] * 1e6,
+        "pbias_cascoded_sink_ns": sink * 1e9,
         "pbias_diode_gm_us": raw["diode_gm"] * 1e6,
         "pbias_diode_gds_us": raw["diode_gds"] * 1e6,
-        "diode_gm_over_sink_gds": raw["diode_gm"] / raw["sink_gds"],
-        "pbias_per_vdd_hand": follow(raw["diode_gm"], raw["diode_gds"], raw["sink_gds"]),
-        "pbias_per_vdd_10k": raw["pbias_ac"],
+        "diode_gm_over_sink": raw["diode_gm"] / sink,
+        "pbias_per_vdd_hand": follow(raw["diode_gm"], raw["diode_gds"], sink),
     }
+    values.update({f"{node}_per_vdd_10k": raw[f"{node}_ac"] for node in NODES})
+    return values
+
+
+def sizer(point):
+    """The sizer's follow of each node from two solves with vdd apart and vcm held, at the study's corner."""
+    corner, _ = typical()
+    devices = point["cells"]["preamp_ota"]["devices"]
+    bias = point["cells"]["preamp_ota"]["bias_current"]
+    tables = preamp.Tables(str(ROOT / "build" / "gmid"))
+    vcm = SUPPLY / 2
+    volts, _, converged = preamp.solve(devices, tables, corner, SUPPLY, vcm, bias, vcm)
+    raised, _, raised_converged = preamp.solve(devices, tables, corner, SUPPLY + preamp.SUPPLY_STEP, vcm, bias, vcm,
+                                               volts)
+    if not (converged and raised_converged):
+        raise StudyError("the sizer's operating-point solution did not converge")
+    names = {"pbias": "pbias", "casn": "casn", "drain_a": "drain", "tail": "tail"}
+    return {f"{node}_per_vdd_sizer": (raised[name] - volts[name]) / preamp.SUPPLY_STEP for node, name in names.items()}
 
 
 def main():
@@ -66,9 +100,10 @@ def main():
     netlist = views["preamp netlist"]
     print(f"drew {netlist}", flush=True)
 
-    # run the operating point and the ripple
+    # run the operating point and the ripple, then the sizer's solution beside it
     log = spice.run(deck(netlist, point), folder / "run", name=STUDY)
     report(study(log))
+    report(sizer(point))
 
 
 if __name__ == "__main__":

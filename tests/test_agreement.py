@@ -11,7 +11,7 @@ from conftest import DESIGN
 
 SIMULATED = {"input_gm": 2.0e-3, "gbw_mhz": 40.0, "gain_mid_db": 90.0, "gain_db": 84.0, "vn_1meg_nv": 5.0,
              "in_1k_1meg_pa": 50.0, "in_1k_100k_pa": 4.0, "in_10k_fa": 9.5, "ugf_mhz": 6.0, "bw_mhz": 11.0,
-             "pm_deg": 62.0, "gp_ns": 0.23, "sat_margin_mv": 40.0}
+             "pm_deg": 62.0, "gp_ns": 0.23, "sat_margin_mv": 40.0, "psrr_10k_db": 41.0}
 
 
 def figures(**predicted):
@@ -47,7 +47,8 @@ def test_gain_is_compared_as_a_linear_ratio(figure, shift, fails):
         agreement.check(case)
 
 
-@pytest.mark.parametrize("figure, bound, unit", [("pm_deg", 3.0, "deg"), ("sat_margin_mv", 12.0, "mV")])
+@pytest.mark.parametrize("figure, bound, unit", [("pm_deg", 3.0, "deg"), ("sat_margin_mv", 12.0, "mV"),
+                                                 ("psrr_10k_db", 3.0, "dB")])
 @pytest.mark.parametrize("past, fails", [(1.0033, True), (-1.0033, True), (0.9967, False), (-0.9967, False)])
 def test_absolute_figure_just_past_and_just_inside_its_bound(figure, bound, unit, past, fails):
     case = figures(**{figure: SIMULATED[figure] + past * bound})
@@ -78,11 +79,35 @@ def test_degrees_and_ratios_are_ranked_by_their_own_bounds_in_both_orders():
         agreement.check(order)
 
 
+def test_psrr_a_factor_of_two_apart_fails_in_both_directions():
+    for shift in (6.02, -6.02):
+        with pytest.raises(AgreementError, match="psrr_10k_db"):
+            agreement.check(figures(psrr_10k_db=SIMULATED["psrr_10k_db"] + shift))
+
+
+def test_decibels_and_ratios_are_ranked_by_their_own_bounds_in_both_orders():
+    # 2.9 dB is 97 % of its bound and 18 % is 90 % of its own
+    level = {"predicted": dict(SIMULATED, psrr_10k_db=SIMULATED["psrr_10k_db"] - 2.9), "simulated": dict(SIMULATED)}
+    ratio = {"predicted": dict(SIMULATED, gbw_mhz=SIMULATED["gbw_mhz"] * 1.18), "simulated": dict(SIMULATED)}
+    for order in ({"ss_hot 1.08 V": level, "tt 1.08 V": ratio}, {"tt 1.08 V": ratio, "ss_hot 1.08 V": level}):
+        picked = agreement.worst(agreement.compare(order))
+        assert (picked.where, picked.figure) == ("ss_hot 1.08 V", "psrr_10k_db")
+        assert picked.text() == "-2.90 dB"
+
+
 @pytest.mark.parametrize("value", [None, "5.0", float("nan"), float("inf"), True])
 def test_missing_or_garbled_figure_fails(value):
     case = figures()
     case["tt 1.08 V"]["simulated"]["vn_1meg_nv"] = value
     with pytest.raises(AgreementError, match="vn_1meg_nv"):
+        agreement.check(case)
+
+
+@pytest.mark.parametrize("value", [None, "41.0", float("nan"), False])
+def test_missing_or_garbled_psrr_fails(value):
+    case = figures()
+    case["tt 1.08 V"]["predicted"]["psrr_10k_db"] = value
+    with pytest.raises(AgreementError, match="predicted psrr_10k_db"):
         agreement.check(case)
 
 

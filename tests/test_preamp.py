@@ -77,6 +77,30 @@ def test_kit_mismatch_coefficients():
     assert mismatch[preamp.PMOS]["vt"] == pytest.approx(2.2e-9)
 
 
+def test_kit_overlap_by_hand():
+    # epsilon_0 3.9 lov/toxovo of the kit's lv NMOS, 29.423 nm over 2.2404 nm
+    assert preamp.kit_overlap() == pytest.approx(8.854e-12 * 3.9 * 29.423e-9 / 2.2404e-9, rel=1e-6)
+    assert preamp.kit_overlap(preamp.PMOS) == pytest.approx(8.854e-12 * 3.9 * 25.254e-9 / 1.9704e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (None, "parameter library is missing"),
+    (("toxovo", "toxovx"), "no toxovo in the model sg13g2_lv_nmos_psp"),
+    (("lov           =  '2.9423e-08", "lov           =  '0.0e-08"), "must be positive"),
+])
+def test_kit_overlap_of_a_missing_or_garbled_library(tmp_path, monkeypatch, edit, message):
+    source = preamp.spice.model_folder() / "sg13g2_moslv_parm.lib"
+    if edit is not None:
+        (tmp_path / source.name).write_text(source.read_text().replace(*edit))
+    monkeypatch.setattr(preamp.spice, "model_folder", lambda: tmp_path)
+    preamp.kit_overlap.cache_clear()
+    try:
+        with pytest.raises(SizingError, match=message):
+            preamp.kit_overlap()
+    finally:
+        preamp.kit_overlap.cache_clear()
+
+
 def test_offset_sigma_by_hand():
     mismatch = {preamp.NMOS: {"vt": 3.9e-9, "beta": 0.0}, preamp.PMOS: {"vt": 2.2e-9, "beta": 0.0}}
     devices = {"input_pair": {"total_width": 200e-6, "length": 1e-6}, "load_mirror": {"total_width": 50e-6, "length": 2e-6}}
@@ -96,11 +120,13 @@ class TestJudge:
         assert judge.targets["vn_1meg"] == pytest.approx(5.4e-9)
         assert judge.targets["offset"] == pytest.approx(3.5e-3)
         assert judge.targets["ota_gain"] == pytest.approx(80.4 + 20 * math.log10(1.1))
+        assert judge.targets["psrr"] == pytest.approx(40.0 + 20 * math.log10(1.1))
 
     @pytest.mark.parametrize("row, inside, outside", [
         ("vn_1meg", 5.399e-9, 5.401e-9),
         ("in_1k_100k", 5.399e-12, 5.401e-12),
         ("ota_gain", 81.23, 81.22),
+        ("psrr", 40.83, 40.82),
         ("saturation", 0.0, -1e-6),
         ("load_vsg", 0.65, 0.6501),
         ("phase_margin", 60.0, 59.99),
@@ -270,11 +296,67 @@ def test_gm_id_look_up_inverts_the_current():
     assert not preamp.by_current(table, device, 1.0, 0.3, 0.1).ok
 
 
+def committed_corner(spec, name, vdd):
+    corner = next(corner for corner in spec.corners if corner["name"] == name)
+    return corner, vdd
+
+
+@pytest.mark.parametrize("name, vdd", [("tt", 1.08), ("ss_hot", 1.08), ("ff_hot", 1.2)])
+def test_psrr_by_hand_from_the_follows(committed, spec, choices, name, vdd):
+    corner, vdd = committed_corner(spec, name, vdd)
+    body = committed["cells"]["preamp_ota"]
+    devices, bias = body["devices"], body["bias_current"]
+    tables = preamp.Tables(TABLES)
+    result = preamp.evaluate(devices, tables, corner, vdd, spec, choices, bias, (0.0,))
+    follow = result["supply_follow"]
+
+    # the charge into in from the drain and the tail, out through C_F, against sum_C less Cgs over C_F
+    pair = result["pair"]
+    overlap = preamp.kit_overlap() * devices["input_pair"]["total_width"]
+    feedback = choices["feedback"]["capacitor"] * preamp.CAP_SCALE[corner["cap"]]
+    supply = abs((abs(pair["cgd"]) + overlap) * follow["drain"] + pair["cgs"] * follow["tail"]) / feedback
+    common = (result["sum_c"] - pair["cgs"] + overlap) / feedback
+    print(f"{name} {vdd:g} V: pbias {follow['pbias']:.3f}, casn {follow['casn']:.4f}, drain {follow['drain']:.4f}, "
+          f"tail {follow['tail']:.4f} V/V, psrr {result['psrr_db']:.2f} dB")
+    assert result["psrr_db"] == pytest.approx(20 * math.log10(common / supply), abs=1e-9)
+
+    # the cascoded sink holds pbias to vdd, so the pair's drain follows less than a tenth of the ripple
+    assert 0.98 < follow["pbias"] <= 1.0
+    assert abs(follow["drain"]) < 0.1
+
+
+def test_psrr_follows_from_a_raised_supply_with_vcm_held(committed, spec, choices):
+    corner, vdd = committed_corner(spec, "tt", 1.08)
+    body = committed["cells"]["preamp_ota"]
+    tables = preamp.Tables(TABLES)
+    volts, _, _ = preamp.solve(body["devices"], tables, corner, vdd, vdd / 2, body["bias_current"], vdd / 2)
+    raised, _, _ = preamp.solve(body["devices"], tables, corner, vdd + 0.01, vdd / 2, body["bias_current"], vdd / 2)
+    result = preamp.evaluate(body["devices"], tables, corner, vdd, spec, choices, body["bias_current"], (0.0,))
+    for node in ("pbias", "casn", "drain", "tail"):
+        assert result["supply_follow"][node] == pytest.approx((raised[node] - volts[node]) / 0.01, abs=2e-3), node
+
+
+def test_centring_puts_the_psrr_target_before_the_margin_in_both_orders(spec, choices):
+    judge = preamp.Judge(spec, choices, 80.4)
+
+    def outcome(label, margin, psrr):
+        return {"candidate": type("Shown", (), {"label": lambda self: label})(), "least_margin": margin,
+                "least_psrr": psrr}
+
+    wide_but_noisy = outcome("a", 0.030, 40.82)
+    narrow_and_quiet = outcome("b", 0.005, 40.84)
+    wider_and_quiet = outcome("c", 0.010, 45.0)
+    for order in ([wide_but_noisy, narrow_and_quiet, wider_and_quiet], [wider_and_quiet, narrow_and_quiet, wide_but_noisy]):
+        ranked = sorted(order, key=lambda item: preamp.centring_rank(item, judge))
+        assert [item["candidate"].label() for item in ranked] == ["c", "b", "a"]
+
+
 def test_committed_design_point_meets_its_targets(committed):
     body = committed["cells"]["preamp_ota"]
     worst = body["worst"]
     assert worst["vn_1meg"]["value"] <= 5.4e-9
     assert worst["ota_gain"]["value"] >= 80.4 + 20 * math.log10(1.1)
+    assert worst["psrr"]["value"] >= 40.0 + 20 * math.log10(1.1)
     assert committed["budgets"]["gain_target_db"] <= preamp.gain_floor(ROOT / "signoff" / "preamp.toml") + 1e-9
     assert body["runs"]["simulated"].startswith("ngspice")
     budget = committed["budgets"]

@@ -22,16 +22,23 @@ XMsink_out in sink_gate vss vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1
 XCfeedback_cap in fb cap_cmim w=9.95u l=9.95u m=1
 .ends
 .subckt preamp_ota vdd vss inp inn out ibias
-XMpbias_sink pbias ibias vss vss sg13_lv_nmos w=32.11u l=1u ng=13 m=1
+XMpbias_cascode pbias cass pbias_low vss sg13_lv_nmos w=13.4u l=0.5u ng=3 m=1
+XMpbias_sink pbias_low ibias vss vss sg13_lv_nmos w=44.45u l=1u ng=18 m=1
 XMpbias_diode pbias pbias vdd vdd sg13_lv_pmos w=34.16u l=2u ng=7 m=1
 .ends
 """
 LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 sink_gds = 8.700000e-06
+cascode_gm = 3.000000e-04
+cascode_gmb = 6.000000e-05
+cascode_gds = 6.000000e-06
 diode_gm = 1.680000e-04
 diode_gds = 0.000000e+00
 No. of Data Rows : 1
-pbias_ac = 9.500000e-01
+pbias_ac = 9.950000e-01
+casn_ac = 1.800000e-02
+drain_a_ac = 6.000000e-02
+tail_ac = 3.000000e-03
 """
 
 
@@ -47,14 +54,14 @@ def netlist(tmp_path):
 def test_figures_reads_each_printed_name():
     values = common.figures(LOG, ("sink_gds", "diode_gm", "diode_gds", "pbias_ac"))
     print(values)
-    assert values == {"sink_gds": 8.7e-6, "diode_gm": 1.68e-4, "diode_gds": 0.0, "pbias_ac": 0.95}
+    assert values == {"sink_gds": 8.7e-6, "diode_gm": 1.68e-4, "diode_gds": 0.0, "pbias_ac": 0.995}
 
 
 @pytest.mark.parametrize("log, message", [
     ("", "printed no"),
-    (LOG.replace("pbias_ac = 9.500000e-01", ""), "printed no pbias_ac"),
-    (LOG.replace("9.500000e-01", "ten"), "garbled"),
-    (LOG.replace("9.500000e-01", "nan"), "nan"),
+    (LOG.replace("pbias_ac = 9.950000e-01", ""), "printed no pbias_ac"),
+    (LOG.replace("9.950000e-01", "ten"), "garbled"),
+    (LOG.replace("9.950000e-01", "nan"), "nan"),
     (LOG + "sink_gds = 1e-6\n", "twice"),
 ])
 def test_figures_refuses_a_missing_or_garbled_run(log, message):
@@ -85,7 +92,9 @@ def test_decks_name_the_devices_of_the_committed_netlist(netlist):
     deck = pbias_sink.deck(netlist, point)
     print(deck)
     assert "let sink_gds = @n.xdut.xota.xmpbias_sink.nsg13_lv_nmos[gds]" in deck
-    assert "let pbias_ac = mag(v(xdut.xota.pbias))" in deck
+    assert "let cascode_gmb = @n.xdut.xota.xmpbias_cascode.nsg13_lv_nmos[gmb]" in deck
+    assert "let pbias_ac = real(v(xdut.xota.pbias))" in deck
+    assert "let drain_a_ac = real(v(xdut.xota.drain_a))" in deck
     assert "vsupply vdd 0 dc {vdd} ac 1" in deck and "ibias vdd ibias 10u" in deck
     assert ".param vdd=1.08" in deck and ".lib cornerMOShv.lib mos_tt" in deck
     deck = servo_bias_x10.deck(netlist, point, "a test")
@@ -101,11 +110,29 @@ def test_pbias_follows_vdd_by_the_conductance_divider():
         pbias_sink.follow(168e-6, 0.0, -1e-6)
 
 
+def test_cascode_divides_the_sink_conductance_by_its_gain():
+    # 1/(1/6u + 1/8.7u + 360u/(6u * 8.7u)) = 0.1409 uS
+    assert pbias_sink.cascoded(300e-6, 60e-6, 6e-6, 8.7e-6) == pytest.approx(1.409e-7, rel=1e-3)
+    assert pbias_sink.cascoded(0.0, 0.0, 6e-6, 8.7e-6) == pytest.approx(1 / (1 / 6e-6 + 1 / 8.7e-6))
+    for bad in ((300e-6, -1e-6, 6e-6, 8.7e-6), (300e-6, 60e-6, 0.0, 8.7e-6), (300e-6, 60e-6, 6e-6, 0.0)):
+        with pytest.raises(common.StudyError, match="cannot be right"):
+            pbias_sink.cascoded(*bad)
+
+
 def test_pbias_study_turns_the_run_into_figures():
     values = pbias_sink.study(LOG)
+    print(values)
     assert values["pbias_sink_gds_us"] == pytest.approx(8.7)
-    assert values["diode_gm_over_sink_gds"] == pytest.approx(168 / 8.7)
-    assert values["pbias_per_vdd_10k"] == pytest.approx(0.95)
+    assert values["pbias_cascoded_sink_ns"] == pytest.approx(140.9, rel=1e-3)
+    assert values["diode_gm_over_sink"] == pytest.approx(168e-6 / 1.409e-7, rel=1e-3)
+    assert values["pbias_per_vdd_hand"] == pytest.approx(168 / 168.1409, rel=1e-4)
+    assert values["pbias_per_vdd_10k"] == pytest.approx(0.995)
+    assert values["drain_a_per_vdd_10k"] == pytest.approx(0.06)
+
+
+def test_pbias_study_refuses_a_run_without_the_cascode():
+    with pytest.raises(common.StudyError, match="printed no cascode_gm"):
+        pbias_sink.study(LOG.replace("cascode_gm = 3.000000e-04\n", ""))
 
 
 def test_servo_study_takes_the_magnitude_and_the_ratio():
@@ -130,6 +157,17 @@ def test_psrr_spread_names_its_corners():
     assert psrr_schematic.label({"name": "ff_hot"}, 1.2) == "ff_hot_1p2"
     with pytest.raises(common.StudyError, match="no corner"):
         psrr_schematic.spread({})
+
+
+def test_psrr_sizer_error_is_the_furthest_corner_in_both_orders():
+    simulated = {"tt_1p08": 42.0, "ss_hot_1p08": 40.5}
+    for hand in ({"tt_1p08": 41.0, "ss_hot_1p08": 42.5}, {"ss_hot_1p08": 42.5, "tt_1p08": 41.0}):
+        assert psrr_schematic.furthest(hand, simulated) == ("ss_hot_1p08", pytest.approx(2.0))
+    assert psrr_schematic.furthest({"tt_1p08": 44.0, "ss_hot_1p08": 40.0}, simulated) == ("tt_1p08", pytest.approx(2.0))
+    with pytest.raises(common.StudyError, match="differ"):
+        psrr_schematic.furthest({"tt_1p08": 41.0}, simulated)
+    with pytest.raises(common.StudyError, match="differ"):
+        psrr_schematic.furthest({}, {})
 
 
 # the fault patch

@@ -31,7 +31,8 @@ WIRING = (
     ("bias_reference", "", {"d": "ibias", "g": "ibias", "s": "vss", "b": "vss"}),
     ("casp_sink", "", {"d": "casp", "g": "ibias", "s": "vss", "b": "vss"}),
     ("casp_diode", "", {"d": "casp", "g": "casp", "s": "vdd", "b": "vdd"}),
-    ("pbias_sink", "", {"d": "pbias", "g": "ibias", "s": "vss", "b": "vss"}),
+    ("pbias_cascode", "", {"d": "pbias", "g": "cass", "s": "pbias_low", "b": "vss"}),
+    ("pbias_sink", "", {"d": "pbias_low", "g": "ibias", "s": "vss", "b": "vss"}),
     ("pbias_diode", "", {"d": "pbias", "g": "pbias", "s": "vdd", "b": "vdd"}),
     ("casn_source", "", {"d": "casn", "g": "pbias", "s": "vdd", "b": "vdd"}),
     ("casn_diode", "", {"d": "casn", "g": "casn", "s": "tail", "b": "vss"}),
@@ -56,6 +57,7 @@ MODELS = {
     "bias_reference": "sg13_lv_nmos",
     "casp_sink": "sg13_lv_nmos",
     "casp_diode": "sg13_lv_pmos",
+    "pbias_cascode": "sg13_lv_nmos",
     "pbias_sink": "sg13_lv_nmos",
     "pbias_diode": "sg13_lv_pmos",
     "casn_source": "sg13_lv_pmos",
@@ -69,7 +71,7 @@ MODELS = {
 PMOS_ROW = (("load_mirror", "a"), ("load_cascode", "a"), ("load_cascode", "b"), ("load_mirror", "b"),
             ("second_stage", ""), ("casp_diode", ""), ("pbias_diode", ""), ("casn_source", ""), ("cass_source", ""))
 SHARED = (("tail_source", ""), ("output_sink", ""), ("output_cascode", ""), ("bias_reference", ""),
-          ("casp_sink", ""), ("pbias_sink", ""), ("casn_diode", ""), ("cass_diode", ""))
+          ("casp_sink", ""), ("pbias_cascode", ""), ("pbias_sink", ""), ("casn_diode", ""), ("cass_diode", ""))
 
 # spacings of the floorplan (nm)
 RAIL_GAP = 800
