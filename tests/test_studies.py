@@ -111,8 +111,8 @@ def test_pbias_follows_vdd_by_the_conductance_divider():
 
 
 def test_cascode_divides_the_sink_conductance_by_its_gain():
-    # 1/(1/6u + 1/8.7u + 360u/(6u * 8.7u)) = 0.1409 uS
-    assert pbias_sink.cascoded(300e-6, 60e-6, 6e-6, 8.7e-6) == pytest.approx(1.409e-7, rel=1e-3)
+    # 1/(1/6u + 1/8.7u + 360u/(6u * 8.7u)) = 0.1393 uS
+    assert pbias_sink.cascoded(300e-6, 60e-6, 6e-6, 8.7e-6) == pytest.approx(1.3931e-7, rel=1e-3)
     assert pbias_sink.cascoded(0.0, 0.0, 6e-6, 8.7e-6) == pytest.approx(1 / (1 / 6e-6 + 1 / 8.7e-6))
     for bad in ((300e-6, -1e-6, 6e-6, 8.7e-6), (300e-6, 60e-6, 0.0, 8.7e-6), (300e-6, 60e-6, 6e-6, 0.0)):
         with pytest.raises(common.StudyError, match="cannot be right"):
@@ -123,9 +123,9 @@ def test_pbias_study_turns_the_run_into_figures():
     values = pbias_sink.study(LOG)
     print(values)
     assert values["pbias_sink_gds_us"] == pytest.approx(8.7)
-    assert values["pbias_cascoded_sink_ns"] == pytest.approx(140.9, rel=1e-3)
-    assert values["diode_gm_over_sink"] == pytest.approx(168e-6 / 1.409e-7, rel=1e-3)
-    assert values["pbias_per_vdd_hand"] == pytest.approx(168 / 168.1409, rel=1e-4)
+    assert values["pbias_cascoded_sink_ns"] == pytest.approx(139.31, rel=1e-3)
+    assert values["diode_gm_over_sink"] == pytest.approx(168e-6 / 1.3931e-7, rel=1e-3)
+    assert values["pbias_per_vdd_hand"] == pytest.approx(168 / 168.13931, rel=1e-4)
     assert values["pbias_per_vdd_10k"] == pytest.approx(0.995)
     assert values["drain_a_per_vdd_10k"] == pytest.approx(0.06)
 

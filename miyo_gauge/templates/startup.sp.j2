@@ -16,6 +16,10 @@ cload out 0 {cload}
 vfb out fb 0
 xdut {{ ports }} {{ cell }}
 
+* Integrate with Gear's method, because the trapezoidal rule stopped on a timestep too small at ibias
+* during the ramp of the extracted cell at ff_cold and 1.08 V.
+.option method=gear
+
 * pass the levels to the control section
 .csparam supply={vdd}
 

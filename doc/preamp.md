@@ -62,14 +62,14 @@ The `in` net runs on Metal2 inside the subcell `in_route`, between a Metal1 shie
 
 Magic extracts each 0.3 µm finger of the two mirror diodes as a device of its own, so its netlist of `preamp` holds 8,403 devices, and one noise run on a netlist of that size took about 12 minutes at ss_hot, in a sign-off run of the last release that was stopped for it, against 7 s on the schematic. `make pex` therefore takes signoff's Magic extraction (`signoff extract`) and merges every set of parallel MOS fingers with equal gate, body, length and finger width into one device with their widths, areas and perimeters summed (`miyo_gauge/pex.py`), which leaves 64 MOS devices beside the 13 resistors and capacitors and every one of Magic's 493 parasitic capacitors. The configuration names that copy as the cell's `extracted` netlist, which signoff holds to the schematic in LVS and to at least half of Magic's capacitance, and a direct ngspice run of the noise bench on the last release's merged netlist at tt and 1.08 V took 4 s.
 
-The areas below are bounding boxes measured with klayout.db on `build/gds/preamp.gds`, drawn from the committed design point of this release.
+The areas below are bounding boxes measured with klayout.db on `build/gds/preamp.gds`, drawn from the committed design point of this release. The rows under the servo are those of the last release, whose servo this release does not change.
 
 | part | width × height | area |
 |---|---|---|
-| whole cell | 350.8 µm × 340.9 µm | 119,567 µm² |
-| OTA (`preamp_ota`) | 135.8 µm × 151.7 µm | 20,604 µm² |
-| of which the Miller capacitor, four units | 30.1 µm × 120.3 µm | 3,617 µm² |
-| servo and bias (`servo`) | 195.0 µm × 340.9 µm | 66,468 µm² |
+| whole cell | 312.7 µm × 354.8 µm | 110,944 µm² |
+| OTA (`preamp_ota`) | 97.8 µm × 239.3 µm | 23,402 µm² |
+| of which the Miller capacitor, four units | 90.2 µm × 60.1 µm | 5,425 µm² |
+| servo and bias (`servo`) | 195.0 µm × 341.0 µm | 66,495 µm² |
 | of which the sink diode array | 195.0 µm × 90.8 µm | 17,710 µm² |
 | of which the source diode array, with `hold` and `compensation` over it | 195.0 µm × 100.0 µm | 19,504 µm² |
 | of which `upper` (R_P) | 112.3 µm × 68.0 µm | 7,639 µm² |
@@ -78,15 +78,15 @@ The areas below are bounding boxes measured with klayout.db on `build/gds/preamp
 | shielded route (`in_route`) | 40.0 µm × 36.6 µm | 1,463 µm² |
 | C_F | 11.2 µm × 11.2 µm | 124 µm² |
 
-The cell is 3.0 times the stretch row's 40,000 µm². The OTA and the two diode arrays alone take about 57,800 µm², so the row cannot be met with mirrors of this ratio and finger. The cell grew from the last release's 112,028 µm² because the upper piece of R_P is 64 µm a segment instead of 41 µm, for the lower G_p that the read-time droop budget asks, and because the Miller capacitor has a fourth unit, while the OTA's smaller second stage gave some of it back.
+The cell is 2.8 times the stretch row's 40,000 µm². The OTA and the two diode arrays alone take about 60,600 µm², so the row cannot be met with mirrors of this ratio and finger. The OTA is 97.8 µm wide and 239.3 µm high in this release, against 135.8 µm × 151.7 µm in the last, because the pbias cascode and the longer input cascodes led the generator to another arrangement of its rows and of the Miller capacitor's units. The cell is therefore 38 µm narrower than the last release's 119,567 µm², though the OTA itself grew by 2,800 µm².
 
-The space above and below the OTA (137 µm wide, about 154 µm high in all) stays empty, because the OTA's ibias trunk sets its height beside the servo's channel.
+The space above and below the OTA (98 µm wide, about 115 µm high in all) stays empty, because the OTA's ibias trunk sets its height beside the servo's channel.
 
 `make layout-check` reads both GDS files and confirms that the pair is common-centroid (the halves' area-weighted centroids within 5 nm, rows ABBA over BAAB), that a dummy ends each row of the pair, that a closed ptap ring encloses the pair, and that the Metal2 of `in` in `in_route` lies under `vcm` on Metal1 and Metal3 with no via and no other net's Metal2 within 1 µm. It looks at `in_route` alone, so it does not see the short links above.
 
 ## Figures over the corners
 
-The table gives each row's least, typical and greatest value over the seven corners at 1.08 V and 1.2 V, from the sign-off run of this release (`signoff run signoff/preamp.toml`, which ended SIGNOFF PASS) on the merged extraction of the layout. Typ is tt at 1.08 V. The offset row is 3σ of 40 mismatch samples at ss_cold and ss_hot and 1.08 V.
+The table gives each row's least, typical and greatest value over the seven corners at 1.08 V and 1.2 V, from the sign-off run of the last release (`signoff run signoff/preamp.toml`, which ended SIGNOFF PASS) on the merged extraction of the layout. The psrr row comes from this release's extracted run named below the table, after the pbias sink was cascoded, and the area row from the full sign-off run of this release's design point, which failed on the fault check (see Planted faults). The other rows were not taken again from that run. Typ is tt at 1.08 V. The offset row is 3σ of 40 mismatch samples at ss_cold and ss_hot and 1.08 V.
 
 | row | Min | Typ | Max | limit | status |
 |---|---|---|---|---|---|
@@ -101,11 +101,11 @@ The table gives each row's least, typical and greatest value over the seven corn
 | sat_margin (mV), own row | 12.5 | 45.5 | 54.9 | ≥ 0 | met |
 | pm_6p (deg), stretch | 80.1 | 82.2 | 84.4 | ≥ 50 | met |
 | floor_10k (fA/√Hz), stretch | 7.51 | 9.64 | 13.5 | ≤ 15 | met |
-| psrr (dB), stretch | 36.1 | 38.0 | 39.4 | ≥ 40 | missed |
+| psrr (dB), stretch | 42.0 | 44.2 | 45.9 | ≥ 40 | met |
 | recovery (ms), stretch | 2.21 | 3.00 | 3.44 | ≤ 5 | met |
-| area (µm²), stretch | | 119,567 | | ≤ 40,000 | missed |
+| area (µm²), stretch | | 110,944 | | ≤ 40,000 | missed |
 
-The worst in_1k_100k is at ff_hot, where the servo's quiescent current and the input device's gate current are highest, and the worst in_1k_1meg at ss_hot, where the OTA's voltage noise is highest. The worst phase margin is at ff_hot and 1.2 V. The pulse row's worst is 1.24 % at ff_hot and 1.08 V against 2 %, down from 1.61 % in the last release, because the servo is now sized for its droop at the read time. The 0.400 fF beside C_F takes about 0.30 % of it on the lowest C_F of the committed design point (0.135 pF at the bcs cap corner), inside its 0.56 % share. startup and recovery are slower than in the last release (worst 7.92 ms and 3.44 ms against 5.82 ms and 2.40 ms), because G_p and ω_i are lower. The psrr stretch row misses by up to 3.9 dB. The schematic misses it too, with 34.84 dB to 38.21 dB over the corners and supplies (worst at ss_hot and 1.08 V) in the `psrr_schematic` study of `make studies` on the committed design point of this release. The OTA's bias passes the supply on. In the `pbias_sink` study of `make studies` on the committed design point of this release, an operating point of the schematic at tt, 27 °C and 1.08 V, the OTA's pbias sink has an output conductance of 8.66 µS against the 168 µS of the pbias diode, so pbias follows a ripple on vdd at 0.951 V/V at 10 kHz. casn ripples with it, and so do the input pair's drains, whose gate-drain capacitance carries the ripple into `in`. A cascode on the pbias sink, its gate on `cass`, is planned for a later release, and this release does not change the OTA. `vout_v` of the op bench stays within 14.7 mV of vcm at every corner (at most at ff_hot and 1.08 V), where the integral path carries the gate leakage of `in`.
+The worst in_1k_100k is at ff_hot, where the servo's quiescent current and the input device's gate current are highest, and the worst in_1k_1meg at ss_hot, where the OTA's voltage noise is highest. The worst phase margin is at ff_hot and 1.2 V. The pulse row's worst is 1.24 % at ff_hot and 1.08 V against 2 %, down from 1.61 % in the last release, because the servo is now sized for its droop at the read time. The 0.400 fF beside C_F takes about 0.30 % of it on the lowest C_F of the committed design point (0.135 pF at the bcs cap corner), inside its 0.56 % share. startup and recovery are slower than in the last release (worst 7.92 ms and 3.44 ms against 5.82 ms and 2.40 ms), because G_p and ω_i are lower. The psrr row is met with 2.0 dB to spare at ff_hot and 1.08 V, in `signoff sim signoff/preamp.toml psrr` after `make views pex` on the committed design point of this release (42.04 dB to 45.88 dB over the corners and supplies, worst at ff_hot and ss_hot at 1.08 V). The last release missed it with 36.1 dB at ss_hot, because its pbias sink had 8.66 µS of output conductance against the 168 µS of the pbias diode, so pbias followed a ripple on vdd at 0.951 V/V, `casn` rippled with it, and so did the input pair's drains, whose gate-drain capacitance carries the ripple into `in`. The sink is now cascoded from `cass` and the input cascode is 1 µm long, and the sizer predicts psrr and holds it to 40.83 dB (see the sizer's guide). The extracted cell reads 0.9 dB better than the schematic at ss_hot, where the sizer's confirmation measured 41.18 dB. The extracted devices carry `pre_layout=0`, which shortens the kit's gate overlap from 29.4 nm to 20.4 nm, so the in device's gate-drain capacitance is smaller there. `vout_v` of the op bench stays within 14.7 mV of vcm at every corner (at most at ff_hot and 1.08 V), where the integral path carries the gate leakage of `in`.
 
 ## Testbenches
 
@@ -138,7 +138,7 @@ Each bench is a plain ngspice deck under `benches/`, drawn by the writers from t
 | startup | `settle_ms` | range, 0 to 20 ms |
 | startup | `recover_ms` | range, 0 to 5 ms |
 
-So psrr, startup, recovery and the loop's phase margin are checked against ranges only. The servo's admittance read of the sizer is held to the stand-in's known integrator corner at 5 Hz and 50 Hz within 5 % in `tests/test_servo.py`. A loop bench with a stand-in servo corner at 624 Hz finds that corner within 5 % when its sweep starts at 1 Hz, and still prints the same loop bandwidth within 2 %.
+So psrr, startup, recovery and the loop's phase margin are checked against ranges only. The startup bench integrates with Gear's method, because with the trapezoidal rule its run from `in` at vdd stopped at 4.3 µs into the ramp (timestep too small at `ibias`) on the extracted cell of this release at ff_cold and 1.08 V, while the schematic ran through. With Gear's method `signoff sim signoff/preamp.toml startup` after `make views pex` read 5.93 ms to 8.16 ms for startup and 2.21 ms to 3.45 ms for recovery over every corner and supply. The servo's admittance read of the sizer is held to the stand-in's known integrator corner at 5 Hz and 50 Hz within 5 % in `tests/test_servo.py`. A loop bench with a stand-in servo corner at 624 Hz finds that corner within 5 % when its sweep starts at 1 Hz, and still prints the same loop bandwidth within 2 %.
 
 ## Operating regions
 
@@ -146,7 +146,7 @@ The design point marks in each cell the devices that must stay saturated (`satur
 
 signoff renumbers the extracted devices, so `@m` probes of the schematic's names do not reach them, while the nets keep their names. The bench is therefore a command that signoff runs in place of a deck. It flattens the netlist that signoff hands it, naming an inner net of the OTA as Magic does (`xota_tail`), finds each marked device by its model, gate, body and the nets of its drain and source from the cell's connectivity, and then probes the devices it found (`ids`, `gm` and `vds`). Parallel fingers and units of one device are summed. A series stack of unit devices counts as one device, with VDS across the whole stack and 2·ID/gm of its top unit, and it is followed from its top through inner nodes that have no names after extraction. A marked device that the bench cannot find, or a probe that the run does not print, fails the bench.
 
-In the sign-off run of this release the least margin is 12.5 mV, at the servo integrator's tail (`integrator_tail`) at ss_cold and 1.08 V. Every other corner and supply keeps 27 mV or more, with the OTA's load mirror, load cascode or input cascode least. The planted fault `shift_tail_gate`, the servo's level-shift tail gated from `chain_p` instead of `pbias`, puts that tail into triode and fails the row. In the fault's run of the same sign-off run the tail's margin reads −362 mV to −555 mV over the corners, where the clean cell's lies between 56 mV and 275 mV after extraction in the same run.
+In the sign-off run of this release the least margin is 12.5 mV, at the servo integrator's tail (`integrator_tail`) at ss_cold and 1.08 V. Every other corner and supply keeps 27 mV or more, with the OTA's load mirror, load cascode or input cascode least. The full sign-off run on this release's design point (`signoff run signoff/preamp.toml -j 3` after `make views pex`) read the same 12.5 mV there, and 30.7 mV at least for the OTA, at the load cascode on the output side at ff_hot and 1.2 V. The input pair kept 56.7 mV, the output sink 61.3 mV, the pbias sink 60.4 mV and its cascode 331.7 mV. The planted fault `shift_tail_gate`, the servo's level-shift tail gated from `chain_p` instead of `pbias`, puts that tail into triode and fails the row. In the fault's run of the same sign-off run the tail's margin reads −362 mV to −555 mV over the corners, where the clean cell's lies between 56 mV and 275 mV after extraction in the same run.
 
 ## The offset bench's operating point
 
@@ -161,7 +161,7 @@ The startup bench ramps the supply, the bias and vcm from zero with `in` startin
 | comp_cap_third | the OTA's Miller capacitor keeps its four units at a side of 16.64 µm instead of 28.87 µm, a third of its value | spec:pm | caught |
 | servo_bias_x10 | the class-AB stack's reference currents 4.7 times wider, which gives about ten times the servo bias because the class-AB loop is translinear (1.11 nA and 1.08 nA at tt and 1.08 V against 128 pA and 93 pA) | spec:in_1k_100k | caught |
 | tail_half | the OTA's tail source keeps half its fingers | spec:vn_1meg | caught |
-| shift_tail_gate | the servo's level-shift tail gated from `chain_p` instead of `pbias`, in the cell's connectivity | spec:sat_margin | caught |
+| shift_tail_gate | the servo's level-shift tail gated from `chain_p` instead of `pbias`, in the cell's connectivity | spec:sat_margin | not caught in this release's run: the regions bench's operating point of the faulty cell did not converge at ff_hot and 1.2 V (gmin and source stepping failed), so the row read an error there and not a fail |
 | guard_ring_deleted | the OTA's generator leaves out the guard ring | `make layout-check` printing `guard ring: FAIL` | caught |
 
 The circuit faults are built with `make views pex`, or `make views` for the OTA's. The servo bias figures of the second row are the quiescent currents of `source_out` and `sink_out` in the `servo_bias_x10` study of `make studies` on the committed design point of this release. It applies the patch to a copy of the design point and runs an operating point of the preamplifier's schematic at tt, 27 °C and 1.08 V with and without it.

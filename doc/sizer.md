@@ -70,7 +70,18 @@ The prediction was first held to the plain sink of the last release. Its pbias f
 | casn per vdd | 0.075 | 0.016 |
 | pair's drain per vdd | 0.135 | 0.057 |
 
-The right column is the sizer's solution of the committed design point, where the pbias sink carries 11.0 µA at tt. With the cascode, the drain's follow is mostly the input cascode's own feed from `mirror`, which follows `vdd` at 1.0 V/V. A trial of the solution on the last release's sizes with the cascoded sink at a ratio of 1.3 and the 0.5 µm input cascode left the worst corner at 39.8 dB, and 41.4 dB with a 1 µm input cascode, so the input cascode is 1 µm long. A larger pbias ratio raises `casn`, which squeezes the input cascode at ss_hot and ff_hot and lets its feed grow, so psrr and the pbias sink's margin pull the ratio in opposite directions. The search settled on 1.2.
+The right column is the sizer's solution of the committed design point, where the pbias sink carries 11.0 µA at tt. The studies of `make studies` on the committed design point hold it against ngspice on the schematic.
+
+| figure | sizer | ngspice | study |
+|---|---|---|---|
+| pbias per vdd, tt 1.08 V | 0.9957 | 0.9965 | `pbias_sink` |
+| casn per vdd, tt 1.08 V | 0.0155 | 0.0146 | `pbias_sink` |
+| pair's drain per vdd, tt 1.08 V | 0.0565 | 0.0573 | `pbias_sink` |
+| tail per vdd, tt 1.08 V | 0.0031 | 0.0027 | `pbias_sink` |
+| psrr, least over corners and supplies | 41.72 dB (ss_hot, 1.08 V) | 41.16 dB (ff_hot, 1.08 V) | `psrr_schematic` |
+| psrr, furthest from ngspice | 45.57 dB | 44.49 dB (ff_cold, 1.08 V) | `psrr_schematic` |
+
+The cascoded sink's output conductance is 0.45 µS against the diode's 149 µS in the `pbias_sink` study, where the sink alone has 12.85 µS at the 0.14 V that its cascode leaves it. With the cascode, the drain's follow is mostly the input cascode's own feed from `mirror`, which follows `vdd` at 1.0 V/V. A trial of the solution on the last release's sizes with the cascoded sink at a ratio of 1.3 and the 0.5 µm input cascode left the worst corner at 39.8 dB, and 41.4 dB with a 1 µm input cascode, so the input cascode is 1 µm long. A larger pbias ratio raises `casn`, which squeezes the input cascode at ss_hot and ff_hot and lets its feed grow, so psrr and the pbias sink's margin pull the ratio in opposite directions. The search settled on 1.2.
 
 ## Start-up and recovery
 
