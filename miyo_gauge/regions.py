@@ -12,6 +12,7 @@ from .cells import OTA_DEVICES, OTA_PORTS, PREAMP_DEVICES
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 TERMINALS = ("d", "g", "s", "b")
+SHUNT = 1e15
 QUANTITIES = ("ids", "gm", "vds")
 OTA_INSTANCE = "xota"
 STACK_LEVELS = 64
@@ -196,8 +197,10 @@ def deck(header, netlist, located, bias):
 
     probes = sorted({device.probe(quantity) for levels in located.values() for level in levels for device in level
                      for quantity in QUANTITIES})
+    # Shunt every node with 1 POhm, at most 1.2 fA, because gmin and source stepping found no operating point
+    # of the extracted cell with the shift_tail_gate fault at ff_hot and 1.2 V without it.
     lines = ["* operating regions of the marked devices", *header, f".include {Path(netlist).resolve()}",
-             *powered_preamp(bias), ".control", "set num_threads=1", "op"]
+             *powered_preamp(bias), f".option rshunt={SHUNT:g}", ".control", "set num_threads=1", "op"]
     lines += [f"print {probe}" for probe in probes]
     return "\n".join(lines + [".endc", ".end"]) + "\n", probes
 

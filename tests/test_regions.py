@@ -161,3 +161,11 @@ def test_committed_design_point_is_saturated_at_tt(point, tmp_path):
     print(f"regions at tt, 1.08 V: {len(margins)} devices, least {value * 1e3:+.1f} mV at {name}")
     assert len(margins) == len(regions.expected(point))
     assert value > 0
+
+
+def test_deck_shunts_every_node_with_a_current_under_two_femtoamperes(tmp_path):
+    text, probes = regions.deck([".param vdd=1.2"], tmp_path / "cell.spice", {}, "10u")
+    print(text)
+    assert ".option rshunt=1e+15" in text.splitlines()
+    assert 1.2 / regions.SHUNT < 2e-15
+    assert text.index(".option rshunt") < text.index(".control") and probes == []
