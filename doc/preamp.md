@@ -86,7 +86,7 @@ The space above and below the OTA (98 µm wide, about 115 µm high in all) stays
 
 ## Figures over the corners
 
-The table gives each row's least, typical and greatest value over the seven corners at 1.08 V and 1.2 V, from the sign-off run of the last release (`signoff run signoff/preamp.toml`, which ended SIGNOFF PASS) on the merged extraction of the layout. The psrr row comes from this release's extracted run named below the table, after the pbias sink was cascoded, and the area row from the full sign-off run of this release's design point, which failed on the fault check (see Planted faults). The other rows were not taken again from that run. Typ is tt at 1.08 V. The offset row is 3σ of 40 mismatch samples at ss_cold and ss_hot and 1.08 V.
+The table gives each row's least, typical and greatest value over the seven corners at 1.08 V and 1.2 V, from the sign-off run of the last release (`signoff run signoff/preamp.toml`, which ended SIGNOFF PASS) on the merged extraction of the layout. The psrr row comes from this release's extracted run named below the table, after the pbias sink was cascoded, and the area row from the full sign-off run of this release's design point (`signoff run signoff/preamp.toml -j 3` after `make views pex`, which ended SIGNOFF PASS). That run read the worst pm at 54.7°, vn_1meg at 5.51 nV/√Hz, in_1k_1meg at 53.1 pA rms, startup at 8.16 ms and ota_gain at 85.2 dB. The other rows of the table were not updated from it. Typ is tt at 1.08 V. The offset row is 3σ of 40 mismatch samples at ss_cold and ss_hot and 1.08 V.
 
 | row | Min | Typ | Max | limit | status |
 |---|---|---|---|---|---|
@@ -144,9 +144,9 @@ So psrr, startup, recovery and the loop's phase margin are checked against range
 
 The design point marks in each cell the devices that must stay saturated (`saturated`): every MOS device of the OTA but the pair's dummies, and every MOS device of the servo and its bias, which are all sources, mirrors, cascodes or amplifiers. The regions bench (`miyo_gauge/regions.py`) reads them at every corner and supply on the extracted cell and prints `sat_margin_mv`, the least VDS − 2·ID/gm over them. 2·ID/gm is the saturation voltage that the sizer takes from the tables as 2/(gm/ID), so the bench and the sizer share one definition. The own binding row `sat_margin` holds the figure at 0 mV or more.
 
-signoff renumbers the extracted devices, so `@m` probes of the schematic's names do not reach them, while the nets keep their names. The bench is therefore a command that signoff runs in place of a deck. It flattens the netlist that signoff hands it, naming an inner net of the OTA as Magic does (`xota_tail`), finds each marked device by its model, gate, body and the nets of its drain and source from the cell's connectivity, and then probes the devices it found (`ids`, `gm` and `vds`). Parallel fingers and units of one device are summed. A series stack of unit devices counts as one device, with VDS across the whole stack and 2·ID/gm of its top unit, and it is followed from its top through inner nodes that have no names after extraction. A marked device that the bench cannot find, or a probe that the run does not print, fails the bench.
+signoff renumbers the extracted devices, so `@m` probes of the schematic's names do not reach them, while the nets keep their names. The bench is therefore a command that signoff runs in place of a deck. It flattens the netlist that signoff hands it, naming an inner net of the OTA as Magic does (`xota_tail`), finds each marked device by its model, gate, body and the nets of its drain and source from the cell's connectivity, and then probes the devices it found (`ids`, `gm` and `vds`). Parallel fingers and units of one device are summed. A series stack of unit devices counts as one device, with VDS across the whole stack and 2·ID/gm of its top unit, and it is followed from its top through inner nodes that have no names after extraction. A marked device that the bench cannot find, or a probe that the run does not print, fails the bench. The deck shunts every node to ground with 1 PΩ (`.option rshunt`), which draws at most 1.2 fA at the highest supply, because without it gmin and source stepping found no operating point of the extracted cell with the `shift_tail_gate` fault at ff_hot and 1.2 V in this release, and the row read an error there instead of a fail.
 
-In the sign-off run of this release the least margin is 12.5 mV, at the servo integrator's tail (`integrator_tail`) at ss_cold and 1.08 V. Every other corner and supply keeps 27 mV or more, with the OTA's load mirror, load cascode or input cascode least. The full sign-off run on this release's design point (`signoff run signoff/preamp.toml -j 3` after `make views pex`) read the same 12.5 mV there, and 30.7 mV at least for the OTA, at the load cascode on the output side at ff_hot and 1.2 V. The input pair kept 56.7 mV, the output sink 61.3 mV, the pbias sink 60.4 mV and its cascode 331.7 mV. The planted fault `shift_tail_gate`, the servo's level-shift tail gated from `chain_p` instead of `pbias`, puts that tail into triode and fails the row. In the fault's run of the same sign-off run the tail's margin reads −362 mV to −555 mV over the corners, where the clean cell's lies between 56 mV and 275 mV after extraction in the same run.
+In the sign-off run of this release the least margin is 12.5 mV, at the servo integrator's tail (`integrator_tail`) at ss_cold and 1.08 V. Every other corner and supply keeps 27 mV or more, with the OTA's load mirror, load cascode or input cascode least. The full sign-off run on this release's design point read the same 12.5 mV there, and 30.7 mV at least for the OTA, at the load cascode on the output side at ff_hot and 1.2 V. The input pair kept 56.7 mV, the output sink 61.3 mV, the pbias sink 60.4 mV and its cascode 331.7 mV. The planted fault `shift_tail_gate`, the servo's level-shift tail gated from `chain_p` instead of `pbias`, puts that tail into triode and fails the row. In the fault's run of the same sign-off run the tail's margin reads −362 mV to −555 mV over the corners, where the clean cell's lies between 56 mV and 275 mV after extraction in the same run.
 
 ## The offset bench's operating point
 
@@ -161,7 +161,7 @@ The startup bench ramps the supply, the bias and vcm from zero with `in` startin
 | comp_cap_third | the OTA's Miller capacitor keeps its four units at a side of 16.64 µm instead of 28.87 µm, a third of its value | spec:pm | caught |
 | servo_bias_x10 | the class-AB stack's reference currents 4.7 times wider, which gives about ten times the servo bias because the class-AB loop is translinear (1.11 nA and 1.08 nA at tt and 1.08 V against 128 pA and 93 pA) | spec:in_1k_100k | caught |
 | tail_half | the OTA's tail source keeps half its fingers | spec:vn_1meg | caught |
-| shift_tail_gate | the servo's level-shift tail gated from `chain_p` instead of `pbias`, in the cell's connectivity | spec:sat_margin | not caught in this release's run: the regions bench's operating point of the faulty cell did not converge at ff_hot and 1.2 V (gmin and source stepping failed), so the row read an error there and not a fail |
+| shift_tail_gate | the servo's level-shift tail gated from `chain_p` instead of `pbias`, in the cell's connectivity | spec:sat_margin | caught, −554.5 mV at least |
 | guard_ring_deleted | the OTA's generator leaves out the guard ring | `make layout-check` printing `guard ring: FAIL` | caught |
 
 The circuit faults are built with `make views pex`, or `make views` for the OTA's. The servo bias figures of the second row are the quiescent currents of `source_out` and `sink_out` in the `servo_bias_x10` study of `make studies` on the committed design point of this release. It applies the patch to a copy of the design point and runs an operating point of the preamplifier's schematic at tt, 27 °C and 1.08 V with and without it.

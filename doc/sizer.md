@@ -226,7 +226,7 @@ The frontier is each pair area's cheapest whole OTA that meets every row, from t
 | 250 µm² | 133 µA | 422 µA | 0.356 mV | 0.358 mV | 51.8 pA | 4.98 pA | 5.35 nV/√Hz |
 | 300 µm² | 111 µA | 355 µA | 0.327 mV | 0.328 mV | 53.2 pA | 5.17 pA | 5.38 nV/√Hz |
 
-The other areas of the range gave no whole OTA within the search's reach. The 350 µm² pair of the last release's frontier is gone, because its first stage no longer meets every row with the cascoded pbias sink. The 150 µm² pair at L = 0.5 µm has the least in_1k_1meg, because its Cgs adds least to ΣC, but its whole offset of 0.457 mV is past the own row ota_offset_sigma's 0.39 mV, so the sizer passes it over and keeps the cheapest of the others. None reaches the 0.30 mV target of finding 18, so the miss stays listed under `gauge:study:yield` for the planned offset trim. A larger pair would cost in_1k_100k (its gate current at 85 °C) and ΣC. The stretch row `ota_offset_sigma` of the sign-off run of this release simulated σ = 0.274 mV from 40 mismatch samples at tt and 1.08 V, where the sizer predicted 0.330 mV for the whole offset of the last release. Pelgrom's estimate from the kit's coefficients reads 20 % above these samples.
+The other areas of the range gave no whole OTA within the search's reach. The 350 µm² pair of the last release's frontier is gone, because its first stage no longer meets every row with the cascoded pbias sink. The 150 µm² pair at L = 0.5 µm has the least in_1k_1meg, because its Cgs adds least to ΣC, but its whole offset of 0.457 mV is past the own row ota_offset_sigma's 0.39 mV, so the sizer passes it over and keeps the cheapest of the others. None reaches the 0.30 mV target of finding 18, so the miss stays listed under `gauge:study:yield` for the planned offset trim. A larger pair would cost in_1k_100k (its gate current at 85 °C) and ΣC. The stretch row `ota_offset_sigma` of the last release's sign-off run simulated σ = 0.274 mV from 40 mismatch samples at tt and 1.08 V, where the sizer predicted 0.330 mV for the whole offset. The sign-off run of this release read 0.367 mV from its 40 samples against the sizer's 0.328 mV, and the samples draw other values than before, because the pbias cascode is a device more in the netlist.
 
 ## Run time
 
