@@ -92,7 +92,7 @@ The cell is 1.36 times the stretch row's 40,000 µm². The OTA and the servo's b
 
 ## Figures over the corners
 
-The table gives each row's least, typical and greatest value over the seven corners at 1.08 V and 1.2 V, from the sign-off run of this release (`signoff run signoff/preamp.toml`, which ended SIGNOFF PASS) on the merged extraction of the layout. Typ is tt at 1.08 V. The offset row is 3σ of 40 mismatch samples at ss_cold and ss_hot and 1.08 V.
+The table gives each row's least, typical and greatest value over the seven corners at 1.08 V and 1.2 V, from the sign-off run of the last release (`signoff run signoff/preamp.toml`, which ended SIGNOFF PASS) on the merged extraction of the layout. The psrr row comes from this release's extracted run named below the table, after the pbias sink was cascoded, and the area row from the full sign-off run of this release's design point (`signoff run signoff/preamp.toml -j 3` after `make views pex`, which ended SIGNOFF PASS). That run read the worst pm at 54.7°, vn_1meg at 5.51 nV/√Hz, in_1k_1meg at 53.1 pA rms, startup at 8.16 ms and ota_gain at 85.2 dB. The other rows of the table were not updated from it. Typ is tt at 1.08 V. The offset row is 3σ of 40 mismatch samples at ss_cold and ss_hot and 1.08 V.
 
 | row | Min | Typ | Max | limit | status |
 |---|---|---|---|---|---|
@@ -107,11 +107,11 @@ The table gives each row's least, typical and greatest value over the seven corn
 | sat_margin (mV), own row | 12.5 | 45.5 | 54.9 | ≥ 0 | met |
 | pm_6p (deg), stretch | 80.1 | 82.2 | 84.4 | ≥ 50 | met |
 | floor_10k (fA/√Hz), stretch | 7.51 | 9.64 | 13.5 | ≤ 15 | met |
-| psrr (dB), stretch | 36.1 | 38.0 | 39.4 | ≥ 40 | missed |
+| psrr (dB), stretch | 42.0 | 44.2 | 45.9 | ≥ 40 | met |
 | recovery (ms), stretch | 2.21 | 3.00 | 3.44 | ≤ 5 | met |
-| area (µm²), stretch | | 119,567 | | ≤ 40,000 | missed |
+| area (µm²), stretch | | 110,944 | | ≤ 40,000 | missed |
 
-The worst in_1k_100k is at ff_hot, where the servo's quiescent current and the input device's gate current are highest, and the worst in_1k_1meg at ss_hot, where the OTA's voltage noise is highest. The worst phase margin is at ff_hot and 1.2 V. The pulse row's worst is 1.24 % at ff_hot and 1.08 V against 2 %, down from 1.61 % in the last release, because the servo is now sized for its droop at the read time. The 0.400 fF beside C_F takes about 0.30 % of it on the lowest C_F of the committed design point (0.135 pF at the bcs cap corner), inside its 0.56 % share. startup and recovery are slower than in the last release (worst 7.92 ms and 3.44 ms against 5.82 ms and 2.40 ms), because G_p and ω_i are lower. The psrr stretch row misses by up to 3.9 dB. The schematic misses it too, with 34.84 dB to 38.21 dB over the corners and supplies (worst at ss_hot and 1.08 V) in the `psrr_schematic` study of `make studies` on the committed design point of this release. The OTA's bias passes the supply on. In the `pbias_sink` study of `make studies` on the committed design point of this release, an operating point of the schematic at tt, 27 °C and 1.08 V, the OTA's pbias sink has an output conductance of 8.66 µS against the 168 µS of the pbias diode, so pbias follows a ripple on vdd at 0.951 V/V at 10 kHz. casn ripples with it, and so do the input pair's drains, whose gate-drain capacitance carries the ripple into `in`. A cascode on the pbias sink, its gate on `cass`, is planned for a later release, and this release does not change the OTA. `vout_v` of the op bench stays within 14.7 mV of vcm at every corner (at most at ff_hot and 1.08 V), where the integral path carries the gate leakage of `in`.
+The worst in_1k_100k is at ff_hot, where the servo's quiescent current and the input device's gate current are highest, and the worst in_1k_1meg at ss_hot, where the OTA's voltage noise is highest. The worst phase margin is at ff_hot and 1.2 V. The pulse row's worst is 1.24 % at ff_hot and 1.08 V against 2 %, down from 1.61 % in the last release, because the servo is now sized for its droop at the read time. The 0.400 fF beside C_F takes about 0.30 % of it on the lowest C_F of the committed design point (0.135 pF at the bcs cap corner), inside its 0.56 % share. startup and recovery are slower than in the last release (worst 7.92 ms and 3.44 ms against 5.82 ms and 2.40 ms), because G_p and ω_i are lower. The psrr row is met with 2.0 dB to spare at ff_hot and 1.08 V, in `signoff sim signoff/preamp.toml psrr` after `make views pex` on the committed design point of this release (42.04 dB to 45.88 dB over the corners and supplies, worst at ff_hot and ss_hot at 1.08 V). The last release missed it with 36.1 dB at ss_hot, because its pbias sink had 8.66 µS of output conductance against the 168 µS of the pbias diode, so pbias followed a ripple on vdd at 0.951 V/V, `casn` rippled with it, and so did the input pair's drains, whose gate-drain capacitance carries the ripple into `in`. The sink is now cascoded from `cass` and the input cascode is 1 µm long, and the sizer predicts psrr and holds it to 40.83 dB (see the sizer's guide). The extracted cell reads 0.9 dB better than the schematic at ss_hot, where the sizer's confirmation measured 41.18 dB. The extracted devices carry `pre_layout=0`, which shortens the kit's gate overlap from 29.4 nm to 20.4 nm, so the in device's gate-drain capacitance is smaller there. `vout_v` of the op bench stays within 14.7 mV of vcm at every corner (at most at ff_hot and 1.08 V), where the integral path carries the gate leakage of `in`.
 
 ## Testbenches
 
@@ -144,15 +144,15 @@ Each bench is a plain ngspice deck under `benches/`, drawn by the writers from t
 | startup | `settle_ms` | range, 0 to 20 ms |
 | startup | `recover_ms` | range, 0 to 5 ms |
 
-So psrr, startup, recovery and the loop's phase margin are checked against ranges only. The servo's admittance read of the sizer is held to the stand-in's known integrator corner at 5 Hz and 50 Hz within 5 % in `tests/test_servo.py`. A loop bench with a stand-in servo corner at 624 Hz finds that corner within 5 % when its sweep starts at 1 Hz, and still prints the same loop bandwidth within 2 %.
+So psrr, startup, recovery and the loop's phase margin are checked against ranges only. The startup bench integrates with Gear's method, because with the trapezoidal rule its run from `in` at vdd stopped at 4.3 µs into the ramp (timestep too small at `ibias`) on the extracted cell of this release at ff_cold and 1.08 V, while the schematic ran through. With Gear's method `signoff sim signoff/preamp.toml startup` after `make views pex` read 5.93 ms to 8.16 ms for startup and 2.21 ms to 3.45 ms for recovery over every corner and supply. The servo's admittance read of the sizer is held to the stand-in's known integrator corner at 5 Hz and 50 Hz within 5 % in `tests/test_servo.py`. A loop bench with a stand-in servo corner at 624 Hz finds that corner within 5 % when its sweep starts at 1 Hz, and still prints the same loop bandwidth within 2 %.
 
 ## Operating regions
 
 The design point marks in each cell the devices that must stay saturated (`saturated`): every MOS device of the OTA but the pair's dummies, and every MOS device of the servo and its bias, which are all sources, mirrors, cascodes or amplifiers. The regions bench (`miyo_gauge/regions.py`) reads them at every corner and supply on the extracted cell and prints `sat_margin_mv`, the least VDS − 2·ID/gm over them. 2·ID/gm is the saturation voltage that the sizer takes from the tables as 2/(gm/ID), so the bench and the sizer share one definition. The own binding row `sat_margin` holds the figure at 0 mV or more.
 
-signoff renumbers the extracted devices, so `@m` probes of the schematic's names do not reach them, while the nets keep their names. The bench is therefore a command that signoff runs in place of a deck. It flattens the netlist that signoff hands it, naming an inner net of the OTA as Magic does (`xota_tail`), finds each marked device by its model, gate, body and the nets of its drain and source from the cell's connectivity, and then probes the devices it found (`ids`, `gm` and `vds`). Parallel fingers and units of one device are summed. A series stack of unit devices counts as one device, with VDS across the whole stack and 2·ID/gm of its top unit, and it is followed from its top through inner nodes that have no names after extraction. A marked device that the bench cannot find, or a probe that the run does not print, fails the bench.
+signoff renumbers the extracted devices, so `@m` probes of the schematic's names do not reach them, while the nets keep their names. The bench is therefore a command that signoff runs in place of a deck. It flattens the netlist that signoff hands it, naming an inner net of the OTA as Magic does (`xota_tail`), finds each marked device by its model, gate, body and the nets of its drain and source from the cell's connectivity, and then probes the devices it found (`ids`, `gm` and `vds`). Parallel fingers and units of one device are summed. A series stack of unit devices counts as one device, with VDS across the whole stack and 2·ID/gm of its top unit, and it is followed from its top through inner nodes that have no names after extraction. A marked device that the bench cannot find, or a probe that the run does not print, fails the bench. The deck shunts every node to ground with 1 PΩ (`.option rshunt`), which draws at most 1.2 fA at the highest supply, because without it gmin and source stepping found no operating point of the extracted cell with the `shift_tail_gate` fault at ff_hot and 1.2 V in this release, and the row read an error there instead of a fail.
 
-In the sign-off run of this release the least margin is 12.5 mV, at the servo integrator's tail (`integrator_tail`) at ss_cold and 1.08 V. Every other corner and supply keeps 27 mV or more, with the OTA's load mirror, load cascode or input cascode least. The planted fault `shift_tail_gate`, the servo's level-shift tail gated from `chain_p` instead of `pbias`, puts that tail into triode and fails the row. In the fault's run of the same sign-off run the tail's margin reads −362 mV to −555 mV over the corners, where the clean cell's lies between 56 mV and 275 mV after extraction in the same run.
+In the sign-off run of this release the least margin is 12.5 mV, at the servo integrator's tail (`integrator_tail`) at ss_cold and 1.08 V. Every other corner and supply keeps 27 mV or more, with the OTA's load mirror, load cascode or input cascode least. The full sign-off run on this release's design point read the same 12.5 mV there, and 30.7 mV at least for the OTA, at the load cascode on the output side at ff_hot and 1.2 V. The input pair kept 56.7 mV, the output sink 61.3 mV, the pbias sink 60.4 mV and its cascode 331.7 mV. The planted fault `shift_tail_gate`, the servo's level-shift tail gated from `chain_p` instead of `pbias`, puts that tail into triode and fails the row. In the fault's run of the same sign-off run the tail's margin reads −362 mV to −555 mV over the corners, where the clean cell's lies between 56 mV and 275 mV after extraction in the same run.
 
 ## The offset bench's operating point
 
@@ -167,7 +167,7 @@ The startup bench ramps the supply, the bias and vcm from zero with `in` startin
 | comp_cap_third | the OTA's Miller capacitor keeps its four units at a side of 16.64 µm instead of 28.87 µm, a third of its value | spec:pm | caught |
 | servo_bias_x10 | the class-AB stack's reference currents 4.7 times wider, which gives about ten times the servo bias because the class-AB loop is translinear (1.11 nA and 1.08 nA at tt and 1.08 V against 128 pA and 93 pA) | spec:in_1k_100k | caught |
 | tail_half | the OTA's tail source keeps half its fingers | spec:vn_1meg | caught |
-| shift_tail_gate | the servo's level-shift tail gated from `chain_p` instead of `pbias`, in the cell's connectivity | spec:sat_margin | caught |
+| shift_tail_gate | the servo's level-shift tail gated from `chain_p` instead of `pbias`, in the cell's connectivity | spec:sat_margin | caught, −554.5 mV at least |
 | guard_ring_deleted | the OTA's generator leaves out the guard ring | `make layout-check` printing `guard ring: FAIL` | caught |
 
 The circuit faults are built with `make views pex`, or `make views` for the OTA's. The servo bias figures of the second row are the quiescent currents of `source_out` and `sink_out` in the `servo_bias_x10` study of `make studies` on the committed design point of this release. It applies the patch to a copy of the design point and runs an operating point of the preamplifier's schematic at tt, 27 °C and 1.08 V with and without it.
