@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was checked by reading and by hand calculation before any design work began. Findings 1 to 12 came from that design review, and finding 13 came later, from ngspice trials made while the first design point of the OTA was sized. Finding 14 is a case from a second reading of the plan and the specification, which one ngspice run of the OTA then confirmed. Findings 15 to 20 came from a second review of the changed plan, a trial of it and a reading after that, and the sizer and the preamplifier cell of this release answer them. Finding 21 is a fault of the device tables themselves, found by direct runs of the devices outside the project after the tables had been built. Findings 22 to 26 came from a third review of the built preamplifier, which read the sizer's measurements against what they name and simulated the cell again with decks of its own, and this release answers them. Each fix named here is in the architecture unless the row says otherwise.
+The architecture was checked by reading and by hand calculation before any design work began. Findings 1 to 12 came from that design review, and finding 13 came later, from ngspice trials made while the first design point of the OTA was sized. Finding 14 is a case from a second reading of the plan and the specification, which one ngspice run of the OTA then confirmed. Findings 15 to 20 came from a second review of the changed plan, a trial of it and a reading after that, and the sizer and the preamplifier cell of this release answer them. Finding 21 is a fault of the device tables themselves, found by direct runs of the devices outside the project after the tables had been built. Findings 22 to 26 came from a third review of the built preamplifier, which read the sizer's measurements against what they name and simulated the cell again with decks of its own, and this release answers them. Findings 29 and 30 came from a study of the cell's area and supply rejection, made outside the project. Each fix named here is in the architecture unless the row says otherwise.
 
 A row is covered either by a test or run that exists now or by the row of the open-items list (``signoff/pending``) that tracks the part still to be built.
 
@@ -189,3 +189,9 @@ A row is covered either by a test or run that exists now or by the row of the op
      - serious
      - Each mirror is a diode of F parallel units against an output of S series units of the same geometry, bodies on the rails, with F·S = 3600. The sizer tries the counts from the least area down and keeps the first whose hand spread of G_p fits the window's upper side, whose linearity over ±0.25 V at ``fb`` holds at every corner, and whose startup bench runs and meets its targets at every corner and supply. The regions bench judges each stack as one device. An own row holds every one of 40 samples of G_p at tt inside the window that the pulse, startup and recovery rows leave, and a second holds their σ.
      - ``tests/test_mirror.py`` (the counts, the hand spread, the linearity on a stand-in with a known skew, each miss just past its target, the worst corner and point in both orders, garbled sweeps and samples, and the rows inside the committed window), the stack cases of ``tests/test_regions.py``, the rows ``gp_window`` and ``gp_spread`` after extraction, and the ``gp_spread_pct`` rows of ``tests/test_agreement.py``.
+   * - 30
+     - The supply reaches ``in`` through the pbias sink, and a cascode on it alone costs saturation margin
+     - The OTA's pbias sink had 8.7 µS of output conductance against 168 µS in the pbias diode, so pbias followed ``vdd`` and the ripple reached ``in`` through the pair's gate-drain capacitance (psrr 36.2 dB to 39.4 dB after extraction). A cascode on that sink gave 40.6 dB to 44.5 dB, but 1 dB to 1.5 dB of it came from the sink's current falling from 13.1 µA to 8.6 µA, which lowered ``casn`` by 48 mV and left the pair and the output sink under their saturation voltage at ss_hot. With the current restored the cascode alone gave 39.6 dB and 39.7 dB.
+     - serious
+     - The sink is cascoded from ``cass`` (``pbias_cascode``), and the sizer sizes the sink's fingers from the reference (ratio 1.0, 1.2 or 1.4) so that its current is restored, solves ``casn`` with the cascode in place, and keeps every device's margin. It predicts psrr from two operating-point solutions 10 mV of ``vdd`` apart, carried to ``out`` through the in device's gate-drain overlap (from the kit's model parameters, because the tables hold only the intrinsic part) and gate-source capacitance against C_F, and judges it at 40 dB plus the corner margin. At 0.5 µm the input cascode passed the ripple on ``mirror`` down to the pair's drain, so the search now takes it 1 µm long.
+     - The psrr row after extraction at every corner and supply (least 42.0 dB, ss_hot and ff_hot at 1.08 V), the ``psrr_10k_db`` rows of ``tests/test_agreement.py`` (3 dB), the ``pbias_sink`` and ``psrr_schematic`` studies of ``make studies`` and their tests, the Judge and overlap cases of ``tests/test_preamp.py``, and the ``sat_margin`` row.

@@ -1822,11 +1822,12 @@ def mirror_choice(choices):
         raise SizingError("servo.mirror: missing from the design choices")
     try:
         values = {key: mirror[key] for key in ("ratio", "unit_width", "unit_length", "sweep", "linearity",
-                                               "slope_factor")}
+                                               "slope_factor", "series_max")}
     except KeyError as error:
         raise SizingError(f"servo.mirror.{error.args[0]}: missing") from None
-    if not isinstance(values["ratio"], int) or values["ratio"] < 1:
-        raise SizingError(f"servo.mirror.ratio: {values['ratio']!r} is not a whole ratio")
+    for key in ("ratio", "series_max"):
+        if not isinstance(values[key], int) or isinstance(values[key], bool) or values[key] < 1:
+            raise SizingError(f"servo.mirror.{key}: {values[key]!r} is not a whole count")
     for key in ("unit_width", "unit_length", "sweep", "linearity", "slope_factor"):
         if not isinstance(values[key], (int, float)) or not values[key] > 0:
             raise SizingError(f"servo.mirror.{key}: {values[key]!r} must be a positive number")
@@ -2053,7 +2054,8 @@ def size_mirror(devices, ota, spec, choices, bias_current, budget, targets, fold
     typical = next(corner for corner in spec.corners if corner["name"] == "tt")
     sampled = choice(choices, "margins", "sampled")
     target = mirror["linearity"] * (1 - choice(choices, "margins", "corner"))
-    counts = sorted(series_counts(mirror["ratio"]), key=lambda count: (mirror["ratio"] // count + count, count))
+    counts = sorted((count for count in series_counts(mirror["ratio"]) if count <= mirror["series_max"]),
+                    key=lambda count: (mirror["ratio"] // count + count, count))
     tried = []
     for count in counts:
         candidate = dict(devices, **mirror_devices(choices, count))

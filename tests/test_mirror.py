@@ -44,7 +44,7 @@ def test_count_that_does_not_divide_the_ratio_fails(choices):
 
 
 @pytest.mark.parametrize("key, value, message", [
-    ("ratio", 3600.5, "whole ratio"), ("linearity", 0, "positive"), ("sweep", "wide", "positive"),
+    ("ratio", 3600.5, "whole count"), ("series_max", 0, "whole count"), ("linearity", 0, "positive"), ("sweep", "wide", "positive"),
     ("slope_factor", None, "missing"),
 ])
 def test_garbled_mirror_choice_fails(choices, key, value, message):

@@ -293,8 +293,9 @@ class Floorplan:
                     used = max(used, sum(items[k][1] + DEVICE_GAP for k in row))
             height = rows + self.ring_outer.height() + 2 * levels_height(len(WIRING) // 2)
 
-            # count a cell more than twice as tall as wide, or three times as wide as tall, as if it were not
-            estimates.append((max(used, height // 2) * max(height, used // 3), width))
+            # count a cell more than 1.2 times as tall as wide, or three times as wide as tall, as if it were
+            # not, because the preamplifier places the OTA beside the servo, whose height it should not pass
+            estimates.append((max(used, height * 5 // 6) * max(height, used // 3), width))
             if width == longest:
                 break
         return [width for _, width in sorted(estimates)]

@@ -15,6 +15,10 @@ xdut {{ ports }} {{ cell }}
 * start the op from the clamped state, which a sample that fails gmin and source stepping can miss for a latched out
 .nodeset v(in)={vdd/2} v(out)={vdd/2} v(fb)={vdd/2}
 
+* The servo's stacks carry picoamperes, where ngspice's default gmin of 1 pS across each junction is a
+* few percent of their conductance and Newton fails on some mismatch samples, so gmin is held at 10 fS.
+.option gmin=1e-14
+
 * take the offset as in minus vcm
 .control
 op

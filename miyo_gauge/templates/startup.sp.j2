@@ -16,9 +16,12 @@ cload out 0 {cload}
 vfb out fb 0
 xdut {{ ports }} {{ cell }}
 
-* Integrate with Gear's method, because the trapezoidal rule stopped on a timestep too small at ibias
-* during the ramp of the extracted cell at ff_cold and 1.08 V.
-.option method=gear
+* Integrate with Gear's method at a tenth of the default relative tolerance and an absolute current
+* tolerance of 1 fA, with 1 fF from every node to ground. The servo's stacks carry picoamperes on inner
+* nodes of well under 1 fF, and with the defaults the run stopped on a timestep too small at ibias at one
+* or more corners. The default 1 pA tolerance is as large as the servo's currents, and 1 fF is under a
+* thousandth of the capacitance at in, out and the servo's hold.
+.option method=gear reltol=1e-4 abstol=1e-15 cshunt=1e-15
 
 * pass the levels to the control section
 .csparam supply={vdd}

@@ -144,7 +144,7 @@ Each bench is a plain ngspice deck under `benches/`, drawn by the writers from t
 | startup | `settle_ms` | range, 0 to 20 ms |
 | startup | `recover_ms` | range, 0 to 5 ms |
 
-So psrr, startup, recovery and the loop's phase margin are checked against ranges only. The startup bench integrates with Gear's method, because with the trapezoidal rule its run from `in` at vdd stopped at 4.3 µs into the ramp (timestep too small at `ibias`) on the extracted cell of this release at ff_cold and 1.08 V, while the schematic ran through. With Gear's method `signoff sim signoff/preamp.toml startup` after `make views pex` read 5.93 ms to 8.16 ms for startup and 2.21 ms to 3.45 ms for recovery over every corner and supply. The servo's admittance read of the sizer is held to the stand-in's known integrator corner at 5 Hz and 50 Hz within 5 % in `tests/test_servo.py`. A loop bench with a stand-in servo corner at 624 Hz finds that corner within 5 % when its sweep starts at 1 Hz, and still prints the same loop bandwidth within 2 %.
+So psrr, startup, recovery and the loop's phase margin are checked against ranges only. The startup bench integrates with Gear's method at a relative tolerance of 1e-4 and an absolute current tolerance of 1 fA, and hangs 1 fF from every node to ground (`cshunt`). With the trapezoidal rule its run from `in` at vdd stopped at 4.3 µs into the ramp (timestep too small at `ibias`) on the extracted cell of the plain mirrors at ff_cold and 1.08 V, while the schematic ran through. With series stacks at the servo's outputs, whose inner nodes carry picoamperes on well under 1 fF, each of Gear's method alone, a tighter relative tolerance and the shunt stopped the same way at one or more of the 14 corners and supplies of the schematic, in runs of the sizer's 10-unit candidate made outside the project, and the three together with the 1 fA tolerance ran through all 14. The default absolute tolerance of 1 pA is as large as the servo's currents, and 1 fF is under a thousandth of the capacitance at `in`, `out` and `hold`. The offset bench holds gmin at 10 fS, because one mismatch sample of the extracted cell at ss_cold and 1.08 V found no operating point at the default 1 pS, which is a few percent of the stacks' conductance. The servo's admittance read of the sizer is held to the stand-in's known integrator corner at 5 Hz and 50 Hz within 5 % in `tests/test_servo.py`. A loop bench with a stand-in servo corner at 624 Hz finds that corner within 5 % when its sweep starts at 1 Hz, and still prints the same loop bandwidth within 2 %.
 
 ## Operating regions
 

@@ -30,7 +30,7 @@ The sizer works as a designer does by hand, from the device tables. For each can
 1. **Budgets.** ΣC is the 1 pF source, C_F, the input device's Cgg and the wiring and servo capacitances of the choices. The pulse row's limit less its 10 % margin (1.8 %) is shared out: the wiring share is 0.75 fF beside C_F (from `in` to `fb` and to `out`) on the lowest C_F (0.56 %), the gain share is the error that the own row's 80.4 dB leaves at the least β (0.17 %), and the droop takes the rest (1.07 %). The pulse bench reads the step 2 µs after the pulse ends, so the droop is budgeted at that read time, 1 − (τ/T)·(1 − e^(−T/τ))·e^(−t_read/τ), and not at the pulse's end. The droop share sets the least C_F/G_p, and with it the highest G_p.
 2. **Search.** The ranges come from the rows and the tables (see Bounds below). A centring pass tries 384 bias settings (the gm/ID of the load, load cascode, input cascode, `casn_diode` and `casp_diode`, and the pbias sink's ratio of 1.0, 1.2 or 1.4) on a nominal pair and keeps the two whose worst first-stage saturation margin over corners is largest, among those whose least predicted psrr meets its target. The input cascode and `casn_diode` are 1 µm long, the only length of the choices' list. The pair pass walks the pair's current upward in steps of 1.2 times from its lower bound, for each kept setting, pair length and pair area, and keeps for each area the candidates of the first current at which one of them meets every row. The second-stage pass does the same for the second stage's current on the cheapest first stage of each pair area, with each setting of the sink and `cass`, judged with the largest Miller capacitor that the bw row and the choices allow. The compensation pass then walks the Miller capacitor up in 1 pF steps to the least that keeps every row. A series also stops once its currents pass 1.5 times those of the cheapest candidate met so far, because it can no longer win. A candidate is dropped at the first row that it misses, in the order ss_hot, ss_cold, ff_hot, tt, ff_cold, sf and fs. Of the whole OTAs that meet every row, the sizer keeps those that reach the offset target of 0.30 mV, or else those within the own row ota_offset_sigma (0.39 mV), then the least supply current, and among those within 5 % of it the one with the least in_1k_1meg. The progress lines name each pass's round, how many candidates it judged, and how many pair areas have met or are left.
 3. **The preamplifier.** The cell `preamp` takes C_F as a square cap_cmim of the chosen capacitance, and the servo's devices from the choices' `[servo.devices]` table. The sizer scales the upper rppd piece of the servo's R_P until the highest hand value of G_p = 1/(N·R_P) over the corners meets the droop budget's G_p less 10 %, where N is the ratio of the servo's output mirrors (3600, `[servo.mirror]`) and R_P follows the kit's rppd model at each corner's sheet resistance and temperature. The lower piece is the tap that the integrator senses, and it stays as chosen, because the integral corner follows the tap's resistance and not R_P's (ω_i ≈ g_int·g_shift·R_tap/C_hold).
-4. **The servo's mirrors.** Each mirror is a diode of F parallel units against an output of S series units, with F·S = N, so the counts are the divisors of N. Up to S = √N = 60 both the area (F + S units) and the spread of G_p fall as S grows, and the linearity of the proportional path worsens, so the sizer tries the counts from the smallest area down and keeps the first that meets two targets. The spread of G_p is predicted by hand as Pelgrom's: each side's ratio errs by gm/ID·σ(VT) of its output stack against its diode and of its lv copy against its sum device, with σ(VT) from the kit's coefficients over each device's whole gate area (a stack's units add their areas) and gm/ID at its weak-inversion ceiling 1/(n·U_T) with n = 1.3, and the two sides share the signal, so G_p's spread is half the root sum of both sides' squares. It must not exceed the window's upper side, (G_p,droop/G_p,tt − 1)/(3·1.3), where G_p,droop is the droop share's G_p and 1.3 the sampled rows' margin. The linearity is read in ngspice at every corner at 1.08 V: `in` is held at `vcm`, the integrator's output `hold` is held at its level from a closed-loop operating point, `fb` is swept 0.25 V each side of `vcm`, and the largest deviation of the current into `in` from its least-squares line is taken against the line's current at 0.25 V. The target is the choices' 0.5 % less 10 %. A corner whose operating point or sweep fails counts as a miss. A candidate that passes both then runs the preamplifier's startup bench at every corner and supply, and every run must give both times within the startup and recovery targets. The stacks' inner nodes carry picoamperes, and from a dead supply a transient through many of them can stop on a vanishing timestep. In the sizing of this release the counts 18, 16, 15 and 12 each stopped so at one or two points (18 at tt and ss_cold and 1.08 V, 16 at tt and 1.2 V, 15 at tt and 1.08 V, 12 at ff_cold and 1.08 V), and 10 ran at all 14, so such a run is the candidate's miss of the startup row and 10 series units were kept.
+4. **The servo's mirrors.** Each mirror is a diode of F parallel units against an output of S series units, with F·S = N, so the counts are the divisors of N. Up to S = √N = 60 both the area (F + S units) and the spread of G_p fall as S grows, and the linearity of the proportional path worsens, so the sizer tries the counts from the smallest area down and keeps the first that meets two targets. The spread of G_p is predicted by hand as Pelgrom's: each side's ratio errs by gm/ID·σ(VT) of its output stack against its diode and of its lv copy against its sum device, with σ(VT) from the kit's coefficients over each device's whole gate area (a stack's units add their areas) and gm/ID at its weak-inversion ceiling 1/(n·U_T) with n = 1.3, and the two sides share the signal, so G_p's spread is half the root sum of both sides' squares. It must not exceed the window's upper side, (G_p,droop/G_p,tt − 1)/(3·1.3), where G_p,droop is the droop share's G_p and 1.3 the sampled rows' margin. The linearity is read in ngspice at every corner at 1.08 V: `in` is held at `vcm`, the integrator's output `hold` is held at its level from a closed-loop operating point, `fb` is swept 0.25 V each side of `vcm`, and the largest deviation of the current into `in` from its least-squares line is taken against the line's current at 0.25 V. The target is the choices' 0.5 % less 10 %. A corner whose operating point or sweep fails counts as a miss. A candidate that passes both then runs the preamplifier's startup bench at every corner and supply, and every run must give both times within the startup and recovery targets. The stacks' inner nodes carry picoamperes, and from a dead supply a transient through many of them can stop on a vanishing timestep. In the sizings of this release, with the startup bench at the trapezoidal rule, at Gear's method and at Gear's with tighter tolerances and a 1 fF shunt, every count from 8 to 18 stopped so at one corner or another, and which corner moved with the settings. Such a run is the candidate's miss of the startup row. The choices therefore hold the count at 10 at most (`series_max`), where the bench of this release ran at all 14 corners and supplies.
 5. **Confirmation.** The chosen candidate's schematics are drawn and netlisted, and ngspice runs the OTA's otagain and otanoise benches and an operating point, and the preamplifier's noise and loop benches and its operating point with three times the leakage drawn out of `in`, at tt and 1.08 V and at the worst predicted corner of noise, gain and phase margin. Both sets of figures are written into the design point.
 6. **Integral corner.** ngspice reads the preamplifier's input admittance Y = G_p·(1 + ω_i/s) + s·C_F at 30 Hz and 300 Hz at every corner and supply, and at tt and 1.08 V on 40 fixed-seed mismatch samples of the MOS devices. The real part at 300 Hz is G_p. Im(Y)/ω = C_F − G_p·ω_i/ω² at the two frequencies gives C_F and G_p·ω_i apart, so the C_F term cancels in ω_i. The samples give σ(G_p). The budget is the least of G_p·(1 − 3σ)/(4·C_F) over the corners, from the hand G_p and the cap corner's C_F, and every corner's read ω_i must stay under the same bound taken from its read G_p and C_F, so that the double pole of the two integrators stays damped under mismatch. The sizer writes nothing when a corner is past it.
 7. **The window of G_p.** The pulse row bounds G_p from above and the startup and recovery rows from below. At tt the sizer takes the window as the droop share's G_p at most, and at least the larger of 4·C_F·ω_i (the damping bound at the read C_F and ω_i) and the least G_p for which the servo's start-up model meets the startup and recovery targets. Every one of the 40 samples must lie in it, and their σ is compared with the hand spread, which may read up to twice the samples' figure and no more than 20 % below it, because the weak-inversion ceiling of gm/ID makes it a bound.
