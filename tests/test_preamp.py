@@ -464,8 +464,9 @@ def test_fault_patch_applies_to_the_committed_files(tmp_path, fault):
 def test_servo_conductance_by_hand(committed):
     devices = committed["cells"]["preamp"]["devices"]
 
-    # a 1:N mirror of equal fingers after an rppd of sheet 260 ohm/sq over its effective length
-    ratio = devices["source_diode"]["total_width"] / devices["source_out"]["total_width"]
+    # a diode of F fingers against S series units of the same finger, 1:(F S), after an rppd of sheet
+    # 260 ohm/sq over its effective length
+    ratio = devices["source_diode"]["fingers_per_unit"] * devices["source_out"].get("series", 1)
     squares = 0.0
     for name in ("upper", "lower"):
         piece = devices[name]

@@ -62,14 +62,14 @@ The `in` net runs on Metal2 inside the subcell `in_route`, between a Metal1 shie
 
 Magic extracts each 0.3 µm finger of the two mirror diodes as a device of its own, 1,795 MOS devices in all on the layout of this release. `make pex` takes signoff's Magic extraction (`signoff extract`) and merges every set of parallel MOS fingers with equal gate, body, length and finger width into one device with their widths, areas and perimeters summed (`miyo_gauge/pex.py`). That leaves 82 MOS devices beside the 13 resistors and capacitors and every one of Magic's 598 parasitic capacitors. The units of a series stack do not merge, because each has its own pair of drain and source nets. The configuration names that copy as the cell's `extracted` netlist, which signoff holds to the schematic in LVS and to at least half of Magic's capacitance.
 
-The areas below are bounding boxes measured with klayout.db on `build/gds/preamp.gds`, drawn by `make views` from the committed design point of this release. The bands of the servo are measured across its full width.
+The areas below are bounding boxes measured with klayout.db on `build/gds/preamp.gds`, drawn by `make views` from the committed design point of this release. The whole cell, the OTA and the servo were measured on the final drawing; the rows inside the servo and the column were measured on the same servo before the OTA gained its pbias cascode, whose generator now prefers an arrangement no taller than 1.2 times its width so that it stays within the servo's height. The bands of the servo are measured across its full width.
 
 | part | width × height | area |
 |---|---|---|
-| whole cell | 304.1 µm × 179.3 µm | 54,509 µm² |
-| OTA (`preamp_ota`) | 135.8 µm × 151.7 µm | 20,604 µm² |
+| whole cell | 304.6 µm × 179.4 µm | 54,643 µm² |
+| OTA (`preamp_ota`) | 136.3 µm × 170.5 µm | 23,250 µm² |
 | of which the Miller capacitor, four units | 30.1 µm × 120.3 µm | 3,617 µm² |
-| servo and bias (`servo`) | 148.3 µm × 179.3 µm | 26,584 µm² |
+| servo and bias (`servo`) | 148.3 µm × 179.4 µm | 26,605 µm² |
 | of which the resistor band, with the capacitors over it | 148.3 µm × 72.9 µm | 10,805 µm² |
 | of which `upper` (R_P) | 112.3 µm × 67.9 µm | 7,622 µm² |
 | of which `hold`, over `upper` | 47.2 µm × 47.2 µm | 2,228 µm² |
@@ -86,7 +86,7 @@ The areas below are bounding boxes measured with klayout.db on `build/gds/preamp
 
 The route cell's box is wider than the column, because the run and its upper shield go on 18 µm into the OTA's box to its `inn` track.
 
-The cell is 1.36 times the stretch row's 40,000 µm². The OTA and the servo's block alone come to 47,188 µm², so the row cannot be met without a smaller servo block or OTA. In the servo, `upper` sets both the rows' length and the resistor band's height, and the rows with their channel are the next largest part. The space above and below the OTA (135.8 µm wide, 27.6 µm high in all) stays empty, because the servo sets the cell's height.
+The cell is 1.37 times the stretch row's 40,000 µm². The OTA and the servo's block alone come to 49,855 µm², so the row cannot be met without a smaller servo block or OTA. In the servo, `upper` sets both the rows' length and the resistor band's height, and the rows with their channel are the next largest part. The space above and below the OTA (135.8 µm wide, 27.6 µm high in all) stays empty, because the servo sets the cell's height.
 
 `make layout-check` reads both GDS files and confirms that the pair is common-centroid (the halves' area-weighted centroids within 5 nm, rows ABBA over BAAB), that a dummy ends each row of the pair, that a closed ptap ring encloses the pair, and that the Metal2 of `in` in `in_route` lies under `vcm` on Metal1 and Metal3 with no via and no other net's Metal2 within 1 µm. It looks at `in_route` alone, so it does not see the short links above.
 
