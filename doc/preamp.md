@@ -92,26 +92,31 @@ The cell is 1.37 times the stretch row's 40,000 µm². The OTA and the servo's b
 
 ## Figures over the corners
 
-The table gives each row's least, typical and greatest value over the seven corners at 1.08 V and 1.2 V, from the sign-off run of the last release (`signoff run signoff/preamp.toml`, which ended SIGNOFF PASS) on the merged extraction of the layout. The psrr row comes from this release's extracted run named below the table, after the pbias sink was cascoded, and the area row from the full sign-off run of this release's design point (`signoff run signoff/preamp.toml -j 3` after `make views pex`, which ended SIGNOFF PASS). That run read the worst pm at 54.7°, vn_1meg at 5.51 nV/√Hz, in_1k_1meg at 53.1 pA rms, startup at 8.16 ms and ota_gain at 85.2 dB. The other rows of the table were not updated from it. Typ is tt at 1.08 V. The offset row is 3σ of 40 mismatch samples at ss_cold and ss_hot and 1.08 V.
+The table gives each row's least and greatest value over the seven corners at 1.08 V and 1.2 V, and where the worst lies, from the sign-off run inside `.ci/run` on a clean clone of this release's last commit (6582c9e), which ended SIGNOFF PASS on the merged extraction of the layout. The sampled rows are taken over 40 fixed-seed samples at the corner named.
 
-| row | Min | Typ | Max | limit | status |
+| row | least | greatest | worst at | limit | status |
 |---|---|---|---|---|---|
-| in_1k_1meg (pA rms) | 39.9 | 45.4 | 53.1 | ≤ 60 | met |
-| in_1k_100k (pA rms) | 3.09 | 3.76 | 4.97 | ≤ 6 | met |
-| pm (deg) | 57.9 | 63.6 | 69.3 | ≥ 50 | met |
-| bw (MHz) | 7.81 | 9.80 | 12.3 | ≥ 1 | met |
-| idd (mA) | 0.272 | 0.314 | 0.374 | ≤ 2 | met |
-| offset, 3σ about the mean (mV) | −0.88 | | 0.86 | within ±5 | met |
-| pulse (%) | 0.83 | 1.00 | 1.24 | ≤ 2 | met |
-| startup (ms) | 5.88 | 6.40 | 7.92 | ≤ 20 | met |
-| sat_margin (mV), own row | 12.5 | 45.5 | 54.9 | ≥ 0 | met |
-| pm_6p (deg), stretch | 80.1 | 82.2 | 84.4 | ≥ 50 | met |
-| floor_10k (fA/√Hz), stretch | 7.51 | 9.64 | 13.5 | ≤ 15 | met |
-| psrr (dB), stretch | 42.0 | 44.2 | 45.9 | ≥ 40 | met |
-| recovery (ms), stretch | 2.21 | 3.00 | 3.44 | ≤ 5 | met |
-| area (µm²), stretch | | 110,944 | | ≤ 40,000 | missed |
+| vn_1meg (nV/√Hz), OTA alone | 3.69 | 5.51 | ss_hot, 1.08 V | ≤ 6 | met |
+| in_1k_1meg (pA rms) | 40.0 | 53.2 | ss_hot, 1.08 V | ≤ 60 | met |
+| in_1k_100k (pA rms) | 2.95 | 4.79 | ff_hot, 1.2 V | ≤ 6 | met |
+| pm (deg) | 55.1 | 67.7 | ff_hot, 1.2 V | ≥ 50 | met |
+| bw (MHz) | 8.38 | 12.9 | ss_hot, 1.08 V | ≥ 1 | met |
+| idd (mA) | 0.265 | 0.364 | ff_hot, 1.2 V | ≤ 2 | met |
+| offset, 3σ about the mean (mV) | | −0.94 | ss_hot, 1.08 V | within ±5 | met |
+| pulse (%) | | 1.08 | ff_hot, 1.2 V | ≤ 2 | met |
+| startup (ms) | 6.62 | 8.68 | ff_hot, 1.2 V | ≤ 20 | met |
+| ota_gain (dB), own row | 85.2 | 95.7 | ss_hot, 1.08 V | ≥ 80.4 | met |
+| sat_margin (mV), own row | 12.6 | 53.5 | ss_cold, 1.08 V | ≥ 0 | met |
+| gp_window (nS), own row, every sample at tt | | 0.131 | tt, 1.08 V | 0.122 to 0.207 | met |
+| gp_spread, own stretch row, σ/mean at tt | | 0.0637 | tt, 1.08 V | ≤ 0.062 | missed |
+| pm_6p (deg), stretch | 79.1 | 84.2 | ff_hot, 1.2 V | ≥ 50 | met |
+| floor_10k (fA/√Hz), stretch | 7.18 | 13.0 | ff_hot, 1.2 V | ≤ 15 | met |
+| psrr (dB), stretch | 40.1 | 43.0 | ff_hot, 1.08 V | ≥ 40 | met |
+| recovery (ms), stretch | 2.23 | 7.93 | ss_hot, 1.2 V | ≤ 5 | missed |
+| ota_offset_sigma (mV), stretch | | 0.301 | tt, 1.08 V | ≤ 0.39 | met |
+| area (µm²), stretch | | 54,643 | | ≤ 40,000 | missed |
 
-The worst in_1k_100k is at ff_hot, where the servo's quiescent current and the input device's gate current are highest, and the worst in_1k_1meg at ss_hot, where the OTA's voltage noise is highest. The worst phase margin is at ff_hot and 1.2 V. The pulse row's worst is 1.24 % at ff_hot and 1.08 V against 2 %, down from 1.61 % in the last release, because the servo is now sized for its droop at the read time. The 0.400 fF beside C_F takes about 0.30 % of it on the lowest C_F of the committed design point (0.135 pF at the bcs cap corner), inside its 0.56 % share. startup and recovery are slower than in the last release (worst 7.92 ms and 3.44 ms against 5.82 ms and 2.40 ms), because G_p and ω_i are lower. The psrr row is met with 2.0 dB to spare at ff_hot and 1.08 V, in `signoff sim signoff/preamp.toml psrr` after `make views pex` on the committed design point of this release (42.04 dB to 45.88 dB over the corners and supplies, worst at ff_hot and ss_hot at 1.08 V). The last release missed it with 36.1 dB at ss_hot, because its pbias sink had 8.66 µS of output conductance against the 168 µS of the pbias diode, so pbias followed a ripple on vdd at 0.951 V/V, `casn` rippled with it, and so did the input pair's drains, whose gate-drain capacitance carries the ripple into `in`. The sink is now cascoded from `cass` and the input cascode is 1 µm long, and the sizer predicts psrr and holds it to 40.83 dB (see the sizer's guide). The extracted cell reads 0.9 dB better than the schematic at ss_hot, where the sizer's confirmation measured 41.18 dB. The extracted devices carry `pre_layout=0`, which shortens the kit's gate overlap from 29.4 nm to 20.4 nm, so the in device's gate-drain capacitance is smaller there. `vout_v` of the op bench stays within 14.7 mV of vcm at every corner (at most at ff_hot and 1.08 V), where the integral path carries the gate leakage of `in`.
+The worst in_1k_100k is at ff_hot, where the servo's quiescent current and the input device's gate current are highest, and the worst in_1k_1meg at ss_hot, where the OTA's voltage noise is highest. psrr meets its 40 dB with 0.08 dB to spare, short of the sizer's 40.83 dB target, which the sizer's schematic prediction met. The recovery row misses at ss_hot and 1.2 V after extraction, where the sizer's schematic runs of the startup bench read at most 3.46 ms, and its cause is not traced yet. σ(G_p) reads 6.4 % over signoff's samples of the extracted cell against 4.3 % over the sizer's MOS-only samples of the schematic, and the gap is not traced either. Every sample still lies inside the window.
 
 ## Testbenches
 
