@@ -4,6 +4,7 @@ import functools
 import json
 import math
 import re
+import shutil
 import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
@@ -2065,6 +2066,8 @@ def size_mirror(devices, ota, spec, choices, bias_current, budget, targets, fold
         tried.append(entry)
         outcomes = {}
         if spread <= allowed:
+            # clear the last sizing's runs, because a candidate that stops early leaves them beside its own
+            shutil.rmtree(Path(folder) / f"series{count}", ignore_errors=True)
             point = design_point(ota, bias_current, "mirror candidate", candidate)
             drawn = writers.write_views(point, Path(folder) / f"series{count}" / "views",
                                         source="the sizer's mirror candidate")
