@@ -194,4 +194,10 @@ A row is covered either by a test or run that exists now or by the row of the op
      - The OTA's pbias sink had 8.7 µS of output conductance against 168 µS in the pbias diode, so pbias followed ``vdd`` and the ripple reached ``in`` through the pair's gate-drain capacitance (psrr 36.2 dB to 39.4 dB after extraction). A cascode on that sink gave 40.6 dB to 44.5 dB, but 1 dB to 1.5 dB of it came from the sink's current falling from 13.1 µA to 8.6 µA, which lowered ``casn`` by 48 mV and left the pair and the output sink under their saturation voltage at ss_hot. With the current restored the cascode alone gave 39.6 dB and 39.7 dB.
      - serious
      - The sink is cascoded from ``cass`` (``pbias_cascode``), and the sizer sizes the sink's fingers from the reference (ratio 1.0, 1.2 or 1.4) so that its current is restored, solves ``casn`` with the cascode in place, and keeps every device's margin. It predicts psrr from two operating-point solutions 10 mV of ``vdd`` apart, carried to ``out`` through the in device's gate-drain overlap (from the kit's model parameters, because the tables hold only the intrinsic part) and gate-source capacitance against C_F, and judges it at 40 dB plus the corner margin. At 0.5 µm the input cascode passed the ripple on ``mirror`` down to the pair's drain, so the search now takes it 1 µm long.
-     - The psrr row after extraction at every corner and supply (least 40.1 dB at ff_hot and 1.08 V in the sign-off run of this release, short of the sizer's 40.83 dB target), the ``psrr_10k_db`` rows of ``tests/test_agreement.py`` (3 dB), the ``pbias_sink`` and ``psrr_schematic`` studies of ``make studies`` and their tests, the Judge and overlap cases of ``tests/test_preamp.py``, and the ``sat_margin`` row.
+     - The psrr row on the merged extraction at every corner and supply (least 40.1 dB at ff_hot and 1.08 V in the sign-off run of this release, missed on the drawn fingers as finding 31 says), the ``psrr_10k_db`` rows of ``tests/test_agreement.py`` (3 dB), the ``pbias_sink`` and ``psrr_schematic`` studies of ``make studies`` and their tests, the Judge and overlap cases of ``tests/test_preamp.py``, and the ``sat_margin`` row.
+   * - 31
+     - Two guide figures overstate the drawn cell
+     - startup times ``in`` alone, and ``out`` can clip a 4 nA pulse soon after. psrr meets 40 dB on the merged netlist only.
+     - minor
+     - The preamplifier's guide says both.
+     - ``gauge:stretch:psrr``

@@ -60,7 +60,7 @@ C_F is drawn without the PCell's TopMetal1 lid. One TopMetal1 tongue of the leas
 
 The `in` net runs on Metal2 inside the subcell `in_route`, between a Metal1 shield below and a Metal3 shield above, both on `vcm` and tied together by via stacks 1.1 µm from the route. Other nets' Metal2 stays at least 1 µm from the route. Five short Metal2 links of `in` lie outside `in_route`: one from each output device's drain track to the route, the rise to C_F's via stack, and the crossing of the OTA's guard ring to its `inn` track. The shields reach over them too, and inside the ring the crossing lies over a vss plate of Metal1 joined to the ring. Where a shield must keep its space from other metal, a gap of 0.25 µm is left: next to each output drain's Metal1, on Metal3 below C_F's stack, and on Metal1 before the guard ring. These gaps come to 0.395 µm² (7.1 µm² in the last release), as the listed case of `tests/test_layout_check.py` measures them on the drawn cell and prints them under `pytest -s`.
 
-Magic extracts each 0.3 µm finger of the two mirror diodes as a device of its own, 1,795 MOS devices in all on the layout of this release. `make pex` takes signoff's Magic extraction (`signoff extract`) and merges every set of parallel MOS fingers with equal gate, body, length and finger width into one device with their widths, areas and perimeters summed (`miyo_gauge/pex.py`). That leaves 82 MOS devices beside the 13 resistors and capacitors and every one of Magic's 598 parasitic capacitors. The units of a series stack do not merge, because each has its own pair of drain and source nets. The configuration names that copy as the cell's `extracted` netlist, which signoff holds to the schematic in LVS and to at least half of Magic's capacitance.
+Magic extracts each 0.3 µm finger of the two mirror diodes as a device of its own, 1,795 MOS devices in all on the layout of this release. `make pex` takes signoff's Magic extraction (`signoff extract`) and merges every set of parallel MOS fingers with equal gate, body, length and finger width into one device with their widths, areas and perimeters summed (`miyo_gauge/pex.py`). That leaves 82 MOS devices beside the 13 resistors and capacitors and every one of Magic's 598 parasitic capacitors. The units of a series stack do not merge, because each has its own pair of drain and source nets. The configuration names that copy as the cell's `extracted` netlist, which signoff holds to the schematic in LVS and to at least half of Magic's capacitance. The merge is not exact. Under the kit's model a device of summed fingers carries less gate capacitance than the same fingers drawn apart, so the merged netlist reads the noise at high frequencies and psrr better than the drawn cell.
 
 The areas below are bounding boxes measured with klayout.db on `build/gds/preamp.gds`, drawn by `make views` from the committed design point of this release. The whole cell, the OTA and the servo were measured on the final drawing; the rows inside the servo and the column were measured on the same servo before the OTA gained its pbias cascode, whose generator now prefers an arrangement no taller than 1.2 times its width so that it stays within the servo's height. The bands of the servo are measured across its full width.
 
@@ -104,19 +104,19 @@ The table gives each row's least and greatest value over the seven corners at 1.
 | idd (mA) | 0.265 | 0.364 | ff_hot, 1.2 V | ≤ 2 | met |
 | offset, 3σ about the mean (mV) | | −0.94 | ss_hot, 1.08 V | within ±5 | met |
 | pulse (%) | | 1.08 | ff_hot, 1.2 V | ≤ 2 | met |
-| startup (ms) | 6.62 | 8.68 | ff_hot, 1.2 V | ≤ 20 | met |
+| startup (ms), `in` clamped | 6.62 | 8.68 | ff_hot, 1.2 V | ≤ 20 | met |
 | ota_gain (dB), own row | 85.2 | 95.7 | ss_hot, 1.08 V | ≥ 80.4 | met |
 | sat_margin (mV), own row | 12.6 | 53.5 | ss_cold, 1.08 V | ≥ 0 | met |
 | gp_window (nS), own row, every sample at tt | | 0.131 | tt, 1.08 V | 0.122 to 0.207 | met |
 | gp_spread, own stretch row, σ/mean at tt | | 0.0637 | tt, 1.08 V | ≤ 0.062 | missed |
 | pm_6p (deg), stretch | 79.1 | 84.2 | ff_hot, 1.2 V | ≥ 50 | met |
 | floor_10k (fA/√Hz), stretch | 7.18 | 13.0 | ff_hot, 1.2 V | ≤ 15 | met |
-| psrr (dB), stretch | 40.1 | 43.0 | ff_hot, 1.08 V | ≥ 40 | met |
+| psrr (dB), stretch, merged netlist | 40.1 | 43.0 | ff_hot, 1.08 V | ≥ 40 | missed on the drawn fingers, met on the merged netlist only |
 | recovery (ms), stretch | 2.23 | 7.93 | ss_hot, 1.2 V | ≤ 5 | missed |
 | ota_offset_sigma (mV), stretch | | 0.301 | tt, 1.08 V | ≤ 0.39 | met |
 | area (µm²), stretch | | 54,643 | | ≤ 40,000 | missed |
 
-The worst in_1k_100k is at ff_hot, where the servo's quiescent current and the input device's gate current are highest, and the worst in_1k_1meg at ss_hot, where the OTA's voltage noise is highest. psrr meets its 40 dB with 0.08 dB to spare, short of the sizer's 40.83 dB target, which the sizer's schematic prediction met. The recovery row misses at ss_hot and 1.2 V after extraction, where the sizer's schematic runs of the startup bench read at most 3.46 ms, and its cause is not traced yet. σ(G_p) reads 6.4 % over signoff's samples of the extracted cell against 4.3 % over the sizer's MOS-only samples of the schematic, and the gap is not traced either. Every sample still lies inside the window.
+The worst in_1k_100k is at ff_hot, where the servo's quiescent current and the input device's gate current are highest, and the worst in_1k_1meg at ss_hot, where the OTA's voltage noise is highest. psrr is met only on the merged netlist that signoff simulates. On the extracted cell with each finger a device of its own it misses 40 dB, because the merge lowers the gate capacitance (see Layout). The startup row times the clamp at `in` alone and is not the time to a working channel, because `out` returns to its rest later and a pulse soon after can fail the pulse row (see The offset bench's operating point). The recovery row misses at ss_hot and 1.2 V after extraction, where the sizer's schematic runs of the startup bench read at most 3.46 ms, and its cause is not traced yet. σ(G_p) reads 6.4 % over signoff's samples of the extracted cell against 4.3 % over the sizer's MOS-only samples of the schematic, and the gap is not traced either. Every sample still lies inside the window.
 
 ## Testbenches
 
@@ -130,7 +130,7 @@ Each bench is a plain ngspice deck under `benches/`, drawn by the writers from t
 | pulse | two .tran runs from rest, ±ipulse for tpulse, read 2 µs after the pulse, with C_F measured on an identical cap_cmim | `err_pct`, the worse direction |
 | psrr | .ac with 1 V on vdd and on vcm | `psrr_10k_db` |
 | offset | .op under mismatch, from nodesets on `in`, `out` and `fb` at vcm | `vos_mv` |
-| startup | .tran from a 10 µs ramp with `in` starting below and above `vcm`, then ±4 nA for 100 µs from rest, largest step 2 µs through the overload | `settle_ms`, `recover_ms`, the worse of each |
+| startup | .tran from a 10 µs ramp with `in` starting below and above `vcm`, then ±4 nA for 100 µs from rest, largest step 2 µs through the overload | `settle_ms`, `recover_ms`, the worse of each, both timing `in` alone |
 
 `tests/test_benches.py` runs every bench on a stand-in cell with an ideal servo (`tests/cases/`) at tt and 1.08 V, and in failing cases. Only some of the figures meet a hand value there. The others are held to a range, which catches a broken bench but not a wrong figure.
 
@@ -163,7 +163,7 @@ In the sign-off run of this release the least margin is 12.5 mV, at the servo in
 
 The offset bench starts its operating point with nodesets on `in`, `out` and `fb` at vcm, the clamped state. Without them, one of 40 mismatch samples of a lower-current sizing at ss_cold and 1.08 V failed gmin and source stepping, and ngspice's transient fallback settled with `in` at −412 mV, which the row read as that sample's offset. A latching stand-in in `tests/cases/` shows the same: its plain operating point lands at −540 mV, the bench's at −0.27 mV, the hand value.
 
-The startup bench ramps the supply, the bias and vcm from zero with `in` starting at 0 and at vdd, at every corner and supply, and every run settles clamped within 1 mV and stays there to 25 ms. It runs on nominal devices only, with every node but `in` starting at zero, so it shows that a nominal part powers up clamped. It does not show whether a mismatched sample like the one above can reach its latched state at power-up. That stays open until the startup bench runs under the same mismatch samples.
+The startup bench ramps the supply, the bias and vcm from zero with `in` starting at 0 and at vdd, at every corner and supply, and every run settles clamped within 1 mV and stays there to 25 ms. It reads `in` alone. `out` first sits at the upper rail and then falls below `vcm`, and it returns to its rest later than `in`, as the servo's integrator unwinds, so a 4 nA pulse soon after the start-up time can clip against vss and fail the pulse row at the slow corners and 1.08 V. The bench runs on nominal devices only, with every node but `in` starting at zero, so it shows that a nominal part powers up clamped. It does not show whether a mismatched sample like the one above can reach its latched state at power-up. That stays open until the startup bench runs under the same mismatch samples.
 
 ## Planted faults
 
