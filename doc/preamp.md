@@ -111,12 +111,12 @@ The table gives each row's least and greatest value over the seven corners at 1.
 | gp_spread, own stretch row, σ/mean at tt | | 0.0637 | tt, 1.08 V | ≤ 0.062 | missed |
 | pm_6p (deg), stretch | 79.1 | 84.2 | ff_hot, 1.2 V | ≥ 50 | met |
 | floor_10k (fA/√Hz), stretch | 7.18 | 13.0 | ff_hot, 1.2 V | ≤ 15 | met |
-| psrr (dB), stretch, merged netlist | 40.1 | 43.0 | ff_hot, 1.08 V | ≥ 40 | missed on the drawn fingers, met on the merged netlist only |
+| psrr (dB), stretch | 40.1 | 43.0 | ff_hot, 1.08 V | ≥ 40 | missed on the drawn fingers, met on the merged netlist only |
 | recovery (ms), stretch | 2.23 | 7.93 | ss_hot, 1.2 V | ≤ 5 | missed |
 | ota_offset_sigma (mV), stretch | | 0.301 | tt, 1.08 V | ≤ 0.39 | met |
 | area (µm²), stretch | | 54,643 | | ≤ 40,000 | missed |
 
-The worst in_1k_100k is at ff_hot, where the servo's quiescent current and the input device's gate current are highest, and the worst in_1k_1meg at ss_hot, where the OTA's voltage noise is highest. psrr is met only on the merged netlist that signoff simulates. On the extracted cell with each finger a device of its own it misses 40 dB, because the merge lowers the gate capacitance (see Layout). The startup row times the clamp at `in` alone and is not the time to a working channel, because `out` returns to its rest later and a pulse soon after can fail the pulse row (see The offset bench's operating point). The recovery row misses at ss_hot and 1.2 V after extraction, where the sizer's schematic runs of the startup bench read at most 3.46 ms, and its cause is not traced yet. σ(G_p) reads 6.4 % over signoff's samples of the extracted cell against 4.3 % over the sizer's MOS-only samples of the schematic, and the gap is not traced either. Every sample still lies inside the window.
+The worst in_1k_100k is at ff_hot, where the servo's quiescent current and the input device's gate current are highest, and the worst in_1k_1meg at ss_hot, where the OTA's voltage noise is highest. psrr reads better on the merged netlist than on the drawn fingers, because a merged device carries less gate capacitance (see Layout). The startup row times the clamp at `in` alone and is not the time to a working channel, because `out` returns to its rest later and a pulse soon after can fail the pulse row (see The offset bench's operating point). The recovery row misses at ss_hot and 1.2 V after extraction, where the sizer's schematic runs of the startup bench read at most 3.46 ms, and its cause is not traced yet. σ(G_p) reads 6.4 % over signoff's samples of the extracted cell against 4.3 % over the sizer's MOS-only samples of the schematic, and the gap is not traced either. Every sample still lies inside the window.
 
 ## Testbenches
 
