@@ -218,6 +218,39 @@ def test_raised_resistors_keep_their_ends_clear_of_the_drops_below(drawn):
         assert box.bottom > base.top and gap >= preamp.DROP + 2 * preamp.KEEP
 
 
+def test_top_metal1_joins_the_otas_metal1_or_keeps_the_wide_space(drawn):
+    _, layout, top = drawn
+    metal1 = layout.find_layer(*LAYERS["Metal1"])
+    own = db.Region(top.shapes(metal1))
+    (ota,) = [instance for instance in top.each_inst() if instance.cell.name == "preamp_ota"]
+    inner = db.Region(ota.cell.begin_shapes_rec(metal1)).transformed(ota.trans)
+    pairs = (own + inner).merged().space_check(preamp.WIDE_SPACE, False, db.Metrics.Projection, None)
+    gaps = [polygon.bbox() for polygon in pairs.polygons().each()
+            if not db.Region(polygon).interacting(own).is_empty() and not db.Region(polygon).interacting(inner).is_empty()]
+    print(f"gaps under {preamp.WIDE_SPACE} nm between the top cell's Metal1 and the OTA's: {gaps}")
+    assert gaps == []
+
+
+def plate_plan(gap):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    ota = layout.create_cell("ota")
+    metal1 = layout.layer(*LAYERS["Metal1"])
+    ota.shapes(metal1).insert(db.Box(0, 0, 600, 16000))
+    ota.shapes(metal1).insert(db.Box(300, 1000, 3200, 7000))
+    plan = preamp.Preamp.__new__(preamp.Preamp)
+    plan.layout, plan.ota = layout, ota
+    return plan, db.Box(590, 7000 + gap, 3900, 7700 + gap)
+
+
+@pytest.mark.parametrize("gap, closed", [(preamp.WIDE_SPACE - 10, True), (preamp.WIDE_SPACE, False)])
+def test_plate_gaps_close_a_gap_under_the_wide_space(gap, closed):
+    plan, plate = plate_plan(gap)
+    gaps = plan.plate_gaps(plate)
+    print(f"gap {gap} nm: fills {gaps}")
+    assert gaps == ([db.Box(600, 7000, 3200, 7000 + gap)] if closed else [])
+
+
 class Stub:
     pass
 

@@ -71,6 +71,9 @@ STACK_SPACE = 400
 RUN_END = 1800
 TERMINAL_SPACE = 250
 PLATE_MARGIN = 100
+
+# Metal1's space beside a line wider than 0.3 um over a run of more than 1 um (M1.e, nm)
+WIDE_SPACE = 220
 PIN_SIZE = 200
 
 # Metal1's least area (M1.d) with a margin (nm2)
@@ -729,8 +732,12 @@ class Preamp:
             drawn.stack(tie, "Metal1", "Metal3")
 
         # lay a vss plate from the ring under the crossing inside it
-        canvas.rect("Metal1", db.Box(ring.right - 10, crossing.bottom - PLATE_MARGIN, crossing.right,
-                                     crossing.top + PLATE_MARGIN))
+        vss_plate = canvas.rect("Metal1", db.Box(ring.right - 10, crossing.bottom - PLATE_MARGIN, crossing.right,
+                                                 crossing.top + PLATE_MARGIN))
+
+        # close the narrow gaps between the plate and the ring's own Metal1, such as a dummy's cover
+        for gap in self.plate_gaps(vss_plate):
+            canvas.rect("Metal1", gap)
 
         # tie the upper shield to the OTA's inp and to the vcm trunk
         drawn.via("Via2", db.Box(inn.left + 6000, inp.bottom, inn.left + 6000 + DROP, inp.top))
@@ -800,6 +807,18 @@ class Preamp:
         if not near.is_empty():
             raise LayoutError(f"the vss plate under the crossing to inn comes within {TERMINAL_SPACE} nm of {near.bbox()}")
         return ring
+
+    def plate_gaps(self, plate):
+        """The gaps under WIDE_SPACE between the vss plate and the OTA's Metal1 that it joins.
+
+        The plate is wider than 0.3 um, so a gap of Metal1's least space beside it breaks M1.e even
+        where both sides are vss. ring_metal keeps every other net TERMINAL_SPACE away.
+        """
+        metal1 = db.Region(self.ota.begin_shapes_rec(self.layout.layer(*LAYERS["Metal1"]))).merged()
+        joined = (metal1.interacting(db.Region(plate)) + db.Region(plate)).merged()
+        pairs = joined.space_check(WIDE_SPACE, False, db.Metrics.Projection, None)
+        gaps = pairs.polygons().interacting(db.Region(plate))
+        return [polygon.bbox() for polygon in gaps.each()]
 
     def power(self, servo, shift, shielded):
         canvas = self.canvas
