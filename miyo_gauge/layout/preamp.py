@@ -71,10 +71,10 @@ STACK_SPACE = 400
 RUN_END = 1800
 TERMINAL_SPACE = 250
 PLATE_MARGIN = 100
+PIN_SIZE = 200
 
 # Metal1's space beside a line wider than 0.3 um over a run of more than 1 um (M1.e, nm)
 WIDE_SPACE = 220
-PIN_SIZE = 200
 
 # Metal1's least area (M1.d) with a margin (nm2)
 INNER_AREA = 100000
