@@ -58,7 +58,7 @@ The same confirmation draws three times the budgeted leakage (630 pA) out of `in
 
 C_F is drawn without the PCell's TopMetal1 lid. One TopMetal1 tongue of the least width (1.64 µm) crosses the 0.6 µm Metal5 margin of the bottom plate from below and holds a column of three Vmim. Note that Magic counts the fringe from the edges of a full lid to that margin as wiring from `in` to `fb`, and with the lid that part read 0.780 fF in signoff's extraction of an earlier release. `fb` is joined to `out` outside the cell, so the wiring beside C_F is the capacitance from `in` to `fb` and from `in` to `out` together. In `make pex` on the layout of this release it is 0.386 fF, 0.287 fF to `fb` and 0.098 fF to `out`, against the 0.75 fF that the pulse budget gives it. `make pex` prints both parts and their sum and fails when the sum is over the budget. As a hand check from the coefficients of the kit's Magic extraction rules, the tongue's crossing of the margin gives 0.042 fF of overlap (1.64 µm × 0.6 µm at 42.7 aF/µm²), at most 0.079 fF of fringe from its two edges (65.9 aF/µm) and at most 0.060 fF from the margin's edge below it (36.4 aF/µm), 0.18 fF in all.
 
-The `in` net runs on Metal2 inside the subcell `in_route`, between a Metal1 shield below and a Metal3 shield above, both on `vcm` and tied together by via stacks 1.1 µm from the route. Other nets' Metal2 stays at least 1 µm from the route. Five short Metal2 links of `in` lie outside `in_route`: one from each output device's drain track to the route, the rise to C_F's via stack, and the crossing of the OTA's guard ring to its `inn` track. The shields reach over them too, and inside the ring the crossing lies over a vss plate of Metal1 joined to the ring. The plate is 0.7 µm wide, so the 0.2 µm gap between it and the Metal1 cover of the pair's end dummy below it would break M1.e (0.22 µm beside a line wider than 0.3 µm), and the gap is filled with Metal1 instead. Where a shield must keep its space from other metal, a gap of 0.25 µm is left: next to each output drain's Metal1, on Metal3 below C_F's stack, and on Metal1 before the guard ring. These gaps come to 0.395 µm² (7.1 µm² in the last release), as the listed case of `tests/test_layout_check.py` measures them on the drawn cell and prints them under `pytest -s`.
+The `in` net runs on Metal2 inside the subcell `in_route`, between a Metal1 shield below and a Metal3 shield above, both on `vcm` and tied together by via stacks 1.1 µm from the route. Other nets' Metal2 stays at least 1 µm from the route. Five short Metal2 links of `in` lie outside `in_route`: one from each output device's drain track to the route, the rise to C_F's via stack, and the crossing of the OTA's guard ring to its `inn` track. The shields reach over them too, and inside the ring the crossing lies over a vss plate of Metal1 joined to the ring. In `make views` of this release the plate is 0.7 µm wide, so the 0.2 µm gap between it and the Metal1 cover of the pair's end dummy below it would break M1.e (0.22 µm beside a line wider than 0.3 µm), and the gap is filled with Metal1 instead. Where a shield must keep its space from other metal, a gap of 0.25 µm is left: next to each output drain's Metal1, on Metal3 below C_F's stack, and on Metal1 before the guard ring. These gaps come to 0.395 µm² (7.1 µm² in the last release), as the listed case of `tests/test_layout_check.py` measures them on the drawn cell and prints them under `pytest -s`.
 
 Magic extracts each 0.3 µm finger of the two mirror diodes as a device of its own, 1,795 MOS devices in all on the layout of this release. `make pex` takes signoff's Magic extraction (`signoff extract`) and merges every set of parallel MOS fingers with equal gate, body, length and finger width into one device with their widths, areas and perimeters summed (`miyo_gauge/pex.py`). That leaves 82 MOS devices beside the 13 resistors and capacitors and every one of Magic's 598 parasitic capacitors. The units of a series stack do not merge, because each has its own pair of drain and source nets. The configuration names that copy as the cell's `extracted` netlist, which signoff holds to the schematic in LVS and to at least half of Magic's capacitance. The merge is not exact. Under the kit's model a device of summed fingers carries less gate capacitance than the same fingers drawn apart, so the merged netlist reads the noise at high frequencies and psrr better than the drawn cell.
 
